@@ -1,0 +1,1 @@
+"""kunzite-bias: sizing and measurement code (numpy)."""
