@@ -1,0 +1,44 @@
+* kb_src: four 5 uA sources, the PMOS image of kb_sink (wide-swing cascode, one-VSG input).
+* Ports: vdd pdb pbs vkp isrc0 .. isrc3.
+* The input gives 5 uA to kb_ref's NMOS leg out of pbs. MA_p's gate is pbs, the drain of its cascode
+* MC_p; MC_p and every MD_p have their gates on vkp (kb_vkp), so MA_p and each MB_p sit at the same VSD.
+* Mirror devices are pfet_01v8 (best matching); cascodes are pfet_01v8_lvt, the type of MKP (DR-3).
+* In PD (pdb low) kb_pd pulls pbs and vkp to vdd; the cascode midpoints are pulled to vdd here.
+
+* kb_src_cas: one cascode, 8 parallel fingers of the Vkp finger (pfet_01v8_lvt W 2 L 1, as MKP).
+.subckt kb_src_cas d g s vdd
+XF1 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF2 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF3 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF4 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF5 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF6 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF7 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF8 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends kb_src_cas
+
+* kb_src_out: one output, MB_p under its cascode MD_p, and the PD pull-up of their midpoint.
+.subckt kb_src_out vdd pdb pbs vkp out
+* MB_p: mirror unit, pfet_01v8 W/L 60/4 = 240 um2 (>= 210 um2 for <= 0.9% per pair); Vov about 0.06 V
+XMB mid pbs vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* MD_p: cascode, gate on vkp; its drain is the pin
+XMD out vkp mid vdd kb_src_cas
+* MPU: PD pull-up of the midpoint; off in operation
+XMPU mid pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* estimated wire load of the midpoint (a wire over the bank's n-well, so to vdd)
+Cw_mid mid vdd 5f
+.ends kb_src_out
+
+.subckt kb_src vdd pdb pbs vkp isrc0 isrc1 isrc2 isrc3
+* MA_p: input unit, the same 60/4 unit as every MB_p, at the same VSD
+XMA xa pbs vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
+* MC_p: the input's cascode, the same 8 fingers as MD_p; its drain pbs is MA_p's gate
+XMC pbs vkp xa vdd kb_src_cas
+* MPA: PD pull-up of the input midpoint
+XMPA xa pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Cw_xa xa vdd 5f
+XO0 vdd pdb pbs vkp isrc0 kb_src_out
+XO1 vdd pdb pbs vkp isrc1 kb_src_out
+XO2 vdd pdb pbs vkp isrc2 kb_src_out
+XO3 vdd pdb pbs vkp isrc3 kb_src_out
+.ends kb_src

@@ -1,0 +1,534 @@
+"""Measurements on ngspice results, and device lookup in netlists by net.
+
+Readers parse what ngspice writes (`print ... > file`, `wrdata`); the
+numeric helpers turn sweeps and transients into the figures the spec
+limits (compliance, margin, settling). Every function raises MeasureError
+on a missing, empty or garbled input instead of returning a default, so a
+check that cannot run fails.
+
+Netlist part: the project finds devices by the nets they connect to, since
+extracted netlists renumber devices and rename inner nets. flatten()
+expands a top instance through .subckt definitions, naming nets and
+instances as ngspice does ('xdut.xref.mid'), and returns the kit devices.
+"""
+
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A measurement could not be made: missing, empty or garbled input."""
+
+
+# ---------------------------------------------------------------- numbers
+
+# A plain decimal number as ngspice prints it (no SPICE suffix).
+_NUM_RE = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
+_NONFINITE_RE = re.compile(r"^[+-]?(nan|inf|infinity)$", re.IGNORECASE)
+
+
+def _number(tok: str, where: str) -> float:
+    """Parse one printed number; raise on text, NaN or infinity."""
+    if _NONFINITE_RE.match(tok):
+        raise MeasureError(f"{where}: non-finite value {tok!r}")
+    if not _NUM_RE.match(tok):
+        raise MeasureError(f"{where}: not a number: {tok!r}")
+    v = float(tok)
+    if not math.isfinite(v):  # overflow such as 1e999
+        raise MeasureError(f"{where}: non-finite value {tok!r}")
+    return v
+
+
+def _read_lines(path) -> list[str]:
+    p = Path(path)
+    if not p.is_file():
+        raise MeasureError(f"{p}: no such file")
+    text = p.read_text()
+    if not text.strip():
+        raise MeasureError(f"{p}: empty file")
+    return text.splitlines()
+
+
+# ---------------------------------------------------------------- readers
+
+_VALUE_RE = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+_MARKER_RE = re.compile(r"^\s*---\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def _put(d: dict, name: str, value: float, where: str) -> None:
+    if name in d and d[name] != value:
+        raise MeasureError(
+            f"{where}: {name!r} given twice with different values "
+            f"({d[name]!r} and {value!r})")
+    d[name] = value
+
+
+def read_values(path) -> dict[str, float]:
+    """Read 'NAME = NUMBER' lines (ngspice `print` to a file).
+
+    Names are lower-cased. Blank lines are skipped; any other line that is
+    not 'NAME = NUMBER' raises, as do a missing or empty file, a
+    non-finite number and a name given twice with different values.
+    """
+    out: dict[str, float] = {}
+    for n, line in enumerate(_read_lines(path), 1):
+        if not line.strip():
+            continue
+        where = f"{path}:{n}"
+        m = _VALUE_RE.match(line)
+        if not m:
+            raise MeasureError(f"{where}: not 'NAME = NUMBER': {line.strip()!r}")
+        _put(out, m.group(1).lower(), _number(m.group(2), where), where)
+    if not out:
+        raise MeasureError(f"{path}: no values")
+    return out
+
+
+def read_blocks(path) -> list[dict[str, float]]:
+    """Read repeated 'NAME = NUMBER' blocks, each opened by '--- NAME = NUMBER'.
+
+    Returns one dict per block; it includes the marker's name and value.
+    Raises as read_values does, and on a file with no marker, a value line
+    before the first marker or a block holding no value besides its marker.
+    """
+    blocks: list[dict[str, float]] = []
+    for n, line in enumerate(_read_lines(path), 1):
+        if not line.strip():
+            continue
+        where = f"{path}:{n}"
+        if line.lstrip().startswith("---"):
+            m = _MARKER_RE.match(line)
+            if not m:
+                raise MeasureError(
+                    f"{where}: garbled marker, want '--- NAME = NUMBER': "
+                    f"{line.strip()!r}")
+            if blocks and len(blocks[-1]) < 2:
+                raise MeasureError(f"{where}: previous block has no values")
+            blocks.append({m.group(1).lower(): _number(m.group(2), where)})
+            continue
+        m = _VALUE_RE.match(line)
+        if not m:
+            raise MeasureError(f"{where}: not 'NAME = NUMBER': {line.strip()!r}")
+        if not blocks:
+            raise MeasureError(f"{where}: value before the first '--- NAME = NUMBER' marker")
+        _put(blocks[-1], m.group(1).lower(), _number(m.group(2), where), where)
+    if not blocks:
+        raise MeasureError(f"{path}: no '--- NAME = NUMBER' marker")
+    if len(blocks[-1]) < 2:
+        raise MeasureError(f"{path}: last block has no values")
+    return blocks
+
+
+def read_table(path, ncols: int | None = None) -> np.ndarray:
+    """Read a whitespace numeric table as ngspice `wrdata` writes it.
+
+    A first line whose cells all start with a letter (the names written
+    with `set wr_vecnames`) is skipped; only the first line can be a
+    header. Blank lines are skipped. Raises on a missing or empty file, a
+    non-numeric cell, NaN or infinity, ragged rows, or a column count other
+    than ncols when ncols is given. Returns a 2-D float array.
+    """
+    lines = [(n, ln.split()) for n, ln in enumerate(_read_lines(path), 1) if ln.strip()]
+    n0, first = lines[0]
+    if all(c[0].isalpha() and not _NONFINITE_RE.match(c) for c in first):
+        lines = lines[1:]
+    if not lines:
+        raise MeasureError(f"{path}: header only, no data rows")
+    rows = []
+    width = len(lines[0][1])
+    for n, cells in lines:
+        where = f"{path}:{n}"
+        if len(cells) != width:
+            raise MeasureError(f"{where}: ragged row, {len(cells)} cells, first row has {width}")
+        rows.append([_number(c, where) for c in cells])
+    if ncols is not None and width != ncols:
+        raise MeasureError(f"{path}: {width} columns, expected {ncols}")
+    return np.array(rows, dtype=float)
+
+
+# ---------------------------------------------------------------- sweeps
+
+def _sweep(x, y, what: str = "x") -> tuple[np.ndarray, np.ndarray]:
+    """Return x, y as float arrays with x increasing; raise on bad data."""
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if x.ndim != 1 or y.ndim != 1:
+        raise MeasureError("sweep data must be 1-D")
+    if x.size != y.size:
+        raise MeasureError(f"sweep lengths differ: {x.size} {what} and {y.size} values")
+    if x.size < 2:
+        raise MeasureError(f"sweep has {x.size} point(s), need at least 2")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y))):
+        raise MeasureError("sweep holds non-finite data")
+    dx = np.diff(x)
+    if np.all(dx < 0):
+        x, y = x[::-1], y[::-1]
+    elif not np.all(dx > 0):
+        raise MeasureError(f"sweep {what} is not strictly monotonic")
+    return x, y
+
+
+def _check_q(x: np.ndarray, q: float, name: str) -> float:
+    q = float(q)
+    if not math.isfinite(q):
+        raise MeasureError(f"{name} is not finite: {q}")
+    if q < x[0] or q > x[-1]:
+        raise MeasureError(
+            f"sweep does not bracket {name} = {q:g} (sweep spans {x[0]:g} .. {x[-1]:g})")
+    return q
+
+
+def interp_at(x, y, xq) -> float:
+    """y(x) interpolated linearly at xq; x may run up or down."""
+    x, y = _sweep(x, y)
+    xq = _check_q(x, xq, "xq")
+    return float(np.interp(xq, x, y))
+
+
+def values_over(x, y, lo, hi) -> np.ndarray:
+    """y at lo and hi (interpolated) and at every sample strictly inside.
+
+    Returned in order of increasing x. Raises if lo >= hi or the sweep
+    does not bracket both ends.
+    """
+    x, y = _sweep(x, y)
+    if not float(lo) < float(hi):
+        raise MeasureError(f"empty range: lo = {lo} is not below hi = {hi}")
+    lo = _check_q(x, lo, "lo")
+    hi = _check_q(x, hi, "hi")
+    inside = (x > lo) & (x < hi)
+    return np.concatenate(([np.interp(lo, x, y)], y[inside], [np.interp(hi, x, y)]))
+
+
+def compliance_pct(v, i, lo, hi, vref: float = 0.9) -> float:
+    """Largest |i - i(vref)| / |i(vref)| in percent over lo..hi.
+
+    vref must lie in [lo, hi]; raises if |i(vref)| < 1e-12 A (no current
+    to compare against).
+    """
+    if not (float(lo) <= float(vref) <= float(hi)):
+        raise MeasureError(f"vref = {vref} is outside the range {lo} .. {hi}")
+    iref = interp_at(v, i, vref)
+    if abs(iref) < 1e-12:
+        raise MeasureError(f"current at vref = {vref} is {iref:g} A, below 1e-12 A")
+    vals = values_over(v, i, lo, hi)
+    return float(np.max(np.abs(vals - iref)) / abs(iref) * 100.0)
+
+
+def min_over(v, m, lo, hi) -> float:
+    """Least value of m across lo..hi (ends interpolated)."""
+    return float(np.min(values_over(v, m, lo, hi)))
+
+
+def dev_pct(value, target) -> float:
+    """|value - target| / |target| in percent."""
+    value, target = float(value), float(target)
+    if not (math.isfinite(value) and math.isfinite(target)):
+        raise MeasureError(f"non-finite input: value = {value}, target = {target}")
+    if target == 0.0:
+        raise MeasureError("target is 0: relative deviation undefined")
+    return abs(value - target) / abs(target) * 100.0
+
+
+# ---------------------------------------------------------------- ranking
+
+def _rank(values: dict, pick_larger: bool) -> tuple[str, float]:
+    if not values:
+        raise MeasureError("nothing to rank: empty dict")
+    best_k, best_v = None, None
+    for k, v in values.items():
+        v = float(v)
+        if not math.isfinite(v):
+            raise MeasureError(f"non-finite value for {k!r}: {v}")
+        if best_v is None or (v > best_v if pick_larger else v < best_v):
+            best_k, best_v = k, v
+    return best_k, best_v
+
+
+def worst(values: dict[str, float]) -> tuple[str, float]:
+    """The (name, value) with the largest value; ties go to the first."""
+    return _rank(values, True)
+
+
+def least(values: dict[str, float]) -> tuple[str, float]:
+    """The (name, value) with the smallest value; ties go to the first."""
+    return _rank(values, False)
+
+
+# ---------------------------------------------------------------- transient
+
+def settle_time(t, y, t0, tol: float = 0.02, final=None, floor: float = 1e-12) -> float:
+    """Time after t0 from which y stays within tol*|final| of final.
+
+    final defaults to the last sample. Only samples at t >= t0 are looked
+    at; 0.0 if all of them are in the band. Otherwise the exit from the
+    last out-of-band sample is interpolated linearly to the band edge.
+    Raises if |final| < floor (a dead output), if the record ends outside
+    the band, or on bad data (t not strictly increasing, lengths differ,
+    t0 outside the record, non-finite values).
+    """
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or y.ndim != 1 or t.size != y.size:
+        raise MeasureError(f"time and value lengths differ: {t.shape} and {y.shape}")
+    if t.size < 2:
+        raise MeasureError("transient record has fewer than 2 samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasureError("transient record holds non-finite data")
+    if not np.all(np.diff(t) > 0):
+        raise MeasureError("time is not strictly increasing")
+    t0 = float(t0)
+    if not (math.isfinite(t0) and t[0] <= t0 <= t[-1]):
+        raise MeasureError(f"t0 = {t0:g} s is outside the record {t[0]:g} .. {t[-1]:g} s")
+    tol = float(tol)
+    if not (math.isfinite(tol) and tol > 0):
+        raise MeasureError(f"tol must be a positive number, got {tol}")
+    final = float(y[-1]) if final is None else float(final)
+    if not math.isfinite(final):
+        raise MeasureError(f"final value is not finite: {final}")
+    if abs(final) < floor:
+        raise MeasureError(
+            f"final value {final:g} is below the floor {floor:g}: output is dead, not settled")
+    band = tol * abs(final)
+    e = y - final
+    out = np.nonzero((t >= t0) & (np.abs(e) > band))[0]
+    if out.size == 0:
+        return 0.0
+    k = int(out[-1])
+    if k == t.size - 1:
+        raise MeasureError(
+            f"output is outside the {tol:g} band at the end of the record: not settled")
+    edge = math.copysign(band, e[k])  # band edge on the side the last excursion is on
+    frac = (e[k] - edge) / (e[k] - e[k + 1])
+    return float(t[k] + frac * (t[k + 1] - t[k]) - t0)
+
+
+# ---------------------------------------------------------------- netlists
+
+_KIT_PREFIX = "sky130_fd_pr__"
+
+
+@dataclass
+class Device:
+    """One kit-device instance of a flattened netlist.
+
+    path: ngspice instance path (lower case), e.g. 'xdut.xcore.xref.xmn1'.
+    For MOSFETs d, g, s, b are the flattened nets; for other kit cells the
+    nets fill d, g, s, b in order and the unused ones are ''.
+    """
+    path: str
+    model: str
+    d: str
+    g: str
+    s: str
+    b: str
+    params: dict = field(default_factory=dict)
+
+    def op(self, param: str) -> str:
+        """ngspice's vector name for this device's operating-point value."""
+        return f"@m.{self.path}.m{self.model}[{param}]"
+
+
+@dataclass
+class _Subckt:
+    name: str
+    ports: list
+    body: list  # (source, tokens) of X lines
+
+
+def _cards(path) -> list[tuple[str, str]]:
+    """Logical lines of a SPICE file, lower case, continuations joined,
+    comment lines and inline '$'/';' comments removed."""
+    p = Path(path)
+    if not p.is_file():
+        raise MeasureError(f"{p}: no such netlist file")
+    cards: list[tuple[str, str]] = []
+    for n, raw in enumerate(p.read_text().splitlines(), 1):
+        line = raw.split(";", 1)[0]
+        line = re.split(r"\s\$", line, maxsplit=1)[0].strip().lower()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not cards:
+                raise MeasureError(f"{p}:{n}: continuation line with nothing to continue")
+            src, prev = cards[-1]
+            cards[-1] = (src, prev + " " + line[1:])
+            continue
+        cards.append((f"{p}:{n}", line))
+    return cards
+
+
+def _tokens(card: str) -> list[str]:
+    # 'w = 4' -> 'w=4', so that key=value pairs are single tokens.
+    return re.sub(r"\s*=\s*", "=", card).split()
+
+
+def _read_subckts(files) -> tuple[dict, set]:
+    subckts: dict[str, _Subckt] = {}
+    globals_: set = {"0"}
+    for f in files:
+        cur = None
+        for src, card in _cards(f):
+            tok = _tokens(card)
+            head = tok[0]
+            if head == ".subckt":
+                if cur is not None:
+                    raise MeasureError(f"{src}: nested .subckt inside {cur.name!r} is not supported")
+                if len(tok) < 2:
+                    raise MeasureError(f"{src}: .subckt without a name")
+                ports = [t for t in tok[2:] if "=" not in t and t != "params:"]
+                cur = _Subckt(tok[1], ports, [])
+                if cur.name in subckts:
+                    raise MeasureError(f"{src}: subckt {cur.name!r} defined twice")
+            elif head == ".ends":
+                if cur is None:
+                    raise MeasureError(f"{src}: .ends without .subckt")
+                subckts[cur.name] = cur
+                cur = None
+            elif head == ".global":
+                globals_.update(tok[1:])
+            elif cur is not None and head.startswith("x"):
+                cur.body.append((src, tok))
+            # Other cards (R, C, V, I, M elements, .include, .param, ...)
+            # are not devices of interest here.
+        if cur is not None:
+            raise MeasureError(f"{f}: subckt {cur.name!r} has no .ends")
+    return subckts, globals_
+
+
+def _split_x(src: str, tok: list[str]) -> tuple[str, list[str], str, dict]:
+    """An X card as (instance name, nets, cell name, params)."""
+    params = {}
+    rest = []
+    for t in tok[1:]:
+        if "=" in t:
+            k, _, v = t.partition("=")
+            if not k or not v:
+                raise MeasureError(f"{src}: garbled parameter {t!r}")
+            params[k] = v
+        elif t != "params:":
+            rest.append(t)
+    if not rest:
+        raise MeasureError(f"{src}: instance {tok[0]!r} has no cell name")
+    return tok[0], rest[:-1], rest[-1], params
+
+
+def flatten(files, top_line: str) -> list[Device]:
+    """Kit devices of the instance top_line, expanded through the files' subckts.
+
+    A cell whose name starts with 'sky130_fd_pr__' is a kit device and is
+    not expanded, even if a file defines it. Raises MeasureError on an
+    unknown cell, a port count mismatch, a recursive subckt or a garbled
+    card.
+    """
+    if isinstance(files, (str, Path)):
+        files = [files]
+    subckts, globals_ = _read_subckts(files)
+    top = _tokens(top_line.strip().lower())
+    if not top or not top[0].startswith("x"):
+        raise MeasureError(f"top line is not an X instance: {top_line!r}")
+    devices: list[Device] = []
+
+    def expand(src, tok, prefix, netmap, stack):
+        name, nets, cell, params = _split_x(src, tok)
+        path = f"{prefix}.{name}" if prefix else name
+        nets = [netmap(n) for n in nets]
+        if cell.startswith(_KIT_PREFIX):
+            if "fet" in cell:
+                if len(nets) != 4:
+                    raise MeasureError(
+                        f"{src}: kit MOSFET {name!r} ({cell}) has {len(nets)} nets, want d g s b")
+            elif not 1 <= len(nets) <= 4:
+                raise MeasureError(f"{src}: kit cell {name!r} ({cell}) has {len(nets)} nets")
+            d, g, s, b = (nets + ["", "", "", ""])[:4]
+            devices.append(Device(path, cell, d, g, s, b, params))
+            return
+        sub = subckts.get(cell)
+        if sub is None:
+            raise MeasureError(f"{src}: instance {name!r} uses unknown cell {cell!r}")
+        if cell in stack:
+            raise MeasureError(f"{src}: subckt {cell!r} instantiates itself")
+        if len(nets) != len(sub.ports):
+            raise MeasureError(
+                f"{src}: instance {name!r} gives {len(nets)} nets, "
+                f"{cell!r} has {len(sub.ports)} ports")
+        ports = dict(zip(sub.ports, nets))
+
+        def inner(n, ports=ports, path=path):
+            if n in ports:
+                return ports[n]
+            if n in globals_:
+                return n
+            return f"{path}.{n}"
+
+        for s2, t2 in sub.body:
+            expand(s2, t2, path, inner, stack | {cell})
+
+    expand("top line", top, "", lambda n: n, frozenset())
+    return devices
+
+
+def find(devices, model=None, d=None, g=None, s=None, b=None) -> list[Device]:
+    """Devices matching every given field; model matches as a substring."""
+    want = {"d": d, "g": g, "s": s, "b": b}
+    out = []
+    for dev in devices:
+        if model is not None and model.lower() not in dev.model:
+            continue
+        if all(v is None or getattr(dev, k) == v.lower() for k, v in want.items()):
+            out.append(dev)
+    return out
+
+
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3,
+           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_SPICE_NUM_RE = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$")
+
+
+def _spice_value(text: str, what: str) -> float:
+    """A SPICE number with an optional scale suffix ('2', '2e+06u', '1meg')."""
+    m = _SPICE_NUM_RE.match(text.lower())
+    if not m:
+        raise MeasureError(f"{what}: not a number: {text!r}")
+    v = float(m.group(1)) * _SUFFIX.get(m.group(2) or "", 1.0)
+    if not math.isfinite(v):
+        raise MeasureError(f"{what}: non-finite value {text!r}")
+    return v
+
+
+def _mult(dev: Device) -> int:
+    """Instance multiplicity: product of 'm' and 'mult' (each default 1)."""
+    n = 1.0
+    for key in ("m", "mult"):
+        if key in dev.params:
+            n *= _spice_value(dev.params[key], f"{dev.path} {key}")
+    if n < 1 or n != int(n):
+        raise MeasureError(f"{dev.path}: multiplicity {n:g} is not a positive whole number")
+    return int(n)
+
+
+def units(devices) -> int:
+    """Number of unit devices: each device counts its multiplicity (m, mult)."""
+    devices = list(devices)
+    if not devices:
+        raise MeasureError("no devices to count")
+    return sum(_mult(dev) for dev in devices)
+
+
+def total_w(devices) -> float:
+    """Summed width: params['w'] of each device times its multiplicity (m, mult)."""
+    devices = list(devices)
+    if not devices:
+        raise MeasureError("no devices to sum")
+    total = 0.0
+    for dev in devices:
+        if "w" not in dev.params:
+            raise MeasureError(f"{dev.path}: no w parameter")
+        total += _spice_value(dev.params["w"], f"{dev.path} w") * _mult(dev)
+    return total

@@ -1,0 +1,156 @@
+"""Device probes for the benches: find the macro's devices by their nets, name their operating points.
+
+A bench deck calls this from its .control block, in its run folder, on the netlist that sign-off is
+simulating (cells.spice, schematic or extracted, where devices are renumbered) and the top level:
+
+    shell python3 $ROOT/kbias/probe.py $ROOT GROUPS PARAMS PREFIX
+    source PREFIX.save.ngs      (before the analysis: saves the node voltages and the devices' values)
+    ... analysis ...
+    source PREFIX.dump.ngs      (after it: wrdata PREFIX.txt with one column pair per device value)
+
+GROUPS is a comma list of the groups below (shell patterns such as 'snk*_mb' allowed); PARAMS a comma list of BSIM values (id, vds, vdsat).
+PREFIX.json lists each column's group, device path and value, so that a post script reads the
+table by name (see read_dump). A group that finds no device is an error: the bench fails.
+"""
+from __future__ import annotations
+
+import fnmatch
+import json
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from kbias.measure import Device, MeasureError, find, flatten, read_table  # noqa: E402
+
+N_SINK = 8
+N_SRC = 4
+PINS = [f"isnk{k}" for k in range(N_SINK)] + [f"isrc{k}" for k in range(N_SRC)]
+TOP_LINE = "xdut vdd 0 pd " + " ".join(PINS) + " kunzite_bias"
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET = "sky130_fd_pr__pfet_01v8"
+PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def _exact(devices: list[Device], model: str) -> list[Device]:
+    return [d for d in devices if d.model == model]
+
+
+def _one_net(devs: list[Device], what: str, attr: str) -> str:
+    nets = {getattr(d, attr) for d in devs}
+    if len(nets) != 1:
+        raise MeasureError(f"{what}: expected one {attr} net, found {sorted(nets)}")
+    return nets.pop()
+
+
+def _need(devs: list[Device], what: str) -> list[Device]:
+    if not devs:
+        raise MeasureError(f"no device found for {what}")
+    return devs
+
+
+def groups(devices: list[Device]) -> dict[str, list[Device]]:
+    """The macro's devices of interest, by group name, each found by its nets.
+
+    ref          MN1, the reference branch's NMOS diode: d = g = nb, s = vss (all its units)
+    snk_in_mb    MA, the sink input's mirror device: g = nbs, s = vss, d = the source of MC
+    snk_in_md    MC, the sink input's cascode: g = vkn, d = nbs
+    snkK_mb      MB of sink K: g = nbs, s = vss, d = the source of sink K's cascode
+    snkK_md      MD of sink K: g = vkn, d = pin isnkK
+    src_in_mb, src_in_md, srcK_mb, srcK_md   the same for the source bank (g = pbs / vkp, s = vdd)
+    """
+    n = _exact(devices, NFET)
+    p = _exact(devices, PFET)
+    plvt = _exact(devices, PFET_LVT)
+    out: dict[str, list[Device]] = {}
+    out["ref"] = _need(find(n, d="xdut.nb", g="xdut.nb", s="0"), "ref (MN1: d = g = nb, s = vss)")
+
+    def bank(tag, mirrors, cascodes, in_net, gate_m, gate_c, rail, pins):
+        md_in = _need(find(cascodes, g=gate_c, d=in_net), f"{tag}_in_md")
+        mid = _one_net(md_in, f"{tag}_in_md", "s")
+        out[f"{tag}_in_md"] = md_in
+        out[f"{tag}_in_mb"] = _need(find(mirrors, g=gate_m, s=rail, d=mid), f"{tag}_in_mb")
+        for k, pin in enumerate(pins):
+            md = _need(find(cascodes, g=gate_c, d=pin), f"{tag}{k}_md")
+            mid = _one_net(md, f"{tag}{k}_md", "s")
+            out[f"{tag}{k}_md"] = md
+            out[f"{tag}{k}_mb"] = _need(find(mirrors, g=gate_m, s=rail, d=mid), f"{tag}{k}_mb")
+
+    bank("snk", n, n, "xdut.nbs", "xdut.nbs", "xdut.vkn", "0", PINS[:N_SINK])
+    bank("src", p, plvt, "xdut.pbs", "xdut.pbs", "xdut.vkp", "vdd", PINS[N_SINK:])
+    return out
+
+
+def write_probes(root: Path, cells: Path, group_names: list[str], params: list[str],
+                 prefix: str) -> list[dict]:
+    """Write PREFIX.save.ngs, PREFIX.dump.ngs and PREFIX.json; return the column list."""
+    devices = flatten([cells, root / "ip" / "kunzite_bias.spice"], TOP_LINE)
+    found = groups(devices)
+    cols = []
+    names = []
+    for pattern in group_names:
+        hits = [g for g in found if fnmatch.fnmatchcase(g, pattern)]
+        if not hits:
+            raise MeasureError(f"no probe group matches {pattern!r}; known: {sorted(found)}")
+        names += [g for g in hits if g not in names]
+    for g in names:
+        for dev in found[g]:
+            for prm in params:
+                cols.append({"group": g, "device": dev.path, "param": prm, "vector": dev.op(prm)})
+    vecs = " ".join(c["vector"] for c in cols)
+    Path(f"{prefix}.save.ngs").write_text(f"*ng_script\nsave all {vecs}\n")
+    Path(f"{prefix}.dump.ngs").write_text(f"*ng_script\nwrdata {prefix}.txt {vecs}\n")
+    Path(f"{prefix}.json").write_text(json.dumps(cols, indent=1))
+    return cols
+
+
+def read_dump(prefix: str) -> tuple[list[dict], "object"]:
+    """The columns of PREFIX.json and the values of PREFIX.txt (rows: sweep points; one column each)."""
+    try:
+        cols = json.loads(Path(f"{prefix}.json").read_text())
+    except (OSError, ValueError) as exc:
+        raise MeasureError(f"{prefix}.json: {exc}") from exc
+    tab = read_table(f"{prefix}.txt", ncols=2 * len(cols))
+    return cols, tab[:, 1::2]
+
+
+def group_sum(cols, values, group: str, param: str):
+    """Sum over the units of one group of one value, per sweep point (e.g. the reference current)."""
+    idx = [i for i, c in enumerate(cols) if c["group"] == group and c["param"] == param]
+    if not idx:
+        raise MeasureError(f"no column for {group}[{param}]")
+    return values[:, idx].sum(axis=1)
+
+
+def group_margin(cols, values, group: str):
+    """Least |vds| - |vdsat| over the units of one group, per sweep point (V)."""
+    out = None
+    for dev in sorted({c["device"] for c in cols if c["group"] == group}):
+        get = {c["param"]: i for i, c in enumerate(cols) if c["group"] == group and c["device"] == dev}
+        if "vds" not in get or "vdsat" not in get:
+            raise MeasureError(f"{group} {dev}: needs vds and vdsat columns")
+        m = abs(values[:, get["vds"]]) - abs(values[:, get["vdsat"]])
+        out = m if out is None else np.minimum(out, m)
+    if out is None:
+        raise MeasureError(f"no device in group {group}")
+    return out
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 5:
+        print(__doc__, file=sys.stderr)
+        return 2
+    root, group_list, param_list, prefix = Path(argv[1]), argv[2], argv[3], argv[4]
+    try:
+        write_probes(root, Path("cells.spice"), group_list.split(","), param_list.split(","), prefix)
+    except MeasureError as exc:
+        print(f"probe: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
