@@ -1,18 +1,24 @@
-kunzite-bias main: the twelve output currents at 0.9 V after a supply ramp, their ratio to the reference branch, quiescent current
-* The supply ramps from 0 to VDD in 10 us with PD low (held through 1 kOhm); the outputs then carry
-* their currents into their loads. A DC sweep of the load rails then gives each current at exactly 0.9 V.
+kunzite-bias main: the twelve outputs at 0.9 V after a supply ramp, their ratio to the reference branch, quiescent current
+* 1. Power-up: the supply ramps 0 -> VDD in 10 us with PD held low through 1 kOhm; each load's rail is a
+*    source of its own that ramps with the supply. At 40 us the macro's supply current and every output
+*    current are taken from the transient.
+* 2. DC sweeps (sources at their dc values: VDD and the rails) of the sink loads' rail and then of the source loads' rail move every pin through 0.9 V;
+*    benches/main.py interpolates each output at exactly 0.9 V, takes the reference-branch current (MN1's
+*    drain current, MN1 found by its nets in the simulated netlist) at the same point, and checks that
+*    the transient's currents lie on the DC curves (a macro that did not start prints no figure).
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
+* load rails: a sink pin sits about 1.15 V below its rail, a source pin about 0.65 V above its rail
 .param vrs0={0.9 + 1.15}
 .param vrr0=0.25
 
-vsup vdd 0 pwl(0 0 10u {vdd})
-vpd pdrv 0 0
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
 
-* sink loads: their rail is a source of its own that ramps with the supply; each pin's current is read by a 0 V source
-vrs rails 0 pwl(0 0 10u {vrs0})
+* sink loads: rail ramps with the supply; each pin's current is read by a 0 V source in its rail
+vrs rails 0 dc {vrs0} pwl(0 0 10u {vrs0})
 vms0 rails rs0 0
 xls0 rs0 isnk0 kb_load_sink
 vms1 rails rs1 0
@@ -29,7 +35,7 @@ vms6 rails rs6 0
 xls6 rs6 isnk6 kb_load_sink
 vms7 rails rs7 0
 xls7 rs7 isnk7 kb_load_sink
-* source loads: their rail is a source of its own at a fixed level
+* source loads: rail at a fixed level; each pin's current is read by a 0 V source in its rail
 vrr railr 0 {vrr0}
 vmr0 rr0 railr 0
 xlr0 rr0 isrc0 kb_load_src
@@ -42,25 +48,18 @@ xlr3 rr3 isrc3 kb_load_src
 
 .control
 set num_threads=1
-tran 20n 60u
-meas tran q0 find v(isnk0) at=59u
-meas tran q1 find i(vms0) at=59u
-meas tran q2 find i(vms7) at=59u
-meas tran q3 find v(isrc0) at=59u
-meas tran q4 find i(vmr0) at=59u
-meas tran q5 find i(vmr3) at=59u
-meas tran q6 find i(vsup) at=59u
-meas tran q7 find v(xdut.nb) at=59u
-meas tran q8 find v(xdut.pb) at=59u
-meas tran q9 find v(xdut.vkn) at=59u
-meas tran q10 find v(xdut.vkp) at=59u
-meas tran q11 find v(xdut.nbs) at=59u
-meas tran q12 find v(xdut.pbs) at=59u
-meas tran q13 find v(xdut.xcore.xref.n2d) at=59u
-meas tran q14 find v(xdut.xcore.xref.n2s) at=59u
-meas tran q15 find v(xdut.xcore.xref.p1m) at=59u
-meas tran q16 find v(xdut.xcore.xsnk.xo0.mid) at=59u
-meas tran q17 find v(xdut.xsrc.xo0.mid) at=59u
-meas tran q18 find v(xdut.xstart.st) at=59u
+set wr_singlescale
+shell python3 $ROOT/kbias/probe.py $ROOT ref id main_ref
+source main_ref.save.ngs
+tran 20n 40u
+wrdata main_tran.txt i(vsup) v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7) v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
+dc vrs 1.2 3.4 0.02
+wrdata main_snk.txt v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7)
+source main_ref.dump.ngs
+shell mv main_ref.txt main_ref_snk.txt
+dc vrr -0.6 1.2 0.02
+wrdata main_src.txt v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
+source main_ref.dump.ngs
+shell mv main_ref.txt main_ref_src.txt
 .endc
 .end

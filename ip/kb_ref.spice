@@ -46,11 +46,11 @@ XMN2D n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24
 * VDS(MB), which leaves MN2 about 0.12 V across it after the RS drop
 XMNC2A pb vkn n2d vss kb_ref_ncas
 XMNC2B pb vkn n2d vss kb_ref_ncas
-* RS: res_high_po W 0.69, four segments of 5.6 um in series (about 15 kOhm at tt; tuned for 5 uA at tt)
-XRS1 n2s rs1 vss sky130_fd_pr__res_high_po w=0.69 l=5.6
-XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=5.6
-XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=5.6
-XRS4 rs3 vss vss sky130_fd_pr__res_high_po w=0.69 l=5.6
+* RS: res_high_po W 0.69, four segments of 5.8 um in series (about 15 kOhm at tt; tuned for 5 uA at tt)
+XRS1 n2s rs1 vss sky130_fd_pr__res_high_po w=0.69 l=5.8
+XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=5.8
+XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=5.8
+XRS4 rs3 vss vss sky130_fd_pr__res_high_po w=0.69 l=5.8
 * NMOS legs, the MN1 unit, gate nb: into pbs (the source bank's input; uncascoded, DR-5) and into vkp
 XMNL1 pbs nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNL2 vkp nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
