@@ -1,0 +1,109 @@
+"""Tests of kbias.probe: devices found by their nets in the macro's own netlist, and the dump readers."""
+
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kbias import probe
+from kbias.measure import MeasureError, flatten, total_w, units
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ["kb_core", "kb_ref", "kb_vkn", "kb_sink", "kb_vkp", "kb_src", "kb_startup", "kb_pd"]
+
+
+@pytest.fixture(scope="module")
+def found():
+    files = [ROOT / "ip" / f"{c}.spice" for c in CELLS] + [ROOT / "ip" / "kunzite_bias.spice"]
+    return probe.groups(flatten(files, probe.TOP_LINE))
+
+
+def test_reference_branch_is_mn1_alone(found):
+    ref = found["ref"]
+    # MN1 is one unit (the K = 4 units of MN2 share its gate but not its drain)
+    assert units(ref) == 1
+    (mn1,) = ref
+    assert mn1.d == mn1.g == "xdut.nb" and mn1.s == "0"
+    assert mn1.model == probe.NFET
+
+
+def test_every_output_has_its_own_mirror_and_cascode(found):
+    for tag, n in (("snk", probe.N_SINK), ("src", probe.N_SRC)):
+        mbs = [found[f"{tag}{k}_mb"] for k in range(n)]
+        mds = [found[f"{tag}{k}_md"] for k in range(n)]
+        # one mirror unit per output, equal to the input's; cascodes as wide as the input cascode
+        assert all(units(m) == 1 for m in mbs)
+        w_in = total_w(found[f"{tag}_in_mb"])
+        assert all(total_w(m) == pytest.approx(w_in) for m in mbs)
+        wc_in = total_w(found[f"{tag}_in_md"])
+        assert all(total_w(m) == pytest.approx(wc_in) for m in mds)
+        # no device is counted for two outputs
+        paths = [d.path for g in mbs + mds for d in g]
+        assert len(paths) == len(set(paths))
+    assert found["snk3_md"][0].d == "isnk3"
+    assert found["src2_md"][0].d == "isrc2"
+    assert all(d.model == probe.PFET_LVT for d in found["src0_md"])
+
+
+def test_missing_device_fails():
+    files = [ROOT / "ip" / f"{c}.spice" for c in CELLS] + [ROOT / "ip" / "kunzite_bias.spice"]
+    devs = [d for d in flatten(files, probe.TOP_LINE) if not (d.d == "xdut.nb" and d.g == "xdut.nb")]
+    with pytest.raises(MeasureError, match="ref"):
+        probe.groups(devs)
+
+
+def _dump(tmp_path, cols, rows):
+    prefix = str(tmp_path / "p")
+    Path(prefix + ".json").write_text(json.dumps(cols))
+    lines = []
+    for r in rows:  # wrdata writes a scale column before each vector
+        lines.append(" ".join(f"{0.1 * i:g} {v:g}" for i, v in enumerate(r)))
+    Path(prefix + ".txt").write_text("\n".join(lines) + "\n")
+    return prefix
+
+
+def _cols(spec):
+    return [{"group": g, "device": d, "param": p, "vector": f"@m.{d}[{p}]"} for g, d, p in spec]
+
+
+def test_group_sum_and_margin_known_answer(tmp_path):
+    cols = _cols([("ref", "a", "id"), ("ref", "b", "id"),
+                  ("mb", "x", "vds"), ("mb", "x", "vdsat"), ("mb", "y", "vds"), ("mb", "y", "vdsat")])
+    # two sweep points; device y has the smaller margin at point 0, x at point 1 (both orders)
+    rows = [[2e-6, 3e-6, 0.20, 0.05, 0.12, 0.06],
+            [1e-6, 1e-6, 0.10, 0.08, -0.30, 0.05]]
+    c, v = probe.read_dump(_dump(tmp_path, cols, rows))
+    assert probe.group_sum(c, v, "ref", "id") == pytest.approx([5e-6, 2e-6])
+    # margins |vds| - |vdsat|: x 0.15, 0.02; y 0.06, 0.25 (a PMOS's negative vds counts by magnitude)
+    assert probe.group_margin(c, v, "mb") == pytest.approx([0.06, 0.02])
+
+
+def test_dump_errors(tmp_path):
+    cols = _cols([("ref", "a", "id")])
+    prefix = _dump(tmp_path, cols, [[1e-6], [2e-6]])
+    Path(prefix + ".txt").write_text("0 1e-6\n0.1 garbage\n")
+    with pytest.raises(MeasureError):
+        probe.read_dump(prefix)
+    Path(prefix + ".txt").write_text("0 1e-6 0 2e-6\n")  # more columns than the json names
+    with pytest.raises(MeasureError):
+        probe.read_dump(prefix)
+    with pytest.raises(MeasureError):
+        probe.read_dump(str(tmp_path / "missing"))
+    c, v = probe.read_dump(_dump(tmp_path, cols, [[1e-6]]))
+    with pytest.raises(MeasureError):
+        probe.group_sum(c, v, "nothere", "id")
+    with pytest.raises(MeasureError):
+        probe.group_margin(c, v, "ref")  # no vds/vdsat columns
+
+
+def test_write_probes_pattern_must_match(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "ip" / f"{c}.spice").read_text() for c in CELLS))
+    monkeypatch.chdir(tmp_path)
+    cols = probe.write_probes(ROOT, cells, ["ref", "snk*_mb"], ["id"], "pp")
+    groups = {c["group"] for c in cols}
+    assert groups == {"ref", "snk_in_mb"} | {f"snk{k}_mb" for k in range(8)}
+    assert (tmp_path / "pp.save.ngs").read_text().startswith("*ng_script\nsave all ")
+    with pytest.raises(MeasureError, match="no probe group"):
+        probe.write_probes(ROOT, cells, ["nothing*"], ["id"], "pp")
