@@ -1,0 +1,44 @@
+# kunzite-bias: make targets. Every simulation goes through `signoff` (the project's sign-off tool),
+# which supplies the kit's models, corners and the listed cells to the plain ngspice decks in benches/.
+CONFIG  := signoff/kunzite_bias.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON  ?= python3
+BENCH   ?= main
+CORNER  ?= tt
+
+.PHONY: main sim test pytest signoff pending size crossings clean
+
+# The main bench at typical: prints the twelve output currents (isnk0_ua .. isrc3_ua) and the main figures.
+main:
+	signoff sim $(CONFIG) main --corner tt
+
+# One bench at one corner while designing: make sim BENCH=comply CORNER=ss_hot
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# The test command: the unit tests, then `signoff run`, whole, on each configuration, then the pending
+# list (printed whatever the verdict; the target fails if any run fails).
+test: pytest
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
+	$(MAKE) --no-print-directory pending; exit $$rc
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
+
+pending:
+	@echo "== signoff/pending (open items: unmet rows with their best figure, parts not built yet)"
+	@cat signoff/pending
+
+# The banks' sizing step: simulates the unit devices at the five corners, writes docs/sizing.md.
+size:
+	$(PYTHON) -m kbias.size --out docs/sizing.md
+
+# The crossings that the locked corners leave out, run outside CI; results recorded in docs/crossings.md.
+crossings:
+	signoff run crossings/crossings.toml
+
+clean:
+	rm -rf build
