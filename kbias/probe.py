@@ -3,10 +3,14 @@
 A bench deck calls this from its .control block, in its run folder, on the netlist that sign-off is
 simulating (cells.spice, schematic or extracted, where devices are renumbered) and the top level:
 
-    shell python3 $ROOT/kbias/probe.py $ROOT GROUPS PARAMS PREFIX
-    source PREFIX.save.ngs      (before the analysis: saves the node voltages and the devices' values)
-    ... analysis ...
-    source PREFIX.dump.ngs      (after it: wrdata PREFIX.txt with one column pair per device value)
+    shell python3 $ROOT/kbias/probe.py $ROOT GROUPS PARAMS PREFIX [ANALYSIS ...]
+    source PREFIX.save.ngs      (saves the node voltages and the devices' values; with ANALYSIS, runs it)
+    source PREFIX.dump.ngs      (after the analysis: wrdata PREFIX.txt, one column (pair) per device value)
+
+A `save` of device values made in a sourced script holds only for an analysis run in that same script:
+an analysis run after `source` returns records no device value per point, and the dump then writes the
+value at the analysis's last point on every row. So give the analysis (e.g. `dc vrs 1.2 3.4 0.02`, or
+`op`) as the trailing arguments: PREFIX.save.ngs then runs it right after its `save`.
 
 GROUPS is a comma list of the groups below (shell patterns such as 'snk*_mb' allowed); PARAMS a comma list of BSIM values (id, vds, vdsat).
 PREFIX.json lists each column's group, device path and value, so that a post script reads the
@@ -84,9 +88,17 @@ def groups(devices: list[Device]) -> dict[str, list[Device]]:
     return out
 
 
+def save_script(vecs: str, analysis: str = "") -> str:
+    """The text of PREFIX.save.ngs: the save line, then the analysis (if any) under the same script."""
+    text = f"*ng_script\nsave all {vecs}\n"
+    if analysis.strip():
+        text += analysis.strip() + "\n"
+    return text
+
+
 def write_probes(root: Path, cells: Path, group_names: list[str], params: list[str],
-                 prefix: str) -> list[dict]:
-    """Write PREFIX.save.ngs, PREFIX.dump.ngs and PREFIX.json; return the column list."""
+                 prefix: str, analysis: str = "") -> list[dict]:
+    """Write PREFIX.save.ngs (with the analysis, if given), PREFIX.dump.ngs and PREFIX.json."""
     devices = flatten([cells, root / "ip" / "kunzite_bias.spice"], TOP_LINE)
     found = groups(devices)
     cols = []
@@ -101,7 +113,7 @@ def write_probes(root: Path, cells: Path, group_names: list[str], params: list[s
             for prm in params:
                 cols.append({"group": g, "device": dev.path, "param": prm, "vector": dev.op(prm)})
     vecs = " ".join(c["vector"] for c in cols)
-    Path(f"{prefix}.save.ngs").write_text(f"*ng_script\nsave all {vecs}\n")
+    Path(f"{prefix}.save.ngs").write_text(save_script(vecs, analysis))
     Path(f"{prefix}.dump.ngs").write_text(f"*ng_script\nwrdata {prefix}.txt {vecs}\n")
     Path(f"{prefix}.json").write_text(json.dumps(cols, indent=1))
     return cols
@@ -140,12 +152,14 @@ def group_margin(cols, values, group: str):
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 5:
+    if len(argv) < 5:
         print(__doc__, file=sys.stderr)
         return 2
     root, group_list, param_list, prefix = Path(argv[1]), argv[2], argv[3], argv[4]
+    analysis = " ".join(argv[5:])
     try:
-        write_probes(root, Path("cells.spice"), group_list.split(","), param_list.split(","), prefix)
+        write_probes(root, Path("cells.spice"), group_list.split(","), param_list.split(","), prefix,
+                     analysis)
     except MeasureError as exc:
         print(f"probe: {exc}", file=sys.stderr)
         return 1
