@@ -51,6 +51,10 @@ def split_by_supply(sweep: np.ndarray, iref: np.ndarray) -> list[tuple[float, np
         if k == len(vdd) or abs(vdd[k] - vdd[start]) > VDD_TOL:
             out.append((float(vdd[start]), sweep[start:k], iref[start:k]))
             start = k
+    ref_at = [float(r[0, 1]) for _, _, r in out]
+    if len(out) > 1 and len(set(ref_at)) == 1:
+        raise MeasureError("the reference current is the same to the last digit at every supply value:"
+                           " device values were not recorded per point")
     vals = [v for v, _, _ in out]
     if len(set(np.round(vals, 3))) != len(vals):
         raise MeasureError(f"supply values repeat in the sweep: {vals}")

@@ -1,0 +1,78 @@
+"""Figures of one sample of the match bench (benches/match.spice), from the files in $SIGNOFF_DIR.
+
+sinkK, srcK   output K's current at exactly 0.9 V on its pin over the reference branch's current (MN1's
+              drain current) at the same sweep point; the designed ratio is 1. Sign-off takes sigma/mean
+              of each over the fixed-seed samples.
+iref_ua       the reference branch's current at the first sink's 0.9 V point, for the reader.
+
+No figure is printed unless, in this sample, the reference branch and every output carry more than half
+their 5 uA design value at the 0.9 V point, and each sweep brackets 0.9 V on every pin.
+"""
+from __future__ import annotations
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from kbias.measure import MeasureError, interp_at, read_table  # noqa: E402
+
+I_DESIGN = 5e-6
+V_EDGE = 0.9
+N_SINK, N_SRC = 8, 4
+
+
+def ratios(sweep: np.ndarray, iref: np.ndarray, n: int, tag: str,
+           v_edge: float = V_EDGE) -> dict[str, tuple[float, float]]:
+    """Per output, (I at v_edge, I_ref at the same point).
+
+    sweep: rows [rail, v(pin0), i(pin0), ...]; iref: rows [rail, I_ref] at the same points.
+    """
+    if sweep.shape[1] != 1 + 2 * n:
+        raise MeasureError(f"sweep table has {sweep.shape[1]} columns, want {1 + 2 * n}")
+    if iref.shape[1] != 2:
+        raise MeasureError(f"reference table has {iref.shape[1]} columns, want 2")
+    if iref.shape[0] != sweep.shape[0] or not np.allclose(iref[:, 0], sweep[:, 0]):
+        raise MeasureError("reference-current table does not share the sweep's points")
+    out = {}
+    for k in range(n):
+        v, i = sweep[:, 1 + 2 * k], np.abs(sweep[:, 2 + 2 * k])
+        i_at = interp_at(v, i, v_edge)
+        r_at = interp_at(v, np.abs(iref[:, 1]), v_edge)
+        if r_at < 0.5 * I_DESIGN:
+            raise MeasureError(f"reference branch carries {r_at * 1e6:.3g} uA: the macro does not conduct")
+        if i_at < 0.5 * I_DESIGN:
+            raise MeasureError(f"{tag}{k} carries {i_at * 1e6:.3g} uA at {v_edge} V: not conducting")
+        out[f"{tag}{k}"] = (i_at, r_at)
+    return out
+
+
+def figures(run: Path) -> dict[str, float]:
+    snk = read_table(run / "match_snk.txt", ncols=1 + 2 * N_SINK)
+    src = read_table(run / "match_src.txt", ncols=1 + 2 * N_SRC)
+    ref_snk = read_table(run / "match_ref_snk.txt", ncols=2)
+    ref_src = read_table(run / "match_ref_src.txt", ncols=2)
+    at = ratios(snk, ref_snk, N_SINK, "sink")
+    at.update(ratios(src, ref_src, N_SRC, "src"))
+    out = {name: i / r for name, (i, r) in at.items()}
+    out["iref_ua"] = at["sink0"][1] * 1e6
+    return out
+
+
+def main() -> int:
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figs = figures(run)
+    except MeasureError as exc:
+        print(f"match: no figure: {exc}")
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,152 @@
+"""Figures of the ripple bench (benches/ripple.spice), from the files that the deck wrote in $SIGNOFF_DIR.
+
+`python3 benches/ripple.py trim` (called from the deck, in the run folder) reads the two DC rail sweeps and
+writes ripple_trim.ngs, which puts every pin at 0.9 V for the operating point.
+
+`python3 benches/ripple.py` (the post script) prints:
+worst_pct     worst output over 10 kHz .. 10 MHz: |i_ac| / I_dc in %, for 50 mV (amplitude) on the supply,
+              I_dc the output's current at the operating point with its pin at 0.9 V
+worst_out     index of the worst output (0..7 the sinks isnk0..7, 8..11 the sources isrc0..3)
+worst_mhz     the frequency at which it is worst, in MHz
+isnkK_pct, isrcK_pct   each output's worst over frequency, for the reader
+csnk_ff       largest effective sink pin capacitance at the top frequency, Im(i / v_pin) / (2 pi f), in fF
+              (the DR-6 budget is 20 fF); a reading of the simulation, for the reader
+
+No figure is printed unless the macro conducts: the reference branch's current (MN1's drain current) at
+the operating point exceeds half its 5 uA design value, every output's DC current does too, and every pin
+sits within 2 mV of 0.9 V.
+"""
+from __future__ import annotations
+
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from kbias.measure import MeasureError, interp_at, read_table, worst  # noqa: E402
+
+I_DESIGN = 5e-6
+V_EDGE = 0.9
+V_TOL = 2e-3
+RIPPLE_V = 0.05
+F_LO, F_HI = 1e4, 1e7
+N_SINK, N_SRC = 8, 4
+N_OUT = N_SINK + N_SRC
+
+
+def output_names() -> list[str]:
+    return [f"isnk{k}" for k in range(N_SINK)] + [f"isrc{k}" for k in range(N_SRC)]
+
+
+# ------------------------------------------------------------------ trim
+
+def rails_at_edge(sweep: np.ndarray, n: int, v_edge: float = V_EDGE) -> list[float]:
+    """Per pin, the swept rail value at which the pin sits at v_edge (rows [rail, v(pin0), v(pin1), ...])."""
+    if sweep.shape[1] != 1 + n:
+        raise MeasureError(f"rail sweep has {sweep.shape[1]} columns, want {1 + n}")
+    return [interp_at(sweep[:, 1 + k], sweep[:, 0], v_edge) for k in range(n)]
+
+
+def trim_script(snk_rails: list[float], src_rails: list[float]) -> str:
+    """ngspice lines that put every pin at its rail: the common rails at the mean, each ammeter the rest.
+
+    vmsK sits between the common sink rail and load K's rail (V = rails - rsK), vmrK between load K's
+    rail and the common source rail (V = rrK - railr).
+    """
+    ms, mr = float(np.mean(snk_rails)), float(np.mean(src_rails))
+    lines = ["*ng_script", f"alter vrs dc = {ms:.9g}", f"alter vrr dc = {mr:.9g}"]
+    lines += [f"alter vms{k} dc = {ms - x:.9g}" for k, x in enumerate(snk_rails)]
+    lines += [f"alter vmr{k} dc = {x - mr:.9g}" for k, x in enumerate(src_rails)]
+    return "\n".join(lines) + "\n"
+
+
+def trim(run: Path) -> None:
+    snk = read_table(run / "ripple_snk.txt", ncols=1 + N_SINK)
+    src = read_table(run / "ripple_src.txt", ncols=1 + N_SRC)
+    text = trim_script(rails_at_edge(snk, N_SINK), rails_at_edge(src, N_SRC))
+    (run / "ripple_trim.ngs").write_text(text)
+
+
+# ------------------------------------------------------------------ figures
+
+def dc_point(op: np.ndarray, iref: float) -> np.ndarray:
+    """Each output's DC current at the operating point; checks conduction and the pins at 0.9 V.
+
+    op: one row [scale, v(pin0), i(pin0), ...] for the twelve outputs.
+    """
+    names = output_names()
+    if op.shape != (1, 1 + 2 * N_OUT):
+        raise MeasureError(f"operating point table is {op.shape}, want (1, {1 + 2 * N_OUT})")
+    if not abs(iref) > 0.5 * I_DESIGN:
+        raise MeasureError(f"reference branch carries {abs(iref) * 1e6:.3g} uA: the macro does not conduct")
+    row = op[0]
+    idc = np.abs(row[2::2])
+    for k, nm in enumerate(names):
+        v = row[1 + 2 * k]
+        if abs(v - V_EDGE) > V_TOL:
+            raise MeasureError(f"{nm} sits at {v:.4f} V at the operating point, not {V_EDGE} V")
+        if idc[k] < 0.5 * I_DESIGN:
+            raise MeasureError(f"{nm} carries {idc[k] * 1e6:.3g} uA at the operating point: not conducting")
+    return idc
+
+
+def ac_response(ac: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Frequency, complex pin voltages and complex currents (columns: f, then re/im of v(pin), i(pin))."""
+    if ac.shape[1] != 1 + 4 * N_OUT:
+        raise MeasureError(f"ac table has {ac.shape[1]} columns, want {1 + 4 * N_OUT}")
+    f = ac[:, 0]
+    if f.size < 2 or not np.all(np.diff(f) > 0):
+        raise MeasureError("ac frequencies are not increasing")
+    if not (math.isclose(f[0], F_LO, rel_tol=1e-6) and math.isclose(f[-1], F_HI, rel_tol=1e-6)):
+        raise MeasureError(f"ac runs {f[0]:g} .. {f[-1]:g} Hz, want {F_LO:g} .. {F_HI:g}")
+    v = ac[:, 1::4] + 1j * ac[:, 2::4]
+    i = ac[:, 3::4] + 1j * ac[:, 4::4]
+    return f, v, i
+
+
+def figures(run: Path) -> dict[str, float]:
+    names = output_names()
+    op = read_table(run / "ripple_op.txt", ncols=1 + 2 * N_OUT)
+    ref = read_table(run / "ripple_ref.txt", ncols=2)
+    if ref.shape[0] != 1:
+        raise MeasureError(f"reference table has {ref.shape[0]} rows, want 1 (one operating point)")
+    idc = dc_point(op, ref[0, 1])
+    f, v, i = ac_response(read_table(run / "ripple_ac.txt", ncols=1 + 4 * N_OUT))
+    pct = np.abs(i) / idc[None, :] * 100.0
+    per_out = {nm: float(np.max(pct[:, k])) for k, nm in enumerate(names)}
+    name, value = worst(per_out)
+    k = names.index(name)
+    out = {f"{nm}_pct": per_out[nm] for nm in names}
+    out["worst_out"] = float(k)
+    out["worst_mhz"] = float(f[int(np.argmax(pct[:, k]))]) / 1e6
+    ysnk = i[-1, :N_SINK] / v[-1, :N_SINK]
+    out["csnk_ff"] = float(np.max(ysnk.imag)) / (2 * math.pi * f[-1]) * 1e15
+    out["worst_pct"] = value
+    return out
+
+
+def main(argv: list[str]) -> int:
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    if len(argv) > 1 and argv[1] == "trim":
+        try:
+            trim(run)
+        except MeasureError as exc:
+            print(f"ripple trim: {exc}", file=sys.stderr)
+            return 1
+        return 0
+    try:
+        figs = figures(run)
+    except MeasureError as exc:
+        print(f"ripple: no figure: {exc}")
+        return 1
+    for nm, value in figs.items():
+        print(f"{nm} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

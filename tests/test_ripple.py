@@ -1,0 +1,125 @@
+"""Known-answer tests of the ripple bench's post script (benches/ripple.py)."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benchmod import load
+from kbias.measure import MeasureError
+
+ripple = load("ripple")
+CASES = Path(__file__).parent / "cases"
+F = np.logspace(4, 7, 61)
+N = 12
+
+
+def write_run(tmp: Path, amp=None, idc=5e-6, iref=5e-6, pins=0.9, c_snk=0.0, v_pin=0.05, f=F):
+    """An operating point and an AC table. amp[k](f): output k's |i| as a fraction of its DC current."""
+    op = [1.8]
+    for k in range(N):
+        op += [pins if np.isscalar(pins) else pins[k], -idc if k < 8 else idc]
+    np.savetxt(tmp / "ripple_op.txt", np.array([op]))
+    np.savetxt(tmp / "ripple_ref.txt", np.array([[1.8, iref]]))
+    cols = [f]
+    for k in range(N):
+        a = amp[k](f) if amp else 0.001 * np.ones_like(f)
+        v = v_pin * np.ones_like(f) + 0j
+        i = a * idc + 0j
+        if k < 8:
+            i = i + 1j * 2 * math.pi * f * c_snk * v
+        cols += [v.real, v.imag, i.real, i.imag]
+    np.savetxt(tmp / "ripple_ac.txt", np.column_stack(cols))
+
+
+def flat(x):
+    return lambda f: x * np.ones_like(f)
+
+
+def peak(x, at):
+    return lambda f: np.where(np.isclose(f, at), x, 0.002)
+
+
+def test_known_answer_and_worst_frequency(tmp_path):
+    amp = [flat(0.004)] * N
+    amp[3] = peak(0.02, 1e6)        # isnk3: 2% at 1 MHz
+    write_run(tmp_path, amp)
+    f = ripple.figures(tmp_path)
+    assert f["worst_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert f["worst_out"] == 3
+    assert f["worst_mhz"] == pytest.approx(1.0, rel=1e-9)
+    assert f["isrc0_pct"] == pytest.approx(0.4, rel=1e-9)
+
+
+def test_worst_in_both_orders(tmp_path):
+    amp = [flat(0.004)] * N
+    amp[2], amp[10] = peak(0.02, 1e7), peak(0.025, 1e5)
+    write_run(tmp_path, amp)
+    f = ripple.figures(tmp_path)
+    assert (f["worst_out"], f["worst_pct"], f["worst_mhz"]) == (10, pytest.approx(2.5), pytest.approx(0.1))
+    amp[2], amp[10] = peak(0.025, 1e5), peak(0.02, 1e7)
+    write_run(tmp_path, amp)
+    f = ripple.figures(tmp_path)
+    assert (f["worst_out"], f["worst_pct"], f["worst_mhz"]) == (2, pytest.approx(2.5), pytest.approx(0.1))
+
+
+def test_pin_capacitance_reading(tmp_path):
+    # 15 fF on a sink pin that moves by 50 mV: 47 nA at 10 MHz, 0.94% of 5 uA
+    write_run(tmp_path, [flat(0.0)] * N, c_snk=15e-15)
+    f = ripple.figures(tmp_path)
+    assert f["csnk_ff"] == pytest.approx(15.0, rel=1e-6)
+    assert f["worst_pct"] == pytest.approx(2 * math.pi * 1e7 * 15e-15 * 0.05 / 5e-6 * 100, rel=1e-6)
+    assert f["worst_mhz"] == pytest.approx(10.0)
+
+
+def test_refuses_no_conduction_and_pins_off_0v9(tmp_path):
+    write_run(tmp_path, iref=1e-6)
+    with pytest.raises(MeasureError, match="does not conduct"):
+        ripple.figures(tmp_path)
+    write_run(tmp_path, idc=2e-6)
+    with pytest.raises(MeasureError, match="not conducting"):
+        ripple.figures(tmp_path)
+    pins = [0.9] * N
+    pins[7] = 0.905
+    write_run(tmp_path, pins=pins)
+    with pytest.raises(MeasureError, match="isnk7"):
+        ripple.figures(tmp_path)
+
+
+def test_refuses_a_short_frequency_range(tmp_path):
+    write_run(tmp_path, f=np.logspace(4, 6, 41))
+    with pytest.raises(MeasureError, match="Hz"):
+        ripple.figures(tmp_path)
+
+
+def test_trim_puts_each_pin_on_its_rail(tmp_path):
+    rail = np.arange(-0.4, 1.0 + 1e-9, 0.1)
+    # sink pin k = rail + 0.65 + 0.01 k  -> pin at 0.9 V at rail 0.25 - 0.01 k
+    snk = np.column_stack([rail] + [rail + 0.65 + 0.01 * k for k in range(8)])
+    xs = ripple.rails_at_edge(snk, 8)
+    assert xs == pytest.approx([0.25 - 0.01 * k for k in range(8)], abs=1e-12)
+    text = ripple.trim_script(xs, [0.2, 0.3, 0.25, 0.25])
+    lines = dict(ln.split(" dc = ") for ln in text.splitlines()[1:])
+    assert float(lines["alter vrs"]) == pytest.approx(0.215)
+    assert float(lines["alter vms0"]) == pytest.approx(-0.035)   # rails - rs0 = mean - x0
+    assert float(lines["alter vms7"]) == pytest.approx(0.035)
+    assert float(lines["alter vrr"]) == pytest.approx(0.25)
+    assert float(lines["alter vmr0"]) == pytest.approx(-0.05)    # rr0 - railr = x0 - mean
+    assert float(lines["alter vmr1"]) == pytest.approx(0.05)
+    with pytest.raises(MeasureError, match="bracket"):
+        ripple.rails_at_edge(np.column_stack([rail] + [rail + 2.0] * 8), 8)
+
+
+def test_missing_and_garbled_input(tmp_path, capsys, monkeypatch):
+    with pytest.raises(MeasureError, match="no such file"):
+        ripple.figures(tmp_path)
+    write_run(tmp_path)
+    (tmp_path / "ripple_ac.txt").write_text((CASES / "table_nan.txt").read_text())
+    with pytest.raises(MeasureError):
+        ripple.figures(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert ripple.main(["ripple.py"]) == 1
+    assert ripple.main(["ripple.py", "trim"]) == 1
+    out = capsys.readouterr().out
+    assert "no figure" in out and "worst_pct" not in out
+    assert not (tmp_path / "ripple_trim.ngs").exists()
