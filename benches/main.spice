@@ -51,12 +51,14 @@ set num_threads=1
 set wr_singlescale
 shell python3 $ROOT/kbias/probe.py $ROOT ref id main_ref
 source main_ref.save.ngs
+save all $main_ref_save
 tran 20n 40u
 wrdata main_tran.txt i(vsup) v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7) v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
 dc vrs 1.2 3.4 0.02
 wrdata main_snk.txt v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7)
 source main_ref.dump.ngs
 shell mv main_ref.txt main_ref_snk.txt
+save all $main_ref_save
 dc vrr -0.6 1.2 0.02
 wrdata main_src.txt v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
 source main_ref.dump.ngs

@@ -4,11 +4,18 @@ A bench deck calls this from its .control block, in its run folder, on the netli
 simulating (cells.spice, schematic or extracted, where devices are renumbered) and the top level:
 
     shell python3 $ROOT/kbias/probe.py $ROOT GROUPS PARAMS PREFIX
-    source PREFIX.save.ngs      (before the analysis: saves the node voltages and the devices' values)
+    source PREFIX.save.ngs      (sets the variable PREFIX_save to the list of the devices' vectors)
+    save all $PREFIX_save       (before the analysis, in the deck itself: saves the node voltages and
+                                 the devices' values; a `save` inside a sourced script is lost when
+                                 the script ends, and the device vectors then hold the last point only;
+                                 sourcing any script resets the save list: repeat this line before each
+                                 analysis)
     ... analysis ...
     source PREFIX.dump.ngs      (after it: wrdata PREFIX.txt with one column pair per device value)
 
-GROUPS is a comma list of the groups below (shell patterns such as 'snk*_mb' allowed); PARAMS a comma list of BSIM values (id, vds, vdsat).
+GROUPS is a list of the groups below (shell patterns such as 'snk*_mb' allowed); PARAMS a list of BSIM values
+(id, vds, vdsat). Either list is joined by '+' ('snk*_mb+snk*_md'; ngspice's shell command turns commas into
+spaces) or, from a shell, by commas.
 PREFIX.json lists each column's group, device path and value, so that a post script reads the
 table by name (see read_dump). A group that finds no device is an error: the bench fails.
 """
@@ -101,7 +108,8 @@ def write_probes(root: Path, cells: Path, group_names: list[str], params: list[s
             for prm in params:
                 cols.append({"group": g, "device": dev.path, "param": prm, "vector": dev.op(prm)})
     vecs = " ".join(c["vector"] for c in cols)
-    Path(f"{prefix}.save.ngs").write_text(f"*ng_script\nsave all {vecs}\n")
+    var = f"{Path(prefix).name}_save"
+    Path(f"{prefix}.save.ngs").write_text(f"*ng_script\nset {var} = ( {vecs} )\n")
     Path(f"{prefix}.dump.ngs").write_text(f"*ng_script\nwrdata {prefix}.txt {vecs}\n")
     Path(f"{prefix}.json").write_text(json.dumps(cols, indent=1))
     return cols
@@ -139,13 +147,21 @@ def group_margin(cols, values, group: str):
     return out
 
 
+def split_list(text: str) -> list[str]:
+    """A command-line list joined by '+' or ','; an empty item is an error."""
+    items = text.replace("+", ",").split(",")
+    if any(not i for i in items):
+        raise MeasureError(f"empty item in the list {text!r}")
+    return items
+
+
 def main(argv: list[str]) -> int:
     if len(argv) != 5:
         print(__doc__, file=sys.stderr)
         return 2
     root, group_list, param_list, prefix = Path(argv[1]), argv[2], argv[3], argv[4]
     try:
-        write_probes(root, Path("cells.spice"), group_list.split(","), param_list.split(","), prefix)
+        write_probes(root, Path("cells.spice"), split_list(group_list), split_list(param_list), prefix)
     except MeasureError as exc:
         print(f"probe: {exc}", file=sys.stderr)
         return 1

@@ -1,0 +1,130 @@
+"""Figures of the sat bench (benches/sat.spice), from the files that the deck wrote in $SIGNOFF_DIR.
+
+out_mv     least VDS - VDSAT (magnitudes) of any output device, each output's mirror MB and cascode MD in
+           both banks, over that output's compliance range (sinks 0.4 .. 1.4 V, sources 0 .. VDD - 0.4 V),
+           in mV
+mirror_mv  least VDS - VDSAT of the banks' mirror devices, inputs MA, MA_p and outputs MB, MB_p, over the
+           same ranges, in mV
+It also prints each group's own least margin (snkK_mb_mv, snkK_md_mv, snk_in_mb_mv, snk_in_md_mv, the
+same for src), for the reader; the input cascodes MC, MC_p are printed but enter neither figure.
+
+A device made of several units (a cascode's fingers) counts its worst unit. An output device's margin is
+read against its own pin's voltage, an input device's against the bank's first pin (all pins of a bank
+move together); each range's ends are interpolated at exactly the edge voltages, and a sweep that does
+not bracket them prints no figure. No figure is printed unless the reference branch (MN1) carries more
+than half its design current at every point of both sweeps.
+"""
+from __future__ import annotations
+
+import json
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from kbias.measure import MeasureError, least, min_over, read_table  # noqa: E402
+from kbias.probe import group_margin  # noqa: E402
+
+I_DESIGN = 5e-6
+SINK_LO, SINK_HI = 0.4, 1.4
+SRC_LO, SRC_HEADROOM = 0.0, 0.4
+N_SINK, N_SRC = 8, 4
+
+
+def read_columns(json_path: Path, txt_path: Path, scale: np.ndarray):
+    """Probe columns (PREFIX.json) and their values (one wrdata file, a scale column before each value).
+
+    Every scale column must equal the sweep's scale. Returns (cols, values[point, column])."""
+    try:
+        cols = json.loads(Path(json_path).read_text())
+    except (OSError, ValueError) as exc:
+        raise MeasureError(f"{json_path}: {exc}") from exc
+    if not isinstance(cols, list) or not cols:
+        raise MeasureError(f"{json_path}: no probe columns")
+    tab = read_table(txt_path, ncols=2 * len(cols))
+    if tab.shape[0] != scale.size or not np.allclose(tab[:, 0::2], scale[:, None]):
+        raise MeasureError(f"{txt_path}: its points are not the sweep's")
+    return cols, tab[:, 1::2]
+
+
+def check_conducts(iref: np.ndarray, scale: np.ndarray, what: str) -> None:
+    """Raise unless the reference branch carries more than half its design current at every point."""
+    if iref.shape[0] != scale.size or not np.allclose(iref[:, 0], scale):
+        raise MeasureError(f"{what}: reference-current table does not share the sweep's points")
+    low = np.abs(iref[:, 1]).min()
+    if low < 0.5 * I_DESIGN:
+        raise MeasureError(
+            f"{what}: the reference branch carries {low * 1e6:.3g} uA at some sweep point, below half "
+            f"of {I_DESIGN * 1e6:g} uA: the macro does not conduct")
+
+
+def bank_margins(pins: np.ndarray, cols, values, tag: str, n: int, lo: float, hi: float):
+    """Least margin (V) of each group of one bank over its range.
+
+    pins: rows of [scale, v(vdd), v(pin0), ..., v(pin n-1)]. Returns {group: margin}."""
+    if pins.shape[1] != 2 + n:
+        raise MeasureError(f"{tag} pin table has {pins.shape[1]} columns, want {2 + n}")
+    out = {}
+    for grp in (f"{tag}_in_mb", f"{tag}_in_md"):
+        out[grp] = min_over(pins[:, 2], group_margin(cols, values, grp), lo, hi)
+    for k in range(n):
+        for part in ("mb", "md"):
+            grp = f"{tag}{k}_{part}"
+            out[grp] = min_over(pins[:, 2 + k], group_margin(cols, values, grp), lo, hi)
+    return out
+
+
+def supply(pins: np.ndarray) -> float:
+    v = pins[:, 1]
+    if np.ptp(v) > 1e-6:
+        raise MeasureError(f"v(vdd) moves by {np.ptp(v):.3g} V during the sweep")
+    if not 1.0 < v[0] < 2.5:
+        raise MeasureError(f"v(vdd) = {v[0]:g} V is not a supply of this macro")
+    return float(v[0])
+
+
+def pick(margins: dict[str, float]) -> dict[str, float]:
+    """The two figures (V) from every group's least margin."""
+    out_dev = {g: m for g, m in margins.items() if "_in_" not in g}
+    mirror = {g: m for g, m in margins.items() if g.endswith("_mb")}
+    if not out_dev or not mirror:
+        raise MeasureError("no output or mirror device margins")
+    return {"out": least(out_dev)[1], "mirror": least(mirror)[1]}
+
+
+def figures(run: Path) -> dict[str, float]:
+    snk = read_table(run / "sat_snk.txt", ncols=2 + N_SINK)
+    src = read_table(run / "sat_src.txt", ncols=2 + N_SRC)
+    check_conducts(read_table(run / "sat_ref_snk.txt", ncols=2), snk[:, 0], "sink sweep")
+    check_conducts(read_table(run / "sat_ref_src.txt", ncols=2), src[:, 0], "source sweep")
+    vdd = supply(src)
+    if abs(supply(snk) - vdd) > 1e-6:
+        raise MeasureError("the two sweeps ran at different supplies")
+    cs, vs = read_columns(run / "sat_dev.json", run / "sat_dev_snk.txt", snk[:, 0])
+    cr, vr = read_columns(run / "sat_dev.json", run / "sat_dev_src.txt", src[:, 0])
+    margins = bank_margins(snk, cs, vs, "snk", N_SINK, SINK_LO, SINK_HI)
+    margins |= bank_margins(src, cr, vr, "src", N_SRC, SRC_LO, vdd - SRC_HEADROOM)
+    figs = pick(margins)
+    out = {f"{g}_mv": m * 1e3 for g, m in margins.items()}
+    out["out_mv"] = figs["out"] * 1e3
+    out["mirror_mv"] = figs["mirror"] * 1e3
+    return out
+
+
+def main() -> int:
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        figs = figures(run)
+    except MeasureError as exc:
+        print(f"sat: no figure: {exc}")
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
