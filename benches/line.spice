@@ -56,15 +56,17 @@ xlr3 rr3 isrc3 kb_load_src
 .control
 set num_threads=1
 set wr_singlescale
-* the probe's script runs each sweep itself: device values are recorded per point only under the save
-* of the script that runs the analysis (kbias/probe.py)
-shell python3 $ROOT/kbias/probe.py $ROOT ref id line_ref dc vrs -0.4 1.0 0.1 vsup 1.62 1.98 0.06
+* device values are recorded per point only under a save made in the deck itself, before each analysis
+* (kbias/probe.py)
+shell python3 $ROOT/kbias/probe.py $ROOT ref id line_ref
 source line_ref.save.ngs
+save all $line_ref_save
+dc vrs -0.4 1.0 0.1 vsup 1.62 1.98 0.06
 wrdata line_snk.txt v(vdd) v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7)
 source line_ref.dump.ngs
 shell mv line_ref.txt line_ref_snk.txt
-shell python3 $ROOT/kbias/probe.py $ROOT ref id line_ref dc vrr -0.3 0.8 0.1 vsup 1.62 1.98 0.06
-source line_ref.save.ngs
+save all $line_ref_save
+dc vrr -0.3 0.8 0.1 vsup 1.62 1.98 0.06
 wrdata line_src.txt v(vdd) v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
 source line_ref.dump.ngs
 shell mv line_ref.txt line_ref_src.txt

@@ -50,14 +50,17 @@ xlr3 rr3 isrc3 kb_load_src
 .control
 set num_threads=1
 set wr_singlescale
-* the probe's script runs each sweep under its own save (device values per point: kbias/probe.py)
-shell python3 $ROOT/kbias/probe.py $ROOT ref id match_ref dc vrs -0.1 0.6 0.05
+* device values are recorded per point only under a save made in the deck itself, before each analysis
+* (kbias/probe.py)
+shell python3 $ROOT/kbias/probe.py $ROOT ref id match_ref
 source match_ref.save.ngs
+save all $match_ref_save
+dc vrs -0.1 0.6 0.05
 wrdata match_snk.txt v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7)
 source match_ref.dump.ngs
 shell mv match_ref.txt match_ref_snk.txt
-shell python3 $ROOT/kbias/probe.py $ROOT ref id match_ref dc vrr 0 0.5 0.05
-source match_ref.save.ngs
+save all $match_ref_save
+dc vrr 0 0.5 0.05
 wrdata match_src.txt v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
 source match_ref.dump.ngs
 shell mv match_ref.txt match_ref_src.txt

@@ -60,8 +60,10 @@ dc vrr -0.3 0.8 0.1
 wrdata ripple_src.txt v(isrc0) v(isrc1) v(isrc2) v(isrc3)
 shell python3 $ROOT/benches/ripple.py trim
 source ripple_trim.ngs
-shell python3 $ROOT/kbias/probe.py $ROOT ref id ripple_ref op
+shell python3 $ROOT/kbias/probe.py $ROOT ref id ripple_ref
 source ripple_ref.save.ngs
+save all $ripple_ref_save
+op
 wrdata ripple_op.txt v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7) v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
 source ripple_ref.dump.ngs
 ac dec 20 10k 10meg

@@ -104,6 +104,6 @@ def test_write_probes_pattern_must_match(tmp_path, monkeypatch):
     cols = probe.write_probes(ROOT, cells, ["ref", "snk*_mb"], ["id"], "pp")
     groups = {c["group"] for c in cols}
     assert groups == {"ref", "snk_in_mb"} | {f"snk{k}_mb" for k in range(8)}
-    assert (tmp_path / "pp.save.ngs").read_text().startswith("*ng_script\nsave all ")
+    assert (tmp_path / "pp.save.ngs").read_text().startswith("*ng_script\nset pp_save = ( ")
     with pytest.raises(MeasureError, match="no probe group"):
         probe.write_probes(ROOT, cells, ["nothing*"], ["id"], "pp")
