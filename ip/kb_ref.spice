@@ -65,11 +65,14 @@ XMPL1 l1m pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=12
 XMPLC1 nbs vkp l1m vdd kb_ref_pcas
 XMPL2 l2m pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPLC2 vkn vkp l2m vdd kb_ref_pcas
-* --- PD: inner midpoints pulled to their off rail (no node floats); off in operation
+* --- PD: inner midpoints pulled to vss (no node floats); off in operation (VGS 0, pA)
+* The PMOS midpoints go to vss, not vdd: their lvt cascodes' drains (nb, nbs, vkn) are at vss in PD, and
+* an lvt cascode at VSG = 0 with VDD across it leaks about 75 nA a finger at ff_hot (0.4 uA a cascode);
+* with the midpoint at vss it has no VSD, and the path from vdd is the pfet_01v8 unit's leakage (fA).
 XPD1 n2d pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPU1 p1m pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPU2 l1m pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPU3 l2m pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD2 p1m pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD3 l1m pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPD4 l2m pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * estimated wire loads of the inner nets
 Cw_n2d n2d vss 5f
 Cw_n2s n2s vss 5f
