@@ -14,8 +14,8 @@
 * at vdd and both injectors are on (stb low). Once the vkn leg carries more than MPU's current, st falls
 * to vss, stb rises to vdd, and both injectors sit at VGS = 0 with their gates at their own source
 * rail: off (startup_off).
-* In PD (pdn high, pdb low) MPU is off, MSW holds st at vss and INV holds stb at vdd: both injectors
-* off, no node floating.
+* In PD (pdn high) MPU's lowest device is off (its two upper ones hold pu1 and pu2 at vdd), MSW holds st
+* at vss and INV holds stb at vdd: both injectors off, no node floating (pd bench). pdb is not used here.
 .subckt kb_startup vdd vss pdn pdb nb pb vkn
 * MS: sense, one finger of MK (nfet W 1 L 1) on vkn: copies the vkn leg 1:1, so st falls once that leg
 * carries more than MPU's current (well under the 3.5 .. 7.5 uA that it carries once settled)
