@@ -1,0 +1,203 @@
+"""Start bench (benches/start.spice): probe and post script.
+
+probe mode (called by the deck, in the run folder, before the analyses):
+    python3 benches/start.py probe ROOT
+finds the start-up's injectors by their nets in the netlist being simulated (cells.spice, with
+ROOT/ip/kunzite_bias.spice for the top level): MIN, the nfet with d = pb and s = vss, and MIP, the
+pfet with d = nb and s = vdd. It writes start.vars.ngs, which sets the deck's $probe (their drain
+currents), and start.json (the columns' names). The deck then writes start.op.txt (the conducting
+operating point) and start.tran.txt (the linearized transient).
+
+post mode (signoff's post, from the project's root, with SIGNOFF_DIR set):
+    python3 benches/start.py
+prints
+    ramp_us      time after the end of the supply ramp until every output stays within 2% of final (us)
+    wake_us      time after PD falls until every output stays within 2% of final (us)
+    inject_na    the start-up's injected current once settled: the sum of the injectors' |drain
+                 currents|, the larger of the last microsecond before PD rises and the last microsecond
+                 of the record (nA)
+    inject_on_ua the largest injected current in the 2 us after PD falls, while the loop is off (uA;
+                 for the reader: the start-up is sized for >= 2.5 uA)
+It prints no figure at all unless every output's current at the operating point is above I_MIN (half
+the 5 uA design value), every output is off (below 2% of it) by the end of the PD interval, and each
+final current, after the ramp and after the PD release, is within 2% of the operating point: a macro
+that fails to start, or stays dead after a PD cycle, gives no settling time.
+"""
+from __future__ import annotations
+
+import json
+import os
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from kbias.measure import MeasureError, find, flatten, read_table, read_values, settle_time  # noqa: E402
+from kbias.probe import PINS, TOP_LINE  # noqa: E402
+
+# The deck's timing (benches/start.spice): ramp end, PD rise, PD fall, end of record (s).
+T_RAMP_END = 10e-6
+T_PD_RISE = 60e-6
+T_PD_FALL = 100e-6
+T_END = 160e-6
+T_LAST = 1e-6         # the last stretch of a settled segment, over which the injection is read
+T_ON = 2e-6           # the stretch after PD falls over which the peak injection is read
+T_GUARD = 20e-9       # a stretch that ends at a PD edge stops this short of it (two samples)
+TOL = 0.02            # settling band, final-to-operating-point difference, and "off" in PD
+I_DESIGN = 5e-6
+I_MIN = 0.5 * I_DESIGN  # an output at or below this at the operating point is not conducting (A)
+PREFIX = "start"
+
+# The output currents, read by the bench's 0 V sources (sinks: vms0..7, sources: vmr0..3).
+METERS = [f"vms{k}" for k in range(8)] + [f"vmr{k}" for k in range(4)]
+
+
+def injectors(devices):
+    """The start-up's injectors: MIN (nfet, d = pb, s = vss) and MIP (pfet, d = nb, s = vdd).
+
+    Each must be found (a start-up with one of them missing is not the one this bench measures)."""
+    n = [d for d in find(devices, model="nfet", d="xdut.pb", s="0")]
+    p = [d for d in find(devices, model="pfet", d="xdut.nb", s="vdd")]
+    if not n:
+        raise MeasureError("no pb injector found (nfet with d = pb, s = vss)")
+    if not p:
+        raise MeasureError("no nb injector found (pfet with d = nb, s = vdd)")
+    return n + p
+
+
+def write_probe(root: Path, cells: Path, prefix: str = PREFIX) -> dict:
+    """Write PREFIX.vars.ngs (sets $probe) and PREFIX.json (the columns); return the columns."""
+    devices = flatten([cells, root / "ip" / "kunzite_bias.spice"], TOP_LINE)
+    inj = injectors(devices)
+    probe = [d.op("id") for d in inj]
+    cols = {"outputs": [f"i({m})" for m in METERS], "pins": PINS,
+            "nodes": ["v(pd)", "v(xdut.nb)", "v(xdut.pb)"],
+            "injector": probe, "injector_paths": [d.path for d in inj],
+            "probe": probe}
+    Path(f"{prefix}.vars.ngs").write_text("*ng_script\nset probe = ( " + " ".join(probe) + " )\n")
+    Path(f"{prefix}.json").write_text(json.dumps(cols, indent=1))
+    return cols
+
+
+def read_run(folder: Path, prefix: str = PREFIX):
+    """The columns, the operating point (dict) and the transient (time, {vector: values})."""
+    try:
+        cols = json.loads((folder / f"{prefix}.json").read_text())
+    except (OSError, ValueError) as exc:
+        raise MeasureError(f"{folder / (prefix + '.json')}: {exc}") from exc
+    for key in ("outputs", "nodes", "probe", "injector"):
+        if not isinstance(cols.get(key), list) or not cols[key]:
+            raise MeasureError(f"{prefix}.json: no {key!r} list")
+    op = read_values(folder / f"{prefix}.op.txt")
+    names = cols["outputs"] + cols["nodes"] + cols["probe"]
+    tab = read_table(folder / f"{prefix}.tran.txt", ncols=2 * len(names))
+    t = tab[:, 0]
+    if not np.allclose(tab[:, 0::2], t[:, None], rtol=0, atol=1e-15):
+        raise MeasureError(f"{prefix}.tran.txt: the time columns differ")
+    tran = {n: tab[:, 2 * k + 1] for k, n in enumerate(names)}
+    return cols, op, t, tran
+
+
+def _window(t, y, t0, t1):
+    """Samples with t0 <= t <= t1."""
+    k = (t >= t0) & (t <= t1)
+    if np.count_nonzero(k) < 2:
+        raise MeasureError(f"record holds no samples from {t0:g} to {t1:g} s")
+    return t[k], y[k]
+
+
+def figures(op: dict, t, outputs: dict, inject: dict) -> dict:
+    """ramp_us, wake_us, inject_na and inject_on_ua from the operating point and the transient.
+
+    op: output name -> current at the conducting operating point (A);
+    outputs: output name -> current against t (A); inject: injector column -> its drain current (A).
+    Raises MeasureError (no figure) if an output does not conduct at the operating point, if an output
+    is not off by the end of PD, if a final current after the ramp or after the PD release is more than
+    TOL off its operating point, or if an output has not settled by the end of its segment.
+    """
+    if not outputs:
+        raise MeasureError("no output currents")
+    if set(op) != set(outputs):
+        raise MeasureError(f"operating point and transient name different outputs: "
+                           f"{sorted(op)} / {sorted(outputs)}")
+    if not inject:
+        raise MeasureError("no injector current")
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2 or not np.all(np.diff(t) > 0):
+        raise MeasureError("transient time is not a strictly increasing record")
+    if not (t[0] <= 0.0 + 1e-12 and t[-1] >= T_END - 1e-12):
+        raise MeasureError(f"transient covers {t[0]:g} .. {t[-1]:g} s, not 0 .. {T_END:g} s")
+    t_ramp = []
+    t_wake = []
+    for name, i in outputs.items():
+        i = np.abs(np.asarray(i, dtype=float))
+        if i.shape != t.shape:
+            raise MeasureError(f"{name}: {i.size} samples against {t.size} times")
+        i_op = abs(float(op[name]))
+        if not i_op > I_MIN:
+            raise MeasureError(f"{name}: {i_op:g} A at the operating point, not above {I_MIN:g} A: "
+                               "the macro does not conduct")
+        _, ipd = _window(t, i, T_PD_FALL - T_LAST, T_PD_FALL - T_GUARD)
+        if np.max(ipd) > TOL * i_op:
+            raise MeasureError(f"{name}: {np.max(ipd):g} A at the end of PD, not below "
+                               f"{TOL:.0%} of {i_op:g} A: PD did not turn it off")
+        for label, t0, t1, acc in (("ramp", T_RAMP_END, T_PD_RISE - T_GUARD, t_ramp),
+                                   ("wake", T_PD_FALL, T_END, t_wake)):
+            tw, iw = _window(t, i, t0, t1)
+            final = float(iw[-1])
+            if abs(final - i_op) > TOL * i_op:
+                raise MeasureError(f"{name}: final current after the {label} is {final:g} A, "
+                                   f"more than {TOL:.0%} off the operating point {i_op:g} A")
+            acc.append(settle_time(tw, iw, t0, tol=TOL, final=final))
+    total = None
+    for name, i in inject.items():
+        i = np.abs(np.asarray(i, dtype=float))
+        if i.shape != t.shape:
+            raise MeasureError(f"{name}: {i.size} samples against {t.size} times")
+        if not np.all(np.isfinite(i)):
+            raise MeasureError(f"{name}: non-finite injector current")
+        total = i if total is None else total + i
+    settled = [float(np.max(_window(t, total, t1 - T_LAST, t1)[1]))
+               for t1 in (T_PD_RISE - T_GUARD, T_END)]
+    on = float(np.max(_window(t, total, T_PD_FALL, T_PD_FALL + T_ON)[1]))
+    return {"ramp_us": max(t_ramp) * 1e6, "wake_us": max(t_wake) * 1e6,
+            "inject_na": max(settled) * 1e9, "inject_on_ua": on * 1e6}
+
+
+def post(folder: Path) -> dict:
+    cols, op_all, t, tran = read_run(folder)
+    op = {}
+    for name in cols["outputs"]:
+        if name not in op_all:
+            raise MeasureError(f"start.op.txt has no {name}")
+        op[name] = op_all[name]
+    outputs = {n: tran[n] for n in cols["outputs"]}
+    inject = {n: tran[n] for n in cols["injector"]}
+    return figures(op, t, outputs, inject)
+
+
+def main(argv: list[str]) -> int:
+    try:
+        if len(argv) == 3 and argv[1] == "probe":
+            write_probe(Path(argv[2]), Path("cells.spice"))
+            return 0
+        if len(argv) != 1:
+            print(__doc__, file=sys.stderr)
+            return 2
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figs = post(Path(folder))
+    except MeasureError as exc:
+        print(f"start: no figure: {exc}")
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,220 @@
+"""Known-answer tests of the start bench's post script (benches/start.py)."""
+
+import importlib.util
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from kbias.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+_spec = importlib.util.spec_from_file_location("start_bench", ROOT / "benches" / "start.py")
+start = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(start)
+
+CELLS = ["kb_ref", "kb_vkn", "kb_sink", "kb_core", "kb_vkp", "kb_src", "kb_startup", "kb_pd"]
+I_OP = 5e-6
+DT = 10e-9
+T = np.round(np.arange(0.0, start.T_END + DT / 2, DT), 12)
+
+
+def wave(settle_ramp=None, settle_wake=None, i_op=I_OP, tau_wake=None, final_wake=None,
+         pd_level=0.0):
+    """An output current: zero until the ramp's end (or a step at settle_ramp after it), at i_op,
+    pd_level during PD, then a step back at settle_wake after PD falls (or an exponential rise)."""
+    y = np.zeros_like(T)
+    t_on = start.T_RAMP_END + (settle_ramp or 0.0)
+    y[T >= t_on] = i_op
+    y[(T >= start.T_PD_RISE) & (T < start.T_PD_FALL)] = pd_level
+    fin = i_op if final_wake is None else final_wake
+    after = T >= start.T_PD_FALL
+    if tau_wake is not None:
+        y[after] = fin * (1 - np.exp(-(T[after] - start.T_PD_FALL) / tau_wake))
+    else:
+        y[after] = 0.0
+        y[T >= start.T_PD_FALL + (settle_wake or 0.0)] = fin
+    return y
+
+
+def run(outputs, op=None, inject=None):
+    op = {n: I_OP for n in outputs} if op is None else op
+    inject = {"min": np.zeros_like(T), "mip": np.zeros_like(T)} if inject is None else inject
+    return start.figures(op, T, outputs, inject)
+
+
+# ------------------------------------------------------------------ known answers
+
+def test_already_settled_reads_zero():
+    f = run({"a": wave(), "b": wave()})
+    assert f["ramp_us"] == 0.0
+    assert f["wake_us"] == 0.0
+
+
+def test_step_reads_its_time():
+    f = run({"a": wave(settle_ramp=2e-6, settle_wake=3e-6)})
+    assert f["ramp_us"] == pytest.approx(2.0, abs=0.02)
+    assert f["wake_us"] == pytest.approx(3.0, abs=0.02)  # ramp and wake not swapped
+
+
+def test_exponential_settles_at_tau_ln50():
+    f = run({"a": wave(tau_wake=1e-6)})
+    assert f["wake_us"] == pytest.approx(np.log(50.0), rel=2e-3)  # 3.912 us
+
+
+def test_sign_of_the_current_does_not_matter():
+    f = run({"a": -wave(settle_wake=3e-6)}, op={"a": -I_OP})
+    assert f["wake_us"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_worst_output_in_both_orders():
+    slow, fast = wave(settle_wake=5e-6), wave(settle_wake=2e-6)
+    assert run({"a": slow, "b": fast})["wake_us"] == pytest.approx(5.0, abs=0.02)
+    assert run({"a": fast, "b": slow})["wake_us"] == pytest.approx(5.0, abs=0.02)
+    slow, fast = wave(settle_ramp=4e-6), wave(settle_ramp=1e-6)
+    assert run({"a": slow, "b": fast})["ramp_us"] == pytest.approx(4.0, abs=0.02)
+    assert run({"a": fast, "b": slow})["ramp_us"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_forced_injection_reads_5_na():
+    inj = {"min": np.full_like(T, 5e-9), "mip": np.zeros_like(T)}
+    assert run({"a": wave()}, inject=inj)["inject_na"] == pytest.approx(5.0, rel=1e-9)
+    # the injectors add, whatever their signs (a pfet's drain current reads negative)
+    inj = {"min": np.full_like(T, 3e-9), "mip": np.full_like(T, -2e-9)}
+    assert run({"a": wave()}, inject=inj)["inject_na"] == pytest.approx(5.0, rel=1e-9)
+
+
+def test_injection_worst_of_the_two_settled_stretches():
+    for late in (True, False):
+        i = np.zeros_like(T)
+        k = T > (start.T_END - 0.5e-6) if late else (T > start.T_PD_RISE - 0.5e-6) & (T <= start.T_PD_RISE)
+        i[k] = 7e-9
+        f = run({"a": wave()}, inject={"min": i, "mip": np.zeros_like(T)})
+        assert f["inject_na"] == pytest.approx(7.0, rel=1e-9)
+
+
+def test_injection_while_waking_is_not_the_settled_figure():
+    i = np.zeros_like(T)
+    i[(T >= start.T_PD_FALL) & (T < start.T_PD_FALL + 1e-6)] = 12e-6
+    f = run({"a": wave()}, inject={"min": i, "mip": np.zeros_like(T)})
+    assert f["inject_na"] == 0.0
+    assert f["inject_on_ua"] == pytest.approx(12.0, rel=1e-9)
+
+
+# ------------------------------------------------------------------ faults: no figure
+
+def test_dead_after_pd_gives_no_figure():
+    with pytest.raises(MeasureError, match="after the wake"):
+        run({"a": wave(), "b": wave(final_wake=0.0)})
+
+
+def test_wake_to_a_low_state_gives_no_figure():
+    with pytest.raises(MeasureError, match="after the wake"):
+        run({"a": wave(final_wake=0.9 * I_OP)})
+
+
+def test_failed_ramp_gives_no_figure():
+    y = wave()
+    y[(T >= start.T_RAMP_END) & (T < start.T_PD_RISE)] = 0.38e-6
+    with pytest.raises(MeasureError, match="after the ramp"):
+        run({"a": y})
+
+
+def test_dead_operating_point_gives_no_figure():
+    y = np.full_like(T, 0.38e-6)
+    y[(T >= start.T_PD_RISE) & (T < start.T_PD_FALL)] = 0.0
+    with pytest.raises(MeasureError, match="does not conduct"):
+        run({"a": y}, op={"a": 0.38e-6})
+    with pytest.raises(MeasureError, match="does not conduct"):
+        run({"a": wave(i_op=2.5e-6)}, op={"a": 2.5e-6})  # exactly half is not above half
+
+
+def test_pd_that_does_not_turn_off_gives_no_figure():
+    with pytest.raises(MeasureError, match="PD did not turn it off"):
+        run({"a": wave(pd_level=0.5 * I_OP)})
+
+
+def test_unsettled_at_the_end_gives_no_figure():
+    y = wave()
+    y[-1] = 1.1 * I_OP
+    with pytest.raises(MeasureError):
+        run({"a": y}, op={"a": 1.1 * I_OP})
+
+
+def test_mismatched_names_and_short_records_fail():
+    with pytest.raises(MeasureError, match="different outputs"):
+        run({"a": wave()}, op={"b": I_OP})
+    with pytest.raises(MeasureError, match="no injector"):
+        run({"a": wave()}, inject={})
+    with pytest.raises(MeasureError, match="covers"):
+        start.figures({"a": I_OP}, T[T < 150e-6], {"a": wave()[T < 150e-6]},
+                      {"min": np.zeros(np.count_nonzero(T < 150e-6))})
+
+
+# ------------------------------------------------------------------ files and probe
+
+def write_run(folder: Path, outputs: dict, inject: dict, op: dict):
+    cols = {"outputs": list(outputs), "nodes": ["v(pd)"], "probe": list(inject),
+            "injector": list(inject)}
+    (folder / "start.json").write_text(json.dumps(cols))
+    (folder / "start.op.txt").write_text("".join(f"{k} = {v:.6e}\n" for k, v in op.items()))
+    vecs = list(outputs.values()) + [np.zeros_like(T)] + list(inject.values())
+    tab = np.column_stack([c for v in vecs for c in (T, v)])
+    np.savetxt(folder / "start.tran.txt", tab, fmt="%.10e")
+
+
+def test_post_reads_the_run_folder(tmp_path):
+    write_run(tmp_path, {"i(vms0)": wave(settle_wake=3e-6), "i(vmr0)": -wave()},
+              {"@m.a[id]": np.full_like(T, 5e-9)}, {"i(vms0)": I_OP, "i(vmr0)": -I_OP})
+    f = start.post(tmp_path)
+    assert f["wake_us"] == pytest.approx(3.0, abs=0.02)
+    assert f["inject_na"] == pytest.approx(5.0, rel=1e-6)
+
+
+def test_post_fails_on_missing_or_garbled_files(tmp_path):
+    with pytest.raises(MeasureError):
+        start.post(tmp_path)
+    write_run(tmp_path, {"i(vms0)": wave()}, {"@m.a[id]": np.zeros_like(T)}, {"i(vms0)": I_OP})
+    (tmp_path / "start.op.txt").write_text("i(vms0) = garbage\n")
+    with pytest.raises(MeasureError):
+        start.post(tmp_path)
+    write_run(tmp_path, {"i(vms0)": wave()}, {"@m.a[id]": np.zeros_like(T)}, {"i(vms1)": I_OP})
+    with pytest.raises(MeasureError, match="no i\\(vms0\\)"):
+        start.post(tmp_path)
+    write_run(tmp_path, {"i(vms0)": wave()}, {"@m.a[id]": np.zeros_like(T)}, {"i(vms0)": I_OP})
+    lines = (tmp_path / "start.tran.txt").read_text().splitlines()
+    (tmp_path / "start.tran.txt").write_text("\n".join(lines[:-1] + ["1 2 3"]) + "\n")
+    with pytest.raises(MeasureError):
+        start.post(tmp_path)
+
+
+def test_main_without_folder_prints_no_figure(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert start.main(["start.py"]) == 1
+    assert "start: no figure" in capsys.readouterr().out
+
+
+def cells_file(tmp_path, replace=None):
+    text = []
+    for c in CELLS:
+        path = (replace or {}).get(c, ROOT / "ip" / f"{c}.spice")
+        text.append(Path(path).read_text())
+    out = tmp_path / "cells.spice"
+    out.write_text("\n".join(text))
+    return out
+
+
+def test_probe_finds_both_injectors(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cols = start.write_probe(ROOT, cells_file(tmp_path))
+    assert cols["injector_paths"] == ["xdut.xstart.xmin", "xdut.xstart.xmip"]
+    assert (tmp_path / "start.vars.ngs").read_text().startswith("*ng_script\nset probe = ( @m.")
+
+
+def test_probe_refuses_a_start_up_without_mip(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cells = cells_file(tmp_path, {"kb_startup": CASES / "kb_startup_no_mip.spice"})
+    with pytest.raises(MeasureError, match="no nb injector"):
+        start.write_probe(ROOT, cells)
