@@ -1,0 +1,148 @@
+"""PD bench (benches/pd.spice): probe and post script.
+
+probe mode (called by the deck, in the run folder, before the analyses):
+    python3 benches/pd.py probe ROOT
+lists every net inside the macro (every net of a kit device under xdut that is not one of the macro's
+ports) in the netlist being simulated (cells.spice, with ROOT/ip/kunzite_bias.spice for the top level),
+and writes pd.vars.ngs, which sets the deck's $nets, and pd.json (the nets, in the same order).
+
+post mode (signoff's post, from the project's root, with SIGNOFF_DIR set):
+    python3 benches/pd.py
+reads pd.hi.txt and pd.lo.txt (columns: v(vdd), i(vsup), then the nets) and prints
+    idd_na    supply current with PD high, the outputs at 0.9 V: the mean of |i(vsup)| over the last
+              T_LAST of each run, the larger of the two (nA)
+    float_mv  the largest difference of any listed net between the two runs, over their last T_LAST (mV)
+It prints no figure unless each run started from its state: every net within START_TOL of VDD at the
+first sample of the hi run, and within START_TOL of 0 V in the lo run (a net that the deck's .ic lines
+missed starts at 0 V in both, and its difference would read as zero).
+"""
+from __future__ import annotations
+
+import json
+import os
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+import numpy as np  # noqa: E402
+
+from kbias.measure import MeasureError, flatten, read_table  # noqa: E402
+from kbias.probe import TOP_LINE  # noqa: E402
+
+T_END = 20e-6         # each run's length (benches/pd.spice)
+T_LAST = 1e-6         # the stretch at the end of a run over which the figures are read
+START_TOL = 0.05      # a run's first sample must be this close (V) to its starting state
+PREFIX = "pd"
+
+
+def macro_nets(devices) -> list[str]:
+    """Every net of the macro's kit devices that lies inside the macro (named xdut.*), sorted."""
+    nets = set()
+    for dev in devices:
+        if not dev.path.startswith("xdut."):
+            continue
+        for n in (dev.d, dev.g, dev.s, dev.b):
+            if n.startswith("xdut."):
+                nets.add(n)
+    if not nets:
+        raise MeasureError("no net inside the macro found")
+    return sorted(nets)
+
+
+def write_probe(root: Path, cells: Path, prefix: str = PREFIX) -> list[str]:
+    """Write PREFIX.vars.ngs (sets $nets) and PREFIX.json (the nets); return the vectors."""
+    devices = flatten([cells, root / "ip" / "kunzite_bias.spice"], TOP_LINE)
+    vecs = [f"v({n})" for n in macro_nets(devices)]
+    Path(f"{prefix}.vars.ngs").write_text("*ng_script\nset nets = ( " + " ".join(vecs) + " )\n")
+    Path(f"{prefix}.json").write_text(json.dumps({"nets": vecs}, indent=1))
+    return vecs
+
+
+def read_run(path: Path, nets: list[str]):
+    """(t, vdd, idd, {net: values}) from one run's table (wrdata pairs: v(vdd), i(vsup), nets)."""
+    n = 2 + len(nets)
+    tab = read_table(path, ncols=2 * n)
+    t = tab[:, 0]
+    if not np.allclose(tab[:, 0::2], t[:, None], rtol=0, atol=1e-15):
+        raise MeasureError(f"{path}: the time columns differ")
+    return t, tab[:, 1], tab[:, 3], {name: tab[:, 5 + 2 * k] for k, name in enumerate(nets)}
+
+
+def _last(t, y):
+    k = t >= t[-1] - T_LAST
+    if np.count_nonzero(k) < 2:
+        raise MeasureError(f"record holds fewer than 2 samples in its last {T_LAST:g} s")
+    return y[k]
+
+
+def _check_run(label, t, vdd, v: dict, start: str):
+    if t.ndim != 1 or t.size < 2 or not np.all(np.diff(t) > 0):
+        raise MeasureError(f"{label}: time is not a strictly increasing record")
+    if abs(t[0]) > 1e-12 or t[-1] < T_END - 1e-12:
+        raise MeasureError(f"{label}: record covers {t[0]:g} .. {t[-1]:g} s, not 0 .. {T_END:g} s")
+    rail = float(vdd[0])
+    if not rail > 1.0:
+        raise MeasureError(f"{label}: supply at {rail:g} V at the start")
+    want = rail if start == "hi" else 0.0
+    for name, y in v.items():
+        if abs(y[0] - want) > START_TOL:
+            raise MeasureError(f"{label}: {name} starts at {y[0]:.4g} V, not at {want:.4g} V "
+                               "(no initial condition for it in the deck?)")
+
+
+def figures(hi, lo) -> dict:
+    """idd_na and float_mv from the two runs, each (t, vdd, idd, {net: values})."""
+    t1, vdd1, i1, v1 = hi
+    t2, vdd2, i2, v2 = lo
+    if not v1:
+        raise MeasureError("no nets")
+    if set(v1) != set(v2):
+        raise MeasureError("the two runs list different nets")
+    _check_run("hi run", t1, vdd1, v1, "hi")
+    _check_run("lo run", t2, vdd2, v2, "lo")
+    idd = max(abs(float(np.mean(_last(t1, i1)))), abs(float(np.mean(_last(t2, i2)))))
+    diff = 0.0
+    for name in v1:
+        a, b = _last(t1, v1[name]), _last(t2, v2[name])
+        if a.size != b.size:
+            a = np.interp(t2[t2 >= t2[-1] - T_LAST], t1, v1[name])
+        diff = max(diff, float(np.max(np.abs(a - b))))
+    return {"idd_na": idd * 1e9, "float_mv": diff * 1e3}
+
+
+def post(folder: Path) -> dict:
+    try:
+        nets = json.loads((folder / f"{PREFIX}.json").read_text())["nets"]
+    except (OSError, ValueError, KeyError, TypeError) as exc:
+        raise MeasureError(f"{folder / (PREFIX + '.json')}: {exc}") from exc
+    if not isinstance(nets, list) or not nets:
+        raise MeasureError(f"{PREFIX}.json: no nets")
+    hi = read_run(folder / f"{PREFIX}.hi.txt", nets)
+    lo = read_run(folder / f"{PREFIX}.lo.txt", nets)
+    return figures(hi, lo)
+
+
+def main(argv: list[str]) -> int:
+    try:
+        if len(argv) == 3 and argv[1] == "probe":
+            write_probe(Path(argv[2]), Path("cells.spice"))
+            return 0
+        if len(argv) != 1:
+            print(__doc__, file=sys.stderr)
+            return 2
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figs = post(Path(folder))
+    except MeasureError as exc:
+        print(f"pd: no figure: {exc}")
+        return 1
+    for k, v in figs.items():
+        print(f"{k} = {v:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
