@@ -18,10 +18,12 @@
 * at vss and INV holds stb at vdd: both injectors off, no node floating (pd bench). pdb is not used here.
 .subckt kb_startup vdd vss pdn pdb nb pb vkn
 * MS: sense, one finger of MK (nfet W 1 L 1) on vkn: copies the vkn leg 1:1, so st falls once that leg
-* carries more than MPU's current (well under the 3.5 .. 7.5 uA that it carries once settled)
+* carries more than MPU's current, well under the leg's 3.5 .. 7.5 uA once settled; then st sits a few mV
+* above vss (MS in triode, carrying MPU's current only)
 XMS st vkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPU: weak pull-up, three pfet_01v8 W/L 1/20 in series (one alone draws 1.1 uA at tt, 1.6 uA at
-* ff_hot, all of it quiescent through MS): about 0.4 uA at tt. The two upper ones have their gates on
+* ff_hot, all of it quiescent through MS): 0.19 uA (ss_cold), 0.35 uA (tt), 0.53 uA (ff_hot), by .op
+* of the schematic. The two upper ones have their gates on
 * vss (always on, so their midpoints sit at vdd in PD and do not float); the lowest has its gate on pdn
 * (off in PD)
 XMPU1 pu1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
