@@ -23,9 +23,8 @@
 XMS st vkn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * MPU: weak pull-up, three pfet_01v8 W/L 1/20 in series (one alone draws 1.1 uA at tt, 1.6 uA at
 * ff_hot, all of it quiescent through MS): 0.19 uA (ss_cold), 0.35 uA (tt), 0.53 uA (ff_hot), by .op
-* of the schematic. The two upper ones have their gates on
-* vss (always on, so their midpoints sit at vdd in PD and do not float); the lowest has its gate on pdn
-* (off in PD)
+* of the schematic. The two upper ones have their gates on vss (always on, so their midpoints sit at
+* vdd in PD and do not float); the lowest has its gate on pdn (off in PD)
 XMPU1 pu1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPU2 pu2 vss pu1 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPU3 st pdn pu2 vdd sky130_fd_pr__pfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
