@@ -26,6 +26,63 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
 
 ## 3. The macro did not start at ss_cold
 - **Failed:** main at ss_cold: every output at 0.38 uA after the 10 us supply ramp (the bench printed
-  no figure: "the macro did not start"). A DC operating point there sits at I_ref 0.2 uA with the
-  start-up injector MI passing 0.17 uA.
-- **Cause:** see the start-up entry below (filled from the start-up work).
+  no figure: "the macro did not start"). A DC operating point there sat at I_ref 0.2 uA with the
+  start-up injector passing 0.17 uA.
+- **Cause:** the first start-up had one injector from pb to nb, so pb could not fall below nb plus
+  the injector's VDS. At ss_cold (pfet_01v8 |Vt| about 1.15 V, VDD 1.62 V) the PMOS diode needs pb near
+  0.44 V while nb sat at 0.55 V: the injector starved, the PMOS legs gave vkn no current, MN2's cascode
+  stayed off, and the sense on nb balanced the weak pull-up on the injection alone (the deadlock
+  through the cascode gates).
+- **Fix:** two injectors, each from its own rail: MIN (nfet W/L 1/8) pulls pb to vss, MIP (pfet W/L
+  1/2) pushes nb from vdd; 7 to 26 uA and 6 to 18 uA over the corners with the loop off, under 1.5 pA
+  once settled. main then starts at all five corners.
+
+## 4. A sense on nb turned the start-up off too early
+- **Failed:** with the two injectors and the sense still on nb, the wake after PD took about 7 us at tt.
+- **Cause:** MIP's own current lifts nb, so the sense switched both injectors off while pb was still
+  high and vkn at zero; the PMOS side then rose on its own, slowly.
+- **Fix:** the sense MS is one MK finger on vkn: that leg conducts only once pb is down and nb is up,
+  and no injector forces it alone. The weak pull-up is three pfet_01v8 W/L 1/20 in series (0.35 uA at
+  tt). wake_us is 1.3 to 1.9 us over the five corners (start bench, schematic).
+
+## 5. Power-down leaked 2.4 uA at ff_hot
+- **Failed:** pd at ff_hot: supply current 2.4 uA with PD high (limit 50 nA).
+- **Cause:** the PMOS cascode midpoints (kb_ref's p1m, l1m, l2m and the source outputs' midpoints) were
+  pulled to vdd in PD, which left the full supply across the pfet_01v8_lvt cascodes at VSG = 0; each
+  lvt finger leaks about 75 nA at ff_hot.
+- **Fix:** those midpoints are pulled to vss by NMOS switches on pdn, so the lvt cascodes have no VSD;
+  the path from vdd is then a pfet_01v8 unit's leakage. The source bank's input midpoint stays pulled
+  to vdd (its cascode then has pbs = vdd on both ends). pd at ff_hot: 0.74 nA.
+
+## 6. Benches: the 1 ns PD edge rang in the transient
+- **Failed:** the first start and pd decks read outputs as never settled and the PD supply current as
+  1 to 2 uA.
+- **Cause:** with ngspice's default (trapezoidal) integration, the 1 ns PD edge left a few uA of
+  numerical ringing in the decoupling capacitors' currents that never died out.
+- **Fix:** the start and pd decks use Gear integration (`.options method=gear`).
+
+## 7. Device values from a sourced `save` were one point, not a sweep
+- **Failed:** the first line bench gave a reference current equal at every supply value; main's
+  ratio_dev_pct used the same kind of value.
+- **Cause:** a `save` of device values (@m...[id]) made inside a sourced ngspice script does not
+  record them point by point for an analysis run after the script returns; the dump then writes the
+  value of the last point on every row.
+- **Fix:** kbias/probe.py's save script only sets a variable with the vector list; each deck saves
+  `save all $PREFIX_save` itself before each analysis. benches/line.py refuses a reference current
+  that is equal at every supply value.
+
+## 8. Line regulation missed 2 %
+- **Failed:** line at tt 2.97 %, ff_hot 2.19 %, ss_hot 2.48 % (the sources worst; the sinks 1.0 to
+  1.4 %), with the first reference.
+- **Cause:** the reference itself moved 1.42 % over 1.62 to 1.98 V: MP1 sat 57 mV above saturation
+  under an lvt L 0.5 cascode that let its VSD move 12 mV, and MN2 sat 15 mV above saturation; and the
+  uncascoded NMOS leg into pbs (pbs = VDD - VSG(MA_p) follows the supply) added about 1.3 % on the
+  sources. DR-5 had budgeted that leg at about 1 %.
+- **Fix:** LINE_FIX
+
+## 9. Ripple missed 3 % at ff_cold with the first start-up
+- **Failed:** ripple at ff_cold: 8.55 % on the sources, worst at 10 kHz.
+- **Cause:** the first start-up's pull-up (pfet W/L 0.42/20, 0.63 to 0.87 uA at 1.98 V) out-pulled its
+  sense, so the start-up never turned off: its injector kept 78 nA flowing into nb and the reference
+  followed the supply.
+- **Fix:** the start-up of entry 4 (sense on vkn, a weaker pull-up); RIPPLE_FIX
