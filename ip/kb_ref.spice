@@ -8,7 +8,7 @@
 * as MN1 is a diode (its VDS follows VDD - VSG(MA_p), about 1% of line; DR-5, design notes).
 * Start-up is kb_startup's (it pulls pb down and nb up together); PD pulls are here for the inner nodes.
 
-* kb_ref_ncas: 9 fingers of the sink cascode finger (nfet_01v8 W 1 L 1); MN2's cascode is two of them.
+* kb_ref_ncas: 10 fingers of the sink cascode finger (nfet_01v8 W 1 L 1), as MD; MN2's cascode is two of them.
 .subckt kb_ref_ncas d g s vss
 XF1 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XF2 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,9 +19,10 @@ XF6 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XF7 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XF8 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XF9 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XF10 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kb_ref_ncas
 
-* kb_ref_pcas: 7 fingers of the source cascode finger (pfet_01v8_lvt W 2 L 0.5), as MD_p: with its gate on
+* kb_ref_pcas: 8 fingers of the source cascode finger (pfet_01v8_lvt W 2 L 0.5), as MD_p: with its gate on
 * vkp it holds the PMOS device above it at VSD = VSG(MKP) - VSG(cascode), the VSD of the source bank.
 .subckt kb_ref_pcas d g s vdd
 XF1 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -31,6 +32,7 @@ XF4 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58
 XF5 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF6 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XF7 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF8 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends kb_ref_pcas
 
 .subckt kb_ref vdd vss pdn pdb nb pb nbs vkn pbs vkp
@@ -42,7 +44,7 @@ XMN2A n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24
 XMN2B n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMN2C n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMN2D n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* MNC2: MN2's cascode, gate vkn, 16 fingers (half MD's density): its source sits about 30 mV above
+* MNC2: MN2's cascode, gate vkn, 20 fingers (half MD's density): its source sits about 30 mV above
 * VDS(MB), which leaves MN2 about 0.12 V across it after the RS drop
 XMNC2A pb vkn n2d vss kb_ref_ncas
 XMNC2B pb vkn n2d vss kb_ref_ncas
