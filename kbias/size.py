@@ -141,19 +141,32 @@ def _op(path: str, model: str, prm: str) -> str:
     return f"@m.{path}.m{model}[{prm}]"
 
 
+def macro_without_startup() -> str:
+    """ip/kunzite_bias.spice's top level as a subckt kunzite_bias_nostart, its kb_startup instance left out."""
+    text = (ROOT / "ip" / "kunzite_bias.spice").read_text()
+    lines = text.splitlines()
+    try:
+        a = next(k for k, ln in enumerate(lines) if ln.lower().startswith(".subckt kunzite_bias "))
+        b = next(k for k in range(a, len(lines)) if lines[k].lower().startswith(".ends"))
+    except StopIteration as exc:
+        raise MeasureError("ip/kunzite_bias.spice: no .subckt kunzite_bias ... .ends") from exc
+    body = [ln for ln in lines[a + 1:b] if not ln.split() or ln.split()[-1].lower() != "kb_startup"]
+    if len(body) != b - a - 2:
+        raise MeasureError("ip/kunzite_bias.spice: expected exactly one kb_startup instance")
+    head = lines[a].replace("kunzite_bias", "kunzite_bias_nostart", 1)
+    return "\n".join([head] + body + [".ends kunzite_bias_nostart"]) + "\n"
+
+
 def deck_macro(c: dict, startup: bool) -> str:
     """DC operating point of the macro, PD low through 1 kOhm, all twelve pins held at 0.9 V."""
     inc = "".join(f".include {ROOT / 'ip' / f}.spice\n" for f in IP_FILES)
+    top = "xdut vdd 0 pd " + " ".join(PINS_SNK + PINS_SRC)
     if startup:
-        dut = "xdut vdd 0 pd " + " ".join(PINS_SNK + PINS_SRC) + " kunzite_bias\n"
-        pre = "xdut."
+        dut = top + " kunzite_bias\n"
     else:
-        # kunzite_bias's instance lines less XSTART: the conducting state that start-up must reach
-        dut = ("xcore vdd 0 pdn pdb nb pb nbs vkn pbs vkp " + " ".join(PINS_SNK) + " kb_core\n"
-               "xvkp vdd vkp kb_vkp\n"
-               "xsrc vdd pdb pbs vkp " + " ".join(PINS_SRC) + " kb_src\n"
-               "xpd vdd 0 pd pdn pdb nb pb nbs vkn pbs vkp kb_pd\n")
-        pre = ""
+        # the top level less its start-up instance: the conducting state that start-up must reach
+        dut = macro_without_startup() + top + " kunzite_bias_nostart\n"
+    pre = "xdut."
     pins = "".join(f"v{p} {p} 0 {V_MID}\n" for p in PINS_SNK + PINS_SRC)
     mb = f"{pre}xcore.xsnk.xo0.xmb"
     mbp = f"{pre}xsrc.xo0.xmb"
@@ -166,9 +179,11 @@ def deck_macro(c: dict, startup: bool) -> str:
         "isnk0": "-i(visnk0)", "isrc0": "i(visrc0)",
     }
     if startup:
-        vals["inject"] = _op("xdut.xstart.xmi", NFET, "id")
+        # the start-up's two injectors: MIN (nfet, pb to vss) and MIP (pfet, vdd to nb)
+        vals["inject"] = (f"abs({_op('xdut.xstart.xmin', NFET, 'id')})"
+                          f"+abs({_op('xdut.xstart.xmip', PFET, 'id')})")
     lets = "".join(f"let {k} = {v}\n" for k, v in vals.items())
-    saves = " ".join(v.replace("abs(", "").rstrip(")") for v in vals.values() if "@m" in v)
+    saves = " ".join(re.findall(r"@m\.[^\s)\]]+\[\w+\]", " ".join(vals.values())))
     return (f"* kbias.size: macro op ({'start-up in' if startup else 'start-up out'})\n"
             + header(c) + inc + "vsup vdd 0 {vdd}\nvpd pdrv 0 0\nrpd pdrv pd 1k\n" + dut + pins
             + ".control\nset num_threads=1\n"
