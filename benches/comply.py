@@ -10,7 +10,6 @@ carries more than half its design current at every point of both sweeps: the mac
 """
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, compliance_pct, read_table, worst  # noqa: E402
+from kbias.measure import MeasureError, compliance_pct, read_table, worst, post_main  # noqa: E402
 
 I_DESIGN = 5e-6
 V_REF = 0.9
@@ -78,15 +77,7 @@ def figures(run: Path) -> dict[str, float]:
 
 
 def main() -> int:
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figs = figures(run)
-    except MeasureError as exc:
-        print(f"comply: no figure: {exc}")
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("comply", figures)
 
 
 if __name__ == "__main__":

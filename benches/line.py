@@ -16,7 +16,6 @@ so does every output current. A sweep that does not bracket 0.9 V on a pin, or m
 """
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
@@ -24,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, interp_at, read_table, worst  # noqa: E402
+from kbias.measure import MeasureError, interp_at, read_table, worst, post_main  # noqa: E402
 
 I_DESIGN = 5e-6
 V_EDGE = 0.9
@@ -117,15 +116,7 @@ def figures(run: Path) -> dict[str, float]:
 
 
 def main() -> int:
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figs = figures(run)
-    except MeasureError as exc:
-        print(f"line: no figure: {exc}")
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("line", figures)
 
 
 if __name__ == "__main__":

@@ -12,7 +12,6 @@ must exceed half its design value and lie within 2% of the DC curve at the same 
 """
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
@@ -20,7 +19,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, dev_pct, interp_at, read_table, worst  # noqa: E402
+from kbias.measure import MeasureError, dev_pct, interp_at, read_table, worst, post_main  # noqa: E402
 
 I_DESIGN = 5e-6
 V_EDGE = 0.9
@@ -85,15 +84,7 @@ def figures(run: Path) -> dict[str, float]:
 
 
 def main() -> int:
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figs = figures(run)
-    except MeasureError as exc:
-        print(f"main: no figure: {exc}")
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("main", figures)
 
 
 if __name__ == "__main__":

@@ -10,7 +10,6 @@ their 5 uA design value at the 0.9 V point, and each sweep brackets 0.9 V on eve
 """
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, interp_at, read_table  # noqa: E402
+from kbias.measure import MeasureError, interp_at, read_table, post_main  # noqa: E402
 
 I_DESIGN = 5e-6
 V_EDGE = 0.9
@@ -63,15 +62,7 @@ def figures(run: Path) -> dict[str, float]:
 
 
 def main() -> int:
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figs = figures(run)
-    except MeasureError as exc:
-        print(f"match: no figure: {exc}")
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("match", figures)
 
 
 if __name__ == "__main__":

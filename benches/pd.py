@@ -19,7 +19,6 @@ missed starts at 0 V in both, and its difference would read as zero).
 from __future__ import annotations
 
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -28,7 +27,7 @@ if __package__ in (None, ""):
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, flatten, read_table  # noqa: E402
+from kbias.measure import MeasureError, flatten, read_table, post_main  # noqa: E402
 from kbias.probe import TOP_LINE  # noqa: E402
 
 T_END = 20e-6         # each run's length (benches/pd.spice)
@@ -125,24 +124,17 @@ def post(folder: Path) -> dict:
 
 
 def main(argv: list[str]) -> int:
-    try:
-        if len(argv) == 3 and argv[1] == "probe":
+    if len(argv) == 3 and argv[1] == "probe":
+        try:
             write_probe(Path(argv[2]), Path("cells.spice"))
-            return 0
-        if len(argv) != 1:
-            print(__doc__, file=sys.stderr)
-            return 2
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        figs = post(Path(folder))
-    except MeasureError as exc:
-        print(f"pd: no figure: {exc}")
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
-
+        except MeasureError as exc:
+            print(f"pd probe: {exc}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) != 1:
+        print(__doc__, file=sys.stderr)
+        return 2
+    return post_main("pd", post)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -8,7 +8,6 @@ and each final current, before the brown-out and at the end of the record, is wi
 """
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
@@ -17,7 +16,7 @@ if __package__ in (None, ""):
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, read_table, read_values, settle_time  # noqa: E402
+from kbias.measure import MeasureError, read_table, read_values, settle_time, post_main  # noqa: E402
 
 # The deck's timing (s): end of the slow ramp, start of the brown-out, end of the re-ramp, end of record.
 T_RAMP_END = 1e-3
@@ -72,18 +71,7 @@ def post(folder: Path) -> dict:
 
 
 def main() -> int:
-    try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        figs = post(Path(folder))
-    except MeasureError as exc:
-        print(f"ramps: no figure: {exc}")
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
-
+    return post_main("ramps", post)
 
 if __name__ == "__main__":
     sys.exit(main())

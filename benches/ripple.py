@@ -19,7 +19,6 @@ sits within 2 mV of 0.9 V.
 from __future__ import annotations
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -27,7 +26,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, interp_at, read_table, worst  # noqa: E402
+from kbias.measure import MeasureError, interp_at, read_table, worst, post_main  # noqa: E402
 
 I_DESIGN = 5e-6
 V_EDGE = 0.9
@@ -130,23 +129,15 @@ def figures(run: Path) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
     if len(argv) > 1 and argv[1] == "trim":
+        # called by the deck, in its run folder
         try:
-            trim(run)
+            trim(Path("."))
         except MeasureError as exc:
             print(f"ripple trim: {exc}", file=sys.stderr)
             return 1
         return 0
-    try:
-        figs = figures(run)
-    except MeasureError as exc:
-        print(f"ripple: no figure: {exc}")
-        return 1
-    for nm, value in figs.items():
-        print(f"{nm} = {value:.6g}")
-    return 0
-
+    return post_main("ripple", figures)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -17,7 +17,6 @@ than half its design current at every point of both sweeps.
 from __future__ import annotations
 
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -25,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, least, min_over, read_table  # noqa: E402
+from kbias.measure import MeasureError, least, min_over, read_table, post_main  # noqa: E402
 from kbias.probe import group_margin  # noqa: E402
 
 I_DESIGN = 5e-6
@@ -115,15 +114,7 @@ def figures(run: Path) -> dict[str, float]:
 
 
 def main() -> int:
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figs = figures(run)
-    except MeasureError as exc:
-        print(f"sat: no figure: {exc}")
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post_main("sat", figures)
 
 
 if __name__ == "__main__":

@@ -26,7 +26,6 @@ that fails to start, or stays dead after a PD cycle, gives no settling time.
 from __future__ import annotations
 
 import json
-import os
 import sys
 from pathlib import Path
 
@@ -35,7 +34,7 @@ if __package__ in (None, ""):
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, find, flatten, read_table, read_values, settle_time  # noqa: E402
+from kbias.measure import MeasureError, find, flatten, read_table, read_values, settle_time, post_main  # noqa: E402
 from kbias.probe import PINS, TOP_LINE  # noqa: E402
 
 # The deck's timing (benches/start.spice): ramp end, PD rise, PD fall, end of record (s).
@@ -180,24 +179,17 @@ def post(folder: Path) -> dict:
 
 
 def main(argv: list[str]) -> int:
-    try:
-        if len(argv) == 3 and argv[1] == "probe":
+    if len(argv) == 3 and argv[1] == "probe":
+        try:
             write_probe(Path(argv[2]), Path("cells.spice"))
-            return 0
-        if len(argv) != 1:
-            print(__doc__, file=sys.stderr)
-            return 2
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        figs = post(Path(folder))
-    except MeasureError as exc:
-        print(f"start: no figure: {exc}")
-        return 1
-    for k, v in figs.items():
-        print(f"{k} = {v:.6g}")
-    return 0
-
+        except MeasureError as exc:
+            print(f"start probe: {exc}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) != 1:
+        print(__doc__, file=sys.stderr)
+        return 2
+    return post_main("start", post)
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

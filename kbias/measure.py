@@ -15,6 +15,7 @@ instances as ngspice does ('xdut.xref.mid'), and returns the kit devices.
 from __future__ import annotations
 
 import math
+import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -532,3 +533,29 @@ def total_w(devices) -> float:
             raise MeasureError(f"{dev.path}: no w parameter")
         total += _spice_value(dev.params["w"], f"{dev.path} w") * _mult(dev)
     return total
+
+
+# ---------------------------------------------------------------- bench post step
+
+def post_main(bench: str, figures) -> int:
+    """signoff's post step for a bench: figures(run folder) gives {name: value}, printed 'name = value'.
+
+    The run folder is $SIGNOFF_DIR, which must be set. A MeasureError (a missing, garbled or failed
+    input, or a non-finite figure) prints 'BENCH: no figure: reason' and returns 1, so the run fails.
+    """
+    try:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise MeasureError("SIGNOFF_DIR is not set")
+        figs = figures(Path(folder))
+        if not figs:
+            raise MeasureError("no figure was computed")
+        for name, value in figs.items():
+            if not math.isfinite(float(value)):
+                raise MeasureError(f"{name} is not finite: {value}")
+    except MeasureError as exc:
+        print(f"{bench}: no figure: {exc}")
+        return 1
+    for name, value in figs.items():
+        print(f"{name} = {float(value):.6g}")
+    return 0

@@ -259,3 +259,28 @@ def test_flatten_errors():
         flatten([str(CASES / "missing.spice")], TOP)
     with pytest.raises(MeasureError, match="no devices"):
         total_w([])
+
+
+# ------------------------------------------------------------ bench post step
+
+def test_post_main_prints_figures(tmp_path, monkeypatch, capsys):
+    from kbias.measure import post_main
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_main("b", lambda run: {"x_pct": 1.25, "y_ua": 5.0e0}) == 0
+    assert capsys.readouterr().out.splitlines() == ["x_pct = 1.25", "y_ua = 5"]
+
+
+def test_post_main_fails_without_a_figure(tmp_path, monkeypatch, capsys):
+    from kbias.measure import post_main
+
+    def broken(run):
+        raise MeasureError(f"{run / 'x.txt'}: missing")
+
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert post_main("b", lambda run: {"x": 1.0}) == 1
+    assert capsys.readouterr().out.startswith("b: no figure: SIGNOFF_DIR is not set")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post_main("b", broken) == 1
+    assert "b: no figure:" in capsys.readouterr().out
+    assert post_main("b", lambda run: {"x": float("nan")}) == 1
+    assert post_main("b", lambda run: {}) == 1
