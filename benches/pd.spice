@@ -60,6 +60,7 @@ xlr3 railr isrc3 kb_load_src
 .ic v(xdut.pdb)={vic} v(xdut.pdn)={vic} v(xdut.vkn)={vic} v(xdut.vkp)={vic}
 .ic v(xdut.xcore.xref.l1m)={vic} v(xdut.xcore.xref.l2m)={vic} v(xdut.xcore.xref.n2d)={vic}
 .ic v(xdut.xcore.xref.n2s)={vic} v(xdut.xcore.xref.p1m)={vic} v(xdut.xcore.xref.rs1)={vic}
+.ic v(xdut.xcore.xref.n1d)={vic} v(xdut.xcore.xref.l1n)={vic}
 .ic v(xdut.xcore.xref.rs2)={vic} v(xdut.xcore.xref.rs3)={vic} v(xdut.xcore.xsnk.xa)={vic}
 .ic v(xdut.xcore.xsnk.xo0.mid)={vic} v(xdut.xcore.xsnk.xo1.mid)={vic} v(xdut.xcore.xsnk.xo2.mid)={vic}
 .ic v(xdut.xcore.xsnk.xo3.mid)={vic} v(xdut.xcore.xsnk.xo4.mid)={vic} v(xdut.xcore.xsnk.xo5.mid)={vic}

@@ -62,7 +62,8 @@ def _need(devs: list[Device], what: str) -> list[Device]:
 def groups(devices: list[Device]) -> dict[str, list[Device]]:
     """The macro's devices of interest, by group name, each found by its nets.
 
-    ref          MN1, the reference branch's NMOS diode: d = g = nb, s = vss (all its units)
+    ref          MN1, the reference branch's NMOS, a one-VGS input: g = nb, s = vss, d = the source of
+                 its cascode (g = vkn, d = nb); all its units
     snk_in_mb    MA, the sink input's mirror device: g = nbs, s = vss, d = the source of MC
     snk_in_md    MC, the sink input's cascode: g = vkn, d = nbs
     snkK_mb      MB of sink K: g = nbs, s = vss, d = the source of sink K's cascode
@@ -73,7 +74,10 @@ def groups(devices: list[Device]) -> dict[str, list[Device]]:
     p = _exact(devices, PFET)
     plvt = _exact(devices, PFET_LVT)
     out: dict[str, list[Device]] = {}
-    out["ref"] = _need(find(n, d="xdut.nb", g="xdut.nb", s="0"), "ref (MN1: d = g = nb, s = vss)")
+    ref_cas = _need(find(n, d="xdut.nb", g="xdut.vkn"), "ref's cascode (MNC1: d = nb, g = vkn)")
+    ref_mid = _one_net(ref_cas, "ref's cascode", "s")
+    out["ref"] = _need(find(n, d=ref_mid, g="xdut.nb", s="0"),
+                       "ref (MN1: g = nb, s = vss, d = the source of its cascode)")
 
     def bank(tag, mirrors, cascodes, in_net, gate_m, gate_c, rail, pins):
         md_in = _need(find(cascodes, g=gate_c, d=in_net), f"{tag}_in_md")

@@ -21,11 +21,24 @@ def found():
 
 def test_reference_branch_is_mn1_alone(found):
     ref = found["ref"]
-    # MN1 is one unit (the K = 4 units of MN2 share its gate but not its drain)
+    # MN1 is one unit: the K = 4 units of MN2 and the legs MNL1, MNL2 share its gate (nb) and source but
+    # sit under other cascodes (drains pb, pbs) or on vkp
     assert units(ref) == 1
     (mn1,) = ref
-    assert mn1.d == mn1.g == "xdut.nb" and mn1.s == "0"
+    assert mn1.g == "xdut.nb" and mn1.s == "0" and mn1.d != "xdut.nb"
     assert mn1.model == probe.NFET
+    assert mn1.path.startswith("xdut.xcore.xref.")
+
+
+def test_reference_found_through_its_cascode():
+    files = [ROOT / "ip" / f"{c}.spice" for c in CELLS] + [ROOT / "ip" / "kunzite_bias.spice"]
+    devs = flatten(files, probe.TOP_LINE)
+    (mn1,) = probe.groups(devs)["ref"]
+    # the cascode over MN1: drain nb, gate vkn, source = MN1's drain; no other device shares that net
+    cas = [d for d in devs if d.d == "xdut.nb" and d.g == "xdut.vkn"]
+    assert cas and {d.s for d in cas} == {mn1.d}
+    others = [d for d in devs if d.g == "xdut.nb" and d.s == "0" and d.path != mn1.path]
+    assert len(others) == 2 and all(d.d != mn1.d for d in others)  # MNL1 and MNL2
 
 
 def test_every_output_has_its_own_mirror_and_cascode(found):
@@ -48,9 +61,14 @@ def test_every_output_has_its_own_mirror_and_cascode(found):
 
 def test_missing_device_fails():
     files = [ROOT / "ip" / f"{c}.spice" for c in CELLS] + [ROOT / "ip" / "kunzite_bias.spice"]
-    devs = [d for d in flatten(files, probe.TOP_LINE) if not (d.d == "xdut.nb" and d.g == "xdut.nb")]
+    devs = flatten(files, probe.TOP_LINE)
+    (mn1,) = probe.groups(devs)["ref"]
+    # without MN1
     with pytest.raises(MeasureError, match="ref"):
-        probe.groups(devs)
+        probe.groups([d for d in devs if d.path != mn1.path])
+    # without MN1's cascode
+    with pytest.raises(MeasureError, match="ref"):
+        probe.groups([d for d in devs if not (d.d == "xdut.nb" and d.g == "xdut.vkn")])
 
 
 def _dump(tmp_path, cols, rows):
