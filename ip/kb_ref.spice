@@ -18,10 +18,12 @@
 
 * kb_ref_ncas: 9 fingers nfet_01v8 W 4 L 1; each NMOS cascode here is two of them (18 fingers, W/L 72).
 * A wide cascode has a low VGS, which leaves MN1 and MNL1 VDS 0.18 .. 0.28 V (VDS - VDSAT >= 67 mV) and
-* MN2 VDS 0.13 .. 0.19 V (VDS - VDSAT >= 59 mV) over the five corners and the crossings (scratch .dc of
-* the schematic); L 1 gives MN2's cascode the output resistance that keeps MN2's VDS within 3 mV while pb
-* moves with the supply. These cascodes need no Vk relation of their own (eq. 1.14): unlike MC and MD
-* they need not share MK's finger; their margins are simulated at each corner.
+* MN2 VDS 0.12 .. 0.19 V (VDS - VDSAT >= 58 mV) at the five corners (>= 57 mV at the crossings; scratch .dc
+* of the schematic over 1.62 .. 1.98 V); L 1 gives MN2's cascode the output resistance that keeps MN2's
+* VDS within 3 mV while pb moves with the supply. These cascodes need no Vk relation (eq. 1.14), so they
+* need not share MK's finger; their margins are simulated at each corner. (36 fingers of W 2 L 2 left MN2
+* 14 mV less; 9 fingers of W 8 made every DC point of the benches' sweeps fall back to true gmin stepping
+* in the simulator's hs mode, several times slower.)
 .subckt kb_ref_ncas d g s vss
 XF1 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XF2 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,19 +36,22 @@ XF8 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 XF9 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends kb_ref_ncas
 
-* kb_ref_pcas: 7 fingers of the source cascode finger (pfet_01v8_lvt W 2 L 0.5), as MD_p; each PMOS
-* cascode here is four of them (28 fingers). With its gate on vkp it holds the PMOS device above it at
-* VSD = VSG(MKP) - VSG(cascode): 28 fingers (4x MD_p's width) give MP1 VSD 0.19 .. 0.31 V, VSD - VSDAT
-* >= 109 mV over the five corners, deep enough in saturation that the cascode's own 6 mV of VSG change
-* over the supply range moves MP1's current by under 0.1%.
+* kb_ref_pcas: 7 fingers pfet_01v8_lvt W 8 L 0.5 (the type and L of MKP and MD_p); each PMOS cascode here
+* is two of them (14 fingers, W 112). With its gate on vkp it holds the PMOS device above it at
+* VSD = VSG(MKP) - VSG(cascode): this width gives MP1 VSD 0.19 .. 0.30 V, VSD - VSDAT >= 106 mV at the five
+* corners and the crossings, deep enough in saturation that the 12 mV by which the cascode lets MP1's VSD
+* move over 1.62 .. 1.98 V matters little: MN1's current moves 0.25 .. 0.38% over that range (scratch .dc,
+* five corners and the crossings). (7 fingers of W 2, as MD_p, left MP1 40 .. 89 mV, and with MN2's
+* earlier cascode the reference moved 1.0 .. 2.1%; 28 fingers of W 2 did as well as this but made every
+* DC point of the benches' sweeps fall back to true gmin stepping in the simulator's hs mode.)
 .subckt kb_ref_pcas d g s vdd
-XF1 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF2 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF3 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF4 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF5 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF6 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XF7 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XF1 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XF2 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XF3 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XF4 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XF5 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XF6 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XF7 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends kb_ref_pcas
 
 .subckt kb_ref vdd vss pdn pdb nb pb nbs vkn pbs vkp
@@ -80,19 +85,13 @@ XMP2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.
 XMP1 p1m pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPC1A nb vkp p1m vdd kb_ref_pcas
 XMPC1B nb vkp p1m vdd kb_ref_pcas
-XMPC1C nb vkp p1m vdd kb_ref_pcas
-XMPC1D nb vkp p1m vdd kb_ref_pcas
 * PMOS legs, the MP1 unit under MP1's cascode: into nbs (the sink bank's input) and into vkn (MK)
 XMPL1 l1m pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPLC1A nbs vkp l1m vdd kb_ref_pcas
 XMPLC1B nbs vkp l1m vdd kb_ref_pcas
-XMPLC1C nbs vkp l1m vdd kb_ref_pcas
-XMPLC1D nbs vkp l1m vdd kb_ref_pcas
 XMPL2 l2m pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 XMPLC2A vkn vkp l2m vdd kb_ref_pcas
 XMPLC2B vkn vkp l2m vdd kb_ref_pcas
-XMPLC2C vkn vkp l2m vdd kb_ref_pcas
-XMPLC2D vkn vkp l2m vdd kb_ref_pcas
 * --- PD: inner midpoints pulled to vss (no node floats); off in operation (VGS 0, pA)
 * The PMOS midpoints go to vss, not vdd: their lvt cascodes' drains (nb, nbs, vkn) are at vss in PD, and
 * an lvt cascode at VSG = 0 with VDD across it leaks about 75 nA a finger at ff_hot (0.4 uA a cascode);
