@@ -600,12 +600,12 @@ def report(res: dict, cmd: str) -> str:
         "sets the margin column",
         f"- MK: {dn.k} finger(s) nfet_01v8 W/L {dn.fw:g}/{dn.fl:g}: the Vk diode, the cascodes' own finger (DR-2)",
         f"- MC, MD: {dn.n} fingers nfet_01v8 W/L {dn.fw:g}/{dn.fl:g}: density ratio {dn.n}:{dn.k} to MK sets "
-        "VDS(MB); kb_ref_ncas takes the same finger and count",
+        "VDS(MB); kb_ref's NMOS cascodes are sized in ip/kb_ref.spice (no Vk relation there)",
         f"- MA_p, MB_p: pfet_01v8 W/L {dp.bw:g}/{dp.bl:g} = {dp.area_b:g} um2: >= 210 um2 (DR-4), best "
         "matching type (DR-3)",
         f"- MKP: {dp.k} finger(s) pfet_01v8_lvt W/L {dp.fw:g}/{dp.fl:g}: the source Vk diode (DR-2, DR-3)",
         f"- MC_p, MD_p: {dp.n} fingers pfet_01v8_lvt W/L {dp.fw:g}/{dp.fl:g}: ratio {dp.n}:{dp.k} sets "
-        "VSD(MB_p); kb_ref_pcas takes the same finger and count",
+        "VSD(MB_p); kb_ref's PMOS cascodes are sized in ip/kb_ref.spice",
         "",
         "I_ref: MN1's drain current in the DC operating point of the ip/ macro with its start-up instance "
         "left out (the conducting state; PD low through 1 kOhm, pins held at 0.9 V). The macro op of the "

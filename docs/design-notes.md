@@ -86,3 +86,29 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   sense, so the start-up never turned off: its injector kept 78 nA flowing into nb and the reference
   followed the supply.
 - **Fix:** the start-up of entry 4 (sense on vkn, a weaker pull-up); RIPPLE_FIX
+
+## 10. The first bank sizes were chosen at 0.9 V, not at the compliance edge
+- **Failed:** kbias.size's first cut checked the mirror devices' margin with the pins at 0.9 V, while
+  DR-1 and sat_mirror judge it across the compliance range. No row missed (sat measured 57.4 mV at
+  ff_cold, MB, schematic), but the step did not size what the row judges: at 9 (sink) and 7 (source)
+  cascode fingers it predicted 59 and 57 mV at the edge.
+- **Cause:** the margin falls toward the compliance edge (0.4 V for sinks, VDD - 0.4 V for sources),
+  where the output cascode's VDS is least; the first cut evaluated it at the nominal pin voltage.
+- **Fix:** kbias.size sizes with the pins at the compliance edges: sink cascodes 10 fingers, source
+  cascodes 8; sat_mirror at ff_cold 61.6 mV, ss_cold 58.8 mV (sat bench, schematic, before the
+  reference change of entry 8).
+
+## 11. The sizing step read an old copy of the top level
+- **Failed:** kbias.size's operating point of the macro without start-up failed to run after kb_src's
+  ports changed.
+- **Cause:** kbias.size carried a hand-typed copy of the top level, with kb_src's old ports.
+- **Fix:** kbias.size builds the macro without start-up from ip/kunzite_bias.spice itself, less its
+  kb_startup instance, and reads the injection from both injectors.
+
+## 12. Very wide reference cascodes slowed every DC sweep
+- **Failed:** with kb_ref's NMOS cascodes as 9 fingers of W 8 (or its PMOS cascodes as 28 fingers of
+  W 2), every DC point of the benches' sweeps fell back to true gmin stepping in the simulator's hs
+  mode, several times slower (scratch runs of the line bench at tt).
+- **Cause:** not found; the same total widths as fewer, wider fingers (NMOS 9 fingers of W 4 twice,
+  PMOS 7 fingers of W 8 twice) converge directly.
+- **Fix:** those finger choices (ip/kb_ref.spice, kb_ref_ncas and kb_ref_pcas).

@@ -8,102 +8,102 @@ Bounds, at every corner: VDS(MB) - VDSAT(MB) >= 50 mV (least at the smallest ove
 
 ## Sinks (kb_sink, kb_vkn)
 
-Chosen: finger nfet_01v8 W/L 1/1, Vk diode 1 finger(s), cascode 10 fingers, mirror unit 36/2; density ratio 10; design m = 1.2162 (largest over the corners); worst margin 63.6 mV (ff_cold), worst Vout,min 295.5 mV (ss_hot); slack 13.6 mV: the aim is met.
+Chosen: finger nfet_01v8 W/L 1/1, Vk diode 1 finger(s), cascode 10 fingers, mirror unit 36/2; density ratio 10; design m = 1.2161 (largest over the corners); worst margin 63.6 mV (ff_cold), worst Vout,min 294.4 mV (ss_hot); slack 13.6 mV: the aim is met.
 
 ip/ holds: finger nfet_01v8 W/L 1/1, Vk diode 1 finger(s), cascode 10 fingers, mirror unit 36/2 (the chosen design).
 
 Neighbours (same finger, Vk diode and mirror unit):
 
-- n = 7: worst margin 49.2 mV, worst Vout,min 289.6 mV
-- n = 8: worst margin 54.7 mV, worst Vout,min 291.7 mV
-- n = 9: worst margin 59.4 mV, worst Vout,min 293.7 mV
-- n = 10: worst margin 63.6 mV, worst Vout,min 295.5 mV  <- chosen
-- n = 11: worst margin 67.3 mV, worst Vout,min 297.3 mV
-- n = 12: worst margin 70.7 mV, worst Vout,min 298.9 mV
-- n = 13: worst margin 73.8 mV, worst Vout,min 300.5 mV
+- n = 7: worst margin 49.3 mV, worst Vout,min 288.5 mV
+- n = 8: worst margin 54.7 mV, worst Vout,min 290.6 mV
+- n = 9: worst margin 59.5 mV, worst Vout,min 292.6 mV
+- n = 10: worst margin 63.6 mV, worst Vout,min 294.4 mV  <- chosen
+- n = 11: worst margin 67.4 mV, worst Vout,min 296.2 mV
+- n = 12: worst margin 70.8 mV, worst Vout,min 297.8 mV
+- n = 13: worst margin 73.9 mV, worst Vout,min 299.4 mV
 
 Best of each finger geometry (any k, n, mirror unit):
 
-- 1/2: k 2, n 20, mirror 36/2: margin 61.2 mV, Vout,min 287.5 mV, drain W 20 um
-- 1/1: k 1, n 10, mirror 36/2: margin 63.6 mV, Vout,min 295.5 mV, drain W 10 um
-- 1/0.5: k 1, n 15, mirror 36/2: margin 60.7 mV, Vout,min 240.0 mV, drain W 15 um
-- 2/1: k 1, n 12, mirror 36/2: margin 51.1 mV, Vout,min 228.1 mV, drain W 24 um
-- 2/0.5: no design meets both bounds; best Design(fw=2.0, fl=0.5, k=1, n=12, bw=36.0, bl=2.0): worst margin 41.1 mV, worst Vout 193.3 mV
+- 1/2: k 2, n 20, mirror 36/2: margin 61.3 mV, Vout,min 286.4 mV, drain W 20 um
+- 1/1: k 1, n 10, mirror 36/2: margin 63.6 mV, Vout,min 294.4 mV, drain W 10 um
+- 1/0.5: k 1, n 15, mirror 36/2: margin 60.7 mV, Vout,min 239.3 mV, drain W 15 um
+- 2/1: k 1, n 12, mirror 36/2: margin 51.1 mV, Vout,min 227.5 mV, drain W 24 um
+- 2/0.5: no design meets both bounds; best Design(fw=2.0, fl=0.5, k=1, n=12, bw=36.0, bl=2.0): worst margin 41.1 mV, worst Vout 193.0 mV
 
 Per corner, the chosen design, pins at the compliance edge:
 
 | corner | I_ref uA | Vt(MD) | Vt(MB) | VGS(MK) | VGS(MD,VSB=0) | m | VDS(MB) | vdsat(MB) | margin mV | vdsat(MD) | Vout,min mV | MC margin mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.015 | 0.6471 | 0.5482 | 0.7952 | 0.6255 | 1.2150 | 0.1395 | 0.0620 | 77.5 | 0.0829 | 222.4 | 341 |
-| ss_cold | 3.671 | 0.7016 | 0.6132 | 0.8102 | 0.6689 | 1.2162 | 0.1162 | 0.0486 | 67.6 | 0.0665 | 182.7 | 420 |
-| ff_hot | 7.163 | 0.5862 | 0.4715 | 0.7943 | 0.5854 | 1.2136 | 0.1717 | 0.0811 | 90.6 | 0.1059 | 277.6 | 248 |
-| ss_hot | 7.482 | 0.6290 | 0.5011 | 0.8580 | 0.6351 | 1.2133 | 0.1833 | 0.0824 | 100.9 | 0.1123 | 295.5 | 262 |
-| ff_cold | 3.587 | 0.6597 | 0.5837 | 0.7573 | 0.6214 | 1.2161 | 0.1118 | 0.0482 | 63.6 | 0.0635 | 175.3 | 396 |
+| tt | 4.999 | 0.6471 | 0.5482 | 0.7949 | 0.6253 | 1.2150 | 0.1394 | 0.0619 | 77.4 | 0.0828 | 222.2 | 341 |
+| ss_cold | 3.747 | 0.7017 | 0.6132 | 0.8120 | 0.6699 | 1.2161 | 0.1169 | 0.0488 | 68.0 | 0.0669 | 183.8 | 419 |
+| ff_hot | 7.051 | 0.5860 | 0.4715 | 0.7920 | 0.5844 | 1.2137 | 0.1707 | 0.0807 | 90.0 | 0.1053 | 276.1 | 248 |
+| ss_hot | 7.408 | 0.6288 | 0.5011 | 0.8564 | 0.6344 | 1.2134 | 0.1826 | 0.0822 | 100.4 | 0.1119 | 294.4 | 263 |
+| ff_cold | 3.595 | 0.6598 | 0.5837 | 0.7575 | 0.6215 | 1.2161 | 0.1119 | 0.0482 | 63.6 | 0.0635 | 175.4 | 396 |
 
 DR-2 check, the design in ip/, pins at 0.9 V: VDS(MB) predicted by eq. 1.16 with the corner's own m, against the schematic macro's operating point:
 
 | corner | predicted mV | macro op mV | difference mV |
 |---|---|---|---|
-| tt | 143.4 | 141.3 | +2.2 |
-| ss_cold | 120.1 | 83.1 | +37.0 |
-| ff_hot | 175.9 | 173.2 | +2.7 |
-| ss_hot | 187.6 | 184.4 | +3.1 |
-| ff_cold | 115.6 | 115.8 | -0.2 |
+| tt | 143.3 | 141.2 | +2.1 |
+| ss_cold | 120.7 | 119.0 | +1.8 |
+| ff_hot | 174.9 | 172.2 | +2.6 |
+| ss_hot | 186.8 | 183.9 | +2.9 |
+| ff_cold | 115.7 | 114.1 | +1.6 |
 
 ## Sources (kb_src, kb_vkp)
 
-Chosen: finger pfet_01v8_lvt W/L 2/0.5, Vk diode 1 finger(s), cascode 8 fingers, mirror unit 120/2; density ratio 8; design m = 1.2241 (largest over the corners); worst margin 64.1 mV (ss_cold), worst VDD-Vout,max 342.1 mV (ff_hot); slack 7.9 mV: no candidate keeps the 10 mV aim, this one keeps the most.
+Chosen: finger pfet_01v8_lvt W/L 2/0.5, Vk diode 1 finger(s), cascode 8 fingers, mirror unit 120/2; density ratio 8; design m = 1.2239 (largest over the corners); worst margin 64.4 mV (ss_cold), worst VDD-Vout,max 340.1 mV (ff_hot); slack 9.9 mV: no candidate keeps the 10 mV aim, this one keeps the most.
 
 ip/ holds: finger pfet_01v8_lvt W/L 2/0.5, Vk diode 1 finger(s), cascode 8 fingers, mirror unit 120/2 (the chosen design).
 
 Neighbours (same finger, Vk diode and mirror unit):
 
-- n = 5: worst margin 39.9 mV, worst VDD-Vout,max 335.0 mV
-- n = 6: worst margin 49.5 mV, worst VDD-Vout,max 337.6 mV
-- n = 7: worst margin 57.4 mV, worst VDD-Vout,max 339.9 mV
-- n = 8: worst margin 64.1 mV, worst VDD-Vout,max 342.1 mV  <- chosen
-- n = 9: worst margin 69.9 mV, worst VDD-Vout,max 344.5 mV
-- n = 10: worst margin 75.1 mV, worst VDD-Vout,max 346.7 mV
-- n = 11: worst margin 79.7 mV, worst VDD-Vout,max 348.7 mV
+- n = 5: worst margin 40.1 mV, worst VDD-Vout,max 333.0 mV
+- n = 6: worst margin 49.7 mV, worst VDD-Vout,max 335.6 mV
+- n = 7: worst margin 57.6 mV, worst VDD-Vout,max 337.9 mV
+- n = 8: worst margin 64.4 mV, worst VDD-Vout,max 340.1 mV  <- chosen
+- n = 9: worst margin 70.2 mV, worst VDD-Vout,max 342.6 mV
+- n = 10: worst margin 75.4 mV, worst VDD-Vout,max 344.8 mV
+- n = 11: worst margin 80.0 mV, worst VDD-Vout,max 346.9 mV
 
 Best of each finger geometry (any k, n, mirror unit):
 
-- 2/1: k 2, n 12, mirror 120/2: margin 50.2 mV, VDD-Vout,max 305.3 mV, drain W 24 um
-- 2/0.5: k 1, n 8, mirror 120/2: margin 64.1 mV, VDD-Vout,max 342.1 mV, drain W 16 um
-- 1/0.5: k 3, n 24, mirror 120/2: margin 56.4 mV, VDD-Vout,max 312.4 mV, drain W 24 um
-- 4/1: no design meets both bounds; best Design(fw=4.0, fl=1.0, k=1, n=6, bw=120.0, bl=2.0): worst margin 47.9 mV, worst Vout 303.1 mV
-- 4/0.5: no design meets both bounds; best Design(fw=4.0, fl=0.5, k=1, n=6, bw=120.0, bl=2.0): worst margin 33.1 mV, worst Vout 254.2 mV
+- 2/1: k 2, n 12, mirror 120/2: margin 50.5 mV, VDD-Vout,max 303.6 mV, drain W 24 um
+- 2/0.5: k 1, n 8, mirror 120/2: margin 64.4 mV, VDD-Vout,max 340.1 mV, drain W 16 um
+- 1/0.5: k 3, n 24, mirror 120/2: margin 56.5 mV, VDD-Vout,max 310.8 mV, drain W 24 um
+- 4/1: no design meets both bounds; best Design(fw=4.0, fl=1.0, k=1, n=6, bw=120.0, bl=2.0): worst margin 48.2 mV, worst Vout 301.4 mV
+- 4/0.5: no design meets both bounds; best Design(fw=4.0, fl=0.5, k=1, n=6, bw=120.0, bl=2.0): worst margin 33.2 mV, worst Vout 253.0 mV
 
 Per corner, the chosen design, pins at the compliance edge:
 
 | corner | I_ref uA | Vt(MD) | Vt(MB) | VGS(MK) | VGS(MD,VSB=0) | m | VSD(MB) | vdsat(MB) | margin mV | vdsat(MD) | VDD-Vout,max mV | MC margin mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.015 | 0.4132 | 1.0516 | 0.5876 | 0.4042 | 1.2151 | 0.1498 | 0.0647 | 85.2 | 0.1002 | 250.1 | 770 |
-| ss_cold | 3.671 | 0.6091 | 1.1341 | 0.7163 | 0.5735 | 1.2241 | 0.1167 | 0.0526 | 64.1 | 0.0725 | 189.2 | 911 |
-| ff_hot | 7.163 | 0.1972 | 0.9523 | 0.4702 | 0.2281 | 1.2049 | 0.1978 | 0.0807 | 117.1 | 0.1442 | 342.1 | 587 |
-| ss_hot | 7.482 | 0.4029 | 0.9733 | 0.6490 | 0.4267 | 1.2114 | 0.1816 | 0.0821 | 99.6 | 0.1340 | 315.6 | 638 |
-| ff_cold | 3.587 | 0.4035 | 1.1131 | 0.5336 | 0.3766 | 1.2169 | 0.1283 | 0.0521 | 76.1 | 0.0787 | 207.0 | 870 |
+| tt | 4.999 | 0.4132 | 1.0516 | 0.5872 | 0.4040 | 1.2151 | 0.1497 | 0.0646 | 85.1 | 0.1001 | 249.9 | 770 |
+| ss_cold | 3.747 | 0.6093 | 1.1341 | 0.7182 | 0.5747 | 1.2239 | 0.1173 | 0.0529 | 64.4 | 0.0730 | 190.3 | 911 |
+| ff_hot | 7.051 | 0.1970 | 0.9523 | 0.4677 | 0.2267 | 1.2052 | 0.1969 | 0.0803 | 116.6 | 0.1432 | 340.1 | 588 |
+| ss_hot | 7.408 | 0.4027 | 0.9733 | 0.6475 | 0.4259 | 1.2116 | 0.1811 | 0.0818 | 99.3 | 0.1335 | 314.6 | 638 |
+| ff_cold | 3.595 | 0.4035 | 1.1131 | 0.5338 | 0.3768 | 1.2168 | 0.1283 | 0.0522 | 76.2 | 0.0788 | 207.1 | 870 |
 
 DR-2 check, the design in ip/, pins at 0.9 V: VSD(MB) predicted by eq. 1.16 with the corner's own m, against the schematic macro's operating point:
 
 | corner | predicted mV | macro op mV | difference mV |
 |---|---|---|---|
-| tt | 169.1 | 164.0 | +5.1 |
-| ss_cold | 129.0 | 90.2 | +38.8 |
-| ff_hot | 224.6 | 218.2 | +6.4 |
-| ss_hot | 195.2 | 188.2 | +7.0 |
-| ff_cold | 153.4 | 152.2 | +1.2 |
+| tt | 169.0 | 166.7 | +2.2 |
+| ss_cold | 129.5 | 127.4 | +2.2 |
+| ff_hot | 223.6 | 221.0 | +2.6 |
+| ss_hot | 194.6 | 190.2 | +4.4 |
+| ff_cold | 153.5 | 153.2 | +0.3 |
 
 ## Devices
 
 - MA, MB: nfet_01v8 W/L 36/2 = 72 um2: >= 70 um2 (DR-4); its vdsat sets the margin column
 - MK: 1 finger(s) nfet_01v8 W/L 1/1: the Vk diode, the cascodes' own finger (DR-2)
-- MC, MD: 10 fingers nfet_01v8 W/L 1/1: density ratio 10:1 to MK sets VDS(MB); kb_ref_ncas takes the same finger and count
+- MC, MD: 10 fingers nfet_01v8 W/L 1/1: density ratio 10:1 to MK sets VDS(MB); kb_ref's NMOS cascodes are sized in ip/kb_ref.spice (no Vk relation there)
 - MA_p, MB_p: pfet_01v8 W/L 120/2 = 240 um2: >= 210 um2 (DR-4), best matching type (DR-3)
 - MKP: 1 finger(s) pfet_01v8_lvt W/L 2/0.5: the source Vk diode (DR-2, DR-3)
-- MC_p, MD_p: 8 fingers pfet_01v8_lvt W/L 2/0.5: ratio 8:1 sets VSD(MB_p); kb_ref_pcas takes the same finger and count
+- MC_p, MD_p: 8 fingers pfet_01v8_lvt W/L 2/0.5: ratio 8:1 sets VSD(MB_p); kb_ref's PMOS cascodes are sized in ip/kb_ref.spice
 
 I_ref: MN1's drain current in the DC operating point of the ip/ macro with its start-up instance left out (the conducting state; PD low through 1 kOhm, pins held at 0.9 V). The macro op of the DR-2 check is the whole macro as drawn, start-up in (at a corner where it does not start, that row compares with a macro that does not conduct).
 
-Reference current of the whole macro as drawn (uA), and the start-up injector's current (A): tt 5.015 / 8.61e-25, ss_cold 0.205 / 1.76e-07, ff_hot 7.163 / 9.71e-21, ss_hot 7.482 / 4.23e-20, ff_cold 3.889 / 6.93e-08
+Reference current of the whole macro as drawn (uA), and the start-up injector's current (A): tt 4.999 / 3.67e-14, ss_cold 3.747 / 5e-16, ff_hot 7.051 / 1.41e-12, ss_hot 7.408 / 4.71e-13, ff_cold 3.595 / 2.42e-15
 
