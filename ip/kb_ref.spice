@@ -36,13 +36,15 @@ XF8 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 XF9 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends kb_ref_ncas
 
-* kb_ref_pcas: 7 fingers pfet_01v8_lvt W 8 L 0.5 (the type and L of MKP and MD_p); each PMOS cascode here
-* is two of them (14 fingers, W 112). With its gate on vkp it holds the PMOS device above it at
-* VSD = VSG(MKP) - VSG(cascode): this width gives MP1 VSD 0.19 .. 0.30 V, VSD - VSDAT >= 106 mV at the five
-* corners and the crossings, deep enough in saturation that the 12 mV by which the cascode lets MP1's VSD
-* move over 1.62 .. 1.98 V matters little: MN1's current moves 0.25 .. 0.38% over that range (scratch .dc,
-* five corners and the crossings). (7 fingers of W 2, as MD_p, left MP1 40 .. 89 mV, and with MN2's
-* earlier cascode the reference moved 1.0 .. 2.1%; 28 fingers of W 2 did as well as this but made every
+* kb_ref_pcas: 7 fingers pfet_01v8_lvt W 8 L 0.5 (W 56; the type and L of MKP and MD_p); each PMOS cascode
+* here is one of them. With its gate on vkp it holds the PMOS device above it at
+* VSD = VSG(MKP) - VSG(cascode): this width gives MP1 VSD 0.16 .. 0.27 V, VSD - VSDAT >= 78 mV at the five
+* corners and >= 79 mV at the crossings (MPL2 74 mV at ss_cold; scratch op of the schematic, pins at 0.9 V);
+* line at ss_cold 0.96 % (signoff sim line). Wider is not better: each cascode's drain junction (to the
+* n-well at vdd) and its gate-drain overlap (to vkp, which rides vdd) couple supply ripple into nbs and
+* vkn; as two of these (W 112) the ripple on nbs at 10 MHz was 0.75 mV against 0.47 mV now, and the ripple
+* row at ss_cold 2.97 % against 2.26 % now (design notes, entry 13). (7 fingers of W 2, as MD_p, left MP1
+* 40 .. 89 mV, and with MN2's earlier cascode the reference moved 1.0 .. 2.1%; 28 fingers of W 2 made every
 * DC point of the benches' sweeps fall back to true gmin stepping in the simulator's hs mode.)
 .subckt kb_ref_pcas d g s vdd
 XF1 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -83,15 +85,12 @@ XMNL2 vkp nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24
 XMP2 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * MP1: the reference branch's PMOS, under its lvt cascode (gate vkp) into nb
 XMP1 p1m pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPC1A nb vkp p1m vdd kb_ref_pcas
-XMPC1B nb vkp p1m vdd kb_ref_pcas
+XMPC1 nb vkp p1m vdd kb_ref_pcas
 * PMOS legs, the MP1 unit under MP1's cascode: into nbs (the sink bank's input) and into vkn (MK)
 XMPL1 l1m pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPLC1A nbs vkp l1m vdd kb_ref_pcas
-XMPLC1B nbs vkp l1m vdd kb_ref_pcas
+XMPLC1 nbs vkp l1m vdd kb_ref_pcas
 XMPL2 l2m pb vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=4 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-XMPLC2A vkn vkp l2m vdd kb_ref_pcas
-XMPLC2B vkn vkp l2m vdd kb_ref_pcas
+XMPLC2 vkn vkp l2m vdd kb_ref_pcas
 * --- PD: inner midpoints pulled to vss (no node floats); off in operation (VGS 0, pA)
 * The PMOS midpoints go to vss, not vdd: their lvt cascodes' drains (nb, nbs, vkn) are at vss in PD, and
 * an lvt cascode at VSG = 0 with VDD across it leaks about 75 nA a finger at ff_hot (0.4 uA a cascode);
