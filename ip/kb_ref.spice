@@ -38,8 +38,8 @@ XF9 d g s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 
 * kb_ref_pcas: 7 fingers pfet_01v8_lvt W 8 L 0.5 (W 56; the type and L of MKP and MD_p); each PMOS cascode
 * here is one of them. With its gate on vkp it holds the PMOS device above it at
-* VSD = VSG(MKP) - VSG(cascode): this width gives MP1 VSD 0.16 .. 0.27 V, VSD - VSDAT >= 78 mV at the five
-* corners and >= 79 mV at the crossings (MPL2 74 mV at ss_cold; scratch op of the schematic, pins at 0.9 V);
+* VSD = VSG(MKP) - VSG(cascode): this width gives MP1 VSD 0.16 .. 0.27 V, VSD - VSDAT >= 79 mV at the five
+* corners and the crossings (docs/sizing.md, "Reference headroom", make size; MPL2 74 mV at ss_cold, scratch op);
 * line at ss_cold 0.96 % (signoff sim line). Wider is not better: each cascode's drain junction (to the
 * n-well at vdd) and its gate-drain overlap (to vkp, which rides vdd) couple supply ripple into nbs and
 * vkn; as two of these (W 112) the ripple on nbs at 10 MHz was 0.75 mV against 0.47 mV now, and the ripple
@@ -69,11 +69,11 @@ XMN2C n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24
 XMN2D n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNC2A pb vkn n2d vss kb_ref_ncas
 XMNC2B pb vkn n2d vss kb_ref_ncas
-* RS: res_high_po W 0.69, four segments of 6.05 um in series (about 16 kOhm at tt); tuned for 5.0 uA at tt
-XRS1 n2s rs1 vss sky130_fd_pr__res_high_po w=0.69 l=6.05
-XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=6.05
-XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=6.05
-XRS4 rs3 vss vss sky130_fd_pr__res_high_po w=0.69 l=6.05
+* RS: res_high_po W 0.69, four segments of 6.01 um in series (about 16 kOhm at tt); tuned for 5.0 uA at tt
+XRS1 n2s rs1 vss sky130_fd_pr__res_high_po w=0.69 l=6.01
+XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=6.01
+XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=6.01
+XRS4 rs3 vss vss sky130_fd_pr__res_high_po w=0.69 l=6.01
 * MNL1: NMOS leg into pbs (the source bank's input), the MN1 unit under MN1's cascode
 XMNL1 l1n nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNLC1A pbs vkn l1n vss kb_ref_ncas

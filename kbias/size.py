@@ -27,6 +27,8 @@ geometry, fingers in the Vk diode, fingers per cascode, mirror unit) that keep A
 at every corner, it takes the least cascode drain width (the pin's capacitance, DR-6), then the least
 mirror area, then the most slack. It prints every W/L with its reason, the per-corner table, and the
 DR-2 comparison for the design that ip/ holds (read from ip/ by its nets), and writes all that to --out.
+It also runs deck A (start-up in) at the corners of crossings/crossings.toml that the locked corners
+leave out, and prints the reference's headroom (MN1, MN2, MP1: VDS and VDS - VDSAT) at every corner.
 Each ngspice runs one thread in its own folder under build/size/; at most 2 run at once.
 """
 from __future__ import annotations
@@ -141,6 +143,43 @@ def _op(path: str, model: str, prm: str) -> str:
     return f"@m.{path}.m{model}[{prm}]"
 
 
+# The reference's devices whose headroom the supply and the passives squeeze (DR-5, second review
+# case 2): MN1 (one-VGS input under its cascode), MN2 (one of its 4 units, RS below it), MP1.
+REF_DEVICES = {"MN1": ("xdut.xcore.xref.xmn1", NFET), "MN2": ("xdut.xcore.xref.xmn2a", NFET),
+               "MP1": ("xdut.xcore.xref.xmp1", PFET)}
+CROSSINGS = ROOT / "crossings" / "crossings.toml"
+
+
+def headroom(values: dict) -> dict[str, tuple[float, float]]:
+    """Per device of REF_DEVICES: (|VDS|, |VDS| - |VDSAT|) in V from a macro op's values
+    (keys dev_vds, dev_vdsat, the device's name in lower case). A missing or non-finite value raises MeasureError."""
+    out = {}
+    for dev in REF_DEVICES:
+        try:
+            vds = abs(float(values[f"{dev.lower()}_vds"]))
+            vdsat = abs(float(values[f"{dev.lower()}_vdsat"]))
+        except KeyError as exc:
+            raise MeasureError(f"macro op: no value {exc.args[0]}") from exc
+        if not (np.isfinite(vds) and np.isfinite(vdsat)):
+            raise MeasureError(f"macro op: {dev} VDS or VDSAT is not finite")
+        out[dev] = (vds, vds - vdsat)
+    return out
+
+
+def least_headroom(rows: dict[str, dict[str, tuple[float, float]]]) -> tuple[str, str, float]:
+    """(device, corner, margin) of the least VDS - VDSAT over rows[corner][device]."""
+    if not rows:
+        raise MeasureError("no corner to judge")
+    return min(((dev, nm, m) for nm, r in rows.items() for dev, (_, m) in r.items()),
+               key=lambda t: t[2])
+
+
+def crossing_corners() -> list[dict]:
+    """The corners of crossings/crossings.toml that the locked corners leave out."""
+    locked = {c["name"] for c in corners()}
+    return [c for c in tomllib.loads(CROSSINGS.read_text())["corner"] if c["name"] not in locked]
+
+
 def macro_without_startup() -> str:
     """ip/kunzite_bias.spice's top level as a subckt kunzite_bias_nostart, its kb_startup instance left out."""
     text = (ROOT / "ip" / "kunzite_bias.spice").read_text()
@@ -182,6 +221,9 @@ def deck_macro(c: dict, startup: bool) -> str:
         # the start-up's two injectors: MIN (nfet, pb to vss) and MIP (pfet, vdd to nb)
         vals["inject"] = (f"abs({_op('xdut.xstart.xmin', NFET, 'id')})"
                           f"+abs({_op('xdut.xstart.xmip', PFET, 'id')})")
+        for dev, (path, model) in REF_DEVICES.items():
+            vals[f"{dev.lower()}_vds"] = _op(path, model, "vds")
+            vals[f"{dev.lower()}_vdsat"] = _op(path, model, "vdsat")
     lets = "".join(f"let {k} = {v}\n" for k, v in vals.items())
     saves = " ".join(re.findall(r"@m\.[^\s)\]]+\[\w+\]", " ".join(vals.values())))
     return (f"* kbias.size: macro op ({'start-up in' if startup else 'start-up out'})\n"
@@ -496,6 +538,37 @@ def simulate(names: list[str], out: Path, g: Geoms = Geoms()) -> dict:
     return res
 
 
+def simulate_crossings(out: Path) -> dict:
+    """The whole macro's operating point (deck A, start-up in) at each crossing corner, 2 at a time:
+    xres[corner] = values."""
+    cs = crossing_corners()
+    jobs = [(c["name"], out / c["name"] / "macro", deck_macro(c, startup=True)) for c in cs]
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        done = list(ex.map(lambda j: run_deck(j[1], j[2]), jobs))
+    return {name: read_values(folder / "values.txt") for (name, _, _), folder in zip(jobs, done)}
+
+
+def headroom_table(res: dict, xres: dict) -> list[str]:
+    """The reference's headroom at the locked corners (res) and the crossings (xres)."""
+    ops = {nm: r["macro"] for nm, r in res.items()}
+    ops.update(xres)
+    rows = {nm: headroom(v) for nm, v in ops.items()}
+    dev, nm, m = least_headroom(rows)
+    lines = ["## Reference headroom", "",
+             "The whole macro's operating point (start-up in, pins at 0.9 V) at the locked corners and at "
+             "the crossings of crossings/crossings.toml: |VDS| and |VDS| - |VDSAT| in mV of MN1 (the "
+             "one-VGS input under its cascode), MN2 (one of its four units, RS below it) and MP1 (under its "
+             "lvt cascode). The reference is not sized by this step; its cascodes are chosen in "
+             "ip/kb_ref.spice, and this table shows their headroom.", "",
+             "| corner | I_ref uA | " + " | ".join(f"{d} VDS | {d} margin" for d in REF_DEVICES) + " |",
+             "|---|---|" + "---|---|" * len(REF_DEVICES)]
+    for name, r in rows.items():
+        lines.append(f"| {name} | {ops[name]['iref'] * 1e6:.3f} | "
+                     + " | ".join(f"{r[d][0] * 1e3:.0f} | {r[d][1] * 1e3:.0f}" for d in REF_DEVICES) + " |")
+    lines += ["", f"Least margin: {dev} {m * 1e3:.0f} mV at {nm}.", ""]
+    return lines
+
+
 def bank_facts(res: dict, kind: str, d: Design, level: str = "edge") -> dict[str, BankFacts]:
     return {nm: facts_for(r[level], r["ref"]["iref"], kind, d) for nm, r in res.items()}
 
@@ -536,7 +609,7 @@ def table(res: dict, kind: str, facts: dict, j: dict) -> list[str]:
     return out
 
 
-def report(res: dict, cmd: str) -> str:
+def report(res: dict, cmd: str, xres: dict | None = None) -> str:
     ip = drawn()
     lines = ["# Bank sizing", "",
              f"Generated by `{cmd}` (kbias/size.py); do not edit by hand.", "",
@@ -617,6 +690,8 @@ def report(res: dict, cmd: str) -> str:
                     for nm, r in res.items()),
         "",
     ]
+    if xres is not None:
+        lines += headroom_table(res, xres)
     return "\n".join(lines) + "\n"
 
 
@@ -629,7 +704,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         res = simulate(a.corners.split(","), Path(a.build))
-        text = report(res, " ".join(["python3 -m kbias.size"] + argv))
+        xres = simulate_crossings(Path(a.build) / "crossings")
+        text = report(res, " ".join(["python3 -m kbias.size"] + argv), xres)
     except MeasureError as exc:
         print(f"kbias.size: {exc}", file=sys.stderr)
         return 1

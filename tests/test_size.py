@@ -185,7 +185,52 @@ def test_dr2_predicted_vds_mb_matches_the_macro(tmp_path):
               nm=((d["n"].bw, d["n"].bl),), pm=((d["p"].bw, d["p"].bl),))
     res = size.simulate(["tt"], tmp_path, g)
     assert res["tt"]["macro"]["iref"] > 4e-6          # the macro conducts
+    h = size.headroom(res["tt"]["macro"])             # the reference's devices read from the op
+    assert all(0.03 < m < vds < 0.5 for vds, m in h.values()), h
     for kind in ("n", "p"):
         pred, sim = size.prediction(res, kind, d[kind])["tt"]
         assert 0.08 < sim < 0.25
         assert abs(pred - sim) <= DR2_TOL, f"{kind}: predicted {pred * 1e3:.1f} mV, macro {sim * 1e3:.1f} mV"
+
+
+# ------------------------------------------------------------ the reference's headroom
+
+def _ref_values(mn1=(0.20, 0.12), mn2=(0.15, 0.09), mp1=(-0.21, -0.11)):
+    v = {}
+    for dev, (vds, vdsat) in (("mn1", mn1), ("mn2", mn2), ("mp1", mp1)):
+        v[f"{dev}_vds"], v[f"{dev}_vdsat"] = vds, vdsat
+    return v
+
+
+def test_headroom_known_answer_pmos_signs():
+    h = size.headroom(_ref_values())
+    assert h["MN1"] == pytest.approx((0.20, 0.08))
+    assert h["MN2"] == pytest.approx((0.15, 0.06))
+    assert h["MP1"] == pytest.approx((0.21, 0.10))     # PMOS: magnitudes, not -0.21 - -0.11
+
+
+def test_least_headroom_in_both_orders():
+    a = size.headroom(_ref_values(mn2=(0.15, 0.10)))      # MN2 50 mV
+    b = size.headroom(_ref_values(mp1=(-0.20, -0.16)))    # MP1 40 mV
+    assert size.least_headroom({"x": a, "y": b})[:2] == ("MP1", "y")
+    assert size.least_headroom({"y": b, "x": a})[:2] == ("MP1", "y")
+    assert size.least_headroom({"x": a, "y": b})[2] == pytest.approx(0.04)
+
+
+def test_headroom_missing_or_garbled_fails():
+    v = _ref_values()
+    del v["mn2_vdsat"]
+    with pytest.raises(MeasureError):
+        size.headroom(v)
+    v = _ref_values()
+    v["mp1_vds"] = float("nan")
+    with pytest.raises(MeasureError):
+        size.headroom(v)
+    with pytest.raises(MeasureError):
+        size.least_headroom({})
+
+
+def test_crossing_corners_leave_out_the_locked_ones():
+    names = [c["name"] for c in size.crossing_corners()]
+    assert "ss_cold_res_low" in names
+    assert not set(names) & {c["name"] for c in size.corners()}

@@ -78,14 +78,23 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   under an lvt L 0.5 cascode that let its VSD move 12 mV, and MN2 sat 15 mV above saturation; and the
   uncascoded NMOS leg into pbs (pbs = VDD - VSG(MA_p) follows the supply) added about 1.3 % on the
   sources. DR-5 had budgeted that leg at about 1 %.
-- **Fix:** LINE_FIX
+- **Fix:** every device of the reference whose VDS would follow the supply sits under a cascode, and
+  each leg at the VDS of the device it copies (ip/kb_ref.spice): MN1 became a one-VGS input under its
+  own cascode (gate vkn), as the sink bank's MA; MNL1 (the leg into pbs) and MN2 sit under the same
+  cascode; the NMOS cascodes are 18 fingers of W 4 L 1, which leave MN1 and MN2 at least 57 mV above
+  saturation at the corners and crossings (scratch op of the schematic), and the PMOS cascodes 7
+  fingers of lvt W 8 (MP1 at least 78 mV; entry 13). Line at tt 0.54 % with the wider PMOS cascodes that entry 13
+  undid, and 0.96 % at ss_cold with the present ones (signoff sim line, schematic); every corner in
+  the README's results table.
 
 ## 9. Ripple missed 3 % at ff_cold with the first start-up
 - **Failed:** ripple at ff_cold: 8.55 % on the sources, worst at 10 kHz.
 - **Cause:** the first start-up's pull-up (pfet W/L 0.42/20, 0.63 to 0.87 uA at 1.98 V) out-pulled its
   sense, so the start-up never turned off: its injector kept 78 nA flowing into nb and the reference
   followed the supply.
-- **Fix:** the start-up of entry 4 (sense on vkn, a weaker pull-up); RIPPLE_FIX
+- **Fix:** the start-up of entry 4 (sense on vkn, a weaker pull-up); ripple at ff_cold 1.75 % (signoff sim ripple,
+  schematic, with the first reference); every corner with the present reference in the README's
+  results table.
 
 ## 10. The first bank sizes were chosen at 0.9 V, not at the compliance edge
 - **Failed:** kbias.size's first cut checked the mirror devices' margin with the pins at 0.9 V, while
@@ -112,3 +121,14 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
 - **Cause:** not found; the same total widths as fewer, wider fingers (NMOS 9 fingers of W 4 twice,
   PMOS 7 fingers of W 8 twice) converge directly.
 - **Fix:** those finger choices (ip/kb_ref.spice, kb_ref_ncas and kb_ref_pcas).
+
+## 13. Wide reference cascodes carried supply ripple into the sink bank's input
+- **Failed:** after the line fix of entry 8, with each PMOS cascode of kb_ref as 14 fingers of lvt
+  W 8 (W 112), ripple at ss_cold rose to 2.97 % against the 3 % row, and at tt from 1.30 to 2.29 %
+  (.ci/run on a clean clone of dbee63e, schematic), worst on the sinks at 10 MHz.
+- **Cause:** each PMOS cascode's drain junction (to its n-well at vdd) and its gate-drain overlap (to
+  vkp, decoupled to vdd) couple the supply into the node it drives; into nbs (the sinks' mirror gate,
+  about 4 pF of gate) that gave 0.75 mV of ripple at 10 MHz against 0.21 mV with the banks' 8-finger
+  W 2 cascode (scratch AC of the schematic at tt), and the sinks' current ripple rose from 67 to 115 nA.
+- **Fix:** each PMOS cascode one kb_ref_pcas (7 fingers of W 8, W 56): nbs 0.47 mV, sink ripple 85 nA
+  at tt (scratch AC); ripple at ss_cold 2.26 %, line at ss_cold 0.96 % (signoff sim, schematic).

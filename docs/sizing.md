@@ -8,25 +8,25 @@ Bounds, at every corner: VDS(MB) - VDSAT(MB) >= 50 mV (least at the smallest ove
 
 ## Sinks (kb_sink, kb_vkn)
 
-Chosen: finger nfet_01v8 W/L 1/1, Vk diode 1 finger(s), cascode 10 fingers, mirror unit 36/2; density ratio 10; design m = 1.2161 (largest over the corners); worst margin 63.6 mV (ff_cold), worst Vout,min 294.4 mV (ss_hot); slack 13.6 mV: the aim is met.
+Chosen: finger nfet_01v8 W/L 1/1, Vk diode 1 finger(s), cascode 10 fingers, mirror unit 36/2; density ratio 10; design m = 1.2161 (largest over the corners); worst margin 63.7 mV (ff_cold), worst Vout,min 294.6 mV (ss_hot); slack 13.7 mV: the aim is met.
 
 ip/ holds: finger nfet_01v8 W/L 1/1, Vk diode 1 finger(s), cascode 10 fingers, mirror unit 36/2 (the chosen design).
 
 Neighbours (same finger, Vk diode and mirror unit):
 
-- n = 7: worst margin 49.3 mV, worst Vout,min 288.5 mV
-- n = 8: worst margin 54.7 mV, worst Vout,min 290.6 mV
-- n = 9: worst margin 59.5 mV, worst Vout,min 292.6 mV
-- n = 10: worst margin 63.6 mV, worst Vout,min 294.4 mV  <- chosen
-- n = 11: worst margin 67.4 mV, worst Vout,min 296.2 mV
-- n = 12: worst margin 70.8 mV, worst Vout,min 297.8 mV
-- n = 13: worst margin 73.9 mV, worst Vout,min 299.4 mV
+- n = 7: worst margin 49.3 mV, worst Vout,min 288.7 mV
+- n = 8: worst margin 54.7 mV, worst Vout,min 290.8 mV
+- n = 9: worst margin 59.5 mV, worst Vout,min 292.8 mV
+- n = 10: worst margin 63.7 mV, worst Vout,min 294.6 mV  <- chosen
+- n = 11: worst margin 67.4 mV, worst Vout,min 296.3 mV
+- n = 12: worst margin 70.8 mV, worst Vout,min 298.0 mV
+- n = 13: worst margin 73.9 mV, worst Vout,min 299.6 mV
 
 Best of each finger geometry (any k, n, mirror unit):
 
-- 1/2: k 2, n 20, mirror 36/2: margin 61.3 mV, Vout,min 286.4 mV, drain W 20 um
-- 1/1: k 1, n 10, mirror 36/2: margin 63.6 mV, Vout,min 294.4 mV, drain W 10 um
-- 1/0.5: k 1, n 15, mirror 36/2: margin 60.7 mV, Vout,min 239.3 mV, drain W 15 um
+- 1/2: k 2, n 20, mirror 36/2: margin 61.3 mV, Vout,min 286.6 mV, drain W 20 um
+- 1/1: k 1, n 10, mirror 36/2: margin 63.7 mV, Vout,min 294.6 mV, drain W 10 um
+- 1/0.5: k 1, n 15, mirror 36/2: margin 60.7 mV, Vout,min 239.4 mV, drain W 15 um
 - 2/1: k 1, n 12, mirror 36/2: margin 51.1 mV, Vout,min 227.5 mV, drain W 24 um
 - 2/0.5: no design meets both bounds; best Design(fw=2.0, fl=0.5, k=1, n=12, bw=36.0, bl=2.0): worst margin 41.1 mV, worst Vout 193.0 mV
 
@@ -34,64 +34,64 @@ Per corner, the chosen design, pins at the compliance edge:
 
 | corner | I_ref uA | Vt(MD) | Vt(MB) | VGS(MK) | VGS(MD,VSB=0) | m | VDS(MB) | vdsat(MB) | margin mV | vdsat(MD) | Vout,min mV | MC margin mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.999 | 0.6471 | 0.5482 | 0.7949 | 0.6253 | 1.2150 | 0.1394 | 0.0619 | 77.4 | 0.0828 | 222.2 | 341 |
-| ss_cold | 3.747 | 0.7017 | 0.6132 | 0.8120 | 0.6699 | 1.2161 | 0.1169 | 0.0488 | 68.0 | 0.0669 | 183.8 | 419 |
-| ff_hot | 7.051 | 0.5860 | 0.4715 | 0.7920 | 0.5844 | 1.2137 | 0.1707 | 0.0807 | 90.0 | 0.1053 | 276.1 | 248 |
-| ss_hot | 7.408 | 0.6288 | 0.5011 | 0.8564 | 0.6344 | 1.2134 | 0.1826 | 0.0822 | 100.4 | 0.1119 | 294.4 | 263 |
-| ff_cold | 3.595 | 0.6598 | 0.5837 | 0.7575 | 0.6215 | 1.2161 | 0.1119 | 0.0482 | 63.6 | 0.0635 | 175.4 | 396 |
+| tt | 5.005 | 0.6471 | 0.5482 | 0.7950 | 0.6254 | 1.2150 | 0.1394 | 0.0620 | 77.5 | 0.0829 | 222.3 | 341 |
+| ss_cold | 3.737 | 0.7017 | 0.6132 | 0.8118 | 0.6698 | 1.2161 | 0.1168 | 0.0488 | 68.0 | 0.0669 | 183.7 | 419 |
+| ff_hot | 7.076 | 0.5861 | 0.4715 | 0.7925 | 0.5846 | 1.2137 | 0.1710 | 0.0808 | 90.1 | 0.1054 | 276.4 | 248 |
+| ss_hot | 7.419 | 0.6289 | 0.5011 | 0.8567 | 0.6345 | 1.2134 | 0.1827 | 0.0822 | 100.5 | 0.1119 | 294.6 | 263 |
+| ff_cold | 3.598 | 0.6598 | 0.5837 | 0.7576 | 0.6215 | 1.2161 | 0.1119 | 0.0482 | 63.7 | 0.0635 | 175.4 | 396 |
 
 DR-2 check, the design in ip/, pins at 0.9 V: VDS(MB) predicted by eq. 1.16 with the corner's own m, against the schematic macro's operating point:
 
 | corner | predicted mV | macro op mV | difference mV |
 |---|---|---|---|
 | tt | 143.3 | 141.2 | +2.1 |
-| ss_cold | 120.7 | 119.0 | +1.8 |
-| ff_hot | 174.9 | 172.2 | +2.6 |
-| ss_hot | 186.8 | 183.9 | +2.9 |
+| ss_cold | 120.7 | 118.8 | +1.8 |
+| ff_hot | 175.1 | 172.5 | +2.6 |
+| ss_hot | 187.0 | 184.0 | +3.0 |
 | ff_cold | 115.7 | 114.1 | +1.6 |
 
 ## Sources (kb_src, kb_vkp)
 
-Chosen: finger pfet_01v8_lvt W/L 2/0.5, Vk diode 1 finger(s), cascode 8 fingers, mirror unit 120/2; density ratio 8; design m = 1.2239 (largest over the corners); worst margin 64.4 mV (ss_cold), worst VDD-Vout,max 340.1 mV (ff_hot); slack 9.9 mV: no candidate keeps the 10 mV aim, this one keeps the most.
+Chosen: finger pfet_01v8_lvt W/L 2/0.5, Vk diode 1 finger(s), cascode 8 fingers, mirror unit 120/2; density ratio 8; design m = 1.2239 (largest over the corners); worst margin 64.3 mV (ss_cold), worst VDD-Vout,max 340.6 mV (ff_hot); slack 9.4 mV: no candidate keeps the 10 mV aim, this one keeps the most.
 
 ip/ holds: finger pfet_01v8_lvt W/L 2/0.5, Vk diode 1 finger(s), cascode 8 fingers, mirror unit 120/2 (the chosen design).
 
 Neighbours (same finger, Vk diode and mirror unit):
 
-- n = 5: worst margin 40.1 mV, worst VDD-Vout,max 333.0 mV
-- n = 6: worst margin 49.7 mV, worst VDD-Vout,max 335.6 mV
-- n = 7: worst margin 57.6 mV, worst VDD-Vout,max 337.9 mV
-- n = 8: worst margin 64.4 mV, worst VDD-Vout,max 340.1 mV  <- chosen
-- n = 9: worst margin 70.2 mV, worst VDD-Vout,max 342.6 mV
-- n = 10: worst margin 75.4 mV, worst VDD-Vout,max 344.8 mV
-- n = 11: worst margin 80.0 mV, worst VDD-Vout,max 346.9 mV
+- n = 5: worst margin 40.1 mV, worst VDD-Vout,max 333.5 mV
+- n = 6: worst margin 49.7 mV, worst VDD-Vout,max 336.1 mV
+- n = 7: worst margin 57.6 mV, worst VDD-Vout,max 338.4 mV
+- n = 8: worst margin 64.3 mV, worst VDD-Vout,max 340.6 mV  <- chosen
+- n = 9: worst margin 70.2 mV, worst VDD-Vout,max 343.0 mV
+- n = 10: worst margin 75.3 mV, worst VDD-Vout,max 345.2 mV
+- n = 11: worst margin 80.0 mV, worst VDD-Vout,max 347.3 mV
 
 Best of each finger geometry (any k, n, mirror unit):
 
-- 2/1: k 2, n 12, mirror 120/2: margin 50.5 mV, VDD-Vout,max 303.6 mV, drain W 24 um
-- 2/0.5: k 1, n 8, mirror 120/2: margin 64.4 mV, VDD-Vout,max 340.1 mV, drain W 16 um
-- 1/0.5: k 3, n 24, mirror 120/2: margin 56.5 mV, VDD-Vout,max 310.8 mV, drain W 24 um
-- 4/1: no design meets both bounds; best Design(fw=4.0, fl=1.0, k=1, n=6, bw=120.0, bl=2.0): worst margin 48.2 mV, worst Vout 301.4 mV
-- 4/0.5: no design meets both bounds; best Design(fw=4.0, fl=0.5, k=1, n=6, bw=120.0, bl=2.0): worst margin 33.2 mV, worst Vout 253.0 mV
+- 2/1: k 2, n 12, mirror 120/2: margin 50.5 mV, VDD-Vout,max 304.0 mV, drain W 24 um
+- 2/0.5: k 1, n 8, mirror 120/2: margin 64.3 mV, VDD-Vout,max 340.6 mV, drain W 16 um
+- 1/0.5: k 3, n 24, mirror 120/2: margin 56.5 mV, VDD-Vout,max 311.2 mV, drain W 24 um
+- 4/1: no design meets both bounds; best Design(fw=4.0, fl=1.0, k=1, n=6, bw=120.0, bl=2.0): worst margin 48.1 mV, worst Vout 301.8 mV
+- 4/0.5: no design meets both bounds; best Design(fw=4.0, fl=0.5, k=1, n=6, bw=120.0, bl=2.0): worst margin 33.1 mV, worst Vout 253.3 mV
 
 Per corner, the chosen design, pins at the compliance edge:
 
 | corner | I_ref uA | Vt(MD) | Vt(MB) | VGS(MK) | VGS(MD,VSB=0) | m | VSD(MB) | vdsat(MB) | margin mV | vdsat(MD) | VDD-Vout,max mV | MC margin mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 4.999 | 0.4132 | 1.0516 | 0.5872 | 0.4040 | 1.2151 | 0.1497 | 0.0646 | 85.1 | 0.1001 | 249.9 | 770 |
-| ss_cold | 3.747 | 0.6093 | 1.1341 | 0.7182 | 0.5747 | 1.2239 | 0.1173 | 0.0529 | 64.4 | 0.0730 | 190.3 | 911 |
-| ff_hot | 7.051 | 0.1970 | 0.9523 | 0.4677 | 0.2267 | 1.2052 | 0.1969 | 0.0803 | 116.6 | 0.1432 | 340.1 | 588 |
-| ss_hot | 7.408 | 0.4027 | 0.9733 | 0.6475 | 0.4259 | 1.2116 | 0.1811 | 0.0818 | 99.3 | 0.1335 | 314.6 | 638 |
-| ff_cold | 3.595 | 0.4035 | 1.1131 | 0.5338 | 0.3768 | 1.2168 | 0.1283 | 0.0522 | 76.2 | 0.0788 | 207.1 | 870 |
+| tt | 5.005 | 0.4132 | 1.0516 | 0.5874 | 0.4040 | 1.2151 | 0.1498 | 0.0646 | 85.2 | 0.1002 | 249.9 | 770 |
+| ss_cold | 3.737 | 0.6093 | 1.1341 | 0.7180 | 0.5745 | 1.2239 | 0.1172 | 0.0529 | 64.3 | 0.0729 | 190.1 | 911 |
+| ff_hot | 7.076 | 0.1970 | 0.9523 | 0.4683 | 0.2270 | 1.2051 | 0.1971 | 0.0804 | 116.7 | 0.1434 | 340.6 | 587 |
+| ss_hot | 7.419 | 0.4028 | 0.9733 | 0.6477 | 0.4260 | 1.2115 | 0.1812 | 0.0819 | 99.3 | 0.1335 | 314.7 | 638 |
+| ff_cold | 3.598 | 0.4035 | 1.1131 | 0.5339 | 0.3768 | 1.2168 | 0.1284 | 0.0522 | 76.2 | 0.0788 | 207.2 | 870 |
 
 DR-2 check, the design in ip/, pins at 0.9 V: VSD(MB) predicted by eq. 1.16 with the corner's own m, against the schematic macro's operating point:
 
 | corner | predicted mV | macro op mV | difference mV |
 |---|---|---|---|
-| tt | 169.0 | 166.7 | +2.2 |
-| ss_cold | 129.5 | 127.4 | +2.2 |
-| ff_hot | 223.6 | 221.0 | +2.6 |
-| ss_hot | 194.6 | 190.2 | +4.4 |
+| tt | 169.0 | 166.8 | +2.2 |
+| ss_cold | 129.5 | 127.3 | +2.2 |
+| ff_hot | 223.8 | 221.2 | +2.6 |
+| ss_hot | 194.7 | 190.2 | +4.5 |
 | ff_cold | 153.5 | 153.2 | +0.3 |
 
 ## Devices
@@ -105,5 +105,24 @@ DR-2 check, the design in ip/, pins at 0.9 V: VSD(MB) predicted by eq. 1.16 with
 
 I_ref: MN1's drain current in the DC operating point of the ip/ macro with its start-up instance left out (the conducting state; PD low through 1 kOhm, pins held at 0.9 V). The macro op of the DR-2 check is the whole macro as drawn, start-up in (at a corner where it does not start, that row compares with a macro that does not conduct).
 
-Reference current of the whole macro as drawn (uA), and the start-up injector's current (A): tt 4.999 / 3.67e-14, ss_cold 3.747 / 5e-16, ff_hot 7.051 / 1.41e-12, ss_hot 7.408 / 4.71e-13, ff_cold 3.595 / 2.42e-15
+Reference current of the whole macro as drawn (uA), and the start-up injector's current (A): tt 5.005 / 3.67e-14, ss_cold 3.737 / 5e-16, ff_hot 7.076 / 1.41e-12, ss_hot 7.419 / 4.71e-13, ff_cold 3.598 / 2.42e-15
+
+## Reference headroom
+
+The whole macro's operating point (start-up in, pins at 0.9 V) at the locked corners and at the crossings of crossings/crossings.toml: |VDS| and |VDS| - |VDSAT| in mV of MN1 (the one-VGS input under its cascode), MN2 (one of its four units, RS below it) and MP1 (under its lvt cascode). The reference is not sized by this step; its cascodes are chosen in ip/kb_ref.spice, and this table shows their headroom.
+
+| corner | I_ref uA | MN1 VDS | MN1 margin | MN2 VDS | MN2 margin | MP1 VDS | MP1 margin |
+|---|---|---|---|---|---|---|---|
+| tt | 5.005 | 218 | 81 | 149 | 68 | 206 | 105 |
+| ss_cold | 3.737 | 195 | 92 | 136 | 73 | 161 | 79 |
+| ff_hot | 7.076 | 253 | 67 | 169 | 60 | 268 | 140 |
+| ss_hot | 7.419 | 276 | 85 | 187 | 76 | 241 | 111 |
+| ff_cold | 3.598 | 180 | 78 | 124 | 63 | 181 | 101 |
+| ff_lowv_hot | 5.599 | 237 | 68 | 157 | 57 | 239 | 123 |
+| ss_highv_cold | 4.487 | 203 | 92 | 144 | 77 | 179 | 92 |
+| tt_res_low | 6.289 | 231 | 81 | 157 | 69 | 217 | 107 |
+| tt_res_high | 4.183 | 209 | 82 | 143 | 67 | 197 | 103 |
+| ss_cold_res_low | 5.582 | 215 | 92 | 148 | 76 | 176 | 80 |
+
+Least margin: MN2 57 mV at ff_lowv_hot.
 
