@@ -32,7 +32,49 @@ drawn), `kb_ref`, `kb_vkn`, `kb_sink`, `kb_vkp`, `kb_src`, `kb_startup`, `kb_pd`
 
 ## Results
 
-RESULTS_TABLE
+Figures from `.ci/run` (`make test`: `signoff run signoff/kunzite_bias.toml`, all five locked corners)
+on a clean clone of commit a034095 with an empty HOME, 2026-12-25: 17 min 45 s of wall time on 8 cores,
+verdict SIGNOFF OPEN (every failing item is in `signoff/pending`). Every figure is from the **schematic**
+(no layout is drawn yet, so nothing here is extracted, and the model is not built); the specification
+judges comply_sink, line, ripple and match_sink0..7 on the extracted core, which is still pending.
+Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -20 C, res high); ff_hot (1.98 V, 85 C, res low); ss_hot
+(1.62 V, 85 C, res low); ff_cold (1.98 V, -20 C, res high). Match rows: sigma/mean of each output's
+ratio to the reference branch over 40 fixed seeds at tt. Stretch rows gate nothing.
+
+| row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | worst (corner) | status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 5 % | 0.246 |  |  |  |  | 0.246 (tt) | met |
+| function | <= 3 % | 0.152 | 0.357 | 0.132 | 0.135 | 0.184 | 0.357 (ss_cold) | met |
+| absolute | <= 25 % | 0.246 | 25.5 | 41.7 | 48.6 | 28 | 48.6 (ss_hot) | missed (stretch) |
+| quiescent | <= 60 uA | 30.7 |  |  |  |  | 30.7 (tt) | met |
+| comply_sink | <= 2 % | 0.192 | 0.243 | 0.161 | 0.149 | 0.262 | 0.262 (ff_cold) | met |
+| comply_src | <= 2 % | 0.419 | 0.611 | 0.351 | 0.32 | 0.609 | 0.611 (ss_cold) | met |
+| sat_out | >= 0 mV | 73.8 | 60.9 | 65.7 | 92.1 | 60.6 | 60.6 (ff_cold) | met |
+| sat_mirror | >= 50 mV | 73.8 | 60.9 | 85.6 | 92.1 | 60.6 | 60.6 (ff_cold) | met |
+| line | <= 2 % | 0.694 | 0.962 | 0.516 | 0.566 | 0.841 | 0.962 (ss_cold) | met |
+| ripple | <= 3 % | 1.71 | 2.25 | 1.24 | 1.3 | 2.18 | 2.25 (ss_cold) | met |
+| ripple_1pct | <= 1 % | 1.71 | 2.25 | 1.24 | 1.3 | 2.18 | 2.25 (ss_cold) | missed (stretch) |
+| settle_ramp | <= 10 us | 0 | 0.911 | 0 | 0.205 | 0 | 0.911 (ss_cold) | met |
+| settle_wake | <= 10 us | 1.6 | 1.96 | 1.39 | 1.84 | 1.47 | 1.96 (ss_cold) | met |
+| startup_off | <= 10 nA | 3.7e-05 | 5e-07 | 0.00141 | 0.00047 | 2.4e-06 | 0.00141 (ff_hot) | met |
+| pd_leak | <= 50 nA | 0.332 | 0.242 | 1.2 | 0.707 | 0.496 | 1.2 (ff_hot) | met |
+| pd_float | <= 50 mV | 1e-07 | 1.3e-11 | 8.3e-11 | 7.2e-11 | 1e-07 | 1e-07 (tt) | met |
+| match_sink0 | <= 0.02 | 0.0149 |  |  |  |  | 0.0149 (tt, 40 seeds) | met |
+| match_sink1 | <= 0.02 | 0.0118 |  |  |  |  | 0.0118 (tt, 40 seeds) | met |
+| match_sink2 | <= 0.02 | 0.013 |  |  |  |  | 0.013 (tt, 40 seeds) | met |
+| match_sink3 | <= 0.02 | 0.0128 |  |  |  |  | 0.0128 (tt, 40 seeds) | met |
+| match_sink4 | <= 0.02 | 0.0145 |  |  |  |  | 0.0145 (tt, 40 seeds) | met |
+| match_sink5 | <= 0.02 | 0.014 |  |  |  |  | 0.014 (tt, 40 seeds) | met |
+| match_sink6 | <= 0.02 | 0.0132 |  |  |  |  | 0.0132 (tt, 40 seeds) | met |
+| match_sink7 | <= 0.02 | 0.0143 |  |  |  |  | 0.0143 (tt, 40 seeds) | met |
+| match_src0 | <= 0.02 | 0.0133 |  |  |  |  | 0.0133 (tt, 40 seeds) | met |
+| match_src1 | <= 0.02 | 0.0122 |  |  |  |  | 0.0122 (tt, 40 seeds) | met |
+| match_src2 | <= 0.02 | 0.0117 |  |  |  |  | 0.0117 (tt, 40 seeds) | met |
+| match_src3 | <= 0.02 | 0.0132 |  |  |  |  | 0.0132 (tt, 40 seeds) | met |
+
+model_fit (the Verilog-A model against the transistors) has no figure: the model is not built yet.
+The crossings that the locked corners leave out (`make crossings`, outside CI) all met their rows;
+docs/crossings.md records them.
 
 ## Set-up and the two commands
 

@@ -1,0 +1,46 @@
+# Crossings
+
+The combinations of process, supply, temperature and passives that the five locked corners leave out,
+run once outside CI with `make crossings` (`signoff run crossings/crossings.toml`). The rows hold the
+specification's limits; a case that misses stays as a row in crossings/crossings.toml and is recorded
+here.
+
+Run: `make crossings` on a clean clone of commit d59b776, 2026-12-25, 16 min 51 s of wall time on 8
+cores; verdict SIGNOFF PASS, every row met. All figures from the schematic (no extracted layout).
+That commit's RS was four segments of 6.05 um; the next commit shortened them to 6.01 um, which raises
+the reference current by 0.8 % at tt. The crossings were not run again after that change.
+
+| corner | process | VDD V | T C | res, cap |
+|---|---|---|---|---|
+| ff_lowv_hot | ff | 1.62 | 85 | typical |
+| ss_highv_cold | ss | 1.98 | -20 | typical |
+| tt_res_low | tt | 1.8 | 27 | low |
+| tt_res_high | tt | 1.8 | 27 | high |
+| ss_cold_res_low | ss | 1.62 | -20 | low (the least headroom) |
+| ss_cold, ss_hot | as the locked corners | | | (slow ramp and brown-out only) |
+
+| row | limit | ff_lowv_hot | ss_highv_cold | tt_res_low | tt_res_high | ss_cold_res_low | worst |
+|---|---|---|---|---|---|---|---|
+| function (ratio dev, %) | <= 3 | 0.163 | 0.150 | 0.137 | 0.166 | 0.324 | 0.324 ss_cold_res_low |
+| line (%) | <= 2 | 0.533 | 0.950 | 0.675 | 0.709 | 0.932 | 0.950 ss_highv_cold |
+| sat_out (mV) | >= 0 | 77.3 | 64.4 | 80.3 | 69.1 | 66.6 | 64.4 ss_highv_cold |
+| sat_mirror (mV) | >= 50 | 77.3 | 64.4 | 80.3 | 69.1 | 66.6 | 64.4 ss_highv_cold |
+| settle_ramp (us) | <= 10 | 0.062 | 0 | 0 | 0 | 0.700 | 0.700 ss_cold_res_low |
+| settle_wake (us) | <= 10 | 1.81 | 1.43 | 1.49 | 1.70 | 1.75 | 1.81 ff_lowv_hot |
+| startup_off (nA) | <= 10 | 1.2e-3 | 6.5e-7 | 3.6e-5 | 3.8e-5 | 4.8e-7 | 1.2e-3 ff_lowv_hot |
+
+Slow ramp and brown-out (ramps bench: a 1 ms supply ramp; a brown-out to 0.6 V for 20 us and a
+re-ramp), at ss_cold, ss_hot and ss_cold_res_low: every output was within 2 % of its final value at
+the end of each ramp (settle_slow_ramp 0 us, settle_reramp 0 us at all three, limit 10 us).
+
+A settling time of 0 us means that every output was already within 2 % of its final value at the end
+of the ramp; the start bench prints it only once each final current is within 2 % of the corner's
+conducting operating point (second review, case 1).
+
+## The least headroom: ss, 1.62 V, -20 C, res low
+
+Second review, case 2. The reference's own headroom there, from `make size` (docs/sizing.md,
+"Reference headroom"; schematic, whole macro's operating point, pins at 0.9 V, the present RS):
+MN1 VDS 215 mV (92 mV above VDSAT), MN2 148 mV (76 mV), MP1 176 mV (80 mV). The least margin of the
+reference over all ten corners is MN2's 57 mV at ff_lowv_hot. Line there 0.93 %, the start rows met
+(table above).
