@@ -1,0 +1,107 @@
+"""The README's results table from one `signoff run`'s figures:
+
+    python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv
+
+Reads the run's values.csv (row, where, value, unit, netlist) and the locked limits
+(signoff/kunzite_bias.limits.toml) and prints a markdown table: each row's limit, its figure at each of
+the five locked corners, its worst figure and corner (the largest for a row with a maximum, the least
+for a row with a minimum) and whether that worst meets the limit. A mismatch row (one figure over its
+seeds) shows its single figure under tt. It judges nothing for sign-off: the run's own verdict does.
+A missing file, a row that the limits do not know, or a value that is not a finite number fails.
+"""
+from __future__ import annotations
+
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from kbias.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "kunzite_bias.limits.toml"
+
+
+def read_figures(path: Path) -> tuple[list[str], dict[str, dict[str, float]]]:
+    """(rows in file order, figures[row][where]) from a values.csv."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise MeasureError(f"{path}: {exc.strerror}") from exc
+    reader = csv.DictReader(text.splitlines())
+    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise MeasureError(f"{path}: no header with row, where, value")
+    order: list[str] = []
+    figs: dict[str, dict[str, float]] = {}
+    for k, r in enumerate(reader, start=2):
+        try:
+            v = float(r["value"])
+        except (TypeError, ValueError) as exc:
+            raise MeasureError(f"{path}:{k}: value {r['value']!r} is not a number") from exc
+        if not math.isfinite(v) or not r["row"] or not r["where"]:
+            raise MeasureError(f"{path}:{k}: garbled line")
+        if r["row"] not in figs:
+            order.append(r["row"])
+            figs[r["row"]] = {}
+        figs[r["row"]][r["where"]] = v
+    if not order:
+        raise MeasureError(f"{path}: no figures")
+    return order, figs
+
+
+def worst(fig: dict[str, float], is_max: bool) -> tuple[str, float]:
+    """(where, value) of the worst figure: the largest for a maximum, the least for a minimum."""
+    if not fig:
+        raise MeasureError("no figure to judge")
+    where = (max if is_max else min)(fig, key=lambda w: fig[w])
+    return where, fig[where]
+
+
+def _fmt(v: float) -> str:
+    return f"{v:.3g}"
+
+
+def table(order: list[str], figs: dict[str, dict[str, float]], limits: dict) -> str:
+    spec = {s["name"]: s for s in limits["spec"]}
+    corners = [c["name"] for c in limits["corner"]]
+    out = ["| row | limit | " + " | ".join(corners) + " | worst (corner) | status |",
+           "|---|---|" + "---|" * len(corners) + "---|---|"]
+    for name in order:
+        if name not in spec:
+            raise MeasureError(f"row {name} is not in the limits")
+        s = spec[name]
+        is_max = "max" in s
+        bound = s["max"] if is_max else s["min"]
+        unit = f" {s['unit']}" if s.get("unit") else ""
+        fig = figs[name]
+        where, v = worst(fig, is_max)
+        if set(fig) <= set(corners):
+            cells = [_fmt(fig[c]) if c in fig else "" for c in corners]
+            at = where
+        else:                      # a mismatch row: one figure over its seeds
+            cells = [_fmt(v)] + [""] * (len(corners) - 1)
+            at = f"tt, {s.get('samples', '?')} seeds"
+        ok = v <= bound if is_max else v >= bound
+        status = ("met" if ok else "missed") + (" (stretch)" if s.get("stretch") else "")
+        out.append(f"| {name} | {'<=' if is_max else '>='} {bound:g}{unit} | " + " | ".join(cells)
+                   + f" | {_fmt(v)} ({at}) | {status} |")
+    return "\n".join(out) + "\n"
+
+
+def main(argv: list[str] | None = None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python3 -m kbias.results VALUES_CSV", file=sys.stderr)
+        return 2
+    try:
+        order, figs = read_figures(Path(argv[0]))
+        print(table(order, figs, tomllib.loads(LIMITS.read_text())), end="")
+    except MeasureError as exc:
+        print(f"kbias.results: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+"""Tests of kbias.results (the README's results table): worst figures with known answers in both
+orders, the met/missed status on each side of a limit, and missing or garbled input."""
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from kbias import results
+from kbias.measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+LIMITS = tomllib.loads(results.LIMITS.read_text())
+
+
+def test_worst_is_largest_for_a_maximum_least_for_a_minimum_in_both_orders():
+    assert results.worst({"a": 1.0, "b": 2.0}, True) == ("b", 2.0)
+    assert results.worst({"b": 2.0, "a": 1.0}, True) == ("b", 2.0)
+    assert results.worst({"a": 1.0, "b": 2.0}, False) == ("a", 1.0)
+    assert results.worst({"b": 2.0, "a": 1.0}, False) == ("a", 1.0)
+    with pytest.raises(MeasureError):
+        results.worst({}, True)
+
+
+def test_table_known_answer():
+    order, figs = results.read_figures(CASES / "results_values.csv")
+    assert order == ["line", "sat_mirror", "match_sink0"]
+    t = results.table(order, figs, LIMITS).splitlines()
+    line = next(r for r in t if r.startswith("| line "))
+    assert "| 1.5 (ss_cold) | met |" in line                 # the largest, under 2 %
+    assert "| 0.5 | 1.5 | 0.25 |" in line                    # tt, ss_cold, ff_hot in the locked order
+    sat = next(r for r in t if r.startswith("| sat_mirror "))
+    assert "| 45 (ff_cold) | missed |" in sat                # the least, under the 50 mV minimum
+    m = next(r for r in t if r.startswith("| match_sink0 "))
+    assert "| 0.012 (tt, 40 seeds) | met |" in m
+
+
+def test_missing_or_garbled_input_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        results.read_figures(tmp_path / "nothing.csv")
+    bad = tmp_path / "bad.csv"
+    bad.write_text("row,where,value\nline,tt,abc\n")
+    with pytest.raises(MeasureError):
+        results.read_figures(bad)
+    bad.write_text("row,where,value\nline,tt,nan\n")
+    with pytest.raises(MeasureError):
+        results.read_figures(bad)
+    bad.write_text("a,b\n1,2\n")
+    with pytest.raises(MeasureError):
+        results.read_figures(bad)
+    bad.write_text("row,where,value\n")
+    with pytest.raises(MeasureError):
+        results.read_figures(bad)
+    bad.write_text("row,where,value\nno_such_row,tt,1\n")
+    order, figs = results.read_figures(bad)
+    with pytest.raises(MeasureError):
+        results.table(order, figs, LIMITS)
