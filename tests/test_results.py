@@ -34,22 +34,20 @@ def test_table_known_answer():
     assert "| 0.012 (tt, 40 seeds) | met |" in m
 
 
+GARBLED = ["row,where,value\nline,tt,abc\n",      # not a number
+           "row,where,value\nline,tt,nan\n",      # not finite
+           "a,b\n1,2\n",                           # no header
+           "row,where,value\n"]                     # no figures
+
+
 def test_missing_or_garbled_input_fails(tmp_path):
     with pytest.raises(MeasureError):
         results.read_figures(tmp_path / "nothing.csv")
     bad = tmp_path / "bad.csv"
-    bad.write_text("row,where,value\nline,tt,abc\n")
-    with pytest.raises(MeasureError):
-        results.read_figures(bad)
-    bad.write_text("row,where,value\nline,tt,nan\n")
-    with pytest.raises(MeasureError):
-        results.read_figures(bad)
-    bad.write_text("a,b\n1,2\n")
-    with pytest.raises(MeasureError):
-        results.read_figures(bad)
-    bad.write_text("row,where,value\n")
-    with pytest.raises(MeasureError):
-        results.read_figures(bad)
+    for text in GARBLED:
+        bad.write_text(text)
+        with pytest.raises(MeasureError):
+            results.read_figures(bad)
     bad.write_text("row,where,value\nno_such_row,tt,1\n")
     order, figs = results.read_figures(bad)
     with pytest.raises(MeasureError):
