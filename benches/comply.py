@@ -17,36 +17,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, compliance_pct, read_table, worst, post_main  # noqa: E402
+from kbias.measure import (MeasureError, check_conducts, compliance_pct, post_main, read_table,  # noqa: E402
+                           sweep_supply, worst)
 
 I_DESIGN = 5e-6
 V_REF = 0.9
 SINK_LO, SINK_HI = 0.4, 1.4
 SRC_LO, SRC_HEADROOM = 0.0, 0.4
 N_SINK, N_SRC = 8, 4
-
-
-def supply(tab: np.ndarray) -> float:
-    """VDD from the sweep table's v(vdd) column (column 1); it must not move during the sweep."""
-    v = tab[:, 1]
-    if np.ptp(v) > 1e-6:
-        raise MeasureError(f"v(vdd) moves by {np.ptp(v):.3g} V during the sweep")
-    if not 1.0 < v[0] < 2.5:
-        raise MeasureError(f"v(vdd) = {v[0]:g} V is not a supply of this macro")
-    return float(v[0])
-
-
-def check_conducts(iref: np.ndarray, sweep: np.ndarray, what: str) -> None:
-    """Raise unless the reference-branch table shares the sweep's points and carries > I_DESIGN / 2."""
-    if iref.ndim != 2 or iref.shape[1] != 2:
-        raise MeasureError(f"{what}: reference-current table must have 2 columns")
-    if iref.shape[0] != sweep.shape[0] or not np.allclose(iref[:, 0], sweep[:, 0]):
-        raise MeasureError(f"{what}: reference-current table does not share the sweep's points")
-    low = np.abs(iref[:, 1]).min()
-    if low < 0.5 * I_DESIGN:
-        raise MeasureError(
-            f"{what}: the reference branch carries {low * 1e6:.3g} uA at some sweep point, below half "
-            f"of {I_DESIGN * 1e6:g} uA: the macro does not conduct")
 
 
 def bank_pct(tab: np.ndarray, n: int, lo: float, hi: float, tag: str) -> dict[str, float]:
@@ -63,10 +41,10 @@ def bank_pct(tab: np.ndarray, n: int, lo: float, hi: float, tag: str) -> dict[st
 def figures(run: Path) -> dict[str, float]:
     snk = read_table(run / "comply_snk.txt", ncols=2 + 2 * N_SINK)
     src = read_table(run / "comply_src.txt", ncols=2 + 2 * N_SRC)
-    check_conducts(read_table(run / "comply_ref_snk.txt", ncols=2), snk, "sink sweep")
-    check_conducts(read_table(run / "comply_ref_src.txt", ncols=2), src, "source sweep")
-    vdd = supply(src)
-    if abs(supply(snk) - vdd) > 1e-6:
+    check_conducts(read_table(run / "comply_ref_snk.txt", ncols=2), snk[:, 0], "sink sweep", I_DESIGN)
+    check_conducts(read_table(run / "comply_ref_src.txt", ncols=2), src[:, 0], "source sweep", I_DESIGN)
+    vdd = sweep_supply(src)
+    if abs(sweep_supply(snk) - vdd) > 1e-6:
         raise MeasureError("the two sweeps ran at different supplies")
     sinks = bank_pct(snk, N_SINK, SINK_LO, SINK_HI, "isnk")
     srcs = bank_pct(src, N_SRC, SRC_LO, vdd - SRC_HEADROOM, "isrc")

@@ -27,7 +27,7 @@ if __package__ in (None, ""):
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, flatten, read_table, post_main  # noqa: E402
+from kbias.measure import MeasureError, flatten, read_table, bench_main  # noqa: E402
 from kbias.probe import TOP_LINE  # noqa: E402
 
 T_END = 20e-6         # each run's length (benches/pd.spice)
@@ -124,17 +124,8 @@ def post(folder: Path) -> dict:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) == 3 and argv[1] == "probe":
-        try:
-            write_probe(Path(argv[2]), Path("cells.spice"))
-        except MeasureError as exc:
-            print(f"pd probe: {exc}", file=sys.stderr)
-            return 1
-        return 0
-    if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
-        return 2
-    return post_main("pd", post)
+    return bench_main(argv, "pd", post, write_probe, __doc__)
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

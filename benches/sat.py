@@ -24,7 +24,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, least, min_over, read_table, post_main  # noqa: E402
+from kbias.measure import (MeasureError, check_conducts, least, min_over, post_main, read_table,  # noqa: E402
+                           sweep_supply)
 from kbias.probe import group_margin  # noqa: E402
 
 I_DESIGN = 5e-6
@@ -49,17 +50,6 @@ def read_columns(json_path: Path, txt_path: Path, scale: np.ndarray):
     return cols, tab[:, 1::2]
 
 
-def check_conducts(iref: np.ndarray, scale: np.ndarray, what: str) -> None:
-    """Raise unless the reference branch carries more than half its design current at every point."""
-    if iref.shape[0] != scale.size or not np.allclose(iref[:, 0], scale):
-        raise MeasureError(f"{what}: reference-current table does not share the sweep's points")
-    low = np.abs(iref[:, 1]).min()
-    if low < 0.5 * I_DESIGN:
-        raise MeasureError(
-            f"{what}: the reference branch carries {low * 1e6:.3g} uA at some sweep point, below half "
-            f"of {I_DESIGN * 1e6:g} uA: the macro does not conduct")
-
-
 def bank_margins(pins: np.ndarray, cols, values, tag: str, n: int, lo: float, hi: float):
     """Least margin (V) of each group of one bank over its range.
 
@@ -76,15 +66,6 @@ def bank_margins(pins: np.ndarray, cols, values, tag: str, n: int, lo: float, hi
     return out
 
 
-def supply(pins: np.ndarray) -> float:
-    v = pins[:, 1]
-    if np.ptp(v) > 1e-6:
-        raise MeasureError(f"v(vdd) moves by {np.ptp(v):.3g} V during the sweep")
-    if not 1.0 < v[0] < 2.5:
-        raise MeasureError(f"v(vdd) = {v[0]:g} V is not a supply of this macro")
-    return float(v[0])
-
-
 def pick(margins: dict[str, float]) -> dict[str, float]:
     """The two figures (V) from every group's least margin."""
     out_dev = {g: m for g, m in margins.items() if "_in_" not in g}
@@ -97,10 +78,10 @@ def pick(margins: dict[str, float]) -> dict[str, float]:
 def figures(run: Path) -> dict[str, float]:
     snk = read_table(run / "sat_snk.txt", ncols=2 + N_SINK)
     src = read_table(run / "sat_src.txt", ncols=2 + N_SRC)
-    check_conducts(read_table(run / "sat_ref_snk.txt", ncols=2), snk[:, 0], "sink sweep")
-    check_conducts(read_table(run / "sat_ref_src.txt", ncols=2), src[:, 0], "source sweep")
-    vdd = supply(src)
-    if abs(supply(snk) - vdd) > 1e-6:
+    check_conducts(read_table(run / "sat_ref_snk.txt", ncols=2), snk[:, 0], "sink sweep", I_DESIGN)
+    check_conducts(read_table(run / "sat_ref_src.txt", ncols=2), src[:, 0], "source sweep", I_DESIGN)
+    vdd = sweep_supply(src)
+    if abs(sweep_supply(snk) - vdd) > 1e-6:
         raise MeasureError("the two sweeps ran at different supplies")
     cs, vs = read_columns(run / "sat_dev.json", run / "sat_dev_snk.txt", snk[:, 0])
     cr, vr = read_columns(run / "sat_dev.json", run / "sat_dev_src.txt", src[:, 0])

@@ -34,7 +34,7 @@ if __package__ in (None, ""):
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, find, flatten, read_table, read_values, settle_time, post_main  # noqa: E402
+from kbias.measure import MeasureError, find, flatten, read_table, read_values, settle_time, bench_main  # noqa: E402
 from kbias.probe import PINS, TOP_LINE  # noqa: E402
 
 # The deck's timing (benches/start.spice): ramp end, PD rise, PD fall, end of record (s).
@@ -179,17 +179,8 @@ def post(folder: Path) -> dict:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) == 3 and argv[1] == "probe":
-        try:
-            write_probe(Path(argv[2]), Path("cells.spice"))
-        except MeasureError as exc:
-            print(f"start probe: {exc}", file=sys.stderr)
-            return 1
-        return 0
-    if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
-        return 2
-    return post_main("start", post)
+    return bench_main(argv, "start", post, write_probe, __doc__)
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -17,6 +17,7 @@ from __future__ import annotations
 import math
 import os
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -235,6 +236,33 @@ def dev_pct(value, target) -> float:
     if target == 0.0:
         raise MeasureError("target is 0: relative deviation undefined")
     return abs(value - target) / abs(target) * 100.0
+
+
+# ---------------------------------------------------------------- DC sweeps of the macro
+
+def sweep_supply(tab: np.ndarray) -> float:
+    """VDD from a sweep table's v(vdd) column (column 1); it must not move during the sweep and must be a
+    supply of this macro (1.0 .. 2.5 V)."""
+    v = tab[:, 1]
+    if np.ptp(v) > 1e-6:
+        raise MeasureError(f"v(vdd) moves by {np.ptp(v):.3g} V during the sweep")
+    if not 1.0 < v[0] < 2.5:
+        raise MeasureError(f"v(vdd) = {v[0]:g} V is not a supply of this macro")
+    return float(v[0])
+
+
+def check_conducts(iref: np.ndarray, scale: np.ndarray, what: str, i_design: float) -> None:
+    """Raise unless the reference-branch table [scale, I] shares the sweep's points (scale) and the
+    branch carries more than half of i_design at every point."""
+    if iref.ndim != 2 or iref.shape[1] != 2:
+        raise MeasureError(f"{what}: reference-current table must have 2 columns")
+    if iref.shape[0] != scale.size or not np.allclose(iref[:, 0], scale):
+        raise MeasureError(f"{what}: reference-current table does not share the sweep's points")
+    low = np.abs(iref[:, 1]).min()
+    if low < 0.5 * i_design:
+        raise MeasureError(
+            f"{what}: the reference branch carries {low * 1e6:.3g} uA at some sweep point, below half "
+            f"of {i_design * 1e6:g} uA: the macro does not conduct")
 
 
 # ---------------------------------------------------------------- ranking
@@ -559,3 +587,20 @@ def post_main(bench: str, figures) -> int:
     for name, value in figs.items():
         print(f"{name} = {float(value):.6g}")
     return 0
+
+
+def bench_main(argv: list[str], bench: str, figures, write_probe=None, usage: str = "") -> int:
+    """A bench script's entry: `BENCH.py` is the post step (post_main); with write_probe given,
+    `BENCH.py probe ROOT` (called by the deck, in its run folder) writes the deck's probe files from
+    ROOT and the run folder's cells.spice."""
+    if write_probe is not None and len(argv) == 3 and argv[1] == "probe":
+        try:
+            write_probe(Path(argv[2]), Path("cells.spice"))
+        except MeasureError as exc:
+            print(f"{bench} probe: {exc}", file=sys.stderr)
+            return 1
+        return 0
+    if len(argv) != 1:
+        print(usage or f"usage: {bench}.py" + (" [probe ROOT]" if write_probe else ""), file=sys.stderr)
+        return 2
+    return post_main(bench, figures)

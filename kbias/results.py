@@ -17,7 +17,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from kbias.measure import MeasureError
+from kbias.measure import MeasureError, least, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kunzite_bias.limits.toml"
@@ -50,12 +50,9 @@ def read_figures(path: Path) -> tuple[list[str], dict[str, dict[str, float]]]:
     return order, figs
 
 
-def worst(fig: dict[str, float], is_max: bool) -> tuple[str, float]:
+def worst_of(fig: dict[str, float], is_max: bool) -> tuple[str, float]:
     """(where, value) of the worst figure: the largest for a maximum, the least for a minimum."""
-    if not fig:
-        raise MeasureError("no figure to judge")
-    where = (max if is_max else min)(fig, key=lambda w: fig[w])
-    return where, fig[where]
+    return worst(fig) if is_max else least(fig)
 
 
 def _fmt(v: float) -> str:
@@ -75,7 +72,7 @@ def table(order: list[str], figs: dict[str, dict[str, float]], limits: dict) -> 
         bound = s["max"] if is_max else s["min"]
         unit = f" {s['unit']}" if s.get("unit") else ""
         fig = figs[name]
-        where, v = worst(fig, is_max)
+        where, v = worst_of(fig, is_max)
         if set(fig) <= set(corners):
             cells = [_fmt(fig[c]) if c in fig else "" for c in corners]
             at = where

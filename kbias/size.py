@@ -45,7 +45,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kbias.measure import MeasureError, find, flatten, read_table, read_values
+from kbias.measure import MeasureError, find, flatten, least, read_table, read_values
 
 ROOT = Path(__file__).resolve().parent.parent
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -168,10 +168,8 @@ def headroom(values: dict) -> dict[str, tuple[float, float]]:
 
 def least_headroom(rows: dict[str, dict[str, tuple[float, float]]]) -> tuple[str, str, float]:
     """(device, corner, margin) of the least VDS - VDSAT over rows[corner][device]."""
-    if not rows:
-        raise MeasureError("no corner to judge")
-    return min(((dev, nm, m) for nm, r in rows.items() for dev, (_, m) in r.items()),
-               key=lambda t: t[2])
+    (dev, nm), m = least({(dev, nm): m for nm, r in rows.items() for dev, (_, m) in r.items()})
+    return dev, nm, m
 
 
 def crossing_corners() -> list[dict]:

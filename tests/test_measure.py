@@ -6,6 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from kbias import measure
+
 from kbias.measure import (Device, MeasureError, compliance_pct, dev_pct, find, flatten,
                            interp_at, least, min_over, read_blocks, read_table, read_values,
                            settle_time, total_w, units, values_over, worst)
@@ -284,3 +286,46 @@ def test_post_main_fails_without_a_figure(tmp_path, monkeypatch, capsys):
     assert "b: no figure:" in capsys.readouterr().out
     assert post_main("b", lambda run: {"x": float("nan")}) == 1
     assert post_main("b", lambda run: {}) == 1
+
+
+# ------------------------------------------------------------ DC sweeps of the macro
+
+def test_sweep_supply_known_answer_and_bad_tables():
+    tab = np.column_stack([np.linspace(0, 1, 5), np.full(5, 1.62)])
+    assert measure.sweep_supply(tab) == pytest.approx(1.62)
+    moving = tab.copy()
+    moving[3, 1] = 1.70
+    with pytest.raises(MeasureError, match="moves"):
+        measure.sweep_supply(moving)
+    with pytest.raises(MeasureError, match="not a supply"):
+        measure.sweep_supply(np.column_stack([tab[:, 0], np.full(5, 3.3)]))
+
+
+def test_check_conducts():
+    scale = np.linspace(0, 1, 4)
+    ok = np.column_stack([scale, np.full(4, 4.9e-6)])
+    measure.check_conducts(ok, scale, "t", 5e-6)                      # passes
+    low = ok.copy()
+    low[2, 1] = 2.4e-6                                               # below half of 5 uA at one point
+    with pytest.raises(MeasureError, match="does not conduct"):
+        measure.check_conducts(low, scale, "t", 5e-6)
+    measure.check_conducts(low, scale, "t", 4e-6)                     # half of 4 uA is 2 uA: passes
+    with pytest.raises(MeasureError, match="points"):
+        measure.check_conducts(ok, scale + 0.1, "t", 5e-6)
+    with pytest.raises(MeasureError, match="2 columns"):
+        measure.check_conducts(ok[:, :1], scale, "t", 5e-6)
+
+
+def test_bench_main_probe_and_arguments(tmp_path, monkeypatch, capsys):
+    seen = []
+    monkeypatch.chdir(tmp_path)
+    assert measure.bench_main(["b.py", "probe", "/r"], "b", None, lambda r, c: seen.append((r, c))) == 0
+    assert seen == [(Path("/r"), Path("cells.spice"))]
+
+    def fails(r, c):
+        raise MeasureError("no such net")
+    assert measure.bench_main(["b.py", "probe", "/r"], "b", None, fails) == 1
+    assert "b probe: no such net" in capsys.readouterr().err
+    assert measure.bench_main(["b.py", "extra"], "b", None) == 2         # no probe step: wrong arguments
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert measure.bench_main(["b.py"], "b", lambda run: {"x": 1.0}) == 1  # post step without a run folder

@@ -13,12 +13,12 @@ LIMITS = tomllib.loads(results.LIMITS.read_text())
 
 
 def test_worst_is_largest_for_a_maximum_least_for_a_minimum_in_both_orders():
-    assert results.worst({"a": 1.0, "b": 2.0}, True) == ("b", 2.0)
-    assert results.worst({"b": 2.0, "a": 1.0}, True) == ("b", 2.0)
-    assert results.worst({"a": 1.0, "b": 2.0}, False) == ("a", 1.0)
-    assert results.worst({"b": 2.0, "a": 1.0}, False) == ("a", 1.0)
+    assert results.worst_of({"a": 1.0, "b": 2.0}, True) == ("b", 2.0)
+    assert results.worst_of({"b": 2.0, "a": 1.0}, True) == ("b", 2.0)
+    assert results.worst_of({"a": 1.0, "b": 2.0}, False) == ("a", 1.0)
+    assert results.worst_of({"b": 2.0, "a": 1.0}, False) == ("a", 1.0)
     with pytest.raises(MeasureError):
-        results.worst({}, True)
+        results.worst_of({}, True)
 
 
 def test_table_known_answer():
