@@ -33,9 +33,10 @@ drawn), `kb_ref`, `kb_vkn`, `kb_sink`, `kb_vkp`, `kb_src`, `kb_startup`, `kb_pd`
 ## Results
 
 Figures from `.ci/run` (`make test`: `signoff run signoff/kunzite_bias.toml`, all five locked corners)
-on a clean clone of commit a034095 with an empty HOME, 2026-12-25: 17 min 45 s of wall time on 8 cores,
-verdict SIGNOFF OPEN (every failing item is in `signoff/pending`). Every figure is from the **schematic**
-(no layout is drawn yet, so nothing here is extracted, and the model is not built); the specification
+on a clean clone of commit ffa3670, 2026-12-25: 1081 s (18 min) on 8 cores by .ci/run's own count,
+verdict SIGNOFF OPEN (every failing item is in `signoff/pending`). The run before it, on a clean clone
+of a034095 with an empty HOME (17 min 45 s), gave the same figures for every row, to the last digit.
+Every figure is from the **schematic** (no layout is drawn yet, so nothing here is extracted, and the model is not built); the specification
 judges comply_sink, line, ripple and match_sink0..7 on the extracted core, which is still pending.
 Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -20 C, res high); ff_hot (1.98 V, 85 C, res low); ss_hot
 (1.62 V, 85 C, res low); ff_cold (1.98 V, -20 C, res high). Match rows: sigma/mean of each output's
