@@ -1,14 +1,14 @@
-* kunzite_bias: the macro's top level: instances only, with estimated wire loads on its nets.
-* Ports: vdd vss pd isnk0 .. isnk7 isrc0 .. isrc3.
-* Wire loads: 10 fF on each net between blocks; 10 fF on each output pin (a pin's total, with MD's
-* drain, stays under the 20 fF that the ripple row allows, DR-6).
+*==============================================================================
+* kunzite_bias.spice  bias macro top level
+*==============================================================================
+
 .subckt kunzite_bias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3
 XCORE vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 kb_core
 XVKP vdd vkp kb_vkp
 XSRC vdd vss pdn pdb pbs vkp isrc0 isrc1 isrc2 isrc3 kb_src
 XSTART vdd vss pdn pdb nb pb vkn kb_startup
 XPD vdd vss pd pdn pdb nb pb nbs vkn pbs vkp kb_pd
-* estimated wire loads, nets between blocks
+* estimated wire loads between blocks
 Cw_pdn pdn vss 10f
 Cw_pdb pdb vss 10f
 Cw_nb nb vss 10f
@@ -18,7 +18,7 @@ Cw_vkn vkn vss 10f
 Cw_pbs pbs vss 10f
 Cw_vkp vkp vss 10f
 Cw_pd pd vss 10f
-* estimated wire loads, output pins
+* estimated wire loads on the pins
 Cw_isnk0 isnk0 vss 10f
 Cw_isnk1 isnk1 vss 10f
 Cw_isnk2 isnk2 vss 10f

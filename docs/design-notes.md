@@ -132,3 +132,41 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   W 2 cascode (scratch AC of the schematic at tt), and the sinks' current ripple rose from 67 to 115 nA.
 - **Fix:** each PMOS cascode one kb_ref_pcas (7 fingers of W 8, W 56): nbs 0.47 mV, sink ripple 85 nA
   at tt (scratch AC); ripple at ss_cold 2.26 %, line at ss_cold 0.96 % (signoff sim, schematic).
+
+## 14. Every DC sweep point fell back to gmin stepping
+- **Failed:** main at tt logged 200 'Dynamic gmin stepping failed' notes for its 202 DC points, and
+  its two DC sweeps took most of its 4 minutes; comply and sat, at 552 points each, took longer.
+- **Cause:** Newton does not converge within its iteration limit at any DC sweep point, even from a
+  1 mV step, once MN1 is a cascoded one-VGS input and MP1 is cascoded, both meeting at nb. Scratch
+  decks of the schematic at tt place it there: kb_ref with kb_vkn and kb_vkp alone fails 9 of 13
+  solutions; with MPC1's gate on an ideal source at vkp's voltage it fails 2; the sparse and KLU
+  solvers, itl1 and itl2 up to 300, reltol 1e-5 to 1e-2, abstol up to 1e-9 and vntol changes all
+  fail likewise. The loop is not near singular (1 nA injected into nb moves the sinks by 1.3 nA).
+  Circuit variants that converged in small decks (MP1 and the PMOS legs uncascoded; MN1 a plain
+  diode) still fell back at every point in the benches, so the cause was not found in the circuit.
+  An operating point converges at once from .nodeset values at its solution, and a transient
+  converges at every step.
+- **Fix:** the benches sweep by slow transient ramps of a load rail or the supply after a power-up
+  transient, which are quasi-static where Newton stalls, and the ripple bench takes its AC operating
+  point from .nodeset values written by its own transient. The circuit is unchanged. Until a cause is
+  found, ngspice's .noise, whose operating point has no such help, stays out of reach for the outputs.
+
+## Choices kept out of the netlists
+- **kb_ref's cascodes.** Every reference device whose VDS would follow the supply is cascoded, and
+  each leg sits at the VDS of the device it copies (entry 8). MN1 is a one-VGS input under MNC1, so
+  it sits at VDS = VGS(MK) - VGS(MNC1); MNL1 and MN2 share that cascode. MP1 and the PMOS legs share
+  one lvt cascode on vkp. The NMOS leg into vkp (MNL2) stays uncascoded: with a cascode on vkn, vkp
+  would need vkn while vkn needs vkp, a hold at zero; its current only biases MKP, and a cascoded MNL2
+  changed the line figure by 0.01 %.
+- **Power-down pulls.** kb_ref's PMOS cascode midpoints, and the source outputs' midpoints, go to vss
+  in PD, not to vdd, because an lvt cascode at VSG = 0 with the supply across it leaks about 75 nA a
+  finger at ff_hot (entry 5).
+- **Start-up.** Two injectors, each from its own rail (MIN pulls pb down, MIP pushes nb up), lift
+  both sides of the loop, so the cascode gates follow the legs up. The sense MS, one MK finger on vkn,
+  copies the vkn leg, which conducts only once pb is down and nb is up. While the legs are off, MPU
+  holds st at vdd and both injectors are on; once the vkn leg carries more than MPU's current, st
+  falls and both injectors sit at VGS = 0 (entries 3 and 4).
+- **Vk generators.** VDS(MB) = VGS(MK) - VGS(MD), with MD's threshold raised by the body effect.
+  MK is one finger of the very finger that MC and MD are made of (nfet W 1 L 1), so the threshold term
+  is zero at every corner; kbias.size sets MK's 1:10 density ratio with the largest body-effect
+  factor over the corners (docs/sizing.md). MKP is the PMOS image (lvt W 2 L 0.5, 1:8).
