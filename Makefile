@@ -16,11 +16,13 @@ main:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The test command: the unit tests, then `signoff run`, whole, on each configuration, then the pending
-# list (printed whatever the verdict; the target fails if any run fails).
+# The test command: the unit tests, then `signoff run`, whole, on every configuration side by side (each
+# log printed when all are done), then the pending list; the target fails if any run fails.
 test: pytest
-	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
-	$(MAKE) --no-print-directory pending; exit $$rc
+	@mkdir -p build/ci; rc=0; \
+	for c in $(CONFIGS); do n=$$(basename $$c .toml); signoff run $$c > build/ci/$$n.log 2>&1 & echo "$$! $$c" >> build/ci/pids.$$$$; done; \
+	while read pid c; do wait $$pid || rc=1; echo "== signoff run $$c"; cat build/ci/$$(basename $$c .toml).log; done < build/ci/pids.$$$$; \
+	rm -f build/ci/pids.$$$$; $(MAKE) --no-print-directory pending; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
