@@ -563,6 +563,47 @@ def total_w(devices) -> float:
     return total
 
 
+
+def net_capacitance(path, subckt: str, nets) -> dict[str, float]:
+    """Summed capacitance (F) of the C elements inside .subckt `subckt` that touch each of `nets`.
+
+    A capacitor between two of the nets counts for both. Raises MeasureError when the file or the
+    subckt is missing, a net never appears in the subckt, or a C card is garbled."""
+    nets = [n.lower() for n in nets]
+    if not nets:
+        raise MeasureError("no nets asked for")
+    want = subckt.lower()
+    total = {n: 0.0 for n in nets}
+    seen: set = set()
+    inside = found = False
+    for src, card in _cards(path):
+        tok = _tokens(card)
+        if tok[0] == ".subckt":
+            inside = len(tok) > 1 and tok[1] == want
+            found = found or inside
+            if inside:
+                seen.update(tok[2:])
+            continue
+        if tok[0] == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        seen.update(t for t in tok[1:] if "=" not in t)
+        if tok[0].startswith("c"):
+            if len(tok) < 4:
+                raise MeasureError(f"{src}: garbled capacitor card")
+            value = _spice_value(tok[3], f"{src} {tok[0]}")
+            for net in set(tok[1:3]) & set(nets):
+                total[net] += value
+    if not found:
+        raise MeasureError(f"{path}: no subckt {subckt!r}")
+    missing = [n for n in nets if n not in seen]
+    if missing:
+        raise MeasureError(f"{path}: subckt {subckt!r} has no net {', '.join(missing)}")
+    return total
+
+
 # ---------------------------------------------------------------- bench post step
 
 def post_main(bench: str, figures) -> int:

@@ -329,3 +329,22 @@ def test_bench_main_probe_and_arguments(tmp_path, monkeypatch, capsys):
     assert measure.bench_main(["b.py", "extra"], "b", None) == 2         # no probe step: wrong arguments
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert measure.bench_main(["b.py"], "b", lambda run: {"x": 1.0}) == 1  # post step without a run folder
+
+
+def test_net_capacitance_known_answer():
+    caps = measure.net_capacitance(CASES / "core_pincap.spice", "kb_core", ["isnk0", "isnk1"])
+    assert caps["isnk0"] == pytest.approx(3.5e-15)                  # 1 fF to isnk1 + 2.5 fF to vss
+    assert caps["isnk1"] == pytest.approx(1.5e-15)                  # 1 fF to isnk0 + 0.5 fF to vkn
+    other = measure.net_capacitance(CASES / "core_pincap.spice", "kb_sink_other", ["isnk0"])
+    assert other["isnk0"] == pytest.approx(9e-15)                   # another subckt's own C only
+
+
+def test_net_capacitance_fails_on_bad_input():
+    with pytest.raises(MeasureError, match="no subckt"):
+        measure.net_capacitance(CASES / "core_pincap.spice", "kb_missing", ["isnk0"])
+    with pytest.raises(MeasureError, match="no net isnk7"):
+        measure.net_capacitance(CASES / "core_pincap.spice", "kb_core", ["isnk0", "isnk7"])
+    with pytest.raises(MeasureError, match="not a number"):
+        measure.net_capacitance(CASES / "core_pincap_garbled.spice", "kb_core", ["isnk0"])
+    with pytest.raises(MeasureError, match="no such netlist"):
+        measure.net_capacitance(CASES / "absent.spice", "kb_core", ["isnk0"])
