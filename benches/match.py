@@ -1,12 +1,14 @@
-"""Figures of one sample of the match bench (benches/match.spice), from the files in $SIGNOFF_DIR.
+# ----------------------------------------------------------------------------
+# match.py  Figures of one match sample
+# ----------------------------------------------------------------------------
+"""Post script of benches/match.spice; reads the tables in $SIGNOFF_DIR.
 
-sinkK, srcK   output K's current at exactly 0.9 V on its pin over the reference branch's current (MN1's
-              drain current) at the same sweep point; the designed ratio is 1. Sign-off takes sigma/mean
-              of each over the fixed-seed samples.
-iref_ua       the reference branch's current at the first sink's 0.9 V point, for the reader.
+sinkK, srcK   output K's current at 0.9 V on its pin over the reference branch's current (MN1's
+              drain current) at the same transient point; sign-off takes sigma/mean over the samples
+iref_ua       the reference branch's current where sink 0 is at 0.9 V
 
-No figure is printed unless, in this sample, the reference branch and every output carry more than half
-their 5 uA design value at the 0.9 V point, and each sweep brackets 0.9 V on every pin.
+No figure unless the reference branch and every output carry more than half of 5 uA there and the
+ramp brings every pin through 0.9 V.
 """
 from __future__ import annotations
 
@@ -28,7 +30,7 @@ def ratios(sweep: np.ndarray, iref: np.ndarray, n: int, tag: str,
            v_edge: float = V_EDGE) -> dict[str, tuple[float, float]]:
     """Per output, (I at v_edge, I_ref at the same point).
 
-    sweep: rows [rail, v(pin0), i(pin0), ...]; iref: rows [rail, I_ref] at the same points.
+    sweep: rows [time, v(pin0), i(pin0), ...]; iref: rows [time, I_ref] at the same points.
     """
     if sweep.shape[1] != 1 + 2 * n:
         raise MeasureError(f"sweep table has {sweep.shape[1]} columns, want {1 + 2 * n}")
@@ -52,10 +54,9 @@ def ratios(sweep: np.ndarray, iref: np.ndarray, n: int, tag: str,
 def figures(run: Path) -> dict[str, float]:
     snk = read_table(run / "match_snk.txt", ncols=1 + 2 * N_SINK)
     src = read_table(run / "match_src.txt", ncols=1 + 2 * N_SRC)
-    ref_snk = read_table(run / "match_ref_snk.txt", ncols=2)
-    ref_src = read_table(run / "match_ref_src.txt", ncols=2)
-    at = ratios(snk, ref_snk, N_SINK, "sink")
-    at.update(ratios(src, ref_src, N_SRC, "src"))
+    ref = read_table(run / "match_ref.txt", ncols=2)
+    at = ratios(snk, ref, N_SINK, "sink")
+    at.update(ratios(src, ref, N_SRC, "src"))
     out = {name: i / r for name, (i, r) in at.items()}
     out["iref_ua"] = at["sink0"][1] * 1e6
     return out

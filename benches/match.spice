@@ -1,25 +1,24 @@
-kunzite-bias match: one mismatch sample: each output's current at 0.9 V over the reference branch's current
-* One run is one fixed-seed mismatch sample (signoff sim ... match --samples 40, at tt). PD is held low
-* through 1 kOhm; the supply is at its DC value.
-* 1. DC sweep of the sink loads' rail offset vrs (rails = vdd + vrs, -0.1 .. 0.6 V in 50 mV steps): every
-*    sink pin moves through 0.9 V; the reference branch's current (MN1's drain current, MN1 found by its
-*    nets in the simulated netlist) is recorded at every point.
-* 2. The same for the source loads' rail vrr (0 .. 0.5 V).
-* benches/match.py interpolates each output and the reference current at the point where that pin is at
-* exactly 0.9 V, and prints sinkK and srcK = I_out / I_ref; no figure unless the reference branch and every
-* output carry more than half their 5 uA design value in this sample.
+kunzite-bias match: one mismatch sample of every output's ratio to the reference
+* ----------------------------------------------------------------------------
+* match.spice  One mismatch sample, outputs over reference at 0.9 V
+* ----------------------------------------------------------------------------
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
-.param vrs0=0.25
-.param vrr0=0.25
+.option method=gear
 
-vsup vdd 0 dc {vdd}
+* load rail ramps (V): power-up to the low end, then up
+.param vrs_lo=-0.1 vrs_hi=0.6
+.param vrr_lo=0    vrr_hi=0.5
+.param t_up=10u t_start=40u t_stop=740u
+
+* supply and PD
+vsup vdd 0 dc {vdd} pwl(0 0 {t_up} {vdd})
 vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
 
-* sink loads: the rail rides on the supply; each pin's current is read by a 0 V source in its rail
-vrs rails vdd dc {vrs0}
+* sink loads, rail stacked on the supply
+vrs rails vdd dc {vrs_lo} pwl(0 0 {t_up} {vrs_lo} {t_start} {vrs_lo} {t_stop} {vrs_hi})
 vms0 rails rs0 0
 xls0 rs0 isnk0 kb_load_sink
 vms1 rails rs1 0
@@ -36,8 +35,9 @@ vms6 rails rs6 0
 xls6 rs6 isnk6 kb_load_sink
 vms7 rails rs7 0
 xls7 rs7 isnk7 kb_load_sink
-* source loads: rail referred to ground
-vrr railr 0 dc {vrr0}
+
+* source loads, rail referred to ground
+vrr railr 0 dc {vrr_lo} pwl(0 {vrr_lo} {t_start} {vrr_lo} {t_stop} {vrr_hi})
 vmr0 rr0 railr 0
 xlr0 rr0 isrc0 kb_load_src
 vmr1 rr1 railr 0
@@ -50,19 +50,17 @@ xlr3 rr3 isrc3 kb_load_src
 .control
 set num_threads=1
 set wr_singlescale
-* device values are recorded per point only under a save made in the deck itself, before each analysis
-* (kbias/probe.py)
+
+* reference-branch probe
 shell python3 $ROOT/kbias/probe.py $ROOT ref id match_ref
 source match_ref.save.ngs
 save all $match_ref_save
-dc vrs -0.1 0.6 0.05
+
+* Both rails are ramped together, at 1 V/ms or slower, from t_start to t_stop. A DC sweep
+* of this circuit stalls in Newton at every point, and this slow ramp stays quasi-static.
+tran 2u 740u 40u
 wrdata match_snk.txt v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7)
-source match_ref.dump.ngs
-shell mv match_ref.txt match_ref_snk.txt
-save all $match_ref_save
-dc vrr 0 0.5 0.05
 wrdata match_src.txt v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
 source match_ref.dump.ngs
-shell mv match_ref.txt match_ref_src.txt
 .endc
 .end

@@ -1,4 +1,6 @@
-"""Known-answer tests of the match bench's post script (benches/match.py)."""
+# ----------------------------------------------------------------------------
+# test_match.py  Known answers for benches/match.py
+# ----------------------------------------------------------------------------
 from pathlib import Path
 
 import numpy as np
@@ -13,7 +15,10 @@ RAIL = np.arange(-0.1, 0.6 + 1e-9, 0.05)
 
 
 def sweep(n, gains, sign=1.0, iref=lambda r: 5e-6 * (1 + 0.02 * r)):
-    """Pin k = rail + 0.65 + 0.01 k; output k carries gains[k] * I_ref(rail) (flat in the pin)."""
+    """Pin k = rail + 0.65 + 0.01 k; output k carries gains[k] * I_ref(rail), flat in the pin.
+
+    The rail stands in for the transient's time column, as both ramp together.
+    """
     rows, refs = [], []
     for r in RAIL:
         row = [r]
@@ -25,12 +30,11 @@ def sweep(n, gains, sign=1.0, iref=lambda r: 5e-6 * (1 + 0.02 * r)):
 
 
 def write_run(tmp: Path, snk_gains, src_gains, **kw):
-    s, rs = sweep(8, snk_gains, sign=-1.0, **kw)
-    r, rr = sweep(4, src_gains, **kw)
+    s, ref = sweep(8, snk_gains, sign=-1.0, **kw)
+    r, _ = sweep(4, src_gains, **kw)
     np.savetxt(tmp / "match_snk.txt", s)
-    np.savetxt(tmp / "match_ref_snk.txt", rs)
     np.savetxt(tmp / "match_src.txt", r)
-    np.savetxt(tmp / "match_ref_src.txt", rr)
+    np.savetxt(tmp / "match_ref.txt", ref)
 
 
 def test_known_ratios(tmp_path):
@@ -72,7 +76,7 @@ def test_missing_and_garbled_input(tmp_path, capsys, monkeypatch):
     with pytest.raises(MeasureError, match="no such file"):
         match.figures(tmp_path)
     write_run(tmp_path, [1.0] * 8, [1.0] * 4)
-    (tmp_path / "match_ref_snk.txt").write_text((CASES / "table_ragged.txt").read_text())
+    (tmp_path / "match_ref.txt").write_text((CASES / "table_ragged.txt").read_text())
     with pytest.raises(MeasureError):
         match.figures(tmp_path)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
