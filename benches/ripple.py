@@ -1,24 +1,25 @@
-"""Figures of the ripple bench (benches/ripple.spice), from the files that the deck wrote in $SIGNOFF_DIR.
+# ----------------------------------------------------------------------------
+# ripple.py  Ripple trim, operating point and figures
+# ----------------------------------------------------------------------------
+"""Post script of benches/ripple.spice, and its two steps inside the deck.
 
-`python3 benches/ripple.py trim` (called from the deck, in the run folder) reads the two DC rail sweeps and
-writes ripple_trim.ngs, which puts every pin at 0.9 V for the operating point.
+`ripple.py trim` (in the run folder) reads the rail ramps and writes ripple_trim.ngs and
+ripple_hold.ngs, which put every pin at 0.9 V. `ripple.py point run.sp` turns the node voltages
+that wrnodev wrote into ripple_point.sp, the deck's netlist with a .nodeset on every node.
 
-`python3 benches/ripple.py` (the post script) prints:
-worst_pct     worst output over 10 kHz .. 10 MHz: |i_ac| / I_dc in %, for 50 mV (amplitude) on the supply,
-              I_dc the output's current at the operating point with its pin at 0.9 V
-worst_out     index of the worst output (0..7 the sinks isnk0..7, 8..11 the sources isrc0..3)
+worst_pct     worst output over 10 kHz .. 10 MHz: |i_ac| / I_dc in %, for 50 mV on the supply
+worst_out     index of the worst output (0..7 isnk0..7, 8..11 isrc0..3)
 worst_mhz     the frequency at which it is worst, in MHz
-isnkK_pct, isrcK_pct   each output's worst over frequency, for the reader
-csnk_ff       largest effective sink pin capacitance at the top frequency, Im(i / v_pin) / (2 pi f), in fF
-              (the DR-6 budget is 20 fF); a reading of the simulation, for the reader
+isnkK_pct, isrcK_pct   each output's worst over frequency
+csnk_ff       largest effective sink pin capacitance at the top frequency, in fF
 
-No figure is printed unless the macro conducts: the reference branch's current (MN1's drain current) at
-the operating point exceeds half its 5 uA design value, every output's DC current does too, and every pin
-sits within 2 mV of 0.9 V.
+No figure unless the reference branch and every output carry more than half of 5 uA at the operating
+point and every pin sits within 2 mV of 0.9 V.
 """
 from __future__ import annotations
 
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -63,11 +64,74 @@ def trim_script(snk_rails: list[float], src_rails: list[float]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def hold_script(snk_rails: list[float], src_rails: list[float], t_up: float = 10e-6) -> str:
+    """ngspice lines that make the power-up ramp end on the common rails of trim_script."""
+    ms, mr = float(np.mean(snk_rails)), float(np.mean(src_rails))
+    return ("*ng_script\n"
+            f"alter @vrs[pwl] = [ 0 0 {t_up:.9g} {ms:.9g} ]\n"
+            f"alter @vrr[pwl] = [ 0 {mr:.9g} {t_up:.9g} {mr:.9g} ]\n")
+
+
 def trim(run: Path) -> None:
-    snk = read_table(run / "ripple_snk.txt", ncols=1 + N_SINK)
-    src = read_table(run / "ripple_src.txt", ncols=1 + N_SRC)
-    text = trim_script(rails_at_edge(snk, N_SINK), rails_at_edge(src, N_SRC))
-    (run / "ripple_trim.ngs").write_text(text)
+    # tables: time, rail, then one pin a column
+    snk = read_table(run / "ripple_snk.txt", ncols=2 + N_SINK)[:, 1:]
+    src = read_table(run / "ripple_src.txt", ncols=2 + N_SRC)[:, 1:]
+    snk_rails, src_rails = rails_at_edge(snk, N_SINK), rails_at_edge(src, N_SRC)
+    trim_text = trim_script(snk_rails, src_rails)
+    hold_text = hold_script(snk_rails, src_rails)
+    (run / "ripple_trim.ngs").write_text(trim_text)
+    (run / "ripple_hold.ngs").write_text(hold_text)
+
+
+# ------------------------------------------------------------------ nodesets
+
+_IC_RE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
+
+
+def nodesets(text: str) -> list[str]:
+    """.nodeset lines from the .ic lines that wrnodev writes; any other card is an error."""
+    out = []
+    for n, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        m = _IC_RE.match(line)
+        if not m:
+            raise MeasureError(f"node file line {n}: not '.ic v(NODE) = VALUE': {line!r}")
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"node file line {n}: not a voltage: {m.group(2)!r}")
+        out.append(f".nodeset v({m.group(1)}) = {value:.9g}")
+    if not out:
+        raise MeasureError("node file holds no node voltage")
+    return out
+
+
+def point_deck(deck: str, nodes: str) -> str:
+    """The deck's netlist without its .control block, with a .nodeset on every node."""
+    lines = deck.splitlines()
+    low = [ln.strip().lower() for ln in lines]
+    if low.count(".control") != 1 or low.count(".endc") != 1:
+        raise MeasureError("deck must hold exactly one .control block")
+    start, stop = low.index(".control"), low.index(".endc")
+    if stop < start:
+        raise MeasureError(".endc before .control in the deck")
+    if ".end" not in low[stop + 1:]:
+        raise MeasureError("deck has no .end after its .control block")
+    end = stop + 1 + low[stop + 1:].index(".end")
+    netlist = lines[:start] + lines[stop + 1:end]
+    return "\n".join(netlist + nodesets(nodes) + [".end"]) + "\n"
+
+
+def point(run: Path, deck: Path) -> None:
+    for f in (deck, run / "ripple_nodes.txt"):
+        if not f.is_file():
+            raise MeasureError(f"{f}: no such file")
+    text = point_deck(deck.read_text(), (run / "ripple_nodes.txt").read_text())
+    (run / "ripple_point.sp").write_text(text)
 
 
 # ------------------------------------------------------------------ figures
@@ -129,15 +193,20 @@ def figures(run: Path) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) > 1 and argv[1] == "trim":
-        # called by the deck, in its run folder
+    # deck steps, in the run folder
+    steps = {"trim": lambda: trim(Path(".")), "point": lambda: point(Path("."), Path(argv[-1]))}
+    if len(argv) > 1:
+        if (argv[1], len(argv)) not in (("trim", 2), ("point", 3)):
+            print("usage: ripple.py [trim | point DECK]", file=sys.stderr)
+            return 2
         try:
-            trim(Path("."))
+            steps[argv[1]]()
         except MeasureError as exc:
-            print(f"ripple trim: {exc}", file=sys.stderr)
+            print(f"ripple {argv[1]}: {exc}", file=sys.stderr)
             return 1
         return 0
     return post_main("ripple", figures)
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))

@@ -1,29 +1,24 @@
-kunzite-bias ripple: every output's small-signal current for 50 mV of supply ripple, 10 kHz to 10 MHz, pins at 0.9 V
-* The supply carries the ripple (ac 0.05 on vsup). The sink loads' rail is a bench source stacked on the
-* supply (rails = vdd + vrs), so the ripple reaches the loads as on the die, where they share the supply;
-* the source loads' rail is referred to ground, as their NMOS input stage is. PD is held low through 1 kOhm.
-* 1. DC sweeps of the sink loads' rail offset vrs and of the source loads' rail vrr (0.1 V steps) find,
-*    per pin, the rail at which the pin sits at exactly 0.9 V; benches/ripple.py trim writes ripple_trim.ngs,
-*    which sets vrs and vrr to the mean of those and each pin's 0 V ammeter (vmsK, vmrK) to its own
-*    small remainder, so that every pin is at 0.9 V at the operating point.
-* 2. Operating point, with the reference branch's current (MN1's drain current, MN1 found by its nets in
-*    the simulated netlist), every pin voltage and every output's DC current.
-* 3. AC from 10 kHz to 10 MHz, 20 points a decade: each output's current and pin voltage.
-* benches/ripple.py prints no figure unless the reference branch conducts (more than half of 5 uA), every
-* pin sits within 2 mV of 0.9 V and every output carries more than half its design value.
+kunzite-bias ripple: every output's small-signal current for 50 mV of supply ripple
+* ----------------------------------------------------------------------------
+* ripple.spice  Supply ripple to the outputs, 10 kHz to 10 MHz
+* ----------------------------------------------------------------------------
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
-.param vrs0=0.25
-.param vrr0=0.25
+.option method=gear
 
-vsup vdd 0 dc {vdd} ac 0.05
+* load rail ramps (V): power-up to the low end, then up
+.param vrs_lo=-0.4 vrs_hi=1.0
+.param vrr_lo=-0.3 vrr_hi=0.8
+.param t_up=10u t_start=40u t_stop=1440u
+
+* supply with the ripple, and PD
+vsup vdd 0 dc {vdd} ac 0.05 pwl(0 0 {t_up} {vdd})
 vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
 
-* sink loads: the rail rides on the supply; each pin's current is read by a source in its rail (0 V, or
-* the pin's trim remainder)
-vrs rails vdd dc {vrs0}
+* sink loads, rail stacked on the supply so that the ripple reaches them
+vrs rails vdd dc {vrs_lo} pwl(0 0 {t_up} {vrs_lo} {t_start} {vrs_lo} {t_stop} {vrs_hi})
 vms0 rails rs0 0
 xls0 rs0 isnk0 kb_load_sink
 vms1 rails rs1 0
@@ -40,8 +35,8 @@ vms6 rails rs6 0
 xls6 rs6 isnk6 kb_load_sink
 vms7 rails rs7 0
 xls7 rs7 isnk7 kb_load_sink
-* source loads: rail referred to ground
-vrr railr 0 dc {vrr0}
+* source loads, rail referred to ground
+vrr railr 0 dc {vrr_lo} pwl(0 {vrr_lo} {t_start} {vrr_lo} {t_stop} {vrr_hi})
 vmr0 rr0 railr 0
 xlr0 rr0 isrc0 kb_load_src
 vmr1 rr1 railr 0
@@ -54,12 +49,24 @@ xlr3 rr3 isrc3 kb_load_src
 .control
 set num_threads=1
 set wr_singlescale
-dc vrs -0.4 1.0 0.1
-wrdata ripple_snk.txt v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
-dc vrr -0.3 0.8 0.1
-wrdata ripple_src.txt v(isrc0) v(isrc1) v(isrc2) v(isrc3)
+
+* rails that put every pin at 0.9 V
+tran 2u 1440u 40u
+let rail_snk = v(rails) - v(vdd)
+let rail_src = v(railr)
+wrdata ripple_snk.txt rail_snk v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
+wrdata ripple_src.txt rail_src v(isrc0) v(isrc1) v(isrc2) v(isrc3)
 shell python3 $ROOT/benches/ripple.py trim
 source ripple_trim.ngs
+
+* power-up onto the trimmed rails, every node kept as a nodeset
+tran 100n 40u
+wrnodev ripple_nodes.txt
+shell python3 $ROOT/benches/ripple.py point run.sp
+source ripple_point.sp
+source ripple_trim.ngs
+
+* operating point and AC
 shell python3 $ROOT/kbias/probe.py $ROOT ref id ripple_ref
 source ripple_ref.save.ngs
 save all $ripple_ref_save

@@ -1,4 +1,6 @@
-"""Known-answer tests of the ripple bench's post script (benches/ripple.py)."""
+# ----------------------------------------------------------------------------
+# test_ripple.py  Known answers for benches/ripple.py
+# ----------------------------------------------------------------------------
 import math
 from pathlib import Path
 
@@ -110,6 +112,69 @@ def test_trim_puts_each_pin_on_its_rail(tmp_path):
         ripple.rails_at_edge(np.column_stack([rail] + [rail + 2.0] * 8), 8)
 
 
+def test_trim_reads_the_ramp_tables(tmp_path):
+    # time, rail, pins: sink pin k at 0.9 V on rail 0.25 - 0.01 k, source pin k on rail 0.2 + 0.02 k
+    time = np.linspace(40e-6, 1.44e-3, 71)
+    rs, rr = np.linspace(-0.4, 1.0, 71), np.linspace(-0.3, 0.8, 71)
+    snk = np.column_stack([time, rs] + [rs + 0.65 + 0.01 * k for k in range(8)])
+    src = np.column_stack([time, rr] + [rr + 0.7 - 0.02 * k for k in range(4)])
+    np.savetxt(tmp_path / "ripple_snk.txt", snk)
+    np.savetxt(tmp_path / "ripple_src.txt", src)
+    ripple.trim(tmp_path)
+    trim = dict(ln.split(" dc = ") for ln in (tmp_path / "ripple_trim.ngs").read_text().splitlines()[1:])
+    assert float(trim["alter vrs"]) == pytest.approx(0.215)
+    assert float(trim["alter vms7"]) == pytest.approx(0.035)
+    assert float(trim["alter vrr"]) == pytest.approx(0.23)
+    assert float(trim["alter vmr3"]) == pytest.approx(0.03)
+    hold = (tmp_path / "ripple_hold.ngs").read_text().splitlines()
+    assert hold[1] == "alter @vrs[pwl] = [ 0 0 1e-05 0.215 ]"
+    assert hold[2] == "alter @vrr[pwl] = [ 0 0.23 1e-05 0.23 ]"
+    # a table without its time column is refused
+    np.savetxt(tmp_path / "ripple_snk.txt", snk[:, 1:])
+    with pytest.raises(MeasureError, match="columns"):
+        ripple.trim(tmp_path)
+
+
+DECK = """* run at tt
+.include cells.spice
+vsup vdd 0 dc 1.8
+.control
+tran 2u 1440u 40u
+.endc
+.param vdd=1.8
+.end
+"""
+NODES = """* Intermediate Transient Solution
+.ic v(vdd) = 1.8
+.ic v(xdut.nb) = 0.670828
+.ic v(xls0.m) = 1.5e-01
+"""
+
+
+def test_point_deck_holds_the_netlist_and_every_nodeset():
+    text = ripple.point_deck(DECK, NODES)
+    assert text.splitlines() == ["* run at tt", ".include cells.spice", "vsup vdd 0 dc 1.8", ".param vdd=1.8",
+                                 ".nodeset v(vdd) = 1.8", ".nodeset v(xdut.nb) = 0.670828",
+                                 ".nodeset v(xls0.m) = 0.15", ".end"]
+
+
+def test_point_refuses_garbled_nodes_and_decks(tmp_path):
+    with pytest.raises(MeasureError, match="line 2"):
+        ripple.nodesets(NODES.replace(".ic v(vdd) = 1.8", ".ic v(vdd) 1.8"))
+    with pytest.raises(MeasureError, match="not a voltage"):
+        ripple.nodesets(NODES.replace("0.670828", "nan"))
+    with pytest.raises(MeasureError, match="no node"):
+        ripple.nodesets("* Intermediate Transient Solution\n")
+    with pytest.raises(MeasureError, match="control"):
+        ripple.point_deck(DECK.replace(".endc\n", ""), NODES)
+    with pytest.raises(MeasureError, match=".end"):
+        ripple.point_deck(DECK.replace(".end\n", ""), NODES)
+    (tmp_path / "run.sp").write_text(DECK)
+    with pytest.raises(MeasureError, match="no such file"):
+        ripple.point(tmp_path, tmp_path / "run.sp")
+    assert not (tmp_path / "ripple_point.sp").exists()
+
+
 def test_missing_and_garbled_input(tmp_path, capsys, monkeypatch):
     with pytest.raises(MeasureError, match="no such file"):
         ripple.figures(tmp_path)
@@ -120,6 +185,9 @@ def test_missing_and_garbled_input(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert ripple.main(["ripple.py"]) == 1
     assert ripple.main(["ripple.py", "trim"]) == 1
+    assert ripple.main(["ripple.py", "point", str(tmp_path / "run.sp")]) == 1
+    assert ripple.main(["ripple.py", "point"]) == 2
     out = capsys.readouterr().out
     assert "no figure" in out and "worst_pct" not in out
     assert not (tmp_path / "ripple_trim.ngs").exists()
+    assert not (tmp_path / "ripple_point.sp").exists()
