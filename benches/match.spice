@@ -12,13 +12,13 @@ kunzite-bias match: one mismatch sample of every output's ratio to the reference
 .param t_up=10u t_start=40u t_stop=740u
 
 * supply and PD
-vsup vdd 0 dc {vdd} pwl(0 0 {t_up} {vdd})
+vsup vdd 0 pwl(0 0 {t_up} {vdd})
 vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
 
 * sink loads, rail stacked on the supply
-vrs rails vdd dc {vrs_lo} pwl(0 0 {t_up} {vrs_lo} {t_start} {vrs_lo} {t_stop} {vrs_hi})
+vrs rails vdd pwl(0 0 {t_up} {vrs_lo} {t_start} {vrs_lo} {t_stop} {vrs_hi})
 vms0 rails rs0 0
 xls0 rs0 isnk0 kb_load_sink
 vms1 rails rs1 0
@@ -37,7 +37,7 @@ vms7 rails rs7 0
 xls7 rs7 isnk7 kb_load_sink
 
 * source loads, rail referred to ground
-vrr railr 0 dc {vrr_lo} pwl(0 {vrr_lo} {t_start} {vrr_lo} {t_stop} {vrr_hi})
+vrr railr 0 pwl(0 0 {t_up} {vrr_lo} {t_start} {vrr_lo} {t_stop} {vrr_hi})
 vmr0 rr0 railr 0
 xlr0 rr0 isrc0 kb_load_src
 vmr1 rr1 railr 0
@@ -58,7 +58,7 @@ save all $match_ref_save
 
 * Both rails are ramped together, at 1 V/ms or slower, from t_start to t_stop. A DC sweep
 * of this circuit stalls in Newton at every point, and this slow ramp stays quasi-static.
-tran 2u 740u 40u
+tran 2u 740u 40u uic
 wrdata match_snk.txt v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7)
 wrdata match_src.txt v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
 source match_ref.dump.ngs

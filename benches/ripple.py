@@ -65,11 +65,13 @@ def trim_script(snk_rails: list[float], src_rails: list[float]) -> str:
 
 
 def hold_script(snk_rails: list[float], src_rails: list[float], t_up: float = 10e-6) -> str:
-    """ngspice lines that make the power-up ramp end on the common rails of trim_script."""
+    """trim_script's rails as the end of a power-up ramp, for a transient; the ammeters as trimmed."""
     ms, mr = float(np.mean(snk_rails)), float(np.mean(src_rails))
-    return ("*ng_script\n"
-            f"alter @vrs[pwl] = [ 0 0 {t_up:.9g} {ms:.9g} ]\n"
-            f"alter @vrr[pwl] = [ 0 {mr:.9g} {t_up:.9g} {mr:.9g} ]\n")
+    lines = ["*ng_script",
+             f"alter @vrs[pwl] = [ 0 0 {t_up:.9g} {ms:.9g} ]",
+             f"alter @vrr[pwl] = [ 0 0 {t_up:.9g} {mr:.9g} ]"]
+    lines += [ln for ln in trim_script(snk_rails, src_rails).splitlines() if ln.startswith("alter vm")]
+    return "\n".join(lines) + "\n"
 
 
 def trim(run: Path) -> None:

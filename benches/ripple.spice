@@ -18,7 +18,7 @@ rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
 
 * sink loads, rail stacked on the supply so that the ripple reaches them
-vrs rails vdd dc {vrs_lo} pwl(0 0 {t_up} {vrs_lo} {t_start} {vrs_lo} {t_stop} {vrs_hi})
+vrs rails vdd pwl(0 0 {t_up} {vrs_lo} {t_start} {vrs_lo} {t_stop} {vrs_hi})
 vms0 rails rs0 0
 xls0 rs0 isnk0 kb_load_sink
 vms1 rails rs1 0
@@ -36,7 +36,7 @@ xls6 rs6 isnk6 kb_load_sink
 vms7 rails rs7 0
 xls7 rs7 isnk7 kb_load_sink
 * source loads, rail referred to ground
-vrr railr 0 dc {vrr_lo} pwl(0 {vrr_lo} {t_start} {vrr_lo} {t_stop} {vrr_hi})
+vrr railr 0 pwl(0 0 {t_up} {vrr_lo} {t_start} {vrr_lo} {t_stop} {vrr_hi})
 vmr0 rr0 railr 0
 xlr0 rr0 isrc0 kb_load_src
 vmr1 rr1 railr 0
@@ -51,16 +51,16 @@ set num_threads=1
 set wr_singlescale
 
 * rails that put every pin at 0.9 V
-tran 2u 1440u 40u
+tran 2u 1440u 40u uic
 let rail_snk = v(rails) - v(vdd)
 let rail_src = v(railr)
 wrdata ripple_snk.txt rail_snk v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(isnk5) v(isnk6) v(isnk7)
 wrdata ripple_src.txt rail_src v(isrc0) v(isrc1) v(isrc2) v(isrc3)
 shell python3 $ROOT/benches/ripple.py trim
-source ripple_trim.ngs
 
 * power-up onto the trimmed rails, every node kept as a nodeset
-tran 100n 40u
+source ripple_hold.ngs
+tran 100n 40u uic
 wrnodev ripple_nodes.txt
 shell python3 $ROOT/benches/ripple.py point run.sp
 source ripple_point.sp

@@ -128,7 +128,9 @@ def test_trim_reads_the_ramp_tables(tmp_path):
     assert float(trim["alter vmr3"]) == pytest.approx(0.03)
     hold = (tmp_path / "ripple_hold.ngs").read_text().splitlines()
     assert hold[1] == "alter @vrs[pwl] = [ 0 0 1e-05 0.215 ]"
-    assert hold[2] == "alter @vrr[pwl] = [ 0 0.23 1e-05 0.23 ]"
+    assert hold[2] == "alter @vrr[pwl] = [ 0 0 1e-05 0.23 ]"
+    assert "alter vms7 dc = 0.035" in hold and "alter vmr3 dc = 0.03" in hold
+    assert not any(ln.startswith(("alter vrs", "alter vrr")) for ln in hold)
     # a table without its time column is refused
     np.savetxt(tmp_path / "ripple_snk.txt", snk[:, 1:])
     with pytest.raises(MeasureError, match="columns"):
