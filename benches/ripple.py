@@ -4,8 +4,7 @@
 """Post script of benches/ripple.spice, and its two steps inside the deck.
 
 `ripple.py trim` (in the run folder) reads the rail ramps and writes ripple_trim.ngs and
-ripple_hold.ngs, which put every pin at 0.9 V. `ripple.py point run.sp` turns the node voltages
-that wrnodev wrote into ripple_point.sp, the deck's netlist with a .nodeset on every node.
+ripple_hold.ngs, which put every pin at 0.9 V.
 
 worst_pct     worst output over 10 kHz .. 10 MHz: |i_ac| / I_dc in %, for 50 mV on the supply
 worst_out     index of the worst output (0..7 isnk0..7, 8..11 isrc0..3)
@@ -19,7 +18,6 @@ point and every pin sits within 2 mV of 0.9 V.
 from __future__ import annotations
 
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -85,57 +83,6 @@ def trim(run: Path) -> None:
     (run / "ripple_hold.ngs").write_text(hold_text)
 
 
-# ------------------------------------------------------------------ nodesets
-
-_IC_RE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
-
-
-def nodesets(text: str) -> list[str]:
-    """.nodeset lines from the .ic lines that wrnodev writes; any other card is an error."""
-    out = []
-    for n, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        m = _IC_RE.match(line)
-        if not m:
-            raise MeasureError(f"node file line {n}: not '.ic v(NODE) = VALUE': {line!r}")
-        try:
-            value = float(m.group(2))
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise MeasureError(f"node file line {n}: not a voltage: {m.group(2)!r}")
-        out.append(f".nodeset v({m.group(1)}) = {value:.9g}")
-    if not out:
-        raise MeasureError("node file holds no node voltage")
-    return out
-
-
-def point_deck(deck: str, nodes: str) -> str:
-    """The deck's netlist without its .control block, with a .nodeset on every node."""
-    lines = deck.splitlines()
-    low = [ln.strip().lower() for ln in lines]
-    if low.count(".control") != 1 or low.count(".endc") != 1:
-        raise MeasureError("deck must hold exactly one .control block")
-    start, stop = low.index(".control"), low.index(".endc")
-    if stop < start:
-        raise MeasureError(".endc before .control in the deck")
-    if ".end" not in low[stop + 1:]:
-        raise MeasureError("deck has no .end after its .control block")
-    end = stop + 1 + low[stop + 1:].index(".end")
-    netlist = lines[:start] + lines[stop + 1:end]
-    return "\n".join(netlist + nodesets(nodes) + [".end"]) + "\n"
-
-
-def point(run: Path, deck: Path) -> None:
-    for f in (deck, run / "ripple_nodes.txt"):
-        if not f.is_file():
-            raise MeasureError(f"{f}: no such file")
-    text = point_deck(deck.read_text(), (run / "ripple_nodes.txt").read_text())
-    (run / "ripple_point.sp").write_text(text)
-
-
 # ------------------------------------------------------------------ figures
 
 def dc_point(op: np.ndarray, iref: float) -> np.ndarray:
@@ -195,16 +142,15 @@ def figures(run: Path) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    # deck steps, in the run folder
-    steps = {"trim": lambda: trim(Path(".")), "point": lambda: point(Path("."), Path(argv[-1]))}
     if len(argv) > 1:
-        if (argv[1], len(argv)) not in (("trim", 2), ("point", 3)):
-            print("usage: ripple.py [trim | point DECK]", file=sys.stderr)
+        # deck step, in the run folder
+        if argv[1:] != ["trim"]:
+            print("usage: ripple.py [trim]", file=sys.stderr)
             return 2
         try:
-            steps[argv[1]]()
+            trim(Path("."))
         except MeasureError as exc:
-            print(f"ripple {argv[1]}: {exc}", file=sys.stderr)
+            print(f"ripple trim: {exc}", file=sys.stderr)
             return 1
         return 0
     return post_main("ripple", figures)

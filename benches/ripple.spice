@@ -62,7 +62,7 @@ shell python3 $ROOT/benches/ripple.py trim
 source ripple_hold.ngs
 tran 100n 40u uic
 wrnodev ripple_nodes.txt
-shell python3 $ROOT/benches/ripple.py point run.sp
+shell python3 $ROOT/kbias/nodeset.py ripple_nodes.txt run.sp ripple_point.sp
 source ripple_point.sp
 source ripple_trim.ngs
 

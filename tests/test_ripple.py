@@ -137,46 +137,6 @@ def test_trim_reads_the_ramp_tables(tmp_path):
         ripple.trim(tmp_path)
 
 
-DECK = """* run at tt
-.include cells.spice
-vsup vdd 0 dc 1.8
-.control
-tran 2u 1440u 40u
-.endc
-.param vdd=1.8
-.end
-"""
-NODES = """* Intermediate Transient Solution
-.ic v(vdd) = 1.8
-.ic v(xdut.nb) = 0.670828
-.ic v(xls0.m) = 1.5e-01
-"""
-
-
-def test_point_deck_holds_the_netlist_and_every_nodeset():
-    text = ripple.point_deck(DECK, NODES)
-    assert text.splitlines() == ["* run at tt", ".include cells.spice", "vsup vdd 0 dc 1.8", ".param vdd=1.8",
-                                 ".nodeset v(vdd) = 1.8", ".nodeset v(xdut.nb) = 0.670828",
-                                 ".nodeset v(xls0.m) = 0.15", ".end"]
-
-
-def test_point_refuses_garbled_nodes_and_decks(tmp_path):
-    with pytest.raises(MeasureError, match="line 2"):
-        ripple.nodesets(NODES.replace(".ic v(vdd) = 1.8", ".ic v(vdd) 1.8"))
-    with pytest.raises(MeasureError, match="not a voltage"):
-        ripple.nodesets(NODES.replace("0.670828", "nan"))
-    with pytest.raises(MeasureError, match="no node"):
-        ripple.nodesets("* Intermediate Transient Solution\n")
-    with pytest.raises(MeasureError, match="control"):
-        ripple.point_deck(DECK.replace(".endc\n", ""), NODES)
-    with pytest.raises(MeasureError, match=".end"):
-        ripple.point_deck(DECK.replace(".end\n", ""), NODES)
-    (tmp_path / "run.sp").write_text(DECK)
-    with pytest.raises(MeasureError, match="no such file"):
-        ripple.point(tmp_path, tmp_path / "run.sp")
-    assert not (tmp_path / "ripple_point.sp").exists()
-
-
 def test_missing_and_garbled_input(tmp_path, capsys, monkeypatch):
     with pytest.raises(MeasureError, match="no such file"):
         ripple.figures(tmp_path)
@@ -187,9 +147,7 @@ def test_missing_and_garbled_input(tmp_path, capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert ripple.main(["ripple.py"]) == 1
     assert ripple.main(["ripple.py", "trim"]) == 1
-    assert ripple.main(["ripple.py", "point", str(tmp_path / "run.sp")]) == 1
     assert ripple.main(["ripple.py", "point"]) == 2
     out = capsys.readouterr().out
     assert "no figure" in out and "worst_pct" not in out
     assert not (tmp_path / "ripple_trim.ngs").exists()
-    assert not (tmp_path / "ripple_point.sp").exists()

@@ -1,0 +1,86 @@
+# ----------------------------------------------------------------------------
+# nodeset.py  A run's deck seeded with every node's voltage
+# ----------------------------------------------------------------------------
+"""Turn wrnodev's node voltages into a deck whose operating point starts at them.
+
+Called from a deck's .control block, in its run folder:
+
+    shell python3 $ROOT/kbias/nodeset.py NODES DECK OUT
+
+writes OUT, the netlist of DECK (run.sp) without its .control block, with a .nodeset line for
+every '.ic v(NODE) = VALUE' line of NODES. The deck then sources OUT and runs its analyses there.
+"""
+from __future__ import annotations
+
+import math
+import re
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kbias.measure import MeasureError  # noqa: E402
+
+_IC_RE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
+
+
+def nodesets(text: str) -> list[str]:
+    """.nodeset lines from the .ic lines that wrnodev writes; any other card is an error."""
+    out = []
+    for n, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        m = _IC_RE.match(line)
+        if not m:
+            raise MeasureError(f"node file line {n}: not '.ic v(NODE) = VALUE': {line!r}")
+        try:
+            value = float(m.group(2))
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasureError(f"node file line {n}: not a voltage: {m.group(2)!r}")
+        out.append(f".nodeset v({m.group(1)}) = {value:.9g}")
+    if not out:
+        raise MeasureError("node file holds no node voltage")
+    return out
+
+
+def seeded_deck(deck: str, nodes: str) -> str:
+    """The deck's netlist without its .control block, with a .nodeset on every node."""
+    lines = deck.splitlines()
+    low = [ln.strip().lower() for ln in lines]
+    if low.count(".control") != 1 or low.count(".endc") != 1:
+        raise MeasureError("deck must hold exactly one .control block")
+    start, stop = low.index(".control"), low.index(".endc")
+    if stop < start:
+        raise MeasureError(".endc before .control in the deck")
+    if ".end" not in low[stop + 1:]:
+        raise MeasureError("deck has no .end after its .control block")
+    end = stop + 1 + low[stop + 1:].index(".end")
+    netlist = lines[:start] + lines[stop + 1:end]
+    return "\n".join(netlist + nodesets(nodes) + [".end"]) + "\n"
+
+
+def write_seeded(nodes: Path, deck: Path, out: Path) -> None:
+    for f in (nodes, deck):
+        if not f.is_file():
+            raise MeasureError(f"{f}: no such file")
+    out.write_text(seeded_deck(deck.read_text(), nodes.read_text()))
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) != 4:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        write_seeded(Path(argv[1]), Path(argv[2]), Path(argv[3]))
+    except MeasureError as exc:
+        print(f"nodeset: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
