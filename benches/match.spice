@@ -6,10 +6,10 @@ kunzite-bias match: one mismatch sample of every output's ratio to the reference
 .include $ROOT/benches/loads.spice
 .option method=gear
 
-* load rail ramps (V): power-up to the low end, then up
-.param vrs_lo=-0.1 vrs_hi=0.6
-.param vrr_lo=0    vrr_hi=0.5
-.param t_up=10u t_start=40u t_stop=740u
+* power-up, then rail ramps (V, s)
+.param vrs_lo = -0.1   vrs_hi = 0.6
+.param vrr_lo = 0      vrr_hi = 0.5
+.param t_up   = 10u    t_start = 40u   t_stop = 740u
 
 * supply and PD
 vsup vdd 0 pwl(0 0 {t_up} {vdd})
@@ -56,8 +56,10 @@ shell python3 $ROOT/kbias/probe.py $ROOT ref id match_ref
 source match_ref.save.ngs
 save all $match_ref_save
 
-* Both rails are ramped together, at 1 V/ms or slower, from t_start to t_stop. A DC sweep
-* of this circuit stalls in Newton at every point, and this slow ramp stays quasi-static.
+* rail ramps, kept from t_start to t_stop
+* A DC sweep of this circuit stalls in Newton at every point, so the rails are ramped in a
+* transient at 1 V/ms or slower, which stays quasi-static. The transient starts unpowered
+* (uic), which is exact because every source is 0 at t = 0.
 tran 2u 740u 40u uic
 wrdata match_snk.txt v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7)
 wrdata match_src.txt v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)

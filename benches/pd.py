@@ -1,20 +1,19 @@
-"""PD bench (benches/pd.spice): probe and post script.
+# ----------------------------------------------------------------------------
+# pd.py  Power-down leakage and floating-net figures
+# ----------------------------------------------------------------------------
+"""Probe and post script of benches/pd.spice.
 
-probe mode (called by the deck, in the run folder, before the analyses):
-    python3 benches/pd.py probe ROOT
-lists every net inside the macro (every net of a kit device under xdut that is not one of the macro's
-ports) in the netlist being simulated (cells.spice, with ROOT/ip/kunzite_bias.spice for the top level),
-and writes pd.vars.ngs, which sets the deck's $nets, and pd.json (the nets, in the same order).
+    python3 benches/pd.py probe ROOT    (from the deck, in the run folder)
+    python3 benches/pd.py               (signoff's post, with SIGNOFF_DIR set)
 
-post mode (signoff's post, from the project's root, with SIGNOFF_DIR set):
-    python3 benches/pd.py
-reads pd.hi.txt and pd.lo.txt (columns: v(vdd), i(vsup), then the nets) and prints
-    idd_na    supply current with PD high, the outputs at 0.9 V: the mean of |i(vsup)| over the last
-              T_LAST of each run, the larger of the two (nA)
-    float_mv  the largest difference of any listed net between the two runs, over their last T_LAST (mV)
-It prints no figure unless each run started from its state: every net within START_TOL of VDD at the
-first sample of the hi run, and within START_TOL of 0 V in the lo run (a net that the deck's .ic lines
-missed starts at 0 V in both, and its difference would read as zero).
+The probe lists every net inside the macro and writes pd.vars.ngs and pd.json. The post reads
+pd.hi.txt and pd.lo.txt (v(vdd), i(vsup), then the nets) and prints:
+
+idd_na    supply current with PD high, mean over the last T_LAST, the larger run (nA)
+float_mv  largest difference of any net between the two runs over their last T_LAST (mV)
+
+No figure unless each run started from its state (every net within START_TOL of VDD in the hi run
+and of 0 V in the lo run).
 """
 from __future__ import annotations
 
@@ -30,10 +29,10 @@ import numpy as np  # noqa: E402
 from kbias.measure import MeasureError, flatten, read_table, bench_main  # noqa: E402
 from kbias.probe import TOP_LINE  # noqa: E402
 
-T_END = 20e-6         # each run's length (benches/pd.spice)
-T_LAST = 1e-6         # the stretch at the end of a run over which the figures are read
-START_TOL = 0.05      # a run's first sample must be this close (V) to its starting state
-PREFIX = "pd"
+T_END     = 20e-6     # each run's length
+T_LAST    = 1e-6      # end stretch over which the figures are read
+START_TOL = 0.05      # first sample's distance from its starting state (V)
+PREFIX    = "pd"
 
 
 def macro_nets(devices) -> list[str]:

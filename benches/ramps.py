@@ -1,10 +1,13 @@
-"""Ramps bench (benches/ramps.spice, a crossing run by `make crossings`): post script.
+# ----------------------------------------------------------------------------
+# ramps.py  Settling after a slow ramp and a brown-out
+# ----------------------------------------------------------------------------
+"""Post script of benches/ramps.spice, a crossing run by `make crossings`.
 
-Prints, from ramps.op.txt (the conducting operating point) and ramps.tran.txt (the transient):
-    slow_ramp_us  time after the end of the 1 ms supply ramp until every output stays within 2% of final (us)
-    reramp_us     time after the end of the re-ramp that follows the brown-out, the same (us)
-and no figure unless every output conducts at the operating point (above half the 5 uA design value)
-and each final current, before the brown-out and at the end of the record, is within 2% of it.
+slow_ramp_us  time after the 1 ms supply ramp until every output stays within 2% of final (us)
+reramp_us     the same after the re-ramp that follows the brown-out (us)
+
+No figure unless every output conducts at the operating point (ramps.op.txt) and each final, before
+the brown-out and at the end of the record, is within 2% of it.
 """
 from __future__ import annotations
 
@@ -18,14 +21,15 @@ import numpy as np  # noqa: E402
 
 from kbias.measure import MeasureError, read_table, read_values, settle_time, post_main  # noqa: E402
 
-# The deck's timing (s): end of the slow ramp, start of the brown-out, end of the re-ramp, end of record.
-T_RAMP_END = 1e-3
-T_BROWN = 1.1e-3
+# deck timing (s)
+T_RAMP_END   = 1e-3
+T_BROWN      = 1.1e-3
 T_RERAMP_END = 1.131e-3
-T_END = 1.2e-3
+T_END        = 1.2e-3
+
 T_GUARD = 0.2e-6
-TOL = 0.02
-I_MIN = 2.5e-6
+TOL     = 0.02
+I_MIN   = 2.5e-6
 OUTPUTS = [f"i(vms{k})" for k in range(8)] + [f"i(vmr{k})" for k in range(4)]
 
 

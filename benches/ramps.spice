@@ -1,25 +1,23 @@
-kunzite-bias ramps: a 1 ms supply ramp, then a brown-out and a re-ramp (a crossing, run by make crossings)
-* One transient with PD low (held through 1 kOhm): the supply ramps from 0 to VDD in 1 ms and holds to
-* 1.1 ms; it then falls to 0.6 V in 1 us (a brown-out: below any working point of the loop), stays there
-* 20 us, and re-ramps to VDD in 10 us (from 1.121 to 1.131 ms); the record ends at 1.2 ms.
-* benches/ramps.py prints slow_ramp_us (time after the end of the 1 ms ramp until every output stays
-* within 2% of final) and reramp_us (the same after the re-ramp), and no figure unless each final
-* current is within 2% of the conducting operating point (an .op started near the conducting state by
-* the .nodeset below, as in benches/start.spice), itself above half the 5 uA design value.
+kunzite-bias ramps: a 1 ms supply ramp, then a brown-out and a re-ramp
+* ----------------------------------------------------------------------------
+* ramps.spice  Slow supply ramp and brown-out recovery
+* ----------------------------------------------------------------------------
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
-* Gear integration, as in benches/start.spice
+* Gear integration, as in start.spice
 .option method=gear
+
+* load rails
 .param vrs0={0.9 + 1.15}
 .param vrr0=0.25
 
+* 1 ms ramp, brown-out to 0.6 V at 1.1 ms, re-ramp to VDD by 1.131 ms
 vsup vdd 0 dc {vdd} pwl(0 0 1m {vdd} 1.1m {vdd} 1.101m 0.6 1.121m 0.6 1.131m {vdd})
 vpd pdrv 0 dc 0
 rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
 
-* sink loads: their rail rides on the supply (2.05 V at full supply), so the ramp and the brown-out reach
-* them as on the die; each pin's current is read by a 0 V source
+* sink loads, rail stacked on the supply as on the die
 vrs rails vdd dc {vrs0 - vdd}
 vms0 rails rs0 0
 xls0 rs0 isnk0 kb_load_sink
@@ -37,7 +35,8 @@ vms6 rails rs6 0
 xls6 rs6 isnk6 kb_load_sink
 vms7 rails rs7 0
 xls7 rs7 isnk7 kb_load_sink
-* source loads: their rail is a source of its own at a fixed level
+
+* source loads, fixed rail
 vrr railr 0 {vrr0}
 vmr0 rr0 railr 0
 xlr0 rr0 isrc0 kb_load_src
@@ -48,14 +47,18 @@ xlr2 rr2 isrc2 kb_load_src
 vmr3 rr3 railr 0
 xlr3 rr3 isrc3 kb_load_src
 
-* toward the conducting state, for the .op only (see the header)
+* toward the conducting state, for the .op only
+* An .op of the self-biased loop can land in its dead state, so the loop's gates are seeded.
 .nodeset v(xdut.nb)=0.67 v(xdut.vkn)=0.8 v(xdut.pb)={vdd - 1.15} v(xdut.vkp)={vdd - 0.6}
 
 .control
 set num_threads=1
-* conducting operating point: full supply, PD low (the sources' dc values)
+
+* conducting operating point: full supply, PD low
 op
 print i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) > ramps.op.txt
+
+* ramp, brown-out and re-ramp
 save i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(vdd)
 tran 100n 1.2m
 linearize

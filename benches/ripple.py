@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # ripple.py  Ripple trim, operating point and figures
 # ----------------------------------------------------------------------------
-"""Post script of benches/ripple.spice, and its two steps inside the deck.
+"""Post script of benches/ripple.spice, and its trim step inside the deck.
 
 `ripple.py trim` (in the run folder) reads the rail ramps and writes ripple_trim.ngs and
 ripple_hold.ngs, which put every pin at 0.9 V.

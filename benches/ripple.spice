@@ -6,10 +6,10 @@ kunzite-bias ripple: every output's small-signal current for 50 mV of supply rip
 .include $ROOT/benches/loads.spice
 .option method=gear
 
-* load rail ramps (V): power-up to the low end, then up
-.param vrs_lo=-0.4 vrs_hi=1.0
-.param vrr_lo=-0.3 vrr_hi=0.8
-.param t_up=10u t_start=40u t_stop=1440u
+* power-up, then rail ramps (V, s)
+.param vrs_lo = -0.4   vrs_hi = 1.0
+.param vrr_lo = -0.3   vrr_hi = 0.8
+.param t_up   = 10u    t_start = 40u   t_stop = 1440u
 
 * supply with the ripple, and PD
 vsup vdd 0 dc {vdd} ac 0.05 pwl(0 0 {t_up} {vdd})
@@ -35,6 +35,7 @@ vms6 rails rs6 0
 xls6 rs6 isnk6 kb_load_sink
 vms7 rails rs7 0
 xls7 rs7 isnk7 kb_load_sink
+
 * source loads, rail referred to ground
 vrr railr 0 pwl(0 0 {t_up} {vrr_lo} {t_start} {vrr_lo} {t_stop} {vrr_hi})
 vmr0 rr0 railr 0
@@ -51,6 +52,9 @@ set num_threads=1
 set wr_singlescale
 
 * rails that put every pin at 0.9 V
+* A DC sweep of this circuit stalls in Newton at every point, so the rails are ramped in a
+* transient at 1 V/ms or slower, which stays quasi-static. Each transient here starts
+* unpowered (uic), which is exact because every source is 0 at t = 0.
 tran 2u 1440u 40u uic
 let rail_snk = v(rails) - v(vdd)
 let rail_src = v(railr)
@@ -58,7 +62,9 @@ wrdata ripple_snk.txt rail_snk v(isnk0) v(isnk1) v(isnk2) v(isnk3) v(isnk4) v(is
 wrdata ripple_src.txt rail_src v(isrc0) v(isrc1) v(isrc2) v(isrc3)
 shell python3 $ROOT/benches/ripple.py trim
 
-* power-up onto the trimmed rails, every node kept as a nodeset
+* power-up onto the trimmed rails
+* The operating point converges without gmin stepping only from a .nodeset on every node,
+* so the final node voltages seed a copy of the netlist that the .op and AC run on.
 source ripple_hold.ngs
 tran 100n 40u uic
 wrnodev ripple_nodes.txt

@@ -1,27 +1,21 @@
-"""Start bench (benches/start.spice): probe and post script.
+# ----------------------------------------------------------------------------
+# start.py  Start-up injector probe and settling figures
+# ----------------------------------------------------------------------------
+"""Probe and post script of benches/start.spice.
 
-probe mode (called by the deck, in the run folder, before the analyses):
-    python3 benches/start.py probe ROOT
-finds the start-up's injectors by their nets in the netlist being simulated (cells.spice, with
-ROOT/ip/kunzite_bias.spice for the top level): MIN, the nfet with d = pb and s = vss, and MIP, the
-pfet with d = nb and s = vdd. It writes start.vars.ngs, which sets the deck's $probe (their drain
-currents), and start.json (the columns' names). The deck then writes start.op.txt (the conducting
-operating point) and start.tran.txt (the linearized transient).
+    python3 benches/start.py probe ROOT    (from the deck, in the run folder)
+    python3 benches/start.py               (signoff's post, with SIGNOFF_DIR set)
 
-post mode (signoff's post, from the project's root, with SIGNOFF_DIR set):
-    python3 benches/start.py
-prints
-    ramp_us      time after the end of the supply ramp until every output stays within 2% of final (us)
-    wake_us      time after PD falls until every output stays within 2% of final (us)
-    inject_na    the start-up's injected current once settled: the sum of the injectors' |drain
-                 currents|, the larger of the last microsecond before PD rises and the last microsecond
-                 of the record (nA)
-    inject_on_ua the largest injected current in the 2 us after PD falls, while the loop is off (uA;
-                 for the reader: the start-up is sized for >= 2.5 uA)
-It prints no figure at all unless every output's current at the operating point is above I_MIN (half
-the 5 uA design value), every output is off (below 2% of it) by the end of the PD interval, and each
-final current, after the ramp and after the PD release, is within 2% of the operating point: a macro
-that fails to start, or stays dead after a PD cycle, gives no settling time.
+The probe finds the start-up's injectors by their nets (MIN: nfet, d = pb, s = vss; MIP: pfet,
+d = nb, s = vdd) and writes start.vars.ngs and start.json. The post prints:
+
+ramp_us       time after the supply ramp until every output stays within 2% of final (us)
+wake_us       the same after PD falls (us)
+inject_na     the injectors' summed |drain current| once settled, the larger of the two finals (nA)
+inject_on_ua  the largest injected current in the 2 us after PD falls (uA)
+
+No figure unless every output conducts at the operating point, is off by the end of PD, and ends
+each segment within 2% of the operating point.
 """
 from __future__ import annotations
 
@@ -37,20 +31,22 @@ import numpy as np  # noqa: E402
 from kbias.measure import MeasureError, find, flatten, read_table, read_values, settle_time, bench_main  # noqa: E402
 from kbias.probe import PINS, TOP_LINE  # noqa: E402
 
-# The deck's timing (benches/start.spice): ramp end, PD rise, PD fall, end of record (s).
+# deck timing (s)
 T_RAMP_END = 10e-6
-T_PD_RISE = 60e-6
-T_PD_FALL = 100e-6
-T_END = 160e-6
-T_LAST = 1e-6         # the last stretch of a settled segment, over which the injection is read
-T_ON = 2e-6           # the stretch after PD falls over which the peak injection is read
-T_GUARD = 20e-9       # a stretch that ends at a PD edge stops this short of it (two samples)
-TOL = 0.02            # settling band, final-to-operating-point difference, and "off" in PD
-I_DESIGN = 5e-6
-I_MIN = 0.5 * I_DESIGN  # an output at or below this at the operating point is not conducting (A)
-PREFIX = "start"
+T_PD_RISE  = 60e-6
+T_PD_FALL  = 100e-6
+T_END      = 160e-6
 
-# The output currents, read by the bench's 0 V sources (sinks: vms0..7, sources: vmr0..3).
+# windows and bands
+T_LAST   = 1e-6            # settled stretch over which the injection is read
+T_ON     = 2e-6            # stretch after PD falls for the peak injection
+T_GUARD  = 20e-9           # a stretch ending at a PD edge stops this short of it
+TOL      = 0.02            # settling band, final against operating point, "off" in PD
+I_DESIGN = 5e-6
+I_MIN    = 0.5 * I_DESIGN  # not conducting at or below this (A)
+PREFIX   = "start"
+
+# output meters
 METERS = [f"vms{k}" for k in range(8)] + [f"vmr{k}" for k in range(4)]
 
 

@@ -37,6 +37,7 @@ vms6 rails rs6 0
 xls6 rs6 isnk6 kb_load_sink
 vms7 rails rs7 0
 xls7 rs7 isnk7 kb_load_sink
+
 * source loads, fixed rail
 vrr railr 0 {vrr0}
 vmr0 rr0 railr 0
