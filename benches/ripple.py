@@ -1,20 +1,19 @@
-"""Figures of the ripple bench (benches/ripple.spice), from the files that the deck wrote in $SIGNOFF_DIR.
+# ----------------------------------------------------------------------------
+# ripple.py  Ripple trim, operating point and figures
+# ----------------------------------------------------------------------------
+"""Post script of benches/ripple.spice, and its trim step inside the deck.
 
-`python3 benches/ripple.py trim` (called from the deck, in the run folder) reads the two DC rail sweeps and
-writes ripple_trim.ngs, which puts every pin at 0.9 V for the operating point.
+`ripple.py trim` (in the run folder) reads the rail ramps and writes ripple_trim.ngs and
+ripple_hold.ngs, which put every pin at 0.9 V.
 
-`python3 benches/ripple.py` (the post script) prints:
-worst_pct     worst output over 10 kHz .. 10 MHz: |i_ac| / I_dc in %, for 50 mV (amplitude) on the supply,
-              I_dc the output's current at the operating point with its pin at 0.9 V
-worst_out     index of the worst output (0..7 the sinks isnk0..7, 8..11 the sources isrc0..3)
+worst_pct     worst output over 10 kHz .. 10 MHz: |i_ac| / I_dc in %, for 50 mV on the supply
+worst_out     index of the worst output (0..7 isnk0..7, 8..11 isrc0..3)
 worst_mhz     the frequency at which it is worst, in MHz
-isnkK_pct, isrcK_pct   each output's worst over frequency, for the reader
-csnk_ff       largest effective sink pin capacitance at the top frequency, Im(i / v_pin) / (2 pi f), in fF
-              (the DR-6 budget is 20 fF); a reading of the simulation, for the reader
+isnkK_pct, isrcK_pct   each output's worst over frequency
+csnk_ff       largest effective sink pin capacitance at the top frequency, in fF
 
-No figure is printed unless the macro conducts: the reference branch's current (MN1's drain current) at
-the operating point exceeds half its 5 uA design value, every output's DC current does too, and every pin
-sits within 2 mV of 0.9 V.
+No figure unless the reference branch and every output carry more than half of 5 uA at the operating
+point and every pin sits within 2 mV of 0.9 V.
 """
 from __future__ import annotations
 
@@ -63,11 +62,25 @@ def trim_script(snk_rails: list[float], src_rails: list[float]) -> str:
     return "\n".join(lines) + "\n"
 
 
+def hold_script(snk_rails: list[float], src_rails: list[float], t_up: float = 10e-6) -> str:
+    """trim_script's rails as the end of a power-up ramp, for a transient; the ammeters as trimmed."""
+    ms, mr = float(np.mean(snk_rails)), float(np.mean(src_rails))
+    lines = ["*ng_script",
+             f"alter @vrs[pwl] = [ 0 0 {t_up:.9g} {ms:.9g} ]",
+             f"alter @vrr[pwl] = [ 0 0 {t_up:.9g} {mr:.9g} ]"]
+    lines += [ln for ln in trim_script(snk_rails, src_rails).splitlines() if ln.startswith("alter vm")]
+    return "\n".join(lines) + "\n"
+
+
 def trim(run: Path) -> None:
-    snk = read_table(run / "ripple_snk.txt", ncols=1 + N_SINK)
-    src = read_table(run / "ripple_src.txt", ncols=1 + N_SRC)
-    text = trim_script(rails_at_edge(snk, N_SINK), rails_at_edge(src, N_SRC))
-    (run / "ripple_trim.ngs").write_text(text)
+    # tables: time, rail, then one pin a column
+    snk = read_table(run / "ripple_snk.txt", ncols=2 + N_SINK)[:, 1:]
+    src = read_table(run / "ripple_src.txt", ncols=2 + N_SRC)[:, 1:]
+    snk_rails, src_rails = rails_at_edge(snk, N_SINK), rails_at_edge(src, N_SRC)
+    trim_text = trim_script(snk_rails, src_rails)
+    hold_text = hold_script(snk_rails, src_rails)
+    (run / "ripple_trim.ngs").write_text(trim_text)
+    (run / "ripple_hold.ngs").write_text(hold_text)
 
 
 # ------------------------------------------------------------------ figures
@@ -129,8 +142,11 @@ def figures(run: Path) -> dict[str, float]:
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) > 1 and argv[1] == "trim":
-        # called by the deck, in its run folder
+    if len(argv) > 1:
+        # deck step, in the run folder
+        if argv[1:] != ["trim"]:
+            print("usage: ripple.py [trim]", file=sys.stderr)
+            return 2
         try:
             trim(Path("."))
         except MeasureError as exc:
@@ -138,6 +154,7 @@ def main(argv: list[str]) -> int:
             return 1
         return 0
     return post_main("ripple", figures)
+
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
