@@ -11,6 +11,8 @@ worst_out     index of the worst output (0..7 isnk0..7, 8..11 isrc0..3)
 worst_mhz     the frequency at which it is worst, in MHz
 isnkK_pct, isrcK_pct   each output's worst over frequency
 csnk_ff       largest effective sink pin capacitance at the top frequency, in fF
+isnkK_wire_ff, wire_ff   each sink pin's wiring capacitance inside kb_core (the simulated
+              netlist's C elements; 0 on the schematic), and the largest
 
 No figure unless the reference branch and every output carry more than half of 5 uA at the operating
 point and every pin sits within 2 mV of 0.9 V.
@@ -25,7 +27,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, interp_at, read_table, worst, post_main  # noqa: E402
+from kbias.measure import MeasureError, interp_at, net_capacitance, read_table, worst, post_main  # noqa: E402
 
 I_DESIGN = 5e-6
 V_EDGE = 0.9
@@ -137,6 +139,10 @@ def figures(run: Path) -> dict[str, float]:
     out["worst_mhz"] = float(f[int(np.argmax(pct[:, k]))]) / 1e6
     ysnk = i[-1, :N_SINK] / v[-1, :N_SINK]
     out["csnk_ff"] = float(np.max(ysnk.imag)) / (2 * math.pi * f[-1]) * 1e15
+    wire = net_capacitance(run / "cells.spice", "kb_core", names[:N_SINK])
+    for nm in names[:N_SINK]:
+        out[f"{nm}_wire_ff"] = wire[nm] * 1e15
+    out["wire_ff"] = max(wire.values()) * 1e15
     out["worst_pct"] = value
     return out
 

@@ -32,6 +32,7 @@ def write_run(tmp: Path, amp=None, idc=5e-6, iref=5e-6, pins=0.9, c_snk=0.0, v_p
             i = i + 1j * 2 * math.pi * f * c_snk * v
         cols += [v.real, v.imag, i.real, i.imag]
     np.savetxt(tmp / "ripple_ac.txt", np.column_stack(cols))
+    (tmp / "cells.spice").write_text((CASES / "core_pins8.spice").read_text())
 
 
 def flat(x):
@@ -151,3 +152,18 @@ def test_missing_and_garbled_input(tmp_path, capsys, monkeypatch):
     out = capsys.readouterr().out
     assert "no figure" in out and "worst_pct" not in out
     assert not (tmp_path / "ripple_trim.ngs").exists()
+
+
+def test_wiring_capacitance_of_each_sink_pin(tmp_path):
+    write_run(tmp_path)
+    f = ripple.figures(tmp_path)
+    assert f["isnk0_wire_ff"] == pytest.approx(4.0)                 # 1 fF to isnk1, 3 fF to vss
+    assert f["isnk1_wire_ff"] == pytest.approx(1.0)
+    assert f["isnk5_wire_ff"] == pytest.approx(4.5)
+    assert f["wire_ff"] == pytest.approx(4.5)                       # the largest pin, not the first
+    (tmp_path / "cells.spice").write_text((CASES / "core_pincap.spice").read_text())
+    with pytest.raises(MeasureError, match="no net isnk2"):          # a core without all eight pins
+        ripple.figures(tmp_path)
+    (tmp_path / "cells.spice").unlink()
+    with pytest.raises(MeasureError, match="no such netlist"):
+        ripple.figures(tmp_path)
