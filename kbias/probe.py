@@ -1,28 +1,22 @@
-"""Device probes for the benches: find the macro's devices by their nets, name their operating points.
-
-A bench deck calls this from its .control block, in its run folder, on the netlist that sign-off is
-simulating (cells.spice, schematic or extracted, where devices are renumbered) and the top level:
+# ============================================================================
+# probe.py   Device probes found by their nets, for the decks
+# ============================================================================
+"""Device probes for the bench decks, run in the run folder on the simulated netlist (cells.spice):
 
     shell python3 $ROOT/kbias/probe.py $ROOT GROUPS PARAMS PREFIX
-    source PREFIX.save.ngs      (sets the variable PREFIX_save to the list of the devices' vectors)
-    save all $PREFIX_save       (before the analysis, in the deck itself: saves the node voltages and
-                                 the devices' values; a `save` inside a sourced script is lost when
-                                 the script ends, and the device vectors then hold the last point only;
-                                 sourcing any script resets the save list: repeat this line before each
-                                 analysis)
+    source PREFIX.save.ngs      sets PREFIX_save to the devices' vectors
+    save all $PREFIX_save       in the deck itself, before each analysis
     ... analysis ...
-    source PREFIX.dump.ngs      (after it: wrdata PREFIX.txt with one column pair per device value)
+    source PREFIX.dump.ngs      writes PREFIX.txt, one column pair per device value
 
-GROUPS is a list of the groups below (shell patterns such as 'snk*_mb' allowed); PARAMS a list of BSIM values
-(id, vds, vdsat). Either list is joined by '+' ('snk*_mb+snk*_md'; ngspice's shell command turns commas into
-spaces) or, from a shell, by commas.
-PREFIX.json lists each column's group, device path and value, so that a post script reads the
-table by name (see read_dump). A group that finds no device is an error: the bench fails.
+GROUPS are group names of groups() (shell patterns allowed), PARAMS BSIM values (id, vds, vdsat), each
+list joined by '+' or ','. PREFIX.json names every column. A group that finds no device fails.
 """
 from __future__ import annotations
 
 import fnmatch
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -95,10 +89,28 @@ def groups(devices: list[Device]) -> dict[str, list[Device]]:
     return out
 
 
+def _names(path: Path, pattern: str) -> set[str]:
+    try:
+        text = Path(path).read_text().lower()
+    except OSError as exc:
+        raise MeasureError(f"{path}: {exc}") from exc
+    return set(re.findall(pattern, text, re.MULTILINE))
+
+
+def netlist_files(root: Path, cells: Path) -> list[Path]:
+    """cells.spice, the top level, and the file of every top-level block that cells.spice lacks.
+
+    A configuration that lists only some cells leaves the others to the deck's own includes."""
+    top = root / "ip" / "kunzite_bias.spice"
+    held = _names(cells, r"^\s*\.subckt\s+(\S+)") | _names(top, r"^\s*\.subckt\s+(\S+)")
+    used = _names(top, r"^\s*x\S*\s.*?\s(kb_\w+)\s*$")
+    return [cells, top] + [root / "ip" / f"{name}.spice" for name in sorted(used - held)]
+
+
 def write_probes(root: Path, cells: Path, group_names: list[str], params: list[str],
                  prefix: str) -> list[dict]:
     """Write PREFIX.save.ngs, PREFIX.dump.ngs and PREFIX.json; return the column list."""
-    devices = flatten([cells, root / "ip" / "kunzite_bias.spice"], TOP_LINE)
+    devices = flatten(netlist_files(root, cells), TOP_LINE)
     found = groups(devices)
     cols = []
     names = []

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_probe.py   Device probes by nets and dump readers
+# ============================================================================
 """Tests of kbias.probe: devices found by their nets in the macro's own netlist, and the dump readers."""
 
 import json
@@ -125,3 +128,23 @@ def test_write_probes_pattern_must_match(tmp_path, monkeypatch):
     assert (tmp_path / "pp.save.ngs").read_text().startswith("*ng_script\nset pp_save = ( ")
     with pytest.raises(MeasureError, match="no probe group"):
         probe.write_probes(ROOT, cells, ["nothing*"], ["id"], "pp")
+
+
+def test_write_probes_reads_blocks_that_cells_lack(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    core = ["kb_core", "kb_ref", "kb_vkn", "kb_sink"]
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "ip" / f"{c}.spice").read_text() for c in core))
+    files = probe.netlist_files(ROOT, cells)
+    assert [f.name for f in files[2:]] == ["kb_pd.spice", "kb_src.spice", "kb_startup.spice", "kb_vkp.spice"]
+    cols = probe.write_probes(ROOT, cells, ["ref", "src0_mb"], ["id"], "pp")
+    assert {c["group"] for c in cols} == {"ref", "src0_mb"}
+    # every block in cells.spice: nothing added
+    cells.write_text("".join((ROOT / "ip" / f"{c}.spice").read_text() for c in CELLS))
+    assert probe.netlist_files(ROOT, cells)[2:] == []
+    # kb_core held without its parts fails
+    cells.write_text((ROOT / "ip" / "kb_core.spice").read_text())
+    with pytest.raises(MeasureError, match="unknown cell"):
+        probe.write_probes(ROOT, cells, ["ref"], ["id"], "pp")
+    with pytest.raises(MeasureError):
+        probe.netlist_files(ROOT, tmp_path / "missing.spice")
