@@ -1,12 +1,11 @@
-"""Figures of the comply bench (benches/comply.spice), from the files that the deck wrote in $SIGNOFF_DIR.
+# ============================================================================
+# comply.py   Compliance figures from the comply bench's ramps
+# ============================================================================
+"""Figures of benches/comply.spice, from the files that the deck wrote in $SIGNOFF_DIR.
 
-sink_pct  worst of the eight sinks: largest |I(v) - I(0.9 V)| / I(0.9 V) over v in 0.4 .. 1.4 V, in %
-src_pct   worst of the four sources: the same over v in 0 .. VDD - 0.4 V, in %
-It also prints each output's own figure (isnkK_pct, isrcK_pct), for the reader.
-
-Each edge is interpolated at exactly its voltage on the swept pin voltage; a sweep that does not bracket
-an edge prints no figure (DR-8). No figure is printed unless the reference branch (MN1's drain current)
-carries more than half its design current at every point of both sweeps: the macro must conduct.
+sink_pct   worst sink: largest |I(v) - I(0.9 V)| / I(0.9 V) over 0.4 .. 1.4 V on its pin, in %
+src_pct    worst source: the same over 0 .. VDD - 0.4 V, in %
+isnkK_pct, isrcK_pct   each output's own figure, for the reader
 """
 from __future__ import annotations
 
@@ -28,9 +27,9 @@ N_SINK, N_SRC = 8, 4
 
 
 def bank_pct(tab: np.ndarray, n: int, lo: float, hi: float, tag: str) -> dict[str, float]:
-    """Each output's compliance figure from a sweep table [scale, v(vdd), v(pin0), i(pin0), ...]."""
+    """Each output's compliance figure from a ramp table [time, v(vdd), v(pin0), i(pin0), ...]."""
     if tab.shape[1] != 2 + 2 * n:
-        raise MeasureError(f"{tag} sweep table has {tab.shape[1]} columns, want {2 + 2 * n}")
+        raise MeasureError(f"{tag} ramp table has {tab.shape[1]} columns, want {2 + 2 * n}")
     out = {}
     for k in range(n):
         v, i = tab[:, 2 + 2 * k], np.abs(tab[:, 3 + 2 * k])
@@ -41,11 +40,11 @@ def bank_pct(tab: np.ndarray, n: int, lo: float, hi: float, tag: str) -> dict[st
 def figures(run: Path) -> dict[str, float]:
     snk = read_table(run / "comply_snk.txt", ncols=2 + 2 * N_SINK)
     src = read_table(run / "comply_src.txt", ncols=2 + 2 * N_SRC)
-    check_conducts(read_table(run / "comply_ref_snk.txt", ncols=2), snk[:, 0], "sink sweep", I_DESIGN)
-    check_conducts(read_table(run / "comply_ref_src.txt", ncols=2), src[:, 0], "source sweep", I_DESIGN)
+    check_conducts(read_table(run / "comply_ref_snk.txt", ncols=2), snk[:, 0], "sink ramp", I_DESIGN)
+    check_conducts(read_table(run / "comply_ref_src.txt", ncols=2), src[:, 0], "source ramp", I_DESIGN)
     vdd = sweep_supply(src)
     if abs(sweep_supply(snk) - vdd) > 1e-6:
-        raise MeasureError("the two sweeps ran at different supplies")
+        raise MeasureError("the two ramps ran at different supplies")
     sinks = bank_pct(snk, N_SINK, SINK_LO, SINK_HI, "isnk")
     srcs = bank_pct(src, N_SRC, SRC_LO, vdd - SRC_HEADROOM, "isrc")
     out = {f"{k}_pct": v for k, v in (sinks | srcs).items()}
