@@ -1,18 +1,12 @@
-"""Figures of the sat bench (benches/sat.spice), from the files that the deck wrote in $SIGNOFF_DIR.
+# ============================================================================
+# sat.py   Device saturation margins from the sat bench's ramps
+# ============================================================================
+"""Figures of benches/sat.spice, from the files that the deck wrote in $SIGNOFF_DIR.
 
-out_mv     least VDS - VDSAT (magnitudes) of any output device, each output's mirror MB and cascode MD in
-           both banks, over that output's compliance range (sinks 0.4 .. 1.4 V, sources 0 .. VDD - 0.4 V),
-           in mV
-mirror_mv  least VDS - VDSAT of the banks' mirror devices, inputs MA, MA_p and outputs MB, MB_p, over the
-           same ranges, in mV
-It also prints each group's own least margin (snkK_mb_mv, snkK_md_mv, snk_in_mb_mv, snk_in_md_mv, the
-same for src), for the reader; the input cascodes MC, MC_p are printed but enter neither figure.
-
-A device made of several units (a cascode's fingers) counts its worst unit. An output device's margin is
-read against its own pin's voltage, an input device's against the bank's first pin (all pins of a bank
-move together); each range's ends are interpolated at exactly the edge voltages, and a sweep that does
-not bracket them prints no figure. No figure is printed unless the reference branch (MN1) carries more
-than half its design current at every point of both sweeps.
+out_mv     least |VDS| - |VDSAT| of every output's mirror MB and cascode MD, both banks, over that
+           output's compliance range (sinks 0.4 .. 1.4 V, sources 0 .. VDD - 0.4 V), in mV
+mirror_mv  least margin of the mirror devices MA, MB (and MA_p, MB_p) over the same ranges, in mV
+Each group's own least margin is printed too; the input cascodes enter neither figure.
 """
 from __future__ import annotations
 
@@ -37,7 +31,7 @@ N_SINK, N_SRC = 8, 4
 def read_columns(json_path: Path, txt_path: Path, scale: np.ndarray):
     """Probe columns (PREFIX.json) and their values (one wrdata file, a scale column before each value).
 
-    Every scale column must equal the sweep's scale. Returns (cols, values[point, column])."""
+    Every scale column must equal the ramp's time. Returns (cols, values[point, column])."""
     try:
         cols = json.loads(Path(json_path).read_text())
     except (OSError, ValueError) as exc:
@@ -46,14 +40,14 @@ def read_columns(json_path: Path, txt_path: Path, scale: np.ndarray):
         raise MeasureError(f"{json_path}: no probe columns")
     tab = read_table(txt_path, ncols=2 * len(cols))
     if tab.shape[0] != scale.size or not np.allclose(tab[:, 0::2], scale[:, None]):
-        raise MeasureError(f"{txt_path}: its points are not the sweep's")
+        raise MeasureError(f"{txt_path}: its points are not the ramp's")
     return cols, tab[:, 1::2]
 
 
 def bank_margins(pins: np.ndarray, cols, values, tag: str, n: int, lo: float, hi: float):
     """Least margin (V) of each group of one bank over its range.
 
-    pins: rows of [scale, v(vdd), v(pin0), ..., v(pin n-1)]. Returns {group: margin}."""
+    pins: rows of [time, v(vdd), v(pin0), ..., v(pin n-1)]. Returns {group: margin}."""
     if pins.shape[1] != 2 + n:
         raise MeasureError(f"{tag} pin table has {pins.shape[1]} columns, want {2 + n}")
     out = {}
@@ -78,11 +72,11 @@ def pick(margins: dict[str, float]) -> dict[str, float]:
 def figures(run: Path) -> dict[str, float]:
     snk = read_table(run / "sat_snk.txt", ncols=2 + N_SINK)
     src = read_table(run / "sat_src.txt", ncols=2 + N_SRC)
-    check_conducts(read_table(run / "sat_ref_snk.txt", ncols=2), snk[:, 0], "sink sweep", I_DESIGN)
-    check_conducts(read_table(run / "sat_ref_src.txt", ncols=2), src[:, 0], "source sweep", I_DESIGN)
+    check_conducts(read_table(run / "sat_ref_snk.txt", ncols=2), snk[:, 0], "sink ramp", I_DESIGN)
+    check_conducts(read_table(run / "sat_ref_src.txt", ncols=2), src[:, 0], "source ramp", I_DESIGN)
     vdd = sweep_supply(src)
     if abs(sweep_supply(snk) - vdd) > 1e-6:
-        raise MeasureError("the two sweeps ran at different supplies")
+        raise MeasureError("the two ramps ran at different supplies")
     cs, vs = read_columns(run / "sat_dev.json", run / "sat_dev_snk.txt", snk[:, 0])
     cr, vr = read_columns(run / "sat_dev.json", run / "sat_dev_src.txt", src[:, 0])
     margins = bank_margins(snk, cs, vs, "snk", N_SINK, SINK_LO, SINK_HI)
