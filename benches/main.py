@@ -1,14 +1,12 @@
-"""Figures of the main bench (benches/main.spice), from the files that the deck wrote in $SIGNOFF_DIR.
+# ============================================================================
+# main.py   Output currents, reference ratio and quiescent current
+# ============================================================================
+"""Figures of benches/main.spice, from the files that the deck wrote in $SIGNOFF_DIR.
 
-dev_pct        worst of the twelve outputs: |I(0.9 V) - 5 uA| / 5 uA, in %
-ratio_dev_pct  worst of the twelve: |I(0.9 V) / I_ref - 1|, in %, where I_ref is the reference branch's
-               current (MN1's drain current) at the same sweep point; the designed ratio is 1
-iq_ua          the macro's supply current at the end of the power-up transient, less the four source
-               outputs' currents (the sinks draw from their loads' rails), in uA
-It also prints each output's current at 0.9 V (isnkK_ua, isrcK_ua), for the reader.
-
-No figure is printed unless the macro powered up: every output's current at the end of the transient
-must exceed half its design value and lie within 2% of the DC curve at the same pin voltage.
+dev_pct        worst output: |I(0.9 V) - 5 uA| / 5 uA, in %
+ratio_dev_pct  worst output: |I(0.9 V) / I_ref - 1|, in %, I_ref being MN1's drain current at the same point
+iq_ua          supply current after power-up less the four source outputs, in uA
+isnkK_ua, isrcK_ua   each output's current at 0.9 V, for the reader
 """
 from __future__ import annotations
 
@@ -30,25 +28,25 @@ def output_names() -> list[str]:
     return [f"isnk{k}" for k in range(N_SINK)] + [f"isrc{k}" for k in range(N_SRC)]
 
 
-def currents_at(sweep: np.ndarray, iref: np.ndarray, n: int, v_edge: float = V_EDGE):
-    """Each output's current and the reference current at the sweep point where its pin is at v_edge.
+def currents_at(ramp: np.ndarray, iref: np.ndarray, n: int, v_edge: float = V_EDGE):
+    """Each output's current and the reference current at the ramp point where its pin is at v_edge.
 
-    sweep: rows of [scale, v(pin0), i(pin0), v(pin1), i(pin1), ...]; iref: rows of [scale, I_ref].
+    ramp: rows of [time, v(pin0), i(pin0), v(pin1), i(pin1), ...]; iref: rows of [time, I_ref].
     Currents are taken as magnitudes (a sink's 0 V source reads the same sign as a source's here).
     """
-    if sweep.shape[1] != 1 + 2 * n:
-        raise MeasureError(f"sweep table has {sweep.shape[1]} columns, want {1 + 2 * n}")
-    if iref.shape[0] != sweep.shape[0] or not np.allclose(iref[:, 0], sweep[:, 0]):
-        raise MeasureError("reference-current table does not share the sweep's points")
+    if ramp.shape[1] != 1 + 2 * n:
+        raise MeasureError(f"ramp table has {ramp.shape[1]} columns, want {1 + 2 * n}")
+    if iref.shape[0] != ramp.shape[0] or not np.allclose(iref[:, 0], ramp[:, 0]):
+        raise MeasureError("reference-current table does not share the ramp's points")
     out = []
     for k in range(n):
-        v, i = sweep[:, 1 + 2 * k], np.abs(sweep[:, 2 + 2 * k])
+        v, i = ramp[:, 1 + 2 * k], np.abs(ramp[:, 2 + 2 * k])
         out.append((interp_at(v, i, v_edge), interp_at(v, np.abs(iref[:, 1]), v_edge)))
     return out
 
 
 def check_powered(tran_last: np.ndarray, curves: list[tuple[np.ndarray, np.ndarray]], names, tol=0.02):
-    """Raise unless every transient output current is live and on its DC curve."""
+    """Raise unless every transient output current is live and on its ramp's curve."""
     for k, (v, i) in enumerate(curves):
         vt, it = tran_last[2 * k], abs(tran_last[2 * k + 1])
         if it < 0.5 * I_DESIGN:
@@ -56,7 +54,7 @@ def check_powered(tran_last: np.ndarray, curves: list[tuple[np.ndarray, np.ndarr
         idc = interp_at(v, i, vt)
         if abs(it - idc) > tol * idc:
             raise MeasureError(
-                f"{names[k]}: {it * 1e6:.4g} uA after power-up but {idc * 1e6:.4g} uA on the DC curve")
+                f"{names[k]}: {it * 1e6:.4g} uA after power-up but {idc * 1e6:.4g} uA on the ramp's curve")
 
 
 def figures(run: Path) -> dict[str, float]:

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_main.py   Known answers of the main bench's figures
+# ============================================================================
 """Tests of benches/main.py on synthetic run folders with known answers."""
 
 import importlib.util
@@ -77,7 +80,7 @@ def test_dead_macro_gives_no_figure(tmp_path):
 def test_transient_off_its_dc_curve_gives_no_figure(tmp_path):
     scale = np.ones(N)
     scale[9] = 0.9         # 10 % below the DC curve at the same pin voltage
-    with pytest.raises(MeasureError, match="DC curve"):
+    with pytest.raises(MeasureError, match="ramp.s curve"):
         main.figures(make_run(tmp_path, np.full(N, 5e-6), tran_scale=scale))
 
 
