@@ -1,18 +1,12 @@
-"""Figures of the line bench (benches/line.spice), from the files that the deck wrote in $SIGNOFF_DIR.
+# ============================================================================
+# line.py   Line regulation of every output at 0.9 V
+# ============================================================================
+"""Figures of benches/line.spice, from the files that the deck wrote in $SIGNOFF_DIR.
 
-For each output, at each supply value of the sweep (1.62 to 1.98 V), its current at exactly 0.9 V on its
-pin is interpolated from the load-rail sweep at that supply.
-
-dev_pct      worst of the twelve outputs: (largest - least current over the supply values) / the current
-             at the mid supply 1.80 V, in %. The mid value is the reference at every corner (the corner's
-             own supply is 1.62, 1.80 or 1.98 V); the figure is the whole change over the range.
-isnkK_pct, isrcK_pct   the same for each output, for the reader.
-worst_out    index of the worst output (0..7 the sinks isnk0..7, 8..11 the sources isrc0..3), for the reader.
-
-No figure is printed unless the macro conducts: at every supply value the reference branch's current
-(MN1's drain current) at the point where each pin is at 0.9 V exceeds half its 5 uA design value, and
-so does every output current. A sweep that does not bracket 0.9 V on a pin, or misses 1.62, 1.80 or
-1.98 V, fails.
+dev_pct      worst output: (largest - least current at 0.9 V on its pin over the supply values 1.62 ..
+             1.98 V) / its current at 1.80 V, in %
+isnkK_pct, isrcK_pct   each output's own figure, for the reader
+worst_out    index of the worst output (0..7 isnk0..7, 8..11 isrc0..3), for the reader
 """
 from __future__ import annotations
 
@@ -36,19 +30,19 @@ def output_names() -> list[str]:
     return [f"isnk{k}" for k in range(N_SINK)] + [f"isrc{k}" for k in range(N_SRC)]
 
 
-def split_by_supply(sweep: np.ndarray, iref: np.ndarray) -> list[tuple[float, np.ndarray, np.ndarray]]:
-    """Split a nested sweep (rows [rail, vdd, v(pin0), i(pin0), ...]) into one block per supply value.
+def split_by_supply(ramp: np.ndarray, iref: np.ndarray) -> list[tuple[float, np.ndarray, np.ndarray]]:
+    """Split appended ramps (rows [time, vdd, v(pin0), i(pin0), ...]) into one block per supply value.
 
     iref: rows [rail, I_ref] at the same points. Returns [(vdd, block, iref_block)] in supply order.
     """
-    if iref.shape[0] != sweep.shape[0] or not np.allclose(iref[:, 0], sweep[:, 0]):
-        raise MeasureError("reference-current table does not share the sweep's points")
-    vdd = sweep[:, 1]
+    if iref.shape[0] != ramp.shape[0] or not np.allclose(iref[:, 0], ramp[:, 0]):
+        raise MeasureError("reference-current table does not share the ramp's points")
+    vdd = ramp[:, 1]
     out = []
     start = 0
     for k in range(1, len(vdd) + 1):
         if k == len(vdd) or abs(vdd[k] - vdd[start]) > VDD_TOL:
-            out.append((float(vdd[start]), sweep[start:k], iref[start:k]))
+            out.append((float(vdd[start]), ramp[start:k], iref[start:k]))
             start = k
     ref_at = [float(r[0, 1]) for _, _, r in out]
     if len(out) > 1 and len(set(ref_at)) == 1:
@@ -56,24 +50,24 @@ def split_by_supply(sweep: np.ndarray, iref: np.ndarray) -> list[tuple[float, np
                            " device values were not recorded per point")
     vals = [v for v, _, _ in out]
     if len(set(np.round(vals, 3))) != len(vals):
-        raise MeasureError(f"supply values repeat in the sweep: {vals}")
+        raise MeasureError(f"supply values repeat in the ramps: {vals}")
     for want in (VDD_LO, VDD_MID, VDD_HI):
         if not any(abs(v - want) <= VDD_TOL for v in vals):
-            raise MeasureError(f"the sweep has no point at VDD = {want} V (has {vals})")
+            raise MeasureError(f"the ramps have no point at VDD = {want} V (has {vals})")
     if min(vals) < VDD_LO - VDD_TOL or max(vals) > VDD_HI + VDD_TOL:
         raise MeasureError(f"supply values outside {VDD_LO} .. {VDD_HI} V: {vals}")
     return sorted(out, key=lambda t: t[0])
 
 
-def currents_vs_supply(sweep: np.ndarray, iref: np.ndarray, n: int, names: list[str],
+def currents_vs_supply(ramp: np.ndarray, iref: np.ndarray, n: int, names: list[str],
                        v_edge: float = V_EDGE) -> dict[str, list[tuple[float, float]]]:
     """Per output, [(vdd, I at v_edge)] over the supply values; checks that the macro conducts."""
-    if sweep.shape[1] != 2 + 2 * n:
-        raise MeasureError(f"sweep table has {sweep.shape[1]} columns, want {2 + 2 * n}")
+    if ramp.shape[1] != 2 + 2 * n:
+        raise MeasureError(f"ramp table has {ramp.shape[1]} columns, want {2 + 2 * n}")
     if iref.shape[1] != 2:
         raise MeasureError(f"reference table has {iref.shape[1]} columns, want 2")
     out: dict[str, list[tuple[float, float]]] = {nm: [] for nm in names}
-    for vdd, blk, rblk in split_by_supply(sweep, iref):
+    for vdd, blk, rblk in split_by_supply(ramp, iref):
         for k, nm in enumerate(names):
             v, i = blk[:, 2 + 2 * k], np.abs(blk[:, 3 + 2 * k])
             i_at = interp_at(v, i, v_edge)

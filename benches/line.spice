@@ -1,31 +1,18 @@
 kunzite-bias line: every output's current at exactly 0.9 V on its pin, as the supply moves from 1.62 to 1.98 V
-* The corner's process and temperature; the supply vsup is swept from 1.62 to 1.98 V in 60 mV steps (the
-* outer sweep, 7 values, 1.80 V among them). PD is held low through 1 kOhm.
-* The sink loads' rail is a bench source stacked on the supply (rails = vdd + vrs), so it carries the
-* supply as on the die; the source loads' rail is referred to ground, as their NMOS input stage is.
-* 1. DC sweep of vrs (inner, -0.4 .. 1.0 V in 0.1 V steps) for each supply value (outer): every sink pin
-*    moves through 0.9 V (pin = vdd + vrs - VSG of the load: 0.9 V at vrs -0.2 .. 0.7 V over the corners).
-* 2. DC sweep of the source loads' rail vrr (inner, -0.3 .. 0.8 V) for each supply value (outer): every
-*    source pin moves through 0.9 V (pin = vrr + VGS of the load).
-* The current changes by well under 1% per volt of pin near 0.9 V and the pin follows the rail one to one,
-* so linear interpolation between 0.1 V steps is exact to far below the 2% row (a DC point costs about
-* 0.1 s in the sign-off simulator's mode at supplies off 1.8 V: few points).
-* benches/line.py interpolates each output at exactly 0.9 V per supply value, with the reference branch's
-* current (MN1's drain current, MN1 found by its nets in the simulated netlist) at the same point, and
-* prints no figure unless the reference branch carries more than half its design value at every point.
+* ============================================================================
+* line.spice   Outputs at 0.9 V over seven supply values
+* ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
-* sink loads' rail above the supply: a sink pin sits about 1.15 V below its rail (pin near 0.9 V at vrs 0.25)
-.param vrs0=0.25
-.param vrr0=0.25
 
-vsup vdd 0 dc {vdd}
-vpd pdrv 0 pwl(0 0 1n 0)
+* supply and PD
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vpd pdrv 0 dc 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
 
-* sink loads: the rail follows the supply; each pin's current is read by a 0 V source in its rail
-vrs rails vdd dc {vrs0}
+* sink loads on a rail stacked on the supply, read by 0 V sources
+vrs rails vdd pwl(0 0 10u 0.25)
 vms0 rails rs0 0
 xls0 rs0 isnk0 kb_load_sink
 vms1 rails rs1 0
@@ -42,8 +29,9 @@ vms6 rails rs6 0
 xls6 rs6 isnk6 kb_load_sink
 vms7 rails rs7 0
 xls7 rs7 isnk7 kb_load_sink
-* source loads: rail referred to ground; each pin's current is read by a 0 V source in its rail
-vrr railr 0 dc {vrr0}
+
+* source loads, read by 0 V sources
+vrr railr 0 pwl(0 0 10u 0.25)
 vmr0 rr0 railr 0
 xlr0 rr0 isrc0 kb_load_src
 vmr1 rr1 railr 0
@@ -56,19 +44,32 @@ xlr3 rr3 isrc3 kb_load_src
 .control
 set num_threads=1
 set wr_singlescale
-* device values are recorded per point only under a save made in the deck itself, before each analysis
-* (kbias/probe.py)
-shell python3 $ROOT/kbias/probe.py $ROOT ref id line_ref
-source line_ref.save.ngs
-save all $line_ref_save
-dc vrs -0.4 1.0 0.1 vsup 1.62 1.98 0.06
-wrdata line_snk.txt v(vdd) v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7)
-source line_ref.dump.ngs
-shell mv line_ref.txt line_ref_snk.txt
-save all $line_ref_save
-dc vrr -0.3 0.8 0.1 vsup 1.62 1.98 0.06
-wrdata line_src.txt v(vdd) v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
-source line_ref.dump.ngs
-shell mv line_ref.txt line_ref_src.txt
+set appendwrite
+option method=gear
+shell python3 $ROOT/kbias/probe.py $ROOT ref id line_ref_snk
+shell python3 $ROOT/kbias/probe.py $ROOT ref id line_ref_src
+
+* one power-up and two rail ramps per supply value
+* Each ramp runs at 1 V/ms and moves every pin through 0.9 V at every corner. Only the ramps are
+* recorded, appended supply after supply.
+foreach supply 1.62 1.68 1.74 1.80 1.86 1.92 1.98
+  alter @vsup[pwl] = [ 0 0 10u $supply ]
+
+  alter @vrs[pwl] = [ 0 0 10u -0.4 50u -0.4 1450u 1.0 ]
+  alter @vrr[pwl] = [ 0 0 10u 0.25 ]
+  source line_ref_snk.save.ngs
+  save all $line_ref_snk_save
+  tran 1u 1450u 51u 10u
+  wrdata line_snk.txt v(vdd) v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7)
+  source line_ref_snk.dump.ngs
+
+  alter @vrs[pwl] = [ 0 0 10u 0.25 ]
+  alter @vrr[pwl] = [ 0 0 10u -0.3 50u -0.3 1150u 0.8 ]
+  source line_ref_src.save.ngs
+  save all $line_ref_src_save
+  tran 1u 1150u 51u 10u
+  wrdata line_src.txt v(vdd) v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
+  source line_ref_src.dump.ngs
+end
 .endc
 .end
