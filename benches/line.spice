@@ -55,6 +55,7 @@ shell python3 $ROOT/kbias/probe.py $ROOT ref id line_ref_src
 foreach supply 1.62 1.68 1.74 1.80 1.86 1.92 1.98
   alter @vsup[pwl] = [ 0 0 10u $supply ]
 
+  * sink ramp
   alter @vrs[pwl] = [ 0 0 10u -0.4 50u -0.4 1450u 1.0 ]
   alter @vrr[pwl] = [ 0 0 10u 0.25 ]
   source line_ref_snk.save.ngs
@@ -63,6 +64,7 @@ foreach supply 1.62 1.68 1.74 1.80 1.86 1.92 1.98
   wrdata line_snk.txt v(vdd) v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7)
   source line_ref_snk.dump.ngs
 
+  * source ramp
   alter @vrs[pwl] = [ 0 0 10u 0.25 ]
   alter @vrr[pwl] = [ 0 0 10u -0.3 50u -0.3 1150u 0.8 ]
   source line_ref_src.save.ngs

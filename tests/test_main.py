@@ -79,7 +79,7 @@ def test_dead_macro_gives_no_figure(tmp_path):
 
 def test_transient_off_its_dc_curve_gives_no_figure(tmp_path):
     scale = np.ones(N)
-    scale[9] = 0.9         # 10 % below the DC curve at the same pin voltage
+    scale[9] = 0.9         # 10 % below the ramp's curve at the same pin voltage
     with pytest.raises(MeasureError, match="ramp.s curve"):
         main.figures(make_run(tmp_path, np.full(N, 5e-6), tran_scale=scale))
 
