@@ -143,13 +143,23 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   solvers, itl1 and itl2 up to 300, reltol 1e-5 to 1e-2, abstol up to 1e-9 and vntol changes all
   fail likewise. The loop is not near singular (1 nA injected into nb moves the sinks by 1.3 nA).
   Circuit variants that converged in small decks (MP1 and the PMOS legs uncascoded; MN1 a plain
-  diode) still fell back at every point in the benches, so the cause was not found in the circuit.
+  diode) still fell back at most points in the benches, so the cause was not found in the circuit.
   An operating point converges at once from .nodeset values at its solution, and a transient
   converges at every step.
 - **Fix:** the benches sweep by slow transient ramps of a load rail or the supply after a power-up
-  transient, which are quasi-static where Newton stalls, and the ripple bench takes its AC operating
-  point from .nodeset values written by its own transient. The circuit is unchanged. Until a cause is
-  found, ngspice's .noise, whose operating point has no such help, stays out of reach for the outputs.
+  transient, which are quasi-static where Newton stalls, since each time step starts from the last
+  solution. The rails move at 1 V/ms across the windows where the pins pass the edge voltages at
+  every corner and at 10 V/ms elsewhere (Gear, at most 5 us a step); a pin's 20 fF at 1 V/ms carries
+  20 pA, 4 ppm of 5 uA, and the error is linear in the rate (a scratch comply run at 0.5 V/ms landed
+  halfway between the DC and 1 V/ms figures). The operating points that the ripple bench's AC analysis
+  and the start bench need come from a copy of the netlist with a .nodeset on every node, written by
+  kbias.nodeset from a power-up transient (ngspice's wrnodev); that op converges at once. Transients
+  start unpowered (uic), since every source is 0 at t = 0. The circuit is unchanged. At tt every
+  bench's run.log now holds no gmin or source stepping note (it held 100 to 2,180), every figure moved
+  by less than 0.001 point (main dev_pct 0.2456 to 0.2460, comply sink_pct 0.1919 to 0.1917, line
+  0.6940 to 0.6934, sat and ripple to the fourth digit, match to the third), and the benches take 5 to
+  17 s a corner where main took 4 minutes and comply and sat 11 minutes (signoff sim, schematic, tt and
+  ss_cold). The cause in the circuit is still open; .noise on a seeded operating point was not tried.
 
 ## Choices kept out of the netlists
 - **kb_ref's cascodes.** Every reference device whose VDS would follow the supply is cascoded, and
