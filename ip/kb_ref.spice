@@ -102,12 +102,4 @@ XPD4 l2m pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=
 * MN1's and MNL1's midpoints (between an off unit and an off cascode in PD)
 XPD5 n1d pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPD6 l1n pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire loads of the inner nets
-Cw_n2d n2d vss 5f
-Cw_n2s n2s vss 5f
-Cw_p1m p1m vss 5f
-Cw_l1m l1m vss 5f
-Cw_l2m l2m vss 5f
-Cw_n1d n1d vss 5f
-Cw_l1n l1n vss 5f
 .ends kb_ref

@@ -31,8 +31,6 @@ XMB mid nbs vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=1 ad=10.44 as=10.44 pd=7
 XMD out vkn mid vss kb_sink_cas
 * MPD: PD pull-down of the midpoint; off in operation (VGS 0, VDS 0.11 .. 0.18 V: pA)
 XMPD mid pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire load of the midpoint
-Cw_mid mid vss 5f
 .ends kb_sink_out
 
 .subckt kb_sink vss pdn nbs vkn isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
@@ -42,7 +40,6 @@ XMA xa nbs vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=1 ad=10.44 as=10.44 pd=72
 XMC nbs vkn xa vss kb_sink_cas
 * MPA: PD pull-down of the input midpoint
 XMPA xa pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cw_xa xa vss 5f
 XO0 vss pdn nbs vkn isnk0 kb_sink_out
 XO1 vss pdn nbs vkn isnk1 kb_sink_out
 XO2 vss pdn nbs vkn isnk2 kb_sink_out

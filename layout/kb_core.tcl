@@ -1,0 +1,605 @@
+# ---------------------------------------------------------------------------------------------------
+# kb_core.tcl  Magic layout of kb_core from the kit's devices
+# ---------------------------------------------------------------------------------------------------
+# Run from the project's root (make layout); writes build/layout/kb_core.mag and its device cells.
+
+# ===================================================================================================
+# Sizes (as in ip/kb_ref.spice, ip/kb_vkn.spice, ip/kb_sink.spice)
+# ===================================================================================================
+set sink_w       9.0     ;# MA, MB: 36/2 as four fingers of 9/2
+set sink_l       2.0
+set sink_fingers 4
+set scas_w       1.0     ;# MC, MD: ten fingers of 1/1; MK one of them
+set scas_l       1.0
+set scas_fingers 10
+set ref_w        12.0    ;# MN1, MN2, MNL1, MNL2
+set ref_l        6.0
+set ncas_w       4.0     ;# kb_ref_ncas, two of them in each NMOS cascode
+set ncas_l       1.0
+set ncas_fingers 18
+set pref_w       15.0    ;# MP1, MP2, MPL1, MPL2: 60/4 as four fingers of 15/4
+set pref_l       4.0
+set pref_fingers 4
+set pcas_w       8.0     ;# kb_ref_pcas, lvt
+set pcas_l       0.5
+set pcas_fingers 7
+set pd_w         0.42    ;# PD pull-downs
+set pd_l         1.0
+set rs_w         0.69    ;# RS: four segments in series
+set rs_l         6.01
+set rs_segments  4
+
+set row_gap      3.0     ;# ring to ring between rows
+set well_gap     4.0     ;# PMOS row to the NMOS rows
+
+set out [file normalize build/layout]
+file mkdir $out
+cd $out
+
+# ===================================================================================================
+# Units and painting
+# ===================================================================================================
+proc iu {v} {return [expr {int(round($v * 200.0))}]}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [iu [expr {min($x1,$x2)}]] [iu [expr {min($y1,$y2)}]] \
+               [iu [expr {max($x1,$x2)}]] [iu [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# ---------------------------------------------------------------------------------------------------
+# Wiring with a record of every metal2 run and metal3 spine, checked for clashes before saving
+# ---------------------------------------------------------------------------------------------------
+set m2runs {}
+set m3runs {}
+
+proc via1 {x y} {
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+proc stack {net x y} {
+    via1 $x $y
+    m2 $net $y $x $x
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    m3 $net $x $y $y
+}
+
+proc m2 {net y x1 x2} {
+    global m2runs
+    set a [expr {min($x1,$x2) - 0.2}]
+    set b [expr {max($x1,$x2) + 0.2}]
+    rect metal2 $a [expr {$y-0.16}] $b [expr {$y+0.16}]
+    lappend m2runs [list $net $y $a $b]
+}
+
+proc m3 {net x y1 y2} {
+    global m3runs
+    set a [expr {min($y1,$y2) - 0.2}]
+    set b [expr {max($y1,$y2) + 0.2}]
+    rect metal3 [expr {$x-0.2}] $a [expr {$x+0.2}] $b
+    lappend m3runs [list $net $x $a $b]
+}
+
+# via2 from a metal2 run up to a metal3 spine
+proc drop {net x y} {
+    m2 $net $y $x $x
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    m3 $net $x $y $y
+}
+
+proc check_runs {} {
+    global m2runs m3runs
+    set bad 0
+    foreach {runs gap width} [list $m2runs 0.14 0.32 $m3runs 0.3 0.4] {
+        set n [llength $runs]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $runs $i] na pa a1 a2
+            for {set j [expr {$i+1}]} {$j < $n} {incr j} {
+                lassign [lindex $runs $j] nb pb b1 b2
+                if {$na eq $nb} continue
+                if {abs($pa - $pb) < $width + $gap && $a1 < $b2 + $gap && $b1 < $a2 + $gap} {
+                    puts "CLASH $width: $na at $pa ($a1 .. $a2) and $nb at $pb ($b1 .. $b2)"
+                    incr bad
+                }
+            }
+        }
+    }
+    return $bad
+}
+
+# ===================================================================================================
+# Devices: each kind drawn once by the kit's generator into its own cell, then placed
+# ===================================================================================================
+# A device record: cell, centre, strips (source/drain columns), gate bar height, ring centre lines.
+set made {}
+
+proc device_cell {kind params} {
+    global made
+    set name "kb_[string map {sky130_fd_pr__ {}} $kind]"
+    foreach {k v} $params {
+        if {$k in {w l nf nx}} {append name "_$k[string map {. p} $v]"}
+    }
+    if {[dict exists $made $name]} {return $name}
+    load $name
+    snap internal
+    box values 0 0 0 0
+    set p [sky130::${kind}_defaults]
+    foreach {k v} $params {dict set p $k $v}
+    sky130::${kind}_draw $p
+    dict set made $name [property FIXED_BBOX]
+    save $name
+    return $name
+}
+
+proc ring_of {cell} {
+    global made
+    return [lmap v [dict get $made $cell] {expr {$v / 200.0}}]
+}
+
+proc mos_params {w l nf} {
+    return [list w $w l $l nf $nf viagl 100 viagr 100 viagt 100 viagb 100]
+}
+
+# ring centre lines of a MOS cell about its own centre
+proc mos_ring {kind w l nf} {
+    set cell [device_cell $kind [mos_params $w $l $nf]]
+    load kb_core_draw
+    return [ring_of $cell]
+}
+
+# Place a MOS cell with its left ring line at x and its centre at y; returns the record.
+proc place_mos {kind x y w l nf} {
+    set cell [device_cell $kind [mos_params $w $l $nf]]
+    lassign [ring_of $cell] rx1 ry1 rx2 ry2
+    set cx [expr {$x - $rx1}]
+    load kb_core_draw
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent [iu $cx] [iu $y]
+    return [dict create cx $cx cy $y w $w l $l nf $nf pitch [expr {$l + 0.29}] \
+        x1 [expr {$cx + $rx1}] x2 [expr {$cx + $rx2}] y1 [expr {$y + $ry1}] y2 [expr {$y + $ry2}]]
+}
+
+proc sx {d k} {
+    return [expr {[dict get $d cx] + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
+}
+proc gate_y {d} {return [expr {[dict get $d cy] + [dict get $d w] / 2.0 + 0.275}]}
+proc fcx {d k} {return [expr {([sx $d $k] + [sx $d [expr {$k+1}]]) / 2.0}]}
+
+# metal2 run over the listed strips at height dy from the centre, reaching out to x = extra
+proc strips {net d ks dy args} {
+    set y [expr {[dict get $d cy] + $dy}]
+    set xs {}
+    foreach k $ks {
+        set x [sx $d $k]
+        via1 $x $y
+        lappend xs $x
+    }
+    foreach x $args {lappend xs $x}
+    m2 $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    return $y
+}
+
+# gate bar over fingers k1 .. k2 (top contacts), with a via at finger kv
+proc gate_bar {d k1 k2 kv} {
+    set y [gate_y $d]
+    rect metal1 [expr {[sx $d $k1] + 0.165}] [expr {$y - 0.12}] \
+                [expr {[sx $d [expr {$k2+1}]] - 0.165}] [expr {$y + 0.11}]
+    via1 [fcx $d $kv] $y
+    return $y
+}
+
+# dummy finger's gate to the ring (top side)
+proc dummy_gate {d k} {
+    set y [gate_y $d]
+    rect metal1 [expr {[sx $d $k] + 0.165}] [expr {$y - 0.12}] \
+                [expr {[sx $d [expr {$k+1}]] - 0.165}] [expr {[dict get $d y2] + 0.1}]
+}
+
+# ===================================================================================================
+# Floor plan, bottom to top
+# ===================================================================================================
+load kb_core_draw
+snap internal
+
+set nf_smir [expr {9 * $sink_fingers + 2}]
+set nf_pmir [expr {4 * $pref_fingers + 2}]
+
+# ring half heights (generator: ring line w/2 + 0.785 nfet, w/2 + 0.83 pfet)
+set hA [expr {$pref_w / 2.0 + 0.83}]
+set hB [expr {$ref_w / 2.0 + 0.785}]
+set hC [expr {$ncas_w / 2.0 + 0.785}]
+set hD [expr {$sink_w / 2.0 + 0.785}]
+set hE [expr {$pd_w / 2.0 + 0.785}]
+set hF [expr {$scas_w / 2.0 + 0.785}]
+set yA $hA
+set yB [expr {$yA + $hA + $well_gap + $hB}]
+set yC [expr {$yB + $hB + $row_gap + $hC}]
+set yD [expr {$yC + $hC + $row_gap + $hD}]
+set yE [expr {$yD + $hD + $row_gap + $hE}]
+set yF [expr {$yE + $hE + $row_gap + $hF}]
+set ytop [expr {$yF + $hF + 1.5}]
+set ybot -1.5
+
+# ---------------------------------------------------------------------------------------------------
+# Row F: sink cascodes, MK between dummies, each cascode under its own pin
+# ---------------------------------------------------------------------------------------------------
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set lvt  sky130_fd_pr__pfet_01v8_lvt
+
+set x 0.0
+foreach name {MD0 MD1 MD2 MD3 MC MKL MK MKR MD4 MD5 MD6 MD7} {
+    set nf [expr {[string match MK* $name] ? 1 : $scas_fingers}]
+    set dev($name) [place_mos $nfet $x $yF $scas_w $scas_l $nf]
+    set x [dict get $dev($name) x2]
+}
+set xF1 [dict get $dev(MD0) x1]
+set xF2 [dict get $dev(MD7) x2]
+
+set vss_x [expr {$xF1 - 2.5}]
+set pdn_x [expr {$xF2 + 2.5}]
+
+set odd  {}
+set even {}
+for {set k 0} {$k <= $scas_fingers} {incr k} {
+    if {$k % 2} {lappend odd $k} else {lappend even $k}
+}
+
+# gate line (metal2) across the row
+set gF [gate_y $dev(MD0)]
+foreach name {MD0 MD1 MD2 MD3 MC MD4 MD5 MD6 MD7} {
+    gate_bar $dev($name) 0 [expr {$scas_fingers - 1}] 0
+}
+gate_bar $dev(MK) 0 0 0
+m2 vkn $gF [fcx $dev(MD0) 0] [fcx $dev(MD7) 0]
+dummy_gate $dev(MKL) 0
+dummy_gate $dev(MKR) 0
+
+# cascodes: drains (the pin) at +0.25, sources at -0.25
+set spine(xa)  [sx $dev(MC) 2]
+set spine(nbs) [sx $dev(MC) 8]
+foreach j {0 1 2 3 4 5 6 7} {
+    set d $dev(MD$j)
+    set spine(mid$j) [sx $d 2]
+    set y [strips isnk$j $d $odd 0.25]
+    set px [sx $d 8]
+    drop isnk$j $px $y
+    m3 isnk$j $px $y $ytop
+    rect metal3 [expr {$px-0.2}] [expr {$ytop-0.6}] [expr {$px+0.2}] $ytop
+    label isnk$j c metal3
+    port make
+    set y [strips mid$j $d $even -0.25]
+    drop mid$j $spine(mid$j) $y
+}
+set y [strips nbs $dev(MC) $odd 0.25]
+drop nbs $spine(nbs) $y
+set y [strips xa $dev(MC) $even -0.25]
+drop xa $spine(xa) $y
+
+# MK: diode on vkn, dummies on vss
+set spine(vkn) [sx $dev(MK) 1]
+stack vkn $spine(vkn) [expr {$yF + 0.25}]
+drop vkn $spine(vkn) $gF
+m3 vkn $spine(vkn) [expr {$yF + 0.25}] $gF
+strips vss $dev(MKL) {0 1} -0.25 [dict get $dev(MKL) x1] [sx $dev(MK) 0]
+strips vss $dev(MKR) {0 1} -0.25 [dict get $dev(MKR) x1]
+via1 [dict get $dev(MKL) x1] [expr {$yF - 0.25}]
+via1 [sx $dev(MK) 0] [expr {$yF - 0.25}]
+via1 [dict get $dev(MKR) x1] [expr {$yF - 0.25}]
+
+# row ring to vss
+set yr [dict get $dev(MD0) y1]
+via1 $xF1 $yr
+m2 vss $yr $xF1 $vss_x
+drop vss $vss_x $yr
+
+# ---------------------------------------------------------------------------------------------------
+# Row E: PD pull-downs of the sink midpoints, each on its own midpoint's spine
+# ---------------------------------------------------------------------------------------------------
+set pdnets {xa mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7}
+set pitch_pd [expr {$pd_l + 0.29}]
+lassign [mos_ring $nfet $pd_w $pd_l 1] prx1
+set eL 1e9
+set eR -1e9
+foreach net $pdnets {
+    set x0 [expr {$spine($net) - $pitch_pd / 2.0 + $prx1}]
+    set d [place_mos $nfet $x0 $yE $pd_w $pd_l 1]
+    stack $net [sx $d 1] $yE
+    strips vss $d {0} 0 [dict get $d x1]
+    via1 [dict get $d x1] $yE
+    gate_bar $d 0 0 0
+    set eL [expr {min($eL, [dict get $d x1])}]
+    set eR [expr {max($eR, [dict get $d x2])}]
+    via1 [dict get $d cx] [dict get $d y1]
+    set pdE($net) $d
+}
+set gE [gate_y $pdE(xa)]
+m2 pdn $gE $eL $pdn_x
+drop pdn $pdn_x $gE
+set yr [dict get $pdE(xa) y1]
+m2 vss $yr $eR $vss_x
+drop vss $vss_x $yr
+
+# ---------------------------------------------------------------------------------------------------
+# Row D: sink mirror, one row in common-centroid order, MA's fingers at the centre
+# ---------------------------------------------------------------------------------------------------
+set pairs {mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0 xa xa mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7}
+set cF [expr {([dict get $dev(MC) x1] + [dict get $dev(MC) x2]) / 2.0}]
+lassign [mos_ring $nfet $sink_w $sink_l $nf_smir] rx1 ry1 rx2 ry2
+set smir [place_mos $nfet [expr {$cF - ($rx2 - $rx1) / 2.0}] $yD $sink_w $sink_l $nf_smir]
+
+# midpoint runs, one height each, joining each unit's mirrored fingers and reaching its spine
+set dy -3.2
+foreach net {xa mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7} {
+    set ks {}
+    set j 0
+    foreach p $pairs {
+        if {$p eq $net} {lappend ks [expr {2 * $j + 2}]}
+        incr j
+    }
+    set y [strips $net $smir $ks $dy $spine($net)]
+    drop $net $spine($net) $y
+    m3 $net $spine($net) $y $yE
+    m3 $net $spine($net) $yE [expr {$yF - 0.25}]
+    set dy [expr {$dy + 0.8}]
+}
+set ks {0 38}
+for {set k 1} {$k < $nf_smir} {incr k 2} {lappend ks $k}
+set y [strips vss $smir $ks -4.0 $vss_x]
+via1 [dict get $smir x1] $y
+drop vss $vss_x $y
+dummy_gate $smir 0
+dummy_gate $smir [expr {$nf_smir - 1}]
+set gD [gate_bar $smir 1 [expr {$nf_smir - 2}] 18]
+m2 nbs $gD [fcx $smir 18] $spine(nbs)
+drop nbs $spine(nbs) $gD
+
+# ---------------------------------------------------------------------------------------------------
+# Row C: NMOS cascodes of the reference, then its PD pull-downs
+# ---------------------------------------------------------------------------------------------------
+set cW [expr {$ncas_fingers * ($ncas_l + 0.29) + 1.14}]
+set x [expr {$cF - 1.5 * $cW - 8.0}]
+foreach name {MNC1 MNC2 MNLC1} {
+    set dev($name) [place_mos $nfet $x $yC $ncas_w $ncas_l $ncas_fingers]
+    set x [dict get $dev($name) x2]
+}
+set cL [dict get $dev(MNC1) x1]
+set codd {}
+set ceven {}
+for {set k 0} {$k <= $ncas_fingers} {incr k} {
+    if {$k % 2} {lappend codd $k} else {lappend ceven $k}
+}
+set gC [gate_y $dev(MNC1)]
+foreach name {MNC1 MNC2 MNLC1} {gate_bar $dev($name) 0 [expr {$ncas_fingers - 1}] 0}
+m2 vkn $gC [fcx $dev(MNC1) 0] [expr {max([fcx $dev(MNLC1) 0], $spine(vkn))}]
+drop vkn $spine(vkn) $gC
+
+set spine(nb)  [sx $dev(MNC1) 9]
+set spine(pb)  [sx $dev(MNC2) 9]
+set spine(pbs) [sx $dev(MNLC1) 9]
+foreach {name dnet snet dy} {MNC1 nb n1d 0.5 MNC2 pb n2d 1.0 MNLC1 pbs l1n 1.5} {
+    set y [strips $dnet $dev($name) $codd $dy]
+    drop $dnet $spine($dnet) $y
+    set srow($snet) [expr {$yC - $dy}]
+    set sdev($snet) $dev($name)
+}
+
+# PD pull-downs of the reference's midpoints
+set x [dict get $dev(MNLC1) x2]
+foreach net {n1d n2d l1n p1m l1m l2m} {
+    set d [place_mos $nfet $x $yC $pd_w $pd_l 1]
+    set x [dict get $d x2]
+    set spine($net) [sx $d 1]
+    stack $net $spine($net) $yC
+    strips vss $d {0} 0 [dict get $d x1]
+    via1 [dict get $d x1] $yC
+    gate_bar $d 0 0 0
+    set pdC($net) $d
+}
+set gCp [gate_y $pdC(n1d)]
+m2 pdn $gCp [fcx $pdC(n1d) 0] $pdn_x
+foreach net {n1d n2d l1n p1m l1m l2m} {via1 [fcx $pdC($net) 0] $gCp}
+drop pdn $pdn_x $gCp
+foreach net {n1d n2d l1n} {
+    set y [strips $net $sdev($net) $ceven [expr {$srow($net) - $yC}] $spine($net)]
+    drop $net $spine($net) $y
+    m3 $net $spine($net) $y $yC
+}
+via1 $cL $yC
+m2 vss $yC $cL $vss_x
+drop vss $vss_x $yC
+
+# ---------------------------------------------------------------------------------------------------
+# Row B: reference NMOS, MN1 at the centre, MN2's units either side; RS beside
+# ---------------------------------------------------------------------------------------------------
+set bW [expr {$ref_l + 0.29 + 1.14}]
+set x [expr {$cF - 4.5 * $bW}]
+set order {DB0 MNL1 MN2A MN2B MN1 MN2C MN2D MNL2 DB1}
+foreach name $order {
+    set dev($name) [place_mos $nfet $x $yB $ref_w $ref_l 1]
+    set x [dict get $dev($name) x2]
+}
+set bL [dict get $dev(DB0) x1]
+
+# RS: six segments, dummies at both ends
+set rcell [device_cell sky130_fd_pr__res_high_po_0p69 \
+    [list l $rs_l nx [expr {$rs_segments + 2}] viagl 100 viagr 100 viagt 100 viagb 100]]
+lassign [ring_of $rcell] rx1 ry1 rx2 ry2
+set rcx [expr {$x - $rx1}]
+load kb_core_draw
+box values 0 0 0 0
+getcell $rcell child 0 0 parent [iu $rcx] [iu $yB]
+set rR [expr {$rcx + $rx2}]
+set rpitch 1.17
+proc seg_x {i} {
+    global rcx rpitch rs_segments
+    return [expr {$rcx + ($i - ($rs_segments + 1) / 2.0) * $rpitch}]
+}
+set pad_top [expr {$yB + $rs_l / 2.0 - 0.08 + 0.5}]
+set pad_bot [expr {$yB - $rs_l / 2.0 + 0.08 - 0.5}]
+# series: 1-2 top, 2-3 bottom, 3-4 top
+for {set i 1} {$i < $rs_segments} {incr i} {
+    set yp [expr {$i % 2 ? $pad_top : $pad_bot}]
+    rect metal1 [expr {[seg_x $i] - 0.2}] [expr {$yp - 0.25}] [expr {[seg_x [expr {$i+1}]] + 0.2}] [expr {$yp + 0.25}]
+}
+
+set tr(vss) -4.6
+set tr(n2s) -3.6
+set tr(n1d) -1.5
+set tr(n2d) -0.5
+set tr(l1n)  0.5
+set tr(vkp)  1.5
+set conn {DB0 {vss vss} MNL1 {vss l1n} MN2A {n2s n2d} MN2B {n2s n2d} MN1 {vss n1d}
+          MN2C {n2s n2d} MN2D {n2s n2d} MNL2 {vss vkp} DB1 {vss vss}}
+foreach net {vss n2s n1d n2d l1n vkp} {set pts($net) {}}
+foreach {name nets} $conn {
+    lassign $nets s d
+    lappend pts($s) [list $dev($name) 0]
+    lappend pts($d) [list $dev($name) 1]
+}
+lappend pts(vss) bot0 bot$rs_segments bot[expr {$rs_segments + 1}]
+lappend pts(n2s) bot1
+foreach net {vss n2s n1d n2d l1n vkp} {
+    set y [expr {$yB + $tr($net)}]
+    set xs {}
+    foreach p $pts($net) {
+        if {[string match bot* $p]} {
+            set xx [seg_x [string range $p 3 end]]
+        } else {
+            set xx [sx [lindex $p 0] [lindex $p 1]]
+        }
+        via1 $xx $y
+        lappend xs $xx
+    }
+    if {$net eq "vss"} {lappend xs $vss_x}
+    if {[info exists spine($net)]} {lappend xs $spine($net)}
+    m2 $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+    set trB($net) $y
+}
+drop vss $vss_x $trB(vss)
+via1 $bL $trB(vss)
+foreach net {n1d n2d l1n} {
+    drop $net $spine($net) $trB($net)
+    m3 $net $spine($net) $trB($net) $srow($net)
+}
+# dummy segments' tops to vss
+set yt [expr {$yB + 4.6}]
+foreach i [list 0 [expr {$rs_segments + 1}]] {via1 [seg_x $i] $yt}
+via1 $rR $yt
+m2 vss $yt [seg_x 0] $rR
+
+# gates: nb
+set gB [gate_y $dev(MN1)]
+foreach name {MNL1 MN2A MN2B MN1 MN2C MN2D MNL2} {gate_bar $dev($name) 0 0 0}
+dummy_gate $dev(DB0) 0
+dummy_gate $dev(DB1) 0
+m2 nb $gB [expr {min([fcx $dev(MNL1) 0], $spine(nb))}] [expr {max([fcx $dev(MNL2) 0], $spine(nb))}]
+drop nb $spine(nb) $gB
+m3 nb $spine(nb) $gB [expr {$yC + 0.5}]
+
+# ---------------------------------------------------------------------------------------------------
+# Row A: PMOS mirror in one n-well, common-centroid, lvt cascodes beside it
+# ---------------------------------------------------------------------------------------------------
+set ppairs {l2m pb p1m l1m l1m p1m pb l2m}
+set pmir [place_mos $pfet [expr {$bL - 1.0}] $yA $pref_w $pref_l $nf_pmir]
+set x [dict get $pmir x2]
+foreach name {MPC1 MPLC1 MPLC2} {
+    set dev($name) [place_mos $lvt $x $yA $pcas_w $pcas_l $pcas_fingers]
+    set x [dict get $dev($name) x2]
+}
+set podd {}
+set peven {}
+for {set k 0} {$k <= $pcas_fingers} {incr k} {
+    if {$k % 2} {lappend podd $k} else {lappend peven $k}
+}
+set spine(vkp) [sx $dev(MPLC1) 3]
+
+# vdd: sources and dummies, and the port
+set ks [list 0 $nf_pmir]
+for {set k 1} {$k < $nf_pmir} {incr k 2} {lappend ks $k}
+set y [strips vdd $pmir $ks -6.6 [dict get $pmir x1]]
+via1 [dict get $pmir x1] $y
+dummy_gate $pmir 0
+dummy_gate $pmir [expr {$nf_pmir - 1}]
+
+# drains of the mirror and the cascodes
+foreach {net dy} {pb -5.6 p1m -3.0 l1m -1.8 l2m -0.6} {
+    set ks {}
+    set j 0
+    foreach p $ppairs {
+        if {$p eq $net} {lappend ks [expr {2 * $j + 2}]}
+        incr j
+    }
+    set ext {}
+    if {[info exists spine($net)]} {lappend ext $spine($net)}
+    set cas [dict get {pb {} p1m MPC1 l1m MPLC1 l2m MPLC2} $net]
+    if {$cas ne ""} {
+        set y [expr {$yA + $dy}]
+        foreach k $peven {via1 [sx $dev($cas) $k] $y; lappend ext [sx $dev($cas) $k]}
+    }
+    set y [strips $net $pmir $ks $dy {*}$ext]
+    drop $net $spine($net) $y
+    if {$net ne "pb"} {m3 $net $spine($net) $y $yC}
+    set trA($net) $y
+}
+foreach {name net dy} {MPC1 nb 0.6 MPLC1 nbs 1.8 MPLC2 vkn 3.0} {
+    set y [strips $net $dev($name) $podd $dy $spine($net)]
+    drop $net $spine($net) $y
+    set trA($net) $y
+}
+
+# gates: pb on the mirror, vkp on the cascodes
+set gA [gate_bar $pmir 1 [expr {$nf_pmir - 2}] 5]
+m2 pb $gA [fcx $pmir 5] $spine(pb)
+drop pb $spine(pb) $gA
+set gAc [gate_y $dev(MPC1)]
+foreach name {MPC1 MPLC1 MPLC2} {gate_bar $dev($name) 0 [expr {$pcas_fingers - 1}] 3}
+m2 vkp $gAc [fcx $dev(MPC1) 3] [fcx $dev(MPLC2) 3]
+drop vkp $spine(vkp) $gAc
+m2 vkp $trB(vkp) [sx $dev(MNL2) 1] $spine(vkp)
+drop vkp $spine(vkp) $trB(vkp)
+
+# ===================================================================================================
+# Spines and ports (non-sink ports on the bottom edge)
+# ===================================================================================================
+m3 pb   $spine(pb)   $ybot [expr {$yC + 1.0}]
+m3 nb   $spine(nb)   $ybot [expr {$yC + 0.5}]
+m3 nbs  $spine(nbs)  $ybot [expr {$yF + 0.25}]
+m3 vkn  $spine(vkn)  $ybot [expr {$yF + 0.25}]
+m3 vkp  $spine(vkp)  $ybot $trB(vkp)
+m3 pbs  $spine(pbs)  $ybot [expr {$yC + 1.5}]
+m3 pdn  $pdn_x       $ybot $gE
+m3 vss  $vss_x       $ybot [dict get $dev(MD0) y1]
+
+set yv [dict get $pmir y1]
+set vdd_x [expr {[dict get $pmir x1] + 1.0}]
+via1 $vdd_x $yv
+drop vdd $vdd_x $yv
+m3 vdd $vdd_x $ybot $yv
+set pdb_x [expr {$vdd_x - 1.5}]
+m3 pdb $pdb_x $ybot [expr {$ybot + 1.0}]
+
+foreach {net x} [list vdd $vdd_x vss $vss_x pdb $pdb_x pdn $pdn_x nb $spine(nb) pb $spine(pb) \
+                    nbs $spine(nbs) vkn $spine(vkn) pbs $spine(pbs) vkp $spine(vkp)] {
+    rect metal3 [expr {$x - 0.2}] [expr {$ybot - 0.2}] [expr {$x + 0.2}] [expr {$ybot + 0.4}]
+    label $net c metal3
+    port make
+}
+
+# ===================================================================================================
+# Check and save
+# ===================================================================================================
+set clashes [check_runs]
+if {$clashes > 0} {
+    puts "kb_core.tcl: $clashes clashes"
+    quit -noprompt
+    exit 1
+}
+# one flat cell, so that the shared rings' contacts merge
+select top cell
+flatten kb_core
+load kb_core
+select top cell
+puts "kb_core: [box width] x [box height] internal units"
+save kb_core
+quit -noprompt
