@@ -30,6 +30,7 @@ set rs_l         6.01
 set rs_segments  4
 
 set row_gap      3.0     ;# ring to ring between rows
+set ring_gap     0.7     ;# ring to ring within a row; shared rings clash at their contacts
 set well_gap     4.0     ;# PMOS row to the NMOS rows
 
 set out [file normalize build/layout]
@@ -53,7 +54,13 @@ proc rect {layer x1 y1 x2 y2} {
 set m2runs {}
 set m3runs {}
 
-proc via1 {x y} {
+# dir: the way the metal1 under the via runs (v for strips and ring sides, h for bars)
+proc via1 {x y {dir v}} {
+    if {$dir eq "v"} {
+        rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    } else {
+        rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    }
     rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
 }
 
@@ -85,6 +92,11 @@ proc drop {net x y} {
     m2 $net $y $x $x
     rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
     m3 $net $x $y $y
+}
+
+# short metal2 column, in a gap between rings
+proc jog {x y1 y2} {
+    rect metal2 [expr {$x-0.16}] [expr {min($y1,$y2)-0.16}] [expr {$x+0.16}] [expr {max($y1,$y2)+0.16}]
 }
 
 proc check_runs {} {
@@ -137,7 +149,7 @@ proc ring_of {cell} {
 }
 
 proc mos_params {w l nf} {
-    return [list w $w l $l nf $nf viagl 100 viagr 100 viagt 100 viagb 100]
+    return [list w $w l $l nf $nf viagt 100 viagb 100]
 }
 
 # ring centre lines of a MOS cell about its own centre
@@ -184,7 +196,7 @@ proc gate_bar {d k1 k2 kv} {
     set y [gate_y $d]
     rect metal1 [expr {[sx $d $k1] + 0.165}] [expr {$y - 0.12}] \
                 [expr {[sx $d [expr {$k2+1}]] - 0.165}] [expr {$y + 0.11}]
-    via1 [fcx $d $kv] $y
+    via1 [fcx $d $kv] $y h
     return $y
 }
 
@@ -193,6 +205,20 @@ proc dummy_gate {d k} {
     set y [gate_y $d]
     rect metal1 [expr {[sx $d $k] + 0.165}] [expr {$y - 0.12}] \
                 [expr {[sx $d [expr {$k+1}]] - 0.165}] [expr {[dict get $d y2] + 0.1}]
+}
+
+# PD pull-down with its drain on the spine at x: gate via, source jogged down to its ring's bottom
+proc place_pd {net x y} {
+    global nfet pd_w pd_l
+    lassign [mos_ring $nfet $pd_w $pd_l 1] rx1
+    set d [place_mos $nfet [expr {$x - ($pd_l + 0.29) / 2.0 + $rx1}] $y $pd_w $pd_l 1]
+    stack $net [sx $d 1] $y
+    set xg [expr {[dict get $d x1] - 0.35}]
+    strips vss $d {0} 0 $xg
+    jog $xg $y [dict get $d y1]
+    gate_bar $d 0 0 0
+    via1 [dict get $d cx] [dict get $d y1] h
+    return $d
 }
 
 # ===================================================================================================
@@ -210,10 +236,12 @@ set hB [expr {$ref_w / 2.0 + 0.785}]
 set hC [expr {$ncas_w / 2.0 + 0.785}]
 set hD [expr {$sink_w / 2.0 + 0.785}]
 set hE [expr {$pd_w / 2.0 + 0.785}]
+set hP $hE
 set hF [expr {$scas_w / 2.0 + 0.785}]
 set yA $hA
 set yB [expr {$yA + $hA + $well_gap + $hB}]
-set yC [expr {$yB + $hB + $row_gap + $hC}]
+set yP [expr {$yB + $hB + $row_gap + $hP}]
+set yC [expr {$yP + $hP + $row_gap + $hC}]
 set yD [expr {$yC + $hC + $row_gap + $hD}]
 set yE [expr {$yD + $hD + $row_gap + $hE}]
 set yF [expr {$yE + $hE + $row_gap + $hF}]
@@ -231,7 +259,7 @@ set x 0.0
 foreach name {MD0 MD1 MD2 MD3 MC MKL MK MKR MD4 MD5 MD6 MD7} {
     set nf [expr {[string match MK* $name] ? 1 : $scas_fingers}]
     set dev($name) [place_mos $nfet $x $yF $scas_w $scas_l $nf]
-    set x [dict get $dev($name) x2]
+    set x [expr {[dict get $dev($name) x2] + $ring_gap}]
 }
 set xF1 [dict get $dev(MD0) x1]
 set xF2 [dict get $dev(MD7) x2]
@@ -281,36 +309,31 @@ set spine(vkn) [sx $dev(MK) 1]
 stack vkn $spine(vkn) [expr {$yF + 0.25}]
 drop vkn $spine(vkn) $gF
 m3 vkn $spine(vkn) [expr {$yF + 0.25}] $gF
-strips vss $dev(MKL) {0 1} -0.25 [dict get $dev(MKL) x1] [sx $dev(MK) 0]
-strips vss $dev(MKR) {0 1} -0.25 [dict get $dev(MKR) x1]
-via1 [dict get $dev(MKL) x1] [expr {$yF - 0.25}]
-via1 [sx $dev(MK) 0] [expr {$yF - 0.25}]
-via1 [dict get $dev(MKR) x1] [expr {$yF - 0.25}]
-
-# row ring to vss
 set yr [dict get $dev(MD0) y1]
-via1 $xF1 $yr
-m2 vss $yr $xF1 $vss_x
+set xg [expr {[dict get $dev(MKL) x2] + $ring_gap / 2.0}]
+strips vss $dev(MKL) {0 1} -0.25 [sx $dev(MK) 0]
+via1 [sx $dev(MK) 0] [expr {$yF - 0.25}]
+jog $xg [expr {$yF - 0.25}] $yr
+set xg [expr {[dict get $dev(MK) x2] + $ring_gap / 2.0}]
+strips vss $dev(MKR) {0 1} -0.25 $xg
+jog $xg [expr {$yF - 0.25}] $yr
+
+# rings to vss along their bottom lines
+set yr [dict get $dev(MD0) y1]
+foreach name [array names dev] {via1 [dict get $dev($name) cx] $yr h}
+m2 vss $yr $xF2 $vss_x
 drop vss $vss_x $yr
 
 # ---------------------------------------------------------------------------------------------------
 # Row E: PD pull-downs of the sink midpoints, each on its own midpoint's spine
 # ---------------------------------------------------------------------------------------------------
 set pdnets {xa mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7}
-set pitch_pd [expr {$pd_l + 0.29}]
-lassign [mos_ring $nfet $pd_w $pd_l 1] prx1
 set eL 1e9
 set eR -1e9
 foreach net $pdnets {
-    set x0 [expr {$spine($net) - $pitch_pd / 2.0 + $prx1}]
-    set d [place_mos $nfet $x0 $yE $pd_w $pd_l 1]
-    stack $net [sx $d 1] $yE
-    strips vss $d {0} 0 [dict get $d x1]
-    via1 [dict get $d x1] $yE
-    gate_bar $d 0 0 0
+    set d [place_pd $net $spine($net) $yE]
     set eL [expr {min($eL, [dict get $d x1])}]
     set eR [expr {max($eR, [dict get $d x2])}]
-    via1 [dict get $d cx] [dict get $d y1]
     set pdE($net) $d
 }
 set gE [gate_y $pdE(xa)]
@@ -346,8 +369,11 @@ foreach net {xa mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7} {
 set ks {0 38}
 for {set k 1} {$k < $nf_smir} {incr k 2} {lappend ks $k}
 set y [strips vss $smir $ks -4.0 $vss_x]
-via1 [dict get $smir x1] $y
 drop vss $vss_x $y
+set yr [dict get $smir y1]
+foreach k {0 19 38} {via1 [sx $smir $k] $yr h}
+m2 vss $yr [sx $smir 38] $vss_x
+drop vss $vss_x $yr
 dummy_gate $smir 0
 dummy_gate $smir [expr {$nf_smir - 1}]
 set gD [gate_bar $smir 1 [expr {$nf_smir - 2}] 18]
@@ -355,13 +381,13 @@ m2 nbs $gD [fcx $smir 18] $spine(nbs)
 drop nbs $spine(nbs) $gD
 
 # ---------------------------------------------------------------------------------------------------
-# Row C: NMOS cascodes of the reference, then its PD pull-downs
+# Row C: NMOS cascodes of the reference
 # ---------------------------------------------------------------------------------------------------
 set cW [expr {$ncas_fingers * ($ncas_l + 0.29) + 1.14}]
 set x [expr {$cF - 1.5 * $cW - 8.0}]
 foreach name {MNC1 MNC2 MNLC1} {
     set dev($name) [place_mos $nfet $x $yC $ncas_w $ncas_l $ncas_fingers]
-    set x [dict get $dev($name) x2]
+    set x [expr {[dict get $dev($name) x2] + $ring_gap}]
 }
 set cL [dict get $dev(MNC1) x1]
 set codd {}
@@ -384,30 +410,32 @@ foreach {name dnet snet dy} {MNC1 nb n1d 0.5 MNC2 pb n2d 1.0 MNLC1 pbs l1n 1.5} 
     set sdev($snet) $dev($name)
 }
 
-# PD pull-downs of the reference's midpoints
-set x [dict get $dev(MNLC1) x2]
-foreach net {n1d n2d l1n p1m l1m l2m} {
-    set d [place_mos $nfet $x $yC $pd_w $pd_l 1]
-    set x [dict get $d x2]
-    set spine($net) [sx $d 1]
-    stack $net $spine($net) $yC
-    strips vss $d {0} 0 [dict get $d x1]
-    via1 [dict get $d x1] $yC
-    gate_bar $d 0 0 0
-    set pdC($net) $d
-}
-set gCp [gate_y $pdC(n1d)]
-m2 pdn $gCp [fcx $pdC(n1d) 0] $pdn_x
-foreach net {n1d n2d l1n p1m l1m l2m} {via1 [fcx $pdC($net) 0] $gCp}
-drop pdn $pdn_x $gCp
+foreach {name net} {MNC1 n1d MNC2 n2d MNLC1 l1n} {set spine($net) [sx $dev($name) 14]}
 foreach net {n1d n2d l1n} {
     set y [strips $net $sdev($net) $ceven [expr {$srow($net) - $yC}] $spine($net)]
     drop $net $spine($net) $y
-    m3 $net $spine($net) $y $yC
+    m3 $net $spine($net) $y $yP
 }
-via1 $cL $yC
-m2 vss $yC $cL $vss_x
-drop vss $vss_x $yC
+set yr [dict get $dev(MNC1) y1]
+foreach name {MNC1 MNC2 MNLC1} {via1 [dict get $dev($name) cx] $yr h}
+m2 vss $yr [dict get $dev(MNLC1) cx] $vss_x
+drop vss $vss_x $yr
+
+# ---------------------------------------------------------------------------------------------------
+# Row P: PD pull-downs of the reference's midpoints, each on its own net's spine
+# ---------------------------------------------------------------------------------------------------
+set x [dict get $dev(MNLC1) x2]
+foreach net {p1m l1m l2m} {
+    set x [expr {$x + 3.0}]
+    set spine($net) $x
+}
+foreach net {n1d n2d l1n p1m l1m l2m} {set pdP($net) [place_pd $net $spine($net) $yP]}
+set gP [gate_y $pdP(n1d)]
+m2 pdn $gP [fcx $pdP(n1d) 0] $pdn_x
+drop pdn $pdn_x $gP
+set yr [dict get $pdP(n1d) y1]
+m2 vss $yr [dict get $pdP(l2m) x2] $vss_x
+drop vss $vss_x $yr
 
 # ---------------------------------------------------------------------------------------------------
 # Row B: reference NMOS, MN1 at the centre, MN2's units either side; RS beside
@@ -417,13 +445,13 @@ set x [expr {$cF - 4.5 * $bW}]
 set order {DB0 MNL1 MN2A MN2B MN1 MN2C MN2D MNL2 DB1}
 foreach name $order {
     set dev($name) [place_mos $nfet $x $yB $ref_w $ref_l 1]
-    set x [dict get $dev($name) x2]
+    set x [expr {[dict get $dev($name) x2] + $ring_gap}]
 }
 set bL [dict get $dev(DB0) x1]
 
 # RS: six segments, dummies at both ends
 set rcell [device_cell sky130_fd_pr__res_high_po_0p69 \
-    [list l $rs_l nx [expr {$rs_segments + 2}] viagl 100 viagr 100 viagt 100 viagb 100]]
+    [list l $rs_l nx [expr {$rs_segments + 2}] viagt 100 viagb 100]]
 lassign [ring_of $rcell] rx1 ry1 rx2 ry2
 set rcx [expr {$x - $rx1}]
 load kb_core_draw
@@ -477,7 +505,14 @@ foreach net {vss n2s n1d n2d l1n vkp} {
     set trB($net) $y
 }
 drop vss $vss_x $trB(vss)
-via1 $bL $trB(vss)
+
+# rings to vss along the bottom line
+set yr [dict get $dev(MN1) y1]
+foreach name $order {via1 [dict get $dev($name) cx] $yr h}
+via1 $rcx [expr {$yB + $ry1}] h
+jog $rcx [expr {$yB + $ry1}] $yr
+m2 vss $yr $rcx $vss_x
+drop vss $vss_x $yr
 foreach net {n1d n2d l1n} {
     drop $net $spine($net) $trB($net)
     m3 $net $spine($net) $trB($net) $srow($net)
@@ -485,8 +520,9 @@ foreach net {n1d n2d l1n} {
 # dummy segments' tops to vss
 set yt [expr {$yB + 4.6}]
 foreach i [list 0 [expr {$rs_segments + 1}]] {via1 [seg_x $i] $yt}
-via1 $rR $yt
-m2 vss $yt [seg_x 0] $rR
+m2 vss $yt [seg_x 0] [seg_x [expr {$rs_segments + 1}]]
+jog [seg_x 0] $yt [expr {$yB + $ry2}]
+via1 [seg_x 0] [expr {$yB + $ry2}] h
 
 # gates: nb
 set gB [gate_y $dev(MN1)]
@@ -502,10 +538,10 @@ m3 nb $spine(nb) $gB [expr {$yC + 0.5}]
 # ---------------------------------------------------------------------------------------------------
 set ppairs {l2m pb p1m l1m l1m p1m pb l2m}
 set pmir [place_mos $pfet [expr {$bL - 1.0}] $yA $pref_w $pref_l $nf_pmir]
-set x [dict get $pmir x2]
+set x [expr {[dict get $pmir x2] + $ring_gap}]
 foreach name {MPC1 MPLC1 MPLC2} {
     set dev($name) [place_mos $lvt $x $yA $pcas_w $pcas_l $pcas_fingers]
-    set x [dict get $dev($name) x2]
+    set x [expr {[dict get $dev($name) x2] + $ring_gap}]
 }
 set podd {}
 set peven {}
@@ -514,11 +550,26 @@ for {set k 0} {$k <= $pcas_fingers} {incr k} {
 }
 set spine(vkp) [sx $dev(MPLC1) 3]
 
-# vdd: sources and dummies, and the port
+# one n-well over the row
+rect nwell [expr {[dict get $pmir x1] - 0.265}] [expr {[dict get $pmir y1] - 0.265}] \
+           [expr {[dict get $dev(MPLC2) x2] + 0.265}] [expr {[dict get $pmir y2] + 0.265}]
+
+# n-well ties of the cascodes, down to the mirror's ring
+set yr [dict get $dev(MPC1) y1]
+set ypm [dict get $pmir y1]
+set xg [expr {[dict get $pmir x2] + $ring_gap / 2.0}]
+foreach name {MPC1 MPLC1 MPLC2} {via1 [dict get $dev($name) cx] $yr h}
+m2 vdd $yr $xg [dict get $dev(MPLC2) cx]
+jog $xg $yr $ypm
+via1 [expr {[dict get $pmir x2] - 0.6}] $ypm h
+m2 vdd $ypm [expr {[dict get $pmir x2] - 0.6}] $xg
+
+# vdd: sources and dummies, down to the ring at the port
+set vdd_x [expr {[dict get $pmir x1] + 1.0}]
 set ks [list 0 $nf_pmir]
 for {set k 1} {$k < $nf_pmir} {incr k 2} {lappend ks $k}
-set y [strips vdd $pmir $ks -6.6 [dict get $pmir x1]]
-via1 [dict get $pmir x1] $y
+set y [strips vdd $pmir $ks -6.6 $vdd_x]
+jog $vdd_x $y $ypm
 dummy_gate $pmir 0
 dummy_gate $pmir [expr {$nf_pmir - 1}]
 
@@ -572,8 +623,7 @@ m3 pdn  $pdn_x       $ybot $gE
 m3 vss  $vss_x       $ybot [dict get $dev(MD0) y1]
 
 set yv [dict get $pmir y1]
-set vdd_x [expr {[dict get $pmir x1] + 1.0}]
-via1 $vdd_x $yv
+via1 $vdd_x $yv h
 drop vdd $vdd_x $yv
 m3 vdd $vdd_x $ybot $yv
 set pdb_x [expr {$vdd_x - 1.5}]
