@@ -5,8 +5,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3
 BENCH   ?= main
 CORNER  ?= tt
+PDK_ROOT   ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main sim test pytest signoff pending size crossings clean
+.PHONY: main sim test pytest signoff pending size crossings layout layout-png pincap clean
 
 # The main bench at typical: prints the twelve output currents (isnk0_ua .. isrc3_ua) and the main figures.
 main:
@@ -18,14 +21,31 @@ sim:
 
 # The test command: the unit tests, then `signoff run`, whole, on each configuration, then the pending
 # list (printed whatever the verdict; the target fails if any run fails).
-test: pytest
+test: pytest layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; \
 	$(MAKE) --no-print-directory pending; exit $$rc
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# kb_core's layout from its script (build/layout/kb_core.mag and .gds); a script error leaves no .mag.
+layout: build/layout/kb_core.mag
+
+build/layout/kb_core.mag: layout/kb_core.tcl
+	rm -f $@
+	$(MAGIC) layout/kb_core.tcl </dev/null
+	test -s $@
+
+# docs/kb_core_layout.png from the GDS (generated, committed with layout/png.py)
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py
+
+# each sink pin's wiring capacitance in the extracted core (5 fF budget)
+pincap: layout
+	signoff extract signoff/kb_core.toml kb_core
+	$(PYTHON) layout/pincap.py
+
+signoff: layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 pending:

@@ -10,6 +10,11 @@ kunzite-bias comply: each output's current across its compliance range, against 
 * (MN1, found by its nets in the simulated netlist) carries more than half its design current at every
 * sweep point.
 .include $ROOT/ip/kunzite_bias.spice
+* the blocks that a configuration may not list (signoff drops the copy of each listed one)
+.include $ROOT/ip/kb_vkp.spice
+.include $ROOT/ip/kb_src.spice
+.include $ROOT/ip/kb_startup.spice
+.include $ROOT/ip/kb_pd.spice
 .include $ROOT/benches/loads.spice
 .param vrs0={0.9 + 1.15}
 .param vrr0=0.25

@@ -36,6 +36,8 @@ set well_gap     4.0     ;# PMOS row to the NMOS rows
 set out [file normalize build/layout]
 file mkdir $out
 cd $out
+# device cells are drawn afresh, never read back from an earlier run
+foreach f [glob -nocomplain kb_*.mag] {file delete $f}
 
 # ===================================================================================================
 # Units and painting
@@ -174,7 +176,10 @@ proc place_mos {kind x y w l nf} {
 proc sx {d k} {
     return [expr {[dict get $d cx] + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
 }
-proc gate_y {d} {return [expr {[dict get $d cy] + [dict get $d w] / 2.0 + 0.275}]}
+proc gate_y {d {side top}} {
+    set s [expr {$side eq "top" ? 1 : -1}]
+    return [expr {[dict get $d cy] + $s * ([dict get $d w] / 2.0 + 0.275)}]
+}
 proc fcx {d k} {return [expr {([sx $d $k] + [sx $d [expr {$k+1}]]) / 2.0}]}
 
 # metal2 run over the listed strips at height dy from the centre, reaching out to x = extra
@@ -191,11 +196,12 @@ proc strips {net d ks dy args} {
     return $y
 }
 
-# gate bar over fingers k1 .. k2 (top contacts), with a via at finger kv
-proc gate_bar {d k1 k2 kv} {
-    set y [gate_y $d]
-    rect metal1 [expr {[sx $d $k1] + 0.165}] [expr {$y - 0.12}] \
-                [expr {[sx $d [expr {$k2+1}]] - 0.165}] [expr {$y + 0.11}]
+# gate bar over fingers k1 .. k2 (top or bottom contacts), with a via at finger kv
+proc gate_bar {d k1 k2 kv {side top}} {
+    set y [gate_y $d $side]
+    set e [expr {$side eq "top" ? 0.0 : 0.01}]
+    rect metal1 [expr {[sx $d $k1] + 0.165}] [expr {$y - 0.12 + $e}] \
+                [expr {[sx $d [expr {$k2+1}]] - 0.165}] [expr {$y + 0.11 + $e}]
     via1 [fcx $d $kv] $y h
     return $y
 }
@@ -273,50 +279,56 @@ for {set k 0} {$k <= $scas_fingers} {incr k} {
     if {$k % 2} {lappend odd $k} else {lappend even $k}
 }
 
-# gate line (metal2) across the row
-set gF [gate_y $dev(MD0)]
+# gate line (metal2) across the row, on the bottom contacts, away from the pins
+set gF [gate_y $dev(MD0) bottom]
 foreach name {MD0 MD1 MD2 MD3 MC MD4 MD5 MD6 MD7} {
-    gate_bar $dev($name) 0 [expr {$scas_fingers - 1}] 0
+    gate_bar $dev($name) 0 [expr {$scas_fingers - 1}] 0 bottom
 }
-gate_bar $dev(MK) 0 0 0
+gate_bar $dev(MK) 0 0 0 bottom
 m2 vkn $gF [fcx $dev(MD0) 0] [fcx $dev(MD7) 0]
 dummy_gate $dev(MKL) 0
 dummy_gate $dev(MKR) 0
 
-# cascodes: drains (the pin) at +0.25, sources at -0.25
+# cascodes: drains (the pin) above the centre, sources below
+set pin_dy 0.3
+set ysF [expr {$yF - $pin_dy}]
 set spine(xa)  [sx $dev(MC) 2]
 set spine(nbs) [sx $dev(MC) 8]
 foreach j {0 1 2 3 4 5 6 7} {
     set d $dev(MD$j)
     set spine(mid$j) [sx $d 2]
-    set y [strips isnk$j $d $odd 0.25]
+    set y [strips isnk$j $d $odd $pin_dy]
     set px [sx $d 8]
     drop isnk$j $px $y
     m3 isnk$j $px $y $ytop
     rect metal3 [expr {$px-0.2}] [expr {$ytop-0.6}] [expr {$px+0.2}] $ytop
     label isnk$j c metal3
     port make
-    set y [strips mid$j $d $even -0.25]
+    set y [strips mid$j $d $even -$pin_dy]
     drop mid$j $spine(mid$j) $y
 }
-set y [strips nbs $dev(MC) $odd 0.25]
+set y [strips nbs $dev(MC) $odd $pin_dy]
 drop nbs $spine(nbs) $y
-set y [strips xa $dev(MC) $even -0.25]
+set y [strips xa $dev(MC) $even -$pin_dy]
 drop xa $spine(xa) $y
 
 # MK: diode on vkn, dummies on vss
 set spine(vkn) [sx $dev(MK) 1]
-stack vkn $spine(vkn) [expr {$yF + 0.25}]
+stack vkn $spine(vkn) $ysF
 drop vkn $spine(vkn) $gF
-m3 vkn $spine(vkn) [expr {$yF + 0.25}] $gF
-set yr [dict get $dev(MD0) y1]
+# their sources go up to the ring tops, clear of the gate line
+set yt [dict get $dev(MK) y2]
 set xg [expr {[dict get $dev(MKL) x2] + $ring_gap / 2.0}]
-strips vss $dev(MKL) {0 1} -0.25 [sx $dev(MK) 0]
-via1 [sx $dev(MK) 0] [expr {$yF - 0.25}]
-jog $xg [expr {$yF - 0.25}] $yr
+strips vss $dev(MKL) {0 1} -$pin_dy [sx $dev(MK) 0]
+via1 [sx $dev(MK) 0] $ysF
+jog $xg $ysF $yt
+via1 [dict get $dev(MKL) cx] $yt h
+m2 vss $yt [dict get $dev(MKL) cx] $xg
 set xg [expr {[dict get $dev(MK) x2] + $ring_gap / 2.0}]
-strips vss $dev(MKR) {0 1} -0.25 $xg
-jog $xg [expr {$yF - 0.25}] $yr
+strips vss $dev(MKR) {0 1} -$pin_dy $xg
+jog $xg $ysF $yt
+via1 [dict get $dev(MKR) cx] $yt h
+m2 vss $yt [dict get $dev(MKR) cx] $xg
 
 # rings to vss along their bottom lines
 set yr [dict get $dev(MD0) y1]
@@ -363,7 +375,7 @@ foreach net {xa mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7} {
     set y [strips $net $smir $ks $dy $spine($net)]
     drop $net $spine($net) $y
     m3 $net $spine($net) $y $yE
-    m3 $net $spine($net) $yE [expr {$yF - 0.25}]
+    m3 $net $spine($net) $yE $ysF
     set dy [expr {$dy + 0.8}]
 }
 set ks {0 38}
@@ -615,8 +627,8 @@ drop vkp $spine(vkp) $trB(vkp)
 # ===================================================================================================
 m3 pb   $spine(pb)   $ybot [expr {$yC + 1.0}]
 m3 nb   $spine(nb)   $ybot [expr {$yC + 0.5}]
-m3 nbs  $spine(nbs)  $ybot [expr {$yF + 0.25}]
-m3 vkn  $spine(vkn)  $ybot [expr {$yF + 0.25}]
+m3 nbs  $spine(nbs)  $ybot [expr {$yF + $pin_dy}]
+m3 vkn  $spine(vkn)  $ybot $ysF
 m3 vkp  $spine(vkp)  $ybot $trB(vkp)
 m3 pbs  $spine(pbs)  $ybot [expr {$yC + 1.5}]
 m3 pdn  $pdn_x       $ybot $gE
@@ -642,7 +654,6 @@ foreach {net x} [list vdd $vdd_x vss $vss_x pdb $pdb_x pdn $pdn_x nb $spine(nb) 
 set clashes [check_runs]
 if {$clashes > 0} {
     puts "kb_core.tcl: $clashes clashes"
-    quit -noprompt
     exit 1
 }
 # one flat cell, so that the shared rings' contacts merge
@@ -652,4 +663,5 @@ load kb_core
 select top cell
 puts "kb_core: [box width] x [box height] internal units"
 save kb_core
+gds write kb_core.gds
 quit -noprompt
