@@ -293,12 +293,12 @@ dummy_gate $dev(MKR) 0
 set pin_dy 0.3
 set ysF [expr {$yF - $pin_dy}]
 set spine(xa)  [sx $dev(MC) 2]
-set spine(nbs) [sx $dev(MC) 8]
+set spine(nbs) [sx $dev(MC) [expr {$scas_fingers - 2}]]
 foreach j {0 1 2 3 4 5 6 7} {
     set d $dev(MD$j)
     set spine(mid$j) [sx $d 2]
     set y [strips isnk$j $d $odd $pin_dy]
-    set px [sx $d 8]
+    set px [sx $d [expr {$scas_fingers - 2}]]
     drop isnk$j $px $y
     m3 isnk$j $px $y $ytop
     rect metal3 [expr {$px-0.2}] [expr {$ytop-0.6}] [expr {$px+0.2}] $ytop
@@ -388,8 +388,9 @@ m2 vss $yr [sx $smir 38] $vss_x
 drop vss $vss_x $yr
 dummy_gate $smir 0
 dummy_gate $smir [expr {$nf_smir - 1}]
-set gD [gate_bar $smir 1 [expr {$nf_smir - 2}] 18]
-m2 nbs $gD [fcx $smir 18] $spine(nbs)
+set kc [expr {$nf_smir / 2 - 1}]
+set gD [gate_bar $smir 1 [expr {$nf_smir - 2}] $kc]
+m2 nbs $gD [fcx $smir $kc] $spine(nbs)
 drop nbs $spine(nbs) $gD
 
 # ---------------------------------------------------------------------------------------------------
@@ -412,17 +413,19 @@ foreach name {MNC1 MNC2 MNLC1} {gate_bar $dev($name) 0 [expr {$ncas_fingers - 1}
 m2 vkn $gC [fcx $dev(MNC1) 0] [expr {max([fcx $dev(MNLC1) 0], $spine(vkn))}]
 drop vkn $spine(vkn) $gC
 
-set spine(nb)  [sx $dev(MNC1) 9]
-set spine(pb)  [sx $dev(MNC2) 9]
-set spine(pbs) [sx $dev(MNLC1) 9]
-foreach {name dnet snet dy} {MNC1 nb n1d 0.5 MNC2 pb n2d 1.0 MNLC1 pbs l1n 1.5} {
-    set y [strips $dnet $dev($name) $codd $dy]
+# each cascode's own runs: drains above the centre, sources below, spines within the device
+set cdy 0.6
+set kd [expr {$ncas_fingers / 2}]
+set ks [expr {(3 * $ncas_fingers) / 4}]
+foreach {name dnet snet} {MNC1 nb n1d MNC2 pb n2d MNLC1 pbs l1n} {
+    set spine($dnet) [sx $dev($name) $kd]
+    set spine($snet) [sx $dev($name) $ks]
+    set y [strips $dnet $dev($name) $codd $cdy]
     drop $dnet $spine($dnet) $y
-    set srow($snet) [expr {$yC - $dy}]
+    set srow($snet) [expr {$yC - $cdy}]
     set sdev($snet) $dev($name)
 }
 
-foreach {name net} {MNC1 n1d MNC2 n2d MNLC1 l1n} {set spine($net) [sx $dev($name) 14]}
 foreach net {n1d n2d l1n} {
     set y [strips $net $sdev($net) $ceven [expr {$srow($net) - $yC}] $spine($net)]
     drop $net $spine($net) $y
@@ -543,7 +546,7 @@ dummy_gate $dev(DB0) 0
 dummy_gate $dev(DB1) 0
 m2 nb $gB [expr {min([fcx $dev(MNL1) 0], $spine(nb))}] [expr {max([fcx $dev(MNL2) 0], $spine(nb))}]
 drop nb $spine(nb) $gB
-m3 nb $spine(nb) $gB [expr {$yC + 0.5}]
+m3 nb $spine(nb) $gB [expr {$yC + $cdy}]
 
 # ---------------------------------------------------------------------------------------------------
 # Row A: PMOS mirror in one n-well, common-centroid, lvt cascodes beside it
@@ -580,13 +583,20 @@ m2 vdd $ypm [expr {[dict get $pmir x2] - 0.6}] $xg
 set vdd_x [expr {[dict get $pmir x1] + 1.0}]
 set ks [list 0 $nf_pmir]
 for {set k 1} {$k < $nf_pmir} {incr k 2} {lappend ks $k}
-set y [strips vdd $pmir $ks -6.6 $vdd_x]
+set y [strips vdd $pmir $ks [expr {0.9 - $pref_w / 2.0}] $vdd_x]
 jog $vdd_x $y $ypm
 dummy_gate $pmir 0
 dummy_gate $pmir [expr {$nf_pmir - 1}]
 
 # drains of the mirror and the cascodes
-foreach {net dy} {pb -5.6 p1m -3.0 l1m -1.8 l2m -0.6} {
+# six runs shared with the cascodes, spread over their width
+set half [expr {$pcas_w / 2.0 - 0.45}]
+foreach net {p1m l1m l2m nb nbs vkn} i {0 1 2 3 4 5} {
+    set pdy($net) [expr {-$half + $i * 2.0 * $half / 5.0}]
+}
+set pdy(pb) [expr {1.9 - $pref_w / 2.0}]
+foreach net {pb p1m l1m l2m} {
+    set dy $pdy($net)
     set ks {}
     set j 0
     foreach p $ppairs {
@@ -605,8 +615,8 @@ foreach {net dy} {pb -5.6 p1m -3.0 l1m -1.8 l2m -0.6} {
     if {$net ne "pb"} {m3 $net $spine($net) $y $yC}
     set trA($net) $y
 }
-foreach {name net dy} {MPC1 nb 0.6 MPLC1 nbs 1.8 MPLC2 vkn 3.0} {
-    set y [strips $net $dev($name) $podd $dy $spine($net)]
+foreach {name net} {MPC1 nb MPLC1 nbs MPLC2 vkn} {
+    set y [strips $net $dev($name) $podd $pdy($net) $spine($net)]
     drop $net $spine($net) $y
     set trA($net) $y
 }
@@ -625,12 +635,12 @@ drop vkp $spine(vkp) $trB(vkp)
 # ===================================================================================================
 # Spines and ports (non-sink ports on the bottom edge)
 # ===================================================================================================
-m3 pb   $spine(pb)   $ybot [expr {$yC + 1.0}]
-m3 nb   $spine(nb)   $ybot [expr {$yC + 0.5}]
+m3 pb   $spine(pb)   $ybot [expr {$yC + $cdy}]
+m3 nb   $spine(nb)   $ybot [expr {$yC + $cdy}]
 m3 nbs  $spine(nbs)  $ybot [expr {$yF + $pin_dy}]
 m3 vkn  $spine(vkn)  $ybot $ysF
 m3 vkp  $spine(vkp)  $ybot $trB(vkp)
-m3 pbs  $spine(pbs)  $ybot [expr {$yC + 1.5}]
+m3 pbs  $spine(pbs)  $ybot [expr {$yC + $cdy}]
 m3 pdn  $pdn_x       $ybot $gE
 m3 vss  $vss_x       $ybot [dict get $dev(MD0) y1]
 
