@@ -465,14 +465,13 @@ foreach name $order {
 set bL [dict get $dev(DB0) x1]
 
 # RS: six segments, dummies at both ends
-set rcell [device_cell sky130_fd_pr__res_high_po_0p69 \
+set rcell [device_cell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rs_w]] \
     [list l $rs_l nx [expr {$rs_segments + 2}] viagt 100 viagb 100]]
 lassign [ring_of $rcell] rx1 ry1 rx2 ry2
 set rcx [expr {$x - $rx1}]
 load kb_core_draw
 box values 0 0 0 0
 getcell $rcell child 0 0 parent [iu $rcx] [iu $yB]
-set rR [expr {$rcx + $rx2}]
 set rpitch 1.17
 proc seg_x {i} {
     global rcx rpitch rs_segments
