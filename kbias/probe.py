@@ -31,7 +31,7 @@ if __package__ in (None, ""):
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import Device, MeasureError, find, flatten, read_table  # noqa: E402
+from kbias.measure import Device, MeasureError, _read_subckts, find, flatten, read_table  # noqa: E402
 
 N_SINK = 8
 N_SRC = 4
@@ -95,10 +95,24 @@ def groups(devices: list[Device]) -> dict[str, list[Device]]:
     return out
 
 
+def netlist_files(root: Path, cells: Path) -> list[Path]:
+    """cells.spice, the top level, and each block file in ip/ that holds none of cells.spice's cells.
+
+    A configuration that lists only some blocks (kb_core.toml lists kb_core alone) leaves the others to
+    the deck's own includes, so cells.spice does not hold them.
+    """
+    held = set(_read_subckts([cells])[0])
+    files = [cells, root / "ip" / "kunzite_bias.spice"]
+    for block in sorted((root / "ip").glob("kb_*.spice")):
+        if not held & set(_read_subckts([block])[0]):
+            files.append(block)
+    return files
+
+
 def write_probes(root: Path, cells: Path, group_names: list[str], params: list[str],
                  prefix: str) -> list[dict]:
     """Write PREFIX.save.ngs, PREFIX.dump.ngs and PREFIX.json; return the column list."""
-    devices = flatten([cells, root / "ip" / "kunzite_bias.spice"], TOP_LINE)
+    devices = flatten(netlist_files(root, cells), TOP_LINE)
     found = groups(devices)
     cols = []
     names = []

@@ -125,3 +125,19 @@ def test_write_probes_pattern_must_match(tmp_path, monkeypatch):
     assert (tmp_path / "pp.save.ngs").read_text().startswith("*ng_script\nset pp_save = ( ")
     with pytest.raises(MeasureError, match="no probe group"):
         probe.write_probes(ROOT, cells, ["nothing*"], ["id"], "pp")
+
+
+def test_blocks_outside_cells_come_from_ip(tmp_path):
+    # kb_core.toml lists kb_core alone: cells.spice holds kb_core and its children, the deck the rest
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "ip" / f"{c}.spice").read_text() for c in CELLS[:4]))
+    files = probe.netlist_files(ROOT, cells)
+    names = [f.name for f in files[2:]]
+    assert names == ["kb_pd.spice", "kb_src.spice", "kb_startup.spice", "kb_vkp.spice"]
+    assert units(probe.groups(flatten(files, probe.TOP_LINE))["ref"]) == 1
+
+
+def test_every_block_in_cells_adds_no_file(tmp_path):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "ip" / f"{c}.spice").read_text() for c in CELLS))
+    assert probe.netlist_files(ROOT, cells) == [cells, ROOT / "ip" / "kunzite_bias.spice"]
