@@ -124,7 +124,7 @@ proc check_runs {} {
 # ===================================================================================================
 # Devices: each kind drawn once by the kit's generator into its own cell, then placed
 # ===================================================================================================
-# A device record: cell, centre, strips (source/drain columns), gate bar height, ring centre lines.
+# A placed device is a dict: centre, size, finger pitch and ring centre lines (um).
 set made {}
 
 proc device_cell {kind params} {
@@ -173,9 +173,11 @@ proc place_mos {kind x y w l nf} {
         x1 [expr {$cx + $rx1}] x2 [expr {$cx + $rx2}] y1 [expr {$y + $ry1}] y2 [expr {$y + $ry2}]]
 }
 
+# strip k (source/drain column); the generator's finger pitch is l + 0.29
 proc sx {d k} {
     return [expr {[dict get $d cx] + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
 }
+# gate contact row, 0.275 beyond the diffusion
 proc gate_y {d {side top}} {
     set s [expr {$side eq "top" ? 1 : -1}]
     return [expr {[dict get $d cy] + $s * ([dict get $d w] / 2.0 + 0.275)}]
@@ -199,6 +201,7 @@ proc strips {net d ks dy args} {
 # gate bar over fingers k1 .. k2 (top or bottom contacts), with a via at finger kv
 proc gate_bar {d k1 k2 kv {side top}} {
     set y [gate_y $d $side]
+    # bottom bar mirrored about its contact row
     set e [expr {$side eq "top" ? 0.0 : 0.01}]
     rect metal1 [expr {[sx $d $k1] + 0.165}] [expr {$y - 0.12 + $e}] \
                 [expr {[sx $d [expr {$k2+1}]] - 0.165}] [expr {$y + 0.11 + $e}]
@@ -228,7 +231,7 @@ proc place_pd {net x y} {
 }
 
 # ===================================================================================================
-# Floor plan, bottom to top
+# Floor plan: rows A (bottom) to F (top), drawn from F down
 # ===================================================================================================
 load kb_core_draw
 snap internal
