@@ -54,7 +54,7 @@ size:
 	$(PYTHON) -m kbias.size --out docs/sizing.md
 
 # The crossings that the locked corners leave out, run outside CI; results recorded in docs/crossings.md.
-crossings:
+crossings: layout
 	signoff run crossings/crossings.toml
 
 clean:
