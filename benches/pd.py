@@ -6,7 +6,8 @@
     python3 benches/pd.py probe ROOT    (from the deck, in the run folder)
     python3 benches/pd.py               (signoff's post, with SIGNOFF_DIR set)
 
-The probe lists every net inside the macro and writes pd.vars.ngs and pd.json. The post reads
+The probe lists every net inside the macro and writes pd.vars.ngs, pd.json and pd_start.sp (the
+run's netlist with every such net started at {vic}, schematic or extracted names). The post reads
 pd.hi.txt and pd.lo.txt (v(vdd), i(vsup), then the nets) and prints:
 
 idd_na    supply current with PD high, mean over the last T_LAST, the larger run (nA)
@@ -27,6 +28,7 @@ if __package__ in (None, ""):
 import numpy as np  # noqa: E402
 
 from kbias.measure import MeasureError, flatten, read_table, bench_main  # noqa: E402
+from kbias.nodeset import netlist_with  # noqa: E402
 from kbias.probe import TOP_LINE  # noqa: E402
 
 T_END     = 20e-6     # each run's length
@@ -49,10 +51,21 @@ def macro_nets(devices) -> list[str]:
     return sorted(nets)
 
 
-def write_probe(root: Path, cells: Path, prefix: str = PREFIX) -> list[str]:
-    """Write PREFIX.vars.ngs (sets $nets) and PREFIX.json (the nets); return the vectors."""
+def start_cards(vecs: list[str]) -> list[str]:
+    """One .ic card a net, each started at the deck's {vic}."""
+    if not vecs:
+        raise MeasureError("no net to start")
+    return [f".ic {v}={{vic}}" for v in vecs]
+
+
+def write_probe(root: Path, cells: Path, prefix: str = PREFIX, deck: Path = Path("run.sp")) -> list[str]:
+    """Write PREFIX.vars.ngs (sets $nets), PREFIX.json (the nets) and PREFIX_start.sp (the deck's
+    netlist with an .ic on every net); return the vectors."""
     devices = flatten([cells, root / "ip" / "kunzite_bias.spice"], TOP_LINE)
     vecs = [f"v({n})" for n in macro_nets(devices)]
+    if not deck.is_file():
+        raise MeasureError(f"{deck}: no such file")
+    Path(f"{prefix}_start.sp").write_text(netlist_with(deck.read_text(), start_cards(vecs)))
     Path(f"{prefix}.vars.ngs").write_text("*ng_script\nset nets = ( " + " ".join(vecs) + " )\n")
     Path(f"{prefix}.json").write_text(json.dumps({"nets": vecs}, indent=1))
     return vecs

@@ -51,28 +51,16 @@ xlr1 railr isrc1 kb_load_src
 xlr2 railr isrc2 kb_load_src
 xlr3 railr isrc3 kb_load_src
 
-* inner nets, started at vic
-* Without uic, the operating point at t = 0 holds each net at its .ic value and the
-* transient releases it. Every net that pd.py finds must have a line here.
-.ic v(xdut.nb)={vic} v(xdut.nbs)={vic} v(xdut.pb)={vic} v(xdut.pbs)={vic}
-.ic v(xdut.pdb)={vic} v(xdut.pdn)={vic} v(xdut.vkn)={vic} v(xdut.vkp)={vic}
-.ic v(xdut.xcore.xref.l1m)={vic} v(xdut.xcore.xref.l2m)={vic} v(xdut.xcore.xref.n2d)={vic}
-.ic v(xdut.xcore.xref.n2s)={vic} v(xdut.xcore.xref.p1m)={vic} v(xdut.xcore.xref.rs1)={vic}
-.ic v(xdut.xcore.xref.n1d)={vic} v(xdut.xcore.xref.l1n)={vic}
-.ic v(xdut.xcore.xref.rs2)={vic} v(xdut.xcore.xref.rs3)={vic} v(xdut.xcore.xsnk.xa)={vic}
-.ic v(xdut.xcore.xsnk.xo0.mid)={vic} v(xdut.xcore.xsnk.xo1.mid)={vic} v(xdut.xcore.xsnk.xo2.mid)={vic}
-.ic v(xdut.xcore.xsnk.xo3.mid)={vic} v(xdut.xcore.xsnk.xo4.mid)={vic} v(xdut.xcore.xsnk.xo5.mid)={vic}
-.ic v(xdut.xcore.xsnk.xo6.mid)={vic} v(xdut.xcore.xsnk.xo7.mid)={vic}
-.ic v(xdut.xsrc.xa)={vic} v(xdut.xsrc.xo0.mid)={vic} v(xdut.xsrc.xo1.mid)={vic}
-.ic v(xdut.xsrc.xo2.mid)={vic} v(xdut.xsrc.xo3.mid)={vic}
-.ic v(xdut.xstart.pu1)={vic} v(xdut.xstart.pu2)={vic} v(xdut.xstart.st)={vic} v(xdut.xstart.stb)={vic}
-
 .control
 set num_threads=1
 
 * inner nets, found by pd.py ($nets)
 shell python3 $ROOT/benches/pd.py probe $ROOT
 source pd.vars.ngs
+* Every inner net starts at {vic}: without uic, the operating point at t = 0 holds each
+* net at its .ic value and the transient releases it. The names follow the simulated
+* netlist (extracted or schematic), so pd.py writes the .ic cards into a copy of it.
+source pd_start.sp
 
 * run 1, inner nets from VDD
 save v(vdd) i(vsup) $nets

@@ -49,6 +49,11 @@ def nodesets(text: str) -> list[str]:
 
 def seeded_deck(deck: str, nodes: str) -> str:
     """The deck's netlist without its .control block, with a .nodeset on every node."""
+    return netlist_with(deck, nodesets(nodes))
+
+
+def netlist_with(deck: str, extra: list[str]) -> str:
+    """The deck's netlist without its .control block, with the extra cards before its .end."""
     lines = deck.splitlines()
     low = [ln.strip().lower() for ln in lines]
     if low.count(".control") != 1 or low.count(".endc") != 1:
@@ -60,7 +65,7 @@ def seeded_deck(deck: str, nodes: str) -> str:
         raise MeasureError("deck has no .end after its .control block")
     end = stop + 1 + low[stop + 1:].index(".end")
     netlist = lines[:start] + lines[stop + 1:end]
-    return "\n".join(netlist + nodesets(nodes) + [".end"]) + "\n"
+    return "\n".join(netlist + list(extra) + [".end"]) + "\n"
 
 
 def write_seeded(nodes: Path, deck: Path, out: Path) -> None:

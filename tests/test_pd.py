@@ -155,7 +155,25 @@ def test_macro_nets_are_the_inner_nets_only():
     assert not {"vdd", "0", "pd", "isnk0", "isrc3"} & set(nets)
 
 
-def test_the_deck_starts_every_macro_net():
-    text = (ROOT / "benches" / "pd.spice").read_text().lower()
-    ic = set(re.findall(r"v\(([^)]+)\)=\{vic\}", text))
-    assert set(pd.macro_nets(schematic_devices())) <= ic
+def test_the_probe_starts_every_macro_net(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "ip" / f"{c}.spice").read_text() for c in CELLS))
+    deck = tmp_path / "run.sp"
+    deck.write_text("* run\nvsup vdd 0 1.8\n.control\ntran 1n 1u\n.endc\n.end\n")
+    vecs = pd.write_probe(ROOT, cells)
+    text = (tmp_path / "pd_start.sp").read_text().lower()
+    ic = set(re.findall(r"^\.ic v\(([^)]+)\)=\{vic\}$", text, re.MULTILINE))
+    assert ic == set(pd.macro_nets(schematic_devices())) == {v[2:-1] for v in vecs}
+    assert ".control" not in text and text.startswith("* run\nvsup vdd 0 1.8\n")
+    assert text.rstrip().endswith(".end")
+
+
+def test_the_probe_fails_without_the_deck_or_nets(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "ip" / f"{c}.spice").read_text() for c in CELLS))
+    with pytest.raises(MeasureError, match="run.sp: no such file"):
+        pd.write_probe(ROOT, cells)
+    with pytest.raises(MeasureError, match="no net to start"):
+        pd.start_cards([])
