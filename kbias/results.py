@@ -1,12 +1,14 @@
 """The README's results table from one `signoff run`'s figures:
 
-    python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv
+    python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv [--schematic VALUES_CSV]
 
 Reads the run's values.csv (row, where, value, unit, netlist) and the locked limits
 (signoff/kunzite_bias.limits.toml) and prints a markdown table: each row's limit, its figure at each of
 the five locked corners, its worst figure and corner (the largest for a row with a maximum, the least
 for a row with a minimum) and whether that worst meets the limit. A mismatch row (one figure over its
-seeds) shows its single figure under tt. It judges nothing for sign-off: the run's own verdict does.
+seeds) shows its single figure under tt. With --schematic, the worst figure of a second run (the
+schematic of every block) stands beside it, and a last column names the netlist that the sign-off
+judged: kb_core extracted. It judges nothing for sign-off: the run's own verdict does.
 A missing file, a row that the limits do not know, or a value that is not a finite number fails.
 """
 from __future__ import annotations
@@ -59,11 +61,20 @@ def _fmt(v: float) -> str:
     return f"{v:.3g}"
 
 
-def table(order: list[str], figs: dict[str, dict[str, float]], limits: dict) -> str:
+def _worst_cell(fig: dict[str, float], s: dict, corners: list[str]) -> tuple[float, str]:
+    where, v = worst_of(fig, "max" in s)
+    if set(fig) <= set(corners):
+        return v, where
+    return v, f"tt, {s.get('samples', '?')} seeds"       # a mismatch row: one figure over its seeds
+
+
+def table(order: list[str], figs: dict[str, dict[str, float]], limits: dict,
+          schematic: dict[str, dict[str, float]] | None = None) -> str:
     spec = {s["name"]: s for s in limits["spec"]}
     corners = [c["name"] for c in limits["corner"]]
-    out = ["| row | limit | " + " | ".join(corners) + " | worst (corner) | status |",
-           "|---|---|" + "---|" * len(corners) + "---|---|"]
+    extra = " schematic worst (corner) | judged on |" if schematic is not None else ""
+    out = ["| row | limit | " + " | ".join(corners) + " | worst (corner) | status |" + extra,
+           "|---|---|" + "---|" * len(corners) + "---|---|" + ("---|---|" if extra else "")]
     for name in order:
         if name not in spec:
             raise MeasureError(f"row {name} is not in the limits")
@@ -81,19 +92,27 @@ def table(order: list[str], figs: dict[str, dict[str, float]], limits: dict) -> 
             at = f"tt, {s.get('samples', '?')} seeds"
         ok = v <= bound if is_max else v >= bound
         status = ("met" if ok else "missed") + (" (stretch)" if s.get("stretch") else "")
-        out.append(f"| {name} | {'<=' if is_max else '>='} {bound:g}{unit} | " + " | ".join(cells)
-                   + f" | {_fmt(v)} ({at}) | {status} |")
+        row = (f"| {name} | {'<=' if is_max else '>='} {bound:g}{unit} | " + " | ".join(cells)
+               + f" | {_fmt(v)} ({at}) | {status} |")
+        if schematic is not None:
+            if name in schematic:
+                sv, sat = _worst_cell(schematic[name], s, corners)
+                row += f" {_fmt(sv)} ({sat}) | extracted |"
+            else:
+                row += " | extracted |"
+        out.append(row)
     return "\n".join(out) + "\n"
 
 
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: python3 -m kbias.results VALUES_CSV", file=sys.stderr)
+    if len(argv) not in (1, 3) or (len(argv) == 3 and argv[1] != "--schematic"):
+        print("usage: python3 -m kbias.results VALUES_CSV [--schematic VALUES_CSV]", file=sys.stderr)
         return 2
     try:
         order, figs = read_figures(Path(argv[0]))
-        print(table(order, figs, tomllib.loads(LIMITS.read_text())), end="")
+        schematic = read_figures(Path(argv[2]))[1] if len(argv) == 3 else None
+        print(table(order, figs, tomllib.loads(LIMITS.read_text()), schematic), end="")
     except MeasureError as exc:
         print(f"kbias.results: {exc}", file=sys.stderr)
         return 1

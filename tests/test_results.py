@@ -52,3 +52,19 @@ def test_missing_or_garbled_input_fails(tmp_path):
     order, figs = results.read_figures(bad)
     with pytest.raises(MeasureError):
         results.table(order, figs, LIMITS)
+
+
+def test_table_with_the_schematic_beside(tmp_path):
+    order, figs = results.read_figures(CASES / "results_values.csv")
+    schematic = results.read_figures(CASES / "results_schematic.csv")[1]
+    t = results.table(order, figs, LIMITS, schematic).splitlines()
+    assert t[0].endswith("| status | schematic worst (corner) | judged on |")
+    line = next(r for r in t if r.startswith("| line "))
+    assert line.endswith("| 1.5 (ss_cold) | met | 1.7 (ss_hot) | extracted |")   # each run's own worst
+    sat = next(r for r in t if r.startswith("| sat_mirror "))
+    assert sat.endswith("| 45 (ff_cold) | missed | 60 (ff_cold) | extracted |")  # least for a minimum
+    m = next(r for r in t if r.startswith("| match_sink0 "))
+    assert m.endswith("| met | | extracted |")                                  # no schematic figure
+    assert results.main([str(CASES / "results_values.csv"), "--schematic",
+                         str(tmp_path / "absent.csv")]) == 1
+    assert results.main([str(CASES / "results_values.csv"), "--wrong", "x"]) == 2
