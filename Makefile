@@ -1,5 +1,6 @@
-# kunzite-bias: make targets. Every simulation goes through `signoff` (the project's sign-off tool),
-# which supplies the kit's models, corners and the listed cells to the plain ngspice decks in benches/.
+# ============================================================================
+# Makefile  Make targets of kunzite-bias
+# ============================================================================
 CONFIG  := signoff/kunzite_bias.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON  ?= python3

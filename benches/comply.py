@@ -1,5 +1,5 @@
 # ============================================================================
-# comply.py   Compliance figures from the comply bench's ramps
+# comply.py  Compliance figures from the comply bench's ramps
 # ============================================================================
 """Figures of benches/comply.spice, from the files that the deck wrote in $SIGNOFF_DIR.
 

@@ -1,6 +1,6 @@
 kunzite-bias comply: every output's current across its compliance range
 * ============================================================================
-* comply.spice   Output current across the compliance range, on slow ramps
+* comply.spice  Output current across the compliance range, on slow ramps
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/ip/kb_vkp.spice

@@ -1,5 +1,5 @@
 # ============================================================================
-# line.py   Line regulation of every output at 0.9 V
+# line.py  Line regulation of every output at 0.9 V
 # ============================================================================
 """Figures of benches/line.spice, from the files that the deck wrote in $SIGNOFF_DIR.
 

@@ -1,6 +1,6 @@
 kunzite-bias line: every output's current at exactly 0.9 V on its pin, as the supply moves from 1.62 to 1.98 V
 * ============================================================================
-* line.spice   Outputs at 0.9 V over seven supply values
+* line.spice  Outputs at 0.9 V over seven supply values
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice

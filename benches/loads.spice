@@ -1,3 +1,6 @@
+* ============================================================================
+* loads.spice  Cascoded input stages that load the outputs
+* ============================================================================
 * Output loads: the cascoded input stage that each output feeds on the biopotential front-end.
 * A load's rail is its own bench source carrying the supply waveform (sinks) or the ground (sources);
 * bodies sit on the load's own rail, so a rail below ground forward-biases nothing (DR-8).

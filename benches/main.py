@@ -1,5 +1,5 @@
 # ============================================================================
-# main.py   Output currents, reference ratio and quiescent current
+# main.py  Output currents, reference ratio and quiescent current
 # ============================================================================
 """Figures of benches/main.spice, from the files that the deck wrote in $SIGNOFF_DIR.
 

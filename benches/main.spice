@@ -1,6 +1,6 @@
 kunzite-bias main: the twelve outputs at 0.9 V after a supply ramp, their ratio to the reference branch, quiescent current
 * ============================================================================
-* main.spice   Twelve outputs at 0.9 V, reference ratio, quiescent current
+* main.spice  Twelve outputs at 0.9 V, reference ratio, quiescent current
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice

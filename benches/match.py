@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------
+# ============================================================================
 # match.py  Figures of one match sample
-# ----------------------------------------------------------------------------
+# ============================================================================
 """Post script of benches/match.spice; reads the tables in $SIGNOFF_DIR.
 
 sinkK, srcK   output K's current at 0.9 V on its pin over the reference branch's current (MN1's

@@ -1,7 +1,7 @@
 kunzite-bias match: one mismatch sample of every output's ratio to the reference
-* ----------------------------------------------------------------------------
+* ============================================================================
 * match.spice  One mismatch sample, outputs over reference at 0.9 V
-* ----------------------------------------------------------------------------
+* ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
 .option method=gear

@@ -1,7 +1,7 @@
 kunzite-bias pd: supply current and floating nets with PD high
-* ----------------------------------------------------------------------------
+* ============================================================================
 * pd.spice  Power-down leakage and floating inner nets
-* ----------------------------------------------------------------------------
+* ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
 

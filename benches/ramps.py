@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------
+# ============================================================================
 # ramps.py  Settling after a slow ramp and a brown-out
-# ----------------------------------------------------------------------------
+# ============================================================================
 """Post script of benches/ramps.spice, a crossing run by `make crossings`.
 
 slow_ramp_us  time after the 1 ms supply ramp until every output stays within 2% of final (us)

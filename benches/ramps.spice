@@ -1,7 +1,7 @@
 kunzite-bias ramps: a 1 ms supply ramp, then a brown-out and a re-ramp
-* ----------------------------------------------------------------------------
+* ============================================================================
 * ramps.spice  Slow supply ramp and brown-out recovery
-* ----------------------------------------------------------------------------
+* ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
 * Gear integration, as in start.spice

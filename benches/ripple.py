@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------
+# ============================================================================
 # ripple.py  Ripple trim, operating point and figures
-# ----------------------------------------------------------------------------
+# ============================================================================
 """Post script of benches/ripple.spice, and its trim step inside the deck.
 
 `ripple.py trim` (in the run folder) reads the rail ramps and writes ripple_trim.ngs and

@@ -1,7 +1,7 @@
 kunzite-bias ripple: every output's small-signal current for 50 mV of supply ripple
-* ----------------------------------------------------------------------------
+* ============================================================================
 * ripple.spice  Supply ripple to the outputs, 10 kHz to 10 MHz
-* ----------------------------------------------------------------------------
+* ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
 .option method=gear

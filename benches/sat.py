@@ -1,5 +1,5 @@
 # ============================================================================
-# sat.py   Device saturation margins from the sat bench's ramps
+# sat.py  Device saturation margins from the sat bench's ramps
 # ============================================================================
 """Figures of benches/sat.spice, from the files that the deck wrote in $SIGNOFF_DIR.
 

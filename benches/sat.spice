@@ -1,6 +1,6 @@
 kunzite-bias sat: least VDS - VDSAT of the banks' output and mirror devices across the compliance range
 * ============================================================================
-* sat.spice   Output and mirror device margins on slow ramps
+* sat.spice  Output and mirror device margins on slow ramps
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice

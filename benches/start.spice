@@ -1,7 +1,7 @@
 kunzite-bias start: settling after a supply ramp and after a PD release
-* ----------------------------------------------------------------------------
+* ============================================================================
 * start.spice  Start-up settling, wake from PD, residual injection
-* ----------------------------------------------------------------------------
+* ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
 

@@ -1,6 +1,6 @@
-*==============================================================================
+* ============================================================================
 * kb_core.spice  drawn core: reference, Vkn generator, sink bank
-*==============================================================================
+* ============================================================================
 
 .subckt kb_core vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
 XREF vdd vss pdn pdb nb pb nbs vkn pbs vkp kb_ref

@@ -1,6 +1,6 @@
-*==============================================================================
+* ============================================================================
 * kb_pd.spice  power-down buffer, pull switches and decoupling
-*==============================================================================
+* ============================================================================
 
 .subckt kb_pd vdd vss pd pdn pdb nb pb nbs vkn pbs vkp
 * PD buffer: pd to pdb to pdn; L 0.5 for low leakage

@@ -1,6 +1,6 @@
-*==============================================================================
+* ============================================================================
 * kb_ref.spice  constant-gm reference with its four bias legs
-*==============================================================================
+* ============================================================================
 
 * NMOS cascode, used in pairs (W/L 72): a low VGS keeps MN1 and MN2 57 mV above VDSAT
 .subckt kb_ref_ncas d g s vss

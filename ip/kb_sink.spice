@@ -1,6 +1,6 @@
-*==============================================================================
+* ============================================================================
 * kb_sink.spice  eight 5 uA wide-swing cascode sinks
-*==============================================================================
+* ============================================================================
 
 * Cascode: 10 MK fingers, the least drain that keeps MB 60 mV above VDSAT at 0.4 V
 .subckt kb_sink_cas d g s vss

@@ -1,6 +1,6 @@
-*==============================================================================
+* ============================================================================
 * kb_src.spice  four 5 uA wide-swing cascode sources
-*==============================================================================
+* ============================================================================
 
 * Cascode: 8 MKP fingers, the most slack to both compliance bounds
 .subckt kb_src_cas d g s vdd

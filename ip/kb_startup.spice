@@ -1,6 +1,6 @@
-*==============================================================================
+* ============================================================================
 * kb_startup.spice  start-up of the self-biased reference
-*==============================================================================
+* ============================================================================
 
 .subckt kb_startup vdd vss pdn pdb nb pb vkn
 * MS: sense, one MK finger copying the vkn leg

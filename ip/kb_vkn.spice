@@ -1,6 +1,6 @@
-*==============================================================================
+* ============================================================================
 * kb_vkn.spice  sink cascode-gate (Vk) generator
-*==============================================================================
+* ============================================================================
 
 .subckt kb_vkn vss vkn
 * MK: one MD finger at 10x its current density, VDS(MB) 0.11 .. 0.18 V

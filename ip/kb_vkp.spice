@@ -1,6 +1,6 @@
-*==============================================================================
+* ============================================================================
 * kb_vkp.spice  source cascode-gate (Vk) generator
-*==============================================================================
+* ============================================================================
 
 .subckt kb_vkp vdd vkp
 * MKP: one MD_p finger at 8x its current density, VSD(MB_p) 0.12 .. 0.20 V

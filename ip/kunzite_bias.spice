@@ -1,6 +1,6 @@
-*==============================================================================
+* ============================================================================
 * kunzite_bias.spice  bias macro top level
-*==============================================================================
+* ============================================================================
 
 .subckt kunzite_bias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3
 XCORE vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 kb_core

@@ -1,3 +1,6 @@
+# ============================================================================
+# measure.py  Readers, edge interpolation, worst figures, device lookup
+# ============================================================================
 """Measurements on ngspice results, and device lookup in netlists by net.
 
 Readers parse what ngspice writes (`print ... > file`, `wrdata`); the

@@ -1,6 +1,6 @@
-# ----------------------------------------------------------------------------
+# ============================================================================
 # nodeset.py  A run's deck seeded with every node's voltage
-# ----------------------------------------------------------------------------
+# ============================================================================
 """Turn wrnodev's node voltages into a deck whose operating point starts at them.
 
 Called from a deck's .control block, in its run folder:

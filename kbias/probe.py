@@ -1,5 +1,5 @@
 # ============================================================================
-# probe.py   Device probes found by their nets, for the decks
+# probe.py  Device probes found by their nets, for the decks
 # ============================================================================
 """Device probes for the bench decks, run in the run folder on the simulated netlist (cells.spice):
 

@@ -1,3 +1,6 @@
+# ============================================================================
+# results.py  README results table from a run's figures
+# ============================================================================
 """The README's results table from one `signoff run`'s figures:
 
     python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv [--schematic VALUES_CSV]

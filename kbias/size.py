@@ -1,3 +1,6 @@
+# ============================================================================
+# size.py  The banks' sizing step at the locked corners
+# ============================================================================
 """The banks' one sizing step: python3 -m kbias.size [--corners tt,ff_cold] [--out docs/sizing.md]
 
 At each locked corner (signoff/kunzite_bias.limits.toml) it simulates, with the kit's models as signoff

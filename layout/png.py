@@ -1,6 +1,6 @@
-# ---------------------------------------------------------------------------------------------------
+# ============================================================================
 # png.py  Generates docs/kb_core_layout.png from kb_core's GDS
-# ---------------------------------------------------------------------------------------------------
+# ============================================================================
 # Run with the Python that has the klayout module: $PYTHON_EXE layout/png.py (make layout-png).
 # The PNG is a generated file, committed with this script.
 import os

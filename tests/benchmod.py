@@ -1,3 +1,6 @@
+# ============================================================================
+# benchmod.py  Loads a bench's post script as a module
+# ============================================================================
 """Load a bench's post script (benches/NAME.py) as a module for its tests."""
 import importlib.util
 from pathlib import Path

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_comply.py  Known answers of the comply bench's figures
+# ============================================================================
 """Known-answer tests of the comply bench's post script (benches/comply.py) on synthetic sweep tables."""
 
 import importlib.util

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_line.py  Known answers of the line bench's figures
+# ============================================================================
 """Known-answer tests of the line bench's post script (benches/line.py)."""
 from pathlib import Path
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_main.py   Known answers of the main bench's figures
+# test_main.py  Known answers of the main bench's figures
 # ============================================================================
 """Tests of benches/main.py on synthetic run folders with known answers."""
 

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_measure.py  Known answers of kbias.measure
+# ============================================================================
 """Known-answer tests of kbias.measure. Inputs live in tests/cases/."""
 
 import math

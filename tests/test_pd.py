@@ -1,3 +1,6 @@
+# ============================================================================
+# test_pd.py  Known answers of the pd bench's figures
+# ============================================================================
 """Known-answer tests of the pd bench's post script (benches/pd.py) and of its deck's initial states."""
 
 import importlib.util

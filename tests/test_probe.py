@@ -1,5 +1,5 @@
 # ============================================================================
-# test_probe.py   Device probes by nets and dump readers
+# test_probe.py  Device probes by nets and dump readers
 # ============================================================================
 """Tests of kbias.probe: devices found by their nets in the macro's own netlist, and the dump readers."""
 

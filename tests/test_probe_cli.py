@@ -1,3 +1,6 @@
+# ============================================================================
+# test_probe_cli.py  kbias.probe's command-line lists
+# ============================================================================
 """kbias.probe's command-line lists: ngspice's shell command turns commas into spaces, so '+' joins too."""
 
 import pytest

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_ramps.py  Known answers of the ramps bench's figures
+# ============================================================================
 """Tests of benches/ramps.py (the slow-ramp and brown-out crossing) with known answers."""
 
 import importlib.util

@@ -1,3 +1,6 @@
+# ============================================================================
+# test_results.py  Known answers of kbias.results
+# ============================================================================
 """Tests of kbias.results (the README's results table): worst figures with known answers in both
 orders, the met/missed status on each side of a limit, and missing or garbled input."""
 import tomllib

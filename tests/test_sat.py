@@ -1,3 +1,6 @@
+# ============================================================================
+# test_sat.py  Known answers of the sat bench's figures
+# ============================================================================
 """Known-answer tests of the sat bench's post script (benches/sat.py) on synthetic probe dumps."""
 
 import importlib.util

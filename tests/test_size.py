@@ -1,3 +1,6 @@
+# ============================================================================
+# test_size.py  Known answers of kbias.size
+# ============================================================================
 """Tests of kbias.size: the margin and Vout,min arithmetic (Bruschi eq. 1.13-1.16) with known answers,
 the worst-corner and design choices in both orders, bad simulator output, and the DR-2 check against
 a short ngspice run of the macro at tt."""

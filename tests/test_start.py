@@ -1,3 +1,6 @@
+# ============================================================================
+# test_start.py  Known answers of the start bench's figures
+# ============================================================================
 """Known-answer tests of the start bench's post script (benches/start.py)."""
 
 import importlib.util

@@ -5,10 +5,14 @@ run once outside CI with `make crossings` (`signoff run crossings/crossings.toml
 specification's limits; a case that misses stays as a row in crossings/crossings.toml and is recorded
 here.
 
-Run: `make crossings` on a clean clone of commit d59b776, 2026-12-25, 16 min 51 s of wall time on 8
-cores; verdict SIGNOFF PASS, every row met. All figures from the schematic (no extracted layout).
-That commit's RS was four segments of 6.05 um; the next commit shortened them to 6.01 um, which raises
-the reference current by 0.8 % at tt. The crossings were not run again after that change.
+Run: `make crossings` on the working tree at commit e57e06a (kb_core extracted, the
+transient-ramp benches), 2026-12-25: 57 s of wall time and 6 min 17 s of CPU on 8 cores; verdict
+SIGNOFF PASS, every row met. kb_core is simulated from Magic's extraction of build/layout/kb_core.mag
+(capacitance only); kb_vkp, kb_src, kb_startup and kb_pd from their schematics. The run's own row
+lines call every figure "schematic"; signoff/pending, tool_netlist_label, says why that label is not
+the netlist. The ramps bench's operating point, against which it checks the final currents, still
+falls back to gmin or source stepping at these corners (2 to 4 notes a run), since it seeds only four
+nets; its settling figures come from its transient.
 
 | corner | process | VDD V | T C | res, cap |
 |---|---|---|---|---|
@@ -21,12 +25,12 @@ the reference current by 0.8 % at tt. The crossings were not run again after tha
 
 | row | limit | ff_lowv_hot | ss_highv_cold | tt_res_low | tt_res_high | ss_cold_res_low | worst |
 |---|---|---|---|---|---|---|---|
-| function (ratio dev, %) | <= 3 | 0.163 | 0.150 | 0.137 | 0.166 | 0.324 | 0.324 ss_cold_res_low |
-| line (%) | <= 2 | 0.533 | 0.950 | 0.675 | 0.709 | 0.932 | 0.950 ss_highv_cold |
-| sat_out (mV) | >= 0 | 77.3 | 64.4 | 80.3 | 69.1 | 66.6 | 64.4 ss_highv_cold |
-| sat_mirror (mV) | >= 50 | 77.3 | 64.4 | 80.3 | 69.1 | 66.6 | 64.4 ss_highv_cold |
-| settle_ramp (us) | <= 10 | 0.062 | 0 | 0 | 0 | 0.700 | 0.700 ss_cold_res_low |
-| settle_wake (us) | <= 10 | 1.81 | 1.43 | 1.49 | 1.70 | 1.75 | 1.81 ff_lowv_hot |
+| function (ratio dev, %) | <= 3 | 0.161 | 0.150 | 0.137 | 0.166 | 0.324 | 0.324 ss_cold_res_low |
+| line (%) | <= 2 | 0.532 | 0.949 | 0.673 | 0.708 | 0.932 | 0.949 ss_highv_cold |
+| sat_out (mV) | >= 0 | 77.6 | 64.5 | 80.5 | 69.2 | 66.7 | 64.5 ss_highv_cold |
+| sat_mirror (mV) | >= 50 | 77.6 | 64.5 | 80.5 | 69.2 | 66.7 | 64.5 ss_highv_cold |
+| settle_ramp (us) | <= 10 | 0.100 | 0 | 0 | 0.018 | 0.727 | 0.727 ss_cold_res_low |
+| settle_wake (us) | <= 10 | 1.85 | 1.46 | 1.53 | 1.74 | 1.80 | 1.85 ff_lowv_hot |
 | startup_off (nA) | <= 10 | 1.2e-3 | 6.5e-7 | 3.6e-5 | 3.8e-5 | 4.8e-7 | 1.2e-3 ff_lowv_hot |
 
 Slow ramp and brown-out (ramps bench: a 1 ms supply ramp; a brown-out to 0.6 V for 20 us and a
@@ -40,7 +44,8 @@ conducting operating point (second review, case 1).
 ## The least headroom: ss, 1.62 V, -20 C, res low
 
 Second review, case 2. The reference's own headroom there, from `make size` (docs/sizing.md,
-"Reference headroom"; schematic, whole macro's operating point, pins at 0.9 V, the present RS):
+"Reference headroom"; schematic with the inner wire loads that kb_core has since lost, whole macro's
+operating point, pins at 0.9 V, the present RS; not run again on the extracted core):
 MN1 VDS 215 mV (92 mV above VDSAT), MN2 148 mV (76 mV), MP1 176 mV (80 mV). The least margin of the
 reference over all ten corners is MN2's 57 mV at ff_lowv_hot. Line there 0.93 %, the start rows met
 (table above).
