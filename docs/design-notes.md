@@ -180,3 +180,30 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   MK is one finger of the very finger that MC and MD are made of (nfet W 1 L 1), so the threshold term
   is zero at every corner; kbias.size sets MK's 1:10 density ratio with the largest body-effect
   factor over the corners (docs/sizing.md). MKP is the PMOS image (lvt W 2 L 0.5, 1:8).
+
+## 15. The first drawn core failed DRC where device rings were shared
+- **Failed:** the first layout/kb_core.tcl matched the schematic in LVS but did not pass DRC.
+- **Cause:** neighbouring devices shared their generators' guard rings, and the shared rings' contacts
+  clashed; the PMOS row's devices each carried an n-well of their own.
+- **Fix:** every device keeps its own tie ring, 0.7 um from the next, tied to its rail along the
+  metal1 sides; one n-well covers the PMOS row; the reference's PD pull-downs sit in a row of their
+  own. `signoff run signoff/kb_core.toml`: DRC clean (KLayout and Magic), LVS a match, 11053 um2.
+
+## 16. The pd bench could not start the extracted core's nets
+- **Failed:** with kb_core's layout key in kunzite_bias.toml, pd gave no figure at any corner
+  ('.ic syntax error' on v(xdut.xcore.xref.l1m)).
+- **Cause:** the deck started each inner net from hand-written .ic cards named as in the schematic;
+  Magic's netlist names them otherwise (xref_l1m), so the cards named nets that do not exist.
+- **Fix:** benches/pd.py writes the .ic cards from the nets it finds in the simulated netlist into a
+  copy of the run's deck (pd_start.sp), which the deck sources; pd_leak 1.11 nA and pd_float 1e-7 mV
+  at ff_hot and tt on the extracted core (signoff run of kunzite_bias.toml).
+
+## 17. The first planted circuit fault broke the bench instead of the row
+- **Failed:** MKP sized at the source cascodes' own current density, planted for sat_mirror, was not
+  counted as caught: at ss_cold the sat bench printed no figure (the macro did not conduct) where the
+  faults check needs a figure that misses.
+- **Cause:** vkp also biases the reference's PMOS cascodes, so the wide MKP raised vkp until MP1 left
+  saturation and the loop stalled at the coldest corner.
+- **Fix:** the fault moved to the source bank alone: its cascode with 4 fingers of the Vkp finger
+  instead of 8 (tests/faults/src_cascode_four_fingers.patch), which leaves the reference alone and
+  drops sat_mirror to 27 to 45 mV at four corners (signoff sim sat on the patched copy, schematic).
