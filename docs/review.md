@@ -1,9 +1,10 @@
 # Review table
 
-Each finding of the design review of the plan (DR-1 to DR-9) and each case of the second review
-(R2-1, R2-2), with the test or run that answers it and its status. "CI" is `make test` as .ci/run
-runs it (`signoff run signoff/kunzite_bias.toml`, all five locked corners); figures are from the
-schematic unless marked otherwise. Status words: answered (the run or test exists and passes),
+Each finding of the design review of the plan (DR-1 to DR-9), each case of the second review
+(R2-1, R2-2) and each finding of the third (R3-1 to R3-7), with the test or run that answers it and its
+status. "CI" is `make test` as .ci/run runs it (`signoff run` on signoff/kunzite_bias.toml, all five
+locked corners, and on signoff/kb_core.toml). Figures marked "CI of 2975b03" come from that .ci/run on a
+clean clone, with kb_core extracted; older figures name their run and are from the schematic. Status words: answered (the run or test exists and passes),
 open (listed in signoff/pending), not built (a later part).
 
 | finding | what it needs | answered by | status |
@@ -11,11 +12,18 @@ open (listed in signoff/pending), not built (a later part).
 | DR-1 Overdrives scale with the reference across corners | sizing at both overdrive extremes with simulated vdsat; sat and comply at all five corners | `make size` (kbias.size, docs/sizing.md per-corner table); sat_out, sat_mirror, comply_sink, comply_src in CI | answered: sat_mirror least 60.6 mV (ff_cold), sat_out 60.6 mV, comply_sink 0.26 %, comply_src 0.61 % at the five corners (.ci/run of ffa3670, schematic); crossings least 64.4 mV (docs/crossings.md) |
 | DR-2 Vk diode and cascodes in different model bins | MK, MC, MD (and MKP, MC_p, MD_p) share one finger geometry; predicted VDS(MB) agrees with simulated | ip/kb_vkn, kb_sink, kb_vkp, kb_src (one finger each); tests/test_size.py (prediction against the macro's operating point); sat_mirror in CI | answered: predicted VDS(MB) within 0.3 .. 4.5 mV (sinks 1.6 .. 3.0, sources 0.3 .. 4.5) of the macro's operating point at the five corners (docs/sizing.md, make size); tests/test_size.py at tt |
 | DR-3 pfet_01v8 has high threshold | PMOS cascodes and Vkp diode on pfet_01v8_lvt; no PMOS diode under another VGS at 1.62 V | ip/kb_src, kb_vkp, kb_ref (kb_ref_pcas); main, sat, comply at ss_cold in CI | answered: main, sat, comply met at ss_cold (.ci/run of ffa3670, schematic) |
-| DR-4 The reference branch and mismatch pairs | reference branch MN1/MP1; two pairs per output; unit areas >= 70 um2 (nfet) and >= 210 um2 (pfet_01v8); devices found by nets after renumbering | ip/kb_ref (MN1, MP1); match rows (40 seeds) in CI; tests/test_measure.py (flatten on a renumbered netlist), tests/test_probe.py (MN1 alone, one unit per output) | answered on the schematic: match rows 1.17 .. 1.49 % over 40 seeds at tt (.ci/run of ffa3670, schematic); sinks on the extracted core are open (extracted_rows in signoff/pending) |
-| DR-5 Line regulation and equal VDS | MP1, MN1 and MN2 cascoded; each leg at the VDS of the device it is compared with | ip/kb_ref; line and function rows at all five corners in CI | answered on the schematic: line 0.52 .. 0.96 % (ss_cold), function 0.36 % (ss_cold) (.ci/run of ffa3670, schematic); MN1 is now a one-VGS input under its cascode and MNL1 and MN2 share that cascode (design notes 8); extracted line open (extracted_rows) |
-| DR-6 Ripple at 10 MHz set by pin capacitance | sink pin <= 20 fF; NMOS gate nets decoupled to vss, PMOS to vdd | ip/kunzite_bias (10 fF pin wire), ip/kb_pd (decaps); ripple row at all five corners in CI, printing the worst output and frequency | answered on the schematic: ripple 1.24 .. 2.25 % (ss_cold, sinks at 10 MHz) (.ci/run of ffa3670, schematic), effective sink pin capacitance read by the bench 21.6 .. 22.0 fF, which counts the bias nodes' own ripple as well as the pin (10 fF wire); extracted ripple open (extracted_rows); the 1 % stretch missed (stretch_ripple_1pct) |
+| DR-4 The reference branch and mismatch pairs | reference branch MN1/MP1; two pairs per output; unit areas >= 70 um2 (nfet) and >= 210 um2 (pfet_01v8); devices found by nets after renumbering | ip/kb_ref (MN1, MP1); match rows (40 seeds) in CI; tests/test_measure.py (flatten on a renumbered netlist), tests/test_probe.py (MN1 alone, one unit per output) | answered: match rows 1.02 .. 1.44 % over 40 seeds at tt with kb_core extracted (CI of 2975b03); 1.17 .. 1.49 % on the schematic (signoff sim --schematic, 615084c) |
+| DR-5 Line regulation and equal VDS | MP1, MN1 and MN2 cascoded; each leg at the VDS of the device it is compared with | ip/kb_ref; line and function rows at all five corners in CI | answered: line 0.52 .. 0.96 % (ss_cold), function 0.36 % (ss_cold), kb_core extracted (CI of 2975b03); MN1 a one-VGS input under its cascode, MNL1 and MN2 under the same cascode (design notes 8) |
+| DR-6 Ripple at 10 MHz set by pin capacitance | sink pin <= 20 fF; NMOS gate nets decoupled to vss, PMOS to vdd | ip/kunzite_bias (10 fF pin wire), ip/kb_pd (decaps); ripple row at all five corners in CI, printing the worst output and frequency | answered: ripple 1.42 .. 2.47 % (ss_cold, sinks at 10 MHz), kb_core extracted (CI of 2975b03), 2.37 % on the schematic; each sink pin's wiring inside the core 3.98 .. 3.99 fF, printed by the ripple bench (wire_ff); the 1 % stretch missed (stretch_ripple_1pct) |
 | DR-7 Start-up settling and deadlock | start-up pulls the loop out of zero without relying on the cascode gates; decaps <= 2 pF; injection >= 2.5 uA | ip/kb_startup, kb_pd; settle_ramp, settle_wake, startup_off in CI; 1 ms ramp and brown-out in `make crossings` | answered: settle_ramp <= 0.91 us, settle_wake <= 1.96 us, startup_off <= 1.4e-3 nA at the five corners (.ci/run of ffa3670, schematic); decaps 6 x 0.29 pF; 1 ms ramp and brown-out settled at the end of each ramp at ss_cold, ss_hot, ss_cold_res_low (make crossings, docs/crossings.md) |
 | DR-8 Compliance benches must hit the edge voltages | sweep wide, interpolate at exactly the edges, no figure when not bracketed | benches/comply.py, sat.py (kbias.measure.interp_at, compliance_pct); tests/test_measure.py (resistor-load known answer, an unbracketed sweep fails), tests/test_comply.py | answered: tests/test_measure.py and tests/test_comply.py pass in CI |
 | DR-9 Near-zero figures and unit prefixes | inject_na, float_mv, ramp_us, wake_us in as_printed, each with a known-answer test | signoff/kunzite_bias.toml (as_printed); tests/test_start.py, tests/test_pd.py | answered: known-answer tests pass in CI; startup_off and pd_float printed near zero (1.4e-3 nA, 1e-7 mV) |
 | R2-1 Start rows could pass on a macro that never wakes from PD | every final current, after the ramp and after the PD release, within 2% of the corner's conducting operating point (checked nonzero), else no figure; main uses a ramp, not an operating point | benches/start.py; tests/test_start.py (a macro dead after PD gives no figure); benches/main.py (power-up transient checked against the DC curves) | fixed: benches/start.py requires every final current, after the ramp and after the PD release, within 2 % of the conducting operating point, itself nonzero, else no figure; tests/test_start.py (a macro dead after PD gives no figure); start rows met at the five corners (.ci/run of ffa3670) |
 | R2-2 The worst headroom case (ss, 1.62 V, -20 C, res low) was never run | run line and start there; size the reference's headroom there; keep as a row if it misses | crossings/crossings.toml corner ss_cold_res_low (`make crossings`), docs/crossings.md | answered (the case held for the plan): ss_cold_res_low is a corner of make crossings; line 0.93 %, settle_ramp 0.70 us, settle_wake 1.75 us, sat_mirror 66.6 mV there (docs/crossings.md, schematic); the reference's headroom there MN1 92 mV, MN2 76 mV, MP1 80 mV above VDSAT (docs/sizing.md, make size); kept as rows in crossings/crossings.toml |
+| R3-1 Every DC sweep point falls back to gmin stepping | mend at the cause, or slow ramps checked against DC points; a count of stepping notes in each bench's run.log at tt, which must be zero | benches main, comply, sat, line, match, ripple as slow transient ramps after a power-up; ripple's and start's operating points from kbias.nodeset (a .nodeset on every node from a power-up transient); design notes 14 | answered with ramps, cause open: 0 stepping notes in every run.log at tt (signoff sim of each bench, and the CI of 2975b03); figures within 0.001 point of the DC figures (design notes 14); main at tt 8.5 s against 4 min before; scratch decks did not find the cause in the circuit, and .noise on a seeded operating point was not tried |
+| R3-2 Files open with essays | one ruled banner a file, short label comments, a size's reason in one line; reasoning in docs/design-notes.md | every file in ip/, benches/, kbias/, layout/, tests/, Makefile and .ci/run; design notes "Choices kept out of the netlists" | answered in part: every file's head was read, and each opens with one banner; ip/ comments are labels and one-line size reasons, the longer reasoning is in docs/design-notes.md; the benches' comments were cut to labels; kbias/ and tests/ docstrings were not all re-read |
+| R3-3 Split cascodes lengthen the sink pins past the ripple budget | each cascode's fingers together toward its own pin; mirror units common-centroid, joined at the midpoint; each sink pin's wiring in the core at most 5 fF, printed | layout/kb_core.tcl (cascode row, one cascode under each pin); benches/ripple.py (isnkK_wire_ff, wire_ff from the simulated netlist, kbias.measure.net_capacitance) | answered: pin wiring 3.98 .. 3.99 fF; ripple 2.47 % at ss_cold extracted against 3 % (CI of 2975b03) |
+| R3-4 CI passes 30 minutes once kb_core.toml is added | R3-1 first; sparse sweeps away from the edges, dense near them; configurations side by side; CI within 60 CPU-minutes | the ramps of R3-1 (1 V/ms in the edge windows, 10 V/ms elsewhere); Makefile `test` runs the configurations side by side | answered: .ci/run on a clean clone of 2975b03, 1 min 42 s wall, 9 min 43 s user CPU on 8 cores (was 18 min wall) |
+| R3-5 Trim logic on the macro's supply breaks pd_leak | no trim state in the macro; static pins through one inverter; pd at every code's worst | (the trim, a later part) | not built (trim in signoff/pending) |
+| R3-6 Four bits cannot give both the range and 2 % | range for the 27 C spread plus three sigma of the reference's mismatch; steps at most 5 % | (the trim, a later part) | not built (trim in signoff/pending) |
+| R3-7 The code is volatile and a code change is a step | production procedure with non-volatile storage; settling after a code change | (the trim, a later part) | not built (trim in signoff/pending) |
