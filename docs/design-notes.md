@@ -159,7 +159,10 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   by less than 0.001 point (main dev_pct 0.2456 to 0.2460, comply sink_pct 0.1919 to 0.1917, line
   0.6940 to 0.6934, sat and ripple to the fourth digit, match to the third), and the benches take 5 to
   17 s a corner where main took 4 minutes and comply and sat 11 minutes (signoff sim, schematic, tt and
-  ss_cold). The cause in the circuit is still open; .noise on a seeded operating point was not tried.
+  ss_cold). The cause in the circuit is still open. .noise works on the seeded operating point: a
+  scratch run in the ripple bench's run folder at tt (its seeded deck, kb_core extracted; .noise of
+  v(isnk0) against vsup, 10 Hz to 1 MHz) converged with no stepping note, and res_high_po's segments
+  show thermal noise there. No noise bench exists yet.
 
 ## Choices kept out of the netlists
 - **kb_ref's cascodes.** Every reference device whose VDS would follow the supply is cascoded, and

@@ -20,7 +20,7 @@ open (listed in signoff/pending), not built (a later part).
 | DR-9 Near-zero figures and unit prefixes | inject_na, float_mv, ramp_us, wake_us in as_printed, each with a known-answer test | signoff/kunzite_bias.toml (as_printed); tests/test_start.py, tests/test_pd.py | answered: known-answer tests pass in CI; startup_off and pd_float printed near zero (1.4e-3 nA, 1e-7 mV) |
 | R2-1 Start rows could pass on a macro that never wakes from PD | every final current, after the ramp and after the PD release, within 2% of the corner's conducting operating point (checked nonzero), else no figure; main uses a ramp, not an operating point | benches/start.py; tests/test_start.py (a macro dead after PD gives no figure); benches/main.py (power-up transient checked against the DC curves) | fixed: benches/start.py requires every final current, after the ramp and after the PD release, within 2 % of the conducting operating point, itself nonzero, else no figure; tests/test_start.py (a macro dead after PD gives no figure); start rows met at the five corners (.ci/run of ffa3670) |
 | R2-2 The worst headroom case (ss, 1.62 V, -20 C, res low) was never run | run line and start there; size the reference's headroom there; keep as a row if it misses | crossings/crossings.toml corner ss_cold_res_low (`make crossings`), docs/crossings.md | answered (the case held for the plan): ss_cold_res_low is a corner of make crossings; line 0.93 %, settle_ramp 0.70 us, settle_wake 1.75 us, sat_mirror 66.6 mV there (docs/crossings.md, schematic); the reference's headroom there MN1 92 mV, MN2 76 mV, MP1 80 mV above VDSAT (docs/sizing.md, make size); kept as rows in crossings/crossings.toml |
-| R3-1 Every DC sweep point falls back to gmin stepping | mend at the cause, or slow ramps checked against DC points; a count of stepping notes in each bench's run.log at tt, which must be zero | benches main, comply, sat, line, match, ripple as slow transient ramps after a power-up; ripple's and start's operating points from kbias.nodeset (a .nodeset on every node from a power-up transient); design notes 14 | answered with ramps, cause open: 0 stepping notes in every run.log at tt (signoff sim of each bench, and the CI of 2975b03); figures within 0.001 point of the DC figures (design notes 14); main at tt 8.5 s against 4 min before; scratch decks did not find the cause in the circuit, and .noise on a seeded operating point was not tried |
+| R3-1 Every DC sweep point falls back to gmin stepping | mend at the cause, or slow ramps checked against DC points; a count of stepping notes in each bench's run.log at tt, which must be zero | benches main, comply, sat, line, match, ripple as slow transient ramps after a power-up; ripple's and start's operating points from kbias.nodeset (a .nodeset on every node from a power-up transient); design notes 14 | answered with ramps, cause open: 0 stepping notes in every run.log at tt (signoff sim of each bench, and the CI of 2975b03); figures within 0.001 point of the DC figures (design notes 14); main at tt 8.5 s against 4 min before; scratch decks did not find the cause in the circuit; .noise on the seeded operating point converged with no stepping note (scratch run at tt, design notes 14), and no noise bench exists |
 | R3-2 Files open with essays | one ruled banner a file, short label comments, a size's reason in one line; reasoning in docs/design-notes.md | every file in ip/, benches/, kbias/, layout/, tests/, Makefile and .ci/run; design notes "Choices kept out of the netlists" | answered in part: every file's head was read, and each opens with one banner; ip/ comments are labels and one-line size reasons, the longer reasoning is in docs/design-notes.md; the benches' comments were cut to labels; kbias/ and tests/ docstrings were not all re-read |
 | R3-3 Split cascodes lengthen the sink pins past the ripple budget | each cascode's fingers together toward its own pin; mirror units common-centroid, joined at the midpoint; each sink pin's wiring in the core at most 5 fF, printed | layout/kb_core.tcl (cascode row, one cascode under each pin); benches/ripple.py (isnkK_wire_ff, wire_ff from the simulated netlist, kbias.measure.net_capacitance) | answered: pin wiring 3.98 .. 3.99 fF; ripple 2.47 % at ss_cold extracted against 3 % (CI of 2975b03) |
 | R3-4 CI passes 30 minutes once kb_core.toml is added | R3-1 first; sparse sweeps away from the edges, dense near them; configurations side by side; CI within 60 CPU-minutes | the ramps of R3-1 (1 V/ms in the edge windows, 10 V/ms elsewhere); Makefile `test` runs the configurations side by side | answered: .ci/run on a clean clone of 2975b03, 1 min 42 s wall, 9 min 43 s user CPU on 8 cores (was 18 min wall) |
