@@ -150,7 +150,7 @@ def split_netlist(texts: dict[str, str]) -> str:
     out = ["* kb_core and the top level with nb split at MPC1's drain, written by benches/loop.py"]
     for name in SPLIT_FILES:
         out += parts[name] + [""]
-    return "\n".join(out)
+    return "\n".join(out) + "\n"
 
 
 def read_sources(root: Path) -> dict[str, str]:
