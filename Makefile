@@ -10,7 +10,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main sim test pytest signoff pending size crossings layout layout-png clean
+.PHONY: main sim loop test pytest signoff pending size crossings layout layout-png clean
 
 # The main bench at typical: prints the twelve output currents (isnk0_ua .. isrc3_ua) and the main figures.
 main:
@@ -20,9 +20,13 @@ main:
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# The test command: the unit tests, then `signoff run`, whole, on every configuration side by side (each
+# The reference loop's gain at the five corners; no row reads it, so signoff run leaves it out.
+loop:
+	signoff sim $(CONFIG) loop -j 2 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold
+
+# The test command: the unit tests, the loop bench, then `signoff run`, whole, on every configuration side by side (each
 # log printed when all are done), then the pending list; the target fails if any run fails.
-test: pytest layout
+test: pytest layout loop
 	@mkdir -p build/ci; rc=0; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); signoff run $$c > build/ci/$$n.log 2>&1 & echo "$$! $$c" >> build/ci/pids.$$$$; done; \
 	while read pid c; do wait $$pid || rc=1; echo "== signoff run $$c"; cat build/ci/$$(basename $$c .toml).log; done < build/ci/pids.$$$$; \

@@ -108,13 +108,15 @@ Run the main bench at typical and print the twelve output currents (isnk0_ua .. 
 
     make main
 
-Run the tests and the sign-off (the unit tests, kb_core's layout, then `signoff run` on each
-configuration in `signoff/`, whole and side by side, then the pending list); this is what `.ci/run`
+Run the tests and the sign-off (the unit tests, kb_core's layout, the loop bench at the five corners
+(`make loop`), then `signoff run` on each configuration in `signoff/`, whole and side by side, then the
+pending list); this is what `.ci/run`
 runs after installing numpy and pytest:
 
     make test
 
-Other targets: `make sim BENCH=comply CORNER=ss_hot` (one bench at one corner), `make layout`
+Other targets: `make sim BENCH=comply CORNER=ss_hot` (one bench at one corner), `make loop` (the
+reference loop's gain at the five corners, on kb_core's schematic split at nb by benches/loop.py), `make layout`
 (build/layout/kb_core.mag and .gds from layout/kb_core.tcl), `make layout-png` (docs/kb_core_layout.png,
 with the Python that has the klayout module, `PYTHON_EXE`), `make size` (the banks' sizing step, writes
 docs/sizing.md), `make crossings` (the crossings that the five locked corners leave out, outside CI;
