@@ -47,7 +47,7 @@ from kbias.probe import NFET, groups  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 I_DESIGN = 5e-6
 V_EDGE = 0.9
-PIN_TOL = 0.15
+PIN_TOL = 0.01
 SINK_RAIL = 2.0
 SOURCE_RAIL = 0.2
 F_LO, F_HI, PER_DECADE = 1.0, 1e9, 20
