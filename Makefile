@@ -10,7 +10,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main sim loop test pytest signoff pending size crossings layout layout-png clean
+.PHONY: main sim loop test pytest signoff pending size crossings layout layout-png model model-params clean
 
 # The main bench at typical: prints the twelve output currents (isnk0_ua .. isrc3_ua) and the main figures.
 main:
@@ -22,7 +22,7 @@ sim:
 
 # The reference loop's gain at the five corners; no row reads it, so signoff run leaves it out.
 loop:
-	signoff sim $(CONFIG) loop -j 2 --corner tt,ss_cold,ff_hot,ss_hot,ff_cold
+	signoff sim $(CONFIG) loop -j 2 --corner $(CORNERS)
 
 # The test command: the unit tests, the loop bench, then `signoff run`, whole, on every configuration side by side (each
 # log printed when all are done), then the pending list; the target fails if any run fails.
@@ -53,6 +53,21 @@ signoff: layout
 pending:
 	@echo "== signoff/pending (open items: unmet rows with their best figure, parts not built yet)"
 	@cat signoff/pending
+
+CORNERS := tt,ss_cold,ff_hot,ss_hot,ff_cold
+
+# The Verilog-A model compiled for ngspice (build/model/kunzite_bias.osdi)
+model: build/model/kunzite_bias.osdi
+
+build/model/kunzite_bias.osdi: model/kunzite_bias.va
+	@mkdir -p build/model
+	openvaf model/kunzite_bias.va -o $@
+
+# model/params/CORNER.spice: the model bench at the five corners (kb_core extracted), its fits written out
+model-params: layout
+	signoff sim $(CONFIG) model -j 3 --corner $(CORNERS)
+	$(PYTHON) -m kbias.fit params build/signoff/kunzite_bias.sim.model/spec model/params \
+	  "signoff sim $(CONFIG) model (kb_core extracted) at commit $$(git rev-parse --short HEAD) on $$(date -u +%F)"
 
 # The banks' sizing step: simulates the unit devices at the five corners, writes docs/sizing.md.
 size:

@@ -11,6 +11,7 @@ from __future__ import annotations
 import itertools
 import json
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -389,3 +390,38 @@ def read_fixture(folder: Path) -> dict[str, np.ndarray]:
         "ac_pin": read_table(folder / "model_ac_pin.txt", ncols=1 + 4 * N_OUT),
         "pd": read_table(folder / "model_pd.txt", ncols=2 + N_OUT),
     }
+
+
+# ---------------------------------------------------------------- command line
+
+def write_params(spec_dir: Path, out_dir: Path, run: str) -> list[Path]:
+    """model/params/CORNER.spice from each corner's fit.json under SPEC_DIR/model/."""
+    folders = sorted(p for p in (spec_dir / "model").glob("*") if p.is_dir())
+    if not folders:
+        raise MeasureError(f"{spec_dir / 'model'}: no corner folders")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for folder in folders:
+        params = read_params(folder / "fit.json")
+        path = out_dir / f"{folder.name}.spice"
+        path.write_text(model_cards(params, f"{run}, corner {folder.name}"))
+        written.append(path)
+    return written
+
+
+def main(argv: list[str]) -> int:
+    usage = "usage: python3 -m kbias.fit params SPEC_DIR OUT_DIR RUN_TEXT"
+    if len(argv) != 5 or argv[1] != "params":
+        print(usage, file=sys.stderr)
+        return 2
+    try:
+        for path in write_params(Path(argv[2]), Path(argv[3]), argv[4]):
+            print(f"wrote {path}")
+    except MeasureError as exc:
+        print(f"kbias.fit: {exc}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
