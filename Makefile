@@ -10,7 +10,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main sim test pytest signoff pending size crossings layout layout-png clean
+.PHONY: main sim test pytest signoff pending size crossings sweeps sweep-temp layout layout-png clean
 
 # The main bench at typical: prints the twelve output currents (isnk0_ua .. isrc3_ua) and the main figures.
 main:
@@ -57,6 +57,25 @@ size:
 # The crossings that the locked corners leave out, run outside CI; results recorded in docs/crossings.md.
 crossings: layout
 	signoff run crossings/crossings.toml
+
+# The long sweeps, outside CI. Each part leaves its command, log and exit status in build/sweeps and
+# never stops the target, so that a failed run is still plotted and recorded in docs/sweeps.md; the
+# target fails afterwards if any part did.
+SWEEPS      := sweeps/sweeps.toml
+SWEEP_PARTS := temp
+
+sweeps: layout
+	@mkdir -p build/sweeps; rm -f build/sweeps/*.rc
+	@$(MAKE) --no-print-directory $(addprefix sweep-,$(SWEEP_PARTS))
+	@rc=0; $(PYTHON) -m kbias.plots build/signoff/sweeps.sim.temp/spec || rc=1; \
+	$(PYTHON) -m kbias.sweeps build/sweeps || rc=1; \
+	for p in $(SWEEP_PARTS); do test "$$(cat build/sweeps/$$p.rc 2>/dev/null)" = 0 || { echo "sweeps: part $$p failed"; rc=1; }; done; \
+	exit $$rc
+
+# Output current against temperature at tt, ss and ff
+sweep-temp:
+	@cmd="signoff sim $(SWEEPS) temp --corner tt,ss,ff"; echo "$$cmd" > build/sweeps/temp.cmd; echo "== $$cmd"; \
+	$$cmd > build/sweeps/temp.log 2>&1; echo $$? > build/sweeps/temp.rc; cat build/sweeps/temp.log
 
 clean:
 	rm -rf build

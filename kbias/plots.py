@@ -1,0 +1,104 @@
+# ============================================================================
+# plots.py  Plots of the long sweeps, for docs/plots
+# ============================================================================
+"""Plots of `make sweeps`, one function a plot, each reading its run folder under build/:
+
+    python3 -m kbias.plots RUN_DIR [OUT_DIR]
+
+RUN_DIR is the spec folder of the sweeps' signoff run (build/signoff/sweeps.sim.temp/spec), OUT_DIR
+defaults to docs/plots. A plot whose tables are missing or garbled fails the command.
+"""
+from __future__ import annotations
+
+import io
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from kbias.measure import MeasureError  # noqa: E402
+from kbias.tempsweep import SINKS, SOURCES, read_sweep  # noqa: E402
+
+CORNERS = ("tt", "ss", "ff")
+COLORS = {"tt": "tab:green", "ss": "tab:blue", "ff": "tab:red"}
+SIZE_IN, DPI = (6.4, 4.2), 100
+
+
+def save_small(fig, out: Path) -> None:
+    """The figure as a PNG of 64 colours, to keep the committed file small."""
+    buffer = io.BytesIO()
+    fig.savefig(buffer, dpi=DPI, format="png")
+    plt.close(fig)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64).save(out, optimize=True)
+
+
+def temp_tables(run: Path) -> dict[str, list[dict]]:
+    """Each process corner's rows of the temp bench (RUN/temp/CORNER/temp_sweep.csv)."""
+    return {c: read_sweep(run / "temp" / c / "temp_sweep.csv") for c in CORNERS}
+
+
+def _bank(rows: list[dict], names: list[str]) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    """Temperatures, mean, least and largest current of a bank over the passed points."""
+    done = [r for r in rows if r["status"] == "pass"]
+    temps = np.array([r["temp_c"] for r in done])
+    amps = np.array([[r[f"{n}_ua"] for n in names] for r in done]).reshape(len(done), len(names))
+    return temps, amps.mean(axis=1), amps.min(axis=1), amps.max(axis=1)
+
+
+def current_vs_temperature(run: Path, out_dir: Path) -> Path:
+    """docs/plots/current_vs_temperature.png: each corner's sink and source bank against temperature."""
+    tables = temp_tables(run)
+    fig, ax = plt.subplots(figsize=SIZE_IN, dpi=DPI)
+    for corner, rows in tables.items():
+        failed = sum(r["status"] != "pass" for r in rows)
+        note = f", {failed} failed points not shown" if failed else ""
+        for names, style, bank in ((SINKS, "-", "sinks"), (SOURCES, "--", "sources")):
+            temps, mean, low, high = _bank(rows, names)
+            ax.plot(temps, mean, style, color=COLORS[corner], marker=".", lw=1.2,
+                    label=f"{corner} {bank}{note}")
+            ax.fill_between(temps, low, high, color=COLORS[corner], alpha=0.2, lw=0)
+    ax.set_xlabel("Temperature (C)")
+    ax.set_ylabel("Output current at 0.9 V (uA)")
+    ax.set_title("Output current against temperature, VDD 1.8 V, res and cap typical", fontsize=10)
+    ax.text(0.99, 0.02, "kb_core extracted (C), other blocks schematic.\n"
+            "Lines: mean of the bank; bands: least to largest output.",
+            transform=ax.transAxes, ha="right", va="bottom", fontsize=7, color="0.3")
+    ax.grid(True, lw=0.4, alpha=0.5)
+    ax.legend(fontsize=7, loc="upper left")
+    fig.tight_layout()
+    out = out_dir / "current_vs_temperature.png"
+    save_small(fig, out)
+    return out
+
+
+PLOTS = [current_vs_temperature]
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) not in (2, 3):
+        print(__doc__, file=sys.stderr)
+        return 2
+    run = Path(argv[1])
+    out_dir = Path(argv[2]) if len(argv) == 3 else Path("docs/plots")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    rc = 0
+    for plot in PLOTS:
+        try:
+            print(f"plots: wrote {plot(run, out_dir)}")
+        except MeasureError as exc:
+            print(f"plots: {plot.__name__}: {exc}", file=sys.stderr)
+            rc = 1
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
