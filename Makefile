@@ -10,7 +10,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main sim loop test pytest signoff pending size crossings sweeps sweep-temp layout layout-png model model-params clean
+.PHONY: main sim loop test pytest signoff pending size crossings sweeps sweep-temp sweep-ripple layout layout-png model model-params clean
 
 # The main bench at typical: prints the twelve output currents (isnk0_ua .. isrc3_ua) and the main figures.
 main:
@@ -81,12 +81,13 @@ crossings: layout
 # never stops the target, so that a failed run is still plotted and recorded in docs/sweeps.md; the
 # target fails afterwards if any part did.
 SWEEPS      := sweeps/sweeps.toml
-SWEEP_PARTS := temp
+SWEEP_PARTS := temp ripple
 
 sweeps: layout
 	@mkdir -p build/sweeps; rm -f build/sweeps/*.rc
 	@$(MAKE) --no-print-directory $(addprefix sweep-,$(SWEEP_PARTS))
-	@rc=0; $(PYTHON) -m kbias.plots build/signoff/sweeps.sim.temp/spec || rc=1; \
+	@rc=0; $(PYTHON) -m kbias.plots temperature build/signoff/sweeps.sim.temp/spec || rc=1; \
+	$(PYTHON) -m kbias.plots ripple build/signoff/kunzite_bias.sim.model/spec || rc=1; \
 	$(PYTHON) -m kbias.sweeps build/sweeps || rc=1; \
 	for p in $(SWEEP_PARTS); do test "$$(cat build/sweeps/$$p.rc 2>/dev/null)" = 0 || { echo "sweeps: part $$p failed"; rc=1; }; done; \
 	exit $$rc
@@ -95,6 +96,12 @@ sweeps: layout
 sweep-temp:
 	@cmd="signoff sim $(SWEEPS) temp --corner tt,ss,ff"; echo "$$cmd" > build/sweeps/temp.cmd; echo "== $$cmd"; \
 	$$cmd > build/sweeps/temp.log 2>&1; echo $$? > build/sweeps/temp.rc; cat build/sweeps/temp.log
+
+# Supply ripple transfer, 1 kHz to 100 MHz, on the model fitted at each locked corner by the model bench
+sweep-ripple:
+	@cmd="signoff sim $(CONFIG) model -j 3 --corner $(CORNERS)"; echo "$$cmd" > build/sweeps/ripple.cmd; echo "== $$cmd"; \
+	{ $$cmd && $(PYTHON) -m kbias.ripplesweep build/signoff/kunzite_bias.sim.model/spec; } > build/sweeps/ripple.log 2>&1; \
+	echo $$? > build/sweeps/ripple.rc; cat build/sweeps/ripple.log
 
 clean:
 	rm -rf build

@@ -131,6 +131,7 @@ def figures(t: dict[str, np.ndarray], m: dict[str, np.ndarray], params: dict) ->
         p = params[kind]
         out[f"{prefix}_i0_ua"] = p["i0"] * 1e6
         out[f"{prefix}_kline_pct"] = p["kline"] * 100
+        out[f"{prefix}_kline2_pct"] = p["kline2"] * 100
         out[f"{prefix}_gout_pct"] = p["gout"] * 100
         out[f"{prefix}_vknee_mv"] = p["vknee"] * 1e3
         out[f"{prefix}_nknee"] = p["nknee"]

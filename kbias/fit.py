@@ -35,7 +35,7 @@ FLAT_LO, FLAT_HI = 0.5, 1.3
 KNEE_FLOOR = 0.05
 
 # parameters of each kind, as the model names them
-KIND_PARAMS = ("i0", "kline", "gout", "vknee", "nknee", "cpin", "a1", "tau1", "a2", "tau2", "a3", "tau3", "ileak")
+KIND_PARAMS = ("i0", "kline", "kline2", "gout", "vknee", "nknee", "cpin", "a1", "tau1", "a2", "tau2", "a3", "tau3", "ileak")
 SUPPLY_PARAMS = ("iq", "kq", "ipd")
 
 
@@ -142,7 +142,7 @@ def fit_knee(h: np.ndarray, ratio: np.ndarray, h_ref: np.ndarray) -> tuple[float
 # ---------------------------------------------------------------- static fit
 
 def fit_static(blocks: list[tuple[float, np.ndarray]], kind: str) -> dict[str, float]:
-    """i0, kline, gout, vknee, nknee of one kind from the ramps at the three supplies.
+    """i0, kline, kline2, gout, vknee, nknee of one kind from the ramps at the three supplies.
 
     The knee still bends the flat part a little, so gout and the knee are fitted in turn, each on the
     curves divided by the other's estimate.
@@ -167,8 +167,8 @@ def fit_static(blocks: list[tuple[float, np.ndarray]], kind: str) -> dict[str, f
             curves.append((v, i, i_at, h, VREF if kind == "sink" else vdd - VREF, flat))
         supply.append(vdd)
         i09.append(float(np.mean(at)))
-    p = np.polyfit(np.array(supply) - VNOM, np.array(i09), 1)
-    i0, kline = float(p[1]), float(p[0] / p[1])
+    p = np.polyfit(np.array(supply) - VNOM, np.array(i09), 2)
+    i0, kline, kline2 = float(p[2]), float(p[1] / p[2]), float(p[0] / p[2])
 
     vknee, nknee = 0.01, 12.0
     for _ in range(4):
@@ -185,7 +185,7 @@ def fit_static(blocks: list[tuple[float, np.ndarray]], kind: str) -> dict[str, f
             ratios.append(i[low] / lin[low])
             hrefs.append(np.full(np.count_nonzero(low), h_ref))
         vknee, nknee = fit_knee(np.concatenate(hs), np.concatenate(ratios), np.concatenate(hrefs))
-    return {"i0": i0, "kline": kline, "gout": gout, "vknee": vknee, "nknee": nknee}
+    return {"i0": i0, "kline": kline, "kline2": kline2, "gout": gout, "vknee": vknee, "nknee": nknee}
 
 
 def fit_supply(blocks: list[tuple[float, np.ndarray]], op: np.ndarray) -> dict[str, float]:
@@ -231,7 +231,8 @@ def pin_admittance(f, v, i, kind: str) -> tuple[float, float]:
 
 def section_target(f, v, i, kind: str, i0: float, kline: float, g: float, c: float) -> np.ndarray:
     """What the ripple sections must carry, per unit of i0 and supply volt: the bank mean after the
-    static line term and the pin's own admittance are taken off."""
+    static line term (kline: its slope at the operating point) and the pin's own admittance are
+    taken off."""
     sl = kind_slice(kind)
     sign = 1.0 if kind == "sink" else -1.0
     w = 2 * math.pi * f
@@ -284,13 +285,15 @@ def fit_corner(ramp: np.ndarray, op: np.ndarray, ac_supply: np.ndarray, ac_pin: 
     if fs.shape != fp.shape or not np.allclose(fs, fp):
         raise MeasureError("the two AC runs have different frequencies")
     leak_snk, leak_src, ipd = pd_leakage(pd)
+    vdd_op = op_currents(op)[0]
     params: dict[str, dict[str, float]] = {}
     for kind, leak in (("sink", leak_snk), ("source", leak_src)):
         p = fit_static(blocks, kind)
         g, c = pin_admittance(fp, vp, ip, kind)
         if c < 0:
             raise MeasureError(f"{kind} pins fit to a negative capacitance, {c:g} F")
-        target = section_target(fs, vs, is_, kind, p["i0"], p["kline"], p["i0"] * p["gout"], c)
+        slope = p["kline"] + 2 * p["kline2"] * (vdd_op - VNOM)
+        target = section_target(fs, vs, is_, kind, p["i0"], slope, p["i0"] * p["gout"], c)
         p["cpin"] = c
         for k, (a, tau) in enumerate(fit_sections(fs, target), 1):
             p[f"a{k}"], p[f"tau{k}"] = a, tau
@@ -365,6 +368,36 @@ def model_cards(params: dict[str, dict[str, float]], source: str) -> str:
         body = " ".join(f"{key}={values[key]:.6g}" for key in keys)
         lines.append(f".model {name} {module} {body}")
     return "\n".join(lines) + "\n"
+
+
+def read_cards(path) -> dict[str, dict[str, float]]:
+    """The three .model cards of a parameter file, by kind (the inverse of model_cards)."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    names = {"kb_sink_fit": ("sink", KIND_PARAMS), "kb_src_fit": ("source", KIND_PARAMS),
+             "kb_supply_fit": ("supply", SUPPLY_PARAMS)}
+    out: dict[str, dict[str, float]] = {}
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        tok = line.split()
+        if not tok or tok[0].startswith("*"):
+            continue
+        if tok[0].lower() != ".model" or len(tok) < 3 or tok[1] not in names:
+            raise MeasureError(f"{path}:{n}: not one of the model's .model cards")
+        kind, keys = names[tok[1]]
+        values = {}
+        for item in tok[3:]:
+            key, _, text = item.partition("=")
+            try:
+                values[key] = float(text)
+            except ValueError:
+                raise MeasureError(f"{path}:{n}: {item!r} is not NAME=NUMBER") from None
+        if set(values) != set(keys):
+            raise MeasureError(f"{path}:{n}: parameters {sorted(values)}, want {sorted(keys)}")
+        out[kind] = values
+    if set(out) != {"sink", "source", "supply"}:
+        raise MeasureError(f"{path}: cards for {sorted(out)}, want sink, source and supply")
+    return out
 
 
 def read_params(path) -> dict[str, dict[str, float]]:

@@ -3,10 +3,11 @@
 # ============================================================================
 """Plots of `make sweeps`, one function a plot, each reading its run folder under build/:
 
-    python3 -m kbias.plots RUN_DIR [OUT_DIR]
+    python3 -m kbias.plots PLOT RUN_DIR [OUT_DIR]
 
-RUN_DIR is the spec folder of the sweeps' signoff run (build/signoff/sweeps.sim.temp/spec), OUT_DIR
-defaults to docs/plots. A plot whose tables are missing or garbled fails the command.
+PLOT is temperature (RUN_DIR: the temp bench's spec folder, build/signoff/sweeps.sim.temp/spec) or
+ripple (the model bench's, build/signoff/kunzite_bias.sim.model/spec); OUT_DIR defaults to
+docs/plots. A plot whose tables are missing or garbled fails the command.
 """
 from __future__ import annotations
 
@@ -25,6 +26,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kbias.measure import MeasureError  # noqa: E402
+from kbias import ripplesweep  # noqa: E402
 from kbias.tempsweep import SINKS, SOURCES, read_sweep  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -80,24 +82,50 @@ def current_vs_temperature(run: Path, out_dir: Path) -> Path:
     return out
 
 
-PLOTS = [current_vs_temperature]
+def ripple_transfer(run: Path, out_dir: Path) -> Path:
+    """docs/plots/ripple_transfer.png: each corner's worst output ripple on the model, transistor points."""
+    colors = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red", "ss_hot": "tab:purple",
+              "ff_cold": "tab:orange"}
+    fig, axes = plt.subplots(1, 2, figsize=SIZE_IN, dpi=DPI, sharey=True)
+    for corner in ripplesweep.CORNERS:
+        folder = run / "model" / corner
+        data = ripplesweep.read_sweep(folder / "ripple_sweep.csv")
+        f_t, snk_t, src_t = ripplesweep.transistor_points(folder)
+        for ax, col, pts in ((axes[0], 1, snk_t), (axes[1], 2, src_t)):
+            ax.loglog(data[:, 0], data[:, col], color=colors[corner], lw=1.2, label=corner)
+            ax.loglog(f_t[::2], pts[::2], "o", color=colors[corner], ms=2.5, mfc="none", mew=0.7)
+    for ax, title in ((axes[0], "sinks"), (axes[1], "sources")):
+        ax.set_title(f"Worst of the {title}", fontsize=9)
+        ax.set_xlabel("Supply ripple frequency (Hz)")
+        ax.grid(True, which="both", lw=0.3, alpha=0.5)
+    axes[0].set_ylabel("Output current ripple, % of DC, for 50 mV")
+    axes[0].legend(fontsize=7, loc="upper left")
+    fig.suptitle("Supply ripple to output current, pins at 0.9 V on their loads", fontsize=10)
+    fig.text(0.99, 0.01, "Lines: the model fitted at each corner. Circles: transistors, kb_core extracted (C).",
+             ha="right", va="bottom", fontsize=7, color="0.3")
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    out = out_dir / "ripple_transfer.png"
+    save_small(fig, out)
+    return out
+
+
+PLOTS = {"temperature": current_vs_temperature, "ripple": ripple_transfer}
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) not in (2, 3):
+    if len(argv) not in (3, 4) or argv[1] not in PLOTS:
         print(__doc__, file=sys.stderr)
         return 2
-    run = Path(argv[1])
-    out_dir = Path(argv[2]) if len(argv) == 3 else Path("docs/plots")
+    run = Path(argv[2])
+    out_dir = Path(argv[3]) if len(argv) == 4 else Path("docs/plots")
     out_dir.mkdir(parents=True, exist_ok=True)
-    rc = 0
-    for plot in PLOTS:
-        try:
-            print(f"plots: wrote {plot(run, out_dir)}")
-        except MeasureError as exc:
-            print(f"plots: {plot.__name__}: {exc}", file=sys.stderr)
-            rc = 1
-    return rc
+    plot = PLOTS[argv[1]]
+    try:
+        print(f"plots: wrote {plot(run, out_dir)}")
+    except MeasureError as exc:
+        print(f"plots: {plot.__name__}: {exc}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":

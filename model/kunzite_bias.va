@@ -6,7 +6,7 @@
 
 // ---------------------------------------------------------------- sink output
 // Current into out, to vss:
-//   I = i0 (1 + kline dV) (1 + gout (vo - vref)) K(vo) / K(vref) + i0 sum_k a_k HP_k(V(vdd)) + cpin dvo/dt
+//   I = i0 (1 + kline dV + kline2 dV^2) (1 + gout (vo - vref)) K(vo) / K(vref) + i0 sum_k a_k HP_k(V(vdd)) + cpin dvo/dt
 //   K(v) = v / (v^nknee + vknee^nknee)^(1 / nknee),  HP_k(s) = s tau_k / (1 + s tau_k)
 // dV = V(vdd) - vnom. In power-down every term but cpin gives way to ileak.
 module kb_sink_model(out, vdd, vss, pd);
@@ -18,6 +18,7 @@ module kb_sink_model(out, vdd, vss, pd);
     parameter real vnom   = 1.8   from (0:inf);    // supply of i0 (V)
     parameter real vref   = 0.9   from (0:inf);    // pin voltage of i0 (V)
     parameter real kline  = 0.0;                   // line sensitivity (1/V)
+    parameter real kline2 = 0.0;                   // its curvature (1/V^2)
     parameter real gout   = 0.0;                   // relative output conductance (1/V)
     parameter real vknee  = 0.1   from (0:inf);    // compliance knee (V)
     parameter real nknee  = 4.0   from [1:inf);    // knee sharpness
@@ -32,7 +33,7 @@ module kb_sink_model(out, vdd, vss, pd);
     parameter real vsoft  = 0.01  from (0:inf);    // knee's smoothing of vo near zero (V)
     parameter real pdwidth = 0.02 from (0:inf);    // PD input's transition width (V)
 
-    real vo, vs, knee, knee_ref, idc, iripple, on;
+    real vo, vs, dv, knee, knee_ref, idc, iripple, on;
 
     analog begin
         // ripple sections: x_k is V(vdd) through a first-order lowpass
@@ -48,7 +49,8 @@ module kb_sink_model(out, vdd, vss, pd);
         vs = (vo > 40 * vsoft) ? vo : vsoft * ln(1 + exp(vo / vsoft));
         knee = vs / pow(pow(vs, nknee) + pow(vknee, nknee), 1 / nknee);
         knee_ref = vref / pow(pow(vref, nknee) + pow(vknee, nknee), 1 / nknee);
-        idc = i0 * (1 + kline * (V(vdd, vss) - vnom)) * (1 + gout * (vo - vref)) * knee / knee_ref;
+        dv = V(vdd, vss) - vnom;
+        idc = i0 * (1 + kline * dv + kline2 * dv * dv) * (1 + gout * (vo - vref)) * knee / knee_ref;
 
         // supply ripple
         iripple = i0 * (a1 * (V(vdd, vss) - V(x1)) + a2 * (V(vdd, vss) - V(x2)) + a3 * (V(vdd, vss) - V(x3)));
@@ -63,8 +65,8 @@ endmodule
 
 // ---------------------------------------------------------------- source output
 // Current from vdd into out, with cpin from out to vss:
-//   I = i0 (1 + kline dV) (1 - gout (vo - vref)) K(V(vdd) - vo) / K(V(vdd) - vref) + i0 sum_k a_k HP_k(V(vdd))
-// The knee is taken on the headroom to vdd, so i0 (1 + kline dV) stays the current at vref.
+//   I = i0 (1 + kline dV + kline2 dV^2) (1 - gout (vo - vref)) K(V(vdd) - vo) / K(V(vdd) - vref) + i0 sum_k a_k HP_k(V(vdd))
+// The knee is taken on the headroom to vdd, so i0 (1 + kline dV + kline2 dV^2) stays the current at vref.
 module kb_src_model(out, vdd, vss, pd);
     inout out, vdd, vss, pd;
     electrical out, vdd, vss, pd;
@@ -74,6 +76,7 @@ module kb_src_model(out, vdd, vss, pd);
     parameter real vnom   = 1.8   from (0:inf);
     parameter real vref   = 0.9   from (0:inf);
     parameter real kline  = 0.0;
+    parameter real kline2 = 0.0;
     parameter real gout   = 0.0;
     parameter real vknee  = 0.1   from (0:inf);
     parameter real nknee  = 4.0   from [1:inf);
@@ -88,7 +91,7 @@ module kb_src_model(out, vdd, vss, pd);
     parameter real vsoft  = 0.01  from (0:inf);
     parameter real pdwidth = 0.02 from (0:inf);
 
-    real vo, vh, vs, href, knee, knee_ref, idc, iripple, on;
+    real vo, vh, vs, dv, href, knee, knee_ref, idc, iripple, on;
 
     analog begin
         // ripple sections
@@ -109,7 +112,8 @@ module kb_src_model(out, vdd, vss, pd);
         href = V(vdd, vss) - vref - vknee;
         href = vknee + ((href > 40 * vsoft) ? href : vsoft * ln(1 + exp(href / vsoft)));
         knee_ref = href / pow(pow(href, nknee) + pow(vknee, nknee), 1 / nknee);
-        idc = i0 * (1 + kline * (V(vdd, vss) - vnom)) * (1 - gout * (vo - vref)) * knee / knee_ref;
+        dv = V(vdd, vss) - vnom;
+        idc = i0 * (1 + kline * dv + kline2 * dv * dv) * (1 - gout * (vo - vref)) * knee / knee_ref;
 
         // supply ripple
         iripple = i0 * (a1 * (V(vdd, vss) - V(x1)) + a2 * (V(vdd, vss) - V(x2)) + a3 * (V(vdd, vss) - V(x3)));

@@ -10,16 +10,21 @@ import pytest
 from kbias import fit
 from kbias.measure import MeasureError
 
-SINK = {"i0": 5.0e-6, "kline": 0.012, "gout": 0.003, "vknee": 0.06, "nknee": 3.0}
-SOURCE = {"i0": 4.8e-6, "kline": 0.019, "gout": 0.0055, "vknee": 0.08, "nknee": 2.5}
+SINK = {"i0": 5.0e-6, "kline": 0.012, "kline2": -0.02, "gout": 0.003, "vknee": 0.06, "nknee": 3.0}
+SOURCE = {"i0": 4.8e-6, "kline": 0.019, "kline2": 0.0, "gout": 0.0055, "vknee": 0.08, "nknee": 2.5}
+
+
+def line(p, vdd):
+    dv = vdd - fit.VNOM
+    return 1 + p["kline"] * dv + p["kline2"] * dv * dv
 
 
 def static_current(kind, p, v, vdd):
     if kind == "sink":
         k = fit.knee(v, p["vknee"], p["nknee"]) / fit.knee(fit.VREF, p["vknee"], p["nknee"])
-        return p["i0"] * (1 + p["kline"] * (vdd - fit.VNOM)) * (1 + p["gout"] * (v - fit.VREF)) * k
+        return p["i0"] * line(p, vdd) * (1 + p["gout"] * (v - fit.VREF)) * k
     k = fit.knee(vdd - v, p["vknee"], p["nknee"]) / fit.knee(vdd - fit.VREF, p["vknee"], p["nknee"])
-    return p["i0"] * (1 + p["kline"] * (vdd - fit.VNOM)) * (1 - p["gout"] * (v - fit.VREF)) * k
+    return p["i0"] * line(p, vdd) * (1 - p["gout"] * (v - fit.VREF)) * k
 
 
 def ramp_table(sink=SINK, source=SOURCE, iq=30e-6, kq=0.04, scale=None, n=400, supplies=fit.SUPPLIES):
@@ -50,6 +55,7 @@ def test_static_fit_known_answer():
         got = fit.fit_static(blocks, kind)
         assert got["i0"] == pytest.approx(want["i0"], rel=1e-3)
         assert got["kline"] == pytest.approx(want["kline"], rel=0.02)
+        assert got["kline2"] == pytest.approx(want["kline2"], abs=1e-4)
         assert got["gout"] == pytest.approx(want["gout"], rel=0.05)
         assert got["vknee"] == pytest.approx(want["vknee"], rel=0.05)
         assert got["nknee"] == pytest.approx(want["nknee"], abs=0.3)
