@@ -138,7 +138,7 @@ def ripple_section(run: Path, command: str, status: int, log: str) -> tuple[list
     lines.append(f"Command: `{command}`, then `python3 -m kbias.ripplesweep {run}`, exit status {status} "
                  f"({'passed' if ok else 'failed'}).")
     lines += ["", "The worst sink and source at each corner, model against transistors, in %.", "",
-              "| corner | bank | 10 kHz | 1 MHz | 10 MHz | 100 MHz | model peak (MHz) |",
+              "| corner | bank | 10 kHz | 1 MHz | 10 MHz | 100 MHz | model's peak |",
               "|---|---|---|---|---|---|---|"]
     for corner in ripplesweep.CORNERS:
         folder = run / "model" / corner
@@ -157,8 +157,8 @@ def ripple_section(run: Path, command: str, status: int, log: str) -> tuple[list
                 cells.append(f"{_fmt(fig[f'{bank}_{label}_pct'], 3)} ({_fmt(tr, 3)})")
             name = "sinks" if bank == "snk" else "sources"
             lines.append(f"| {corner} | {name} | " + " | ".join(cells)
-                         + f" | {_fmt(fig[f'{bank}_peak_pct'], 3)} ({_fmt(fig[f'{bank}_peak_mhz'], 3)}) |")
-    lines += ["", "Each cell gives the model, and the transistors in parentheses.", "",
+                         + f" | {_fmt(fig[f'{bank}_peak_pct'], 3)} at {_fmt(fig[f'{bank}_peak_mhz'], 3)} MHz |")
+    lines += ["", "Each frequency's cell gives the model, and the transistors in parentheses.", "",
               "![Supply ripple transfer](plots/ripple_transfer.png)", "",
               "The plot is generated from the same tables by kbias/plots.py.", ""]
     if not ok:
