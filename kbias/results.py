@@ -11,7 +11,7 @@ the five locked corners, its worst figure and corner (the largest for a row with
 for a row with a minimum) and whether that worst meets the limit. A mismatch row (one figure over its
 seeds) shows its single figure under tt. With --schematic, the worst figure of a second run (the
 schematic of every block) stands beside it, and a last column names the netlist that the sign-off
-judged: kb_core extracted. It judges nothing for sign-off: the run's own verdict does.
+judged: kb_core extracted (the model row: the model against it). It judges nothing for sign-off: the run's own verdict does.
 A missing file, a row that the limits do not know, or a value that is not a finite number fails.
 """
 from __future__ import annotations
@@ -98,11 +98,12 @@ def table(order: list[str], figs: dict[str, dict[str, float]], limits: dict,
         row = (f"| {name} | {'<=' if is_max else '>='} {bound:g}{unit} | " + " | ".join(cells)
                + f" | {_fmt(v)} ({at}) | {status} |")
         if schematic is not None:
+            judged = "model against extracted" if s.get("figure", "").startswith("model.") else "extracted"
             if name in schematic:
                 sv, sat = _worst_cell(schematic[name], s, corners)
-                row += f" {_fmt(sv)} ({sat}) | extracted |"
+                row += f" {_fmt(sv)} ({sat}) | {judged} |"
             else:
-                row += " | extracted |"
+                row += f" | {judged} |"
         out.append(row)
     return "\n".join(out) + "\n"
 

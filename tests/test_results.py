@@ -71,3 +71,11 @@ def test_table_with_the_schematic_beside(tmp_path):
     assert results.main([str(CASES / "results_values.csv"), "--schematic",
                          str(tmp_path / "absent.csv")]) == 1
     assert results.main([str(CASES / "results_values.csv"), "--wrong", "x"]) == 2
+
+
+def test_model_row_names_what_it_compares(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\nmodel_fit,tt,0.2,%,schematic\nmodel_fit,ss_cold,0.45,%,schematic\n")
+    order, figs = results.read_figures(values)
+    t = results.table(order, figs, LIMITS, {}).splitlines()
+    assert t[2].endswith("| 0.45 (ss_cold) | met | | model against extracted |")

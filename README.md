@@ -32,15 +32,15 @@ One block a file in `ip/` (hand-written SPICE, each size's reason beside the dev
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit 2975b03 with an empty
-HOME, 2026-12-25: 102 s of wall time by .ci/run's own count (`time`: 1 min 42 s real, 9 min 43 s
-user, 42 s system) on 8 cores. `signoff run signoff/kb_core.toml` gave SIGNOFF PASS and
-`signoff run signoff/kunzite_bias.toml` SIGNOFF OPEN (its one failing item, model_fit, is in
-`signoff/pending`). Both configurations simulate kb_core **extracted** from its layout (Magic,
-capacitance only); kb_vkp, kb_src, kb_startup and kb_pd are simulated from their schematics, and the
-model is not built. The schematic column is the worst figure of `signoff sim signoff/kunzite_bias.toml
-main comply sat line ripple start pd match --schematic` on commit 615084c (every block from its
-schematic, outside CI). Sign-off judged every row on the extracted netlist. signoff's own row lines
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit 3a2375a with an empty
+HOME, 2026-12-25: 160 s of wall time by .ci/run's own count (`time`: 2 min 40 s real, 12 min 50 s
+user, 54 s system) on 8 cores. `signoff run` gave SIGNOFF PASS on both configurations,
+signoff/kb_core.toml and signoff/kunzite_bias.toml (the stretch rows print and gate nothing).
+Both simulate kb_core **extracted** from its layout (Magic, capacitance only); kb_vkp, kb_src,
+kb_startup and kb_pd are simulated from their schematics. model_fit compares the Verilog-A model,
+fitted in the same run at each corner, with those transistors. The schematic column is the worst
+figure of `signoff sim signoff/kunzite_bias.toml main comply sat line ripple start pd match
+--schematic` on commit 615084c (every block from its schematic, outside CI). signoff's own row lines
 and values.csv call these figures "schematic" in kunzite_bias.toml; `signoff/pending`
 (tool_netlist_label) records that, and the ripple bench's wire_ff (3.99 fF, read from the simulated
 netlist; 0 on the schematic) shows which netlist ran.
@@ -81,6 +81,14 @@ SCHEMATIC_VALUES_CSV` from those two runs' values.csv.
 | match_src1 | <= 0.02 | 0.0113 |  |  |  |  | 0.0113 (tt, 40 seeds) | met | 0.0122 (tt, 40 seeds) | extracted |
 | match_src2 | <= 0.02 | 0.0105 |  |  |  |  | 0.0105 (tt, 40 seeds) | met | 0.0117 (tt, 40 seeds) | extracted |
 | match_src3 | <= 0.02 | 0.0121 |  |  |  |  | 0.0121 (tt, 40 seeds) | met | 0.0132 (tt, 40 seeds) | extracted |
+| model_fit | <= 3 % | 0.225 | 0.45 | 0.138 | 0.126 | 0.317 | 0.45 (ss_cold) | met | | model against extracted |
+
+The model bench's parts at each corner (same CI run): err_dc_pct (the three supplies) 0.0003 to
+0.0006 %, err_ac_pct (ripple, 1 kHz to 100 MHz) 0.126 to 0.450 %, so the ripple sets err_pct; at the
+compliance edges (0.4 V, VDD - 0.4 V; outside the row) the model is within 0.11 %. The reference
+loop's gain (`make loop` in the same CI run, kb_core's schematic split at nb, Tian's probe) is largest
+at DC and falls off above about 2 MHz with no peaking: 0.570 (tt), 0.555 (ss_cold), 0.590 (ff_hot),
+0.597 (ss_hot), 0.549 (ff_cold), each below one.
 
 kb_core on its own (`signoff run signoff/kb_core.toml`, the same CI run): DRC clean in KLayout's deck
 and Magic's full rules, LVS a match, comply_sink 0.192 % (tt), 0.243 % (ss_cold), 0.262 % (ff_cold)
@@ -95,10 +103,48 @@ The layout picture is generated from build/layout/kb_core.gds by `make layout-pn
 The crossings that the locked corners leave out (`make crossings`, outside CI) all met their rows on the
 extracted core; docs/crossings.md records them.
 
+## The model
+
+`model/kunzite_bias.va` (Verilog-A for OpenVAF) stands in for the macro in a chip-level simulation.
+Each output is a current source whose value reads like its equations. A sink draws
+
+    I = i0 (1 + kline dV + kline2 dV^2) (1 + gout (Vout - 0.9)) K(Vout) / K(0.9) + i0 sum_k a_k HP_k(VDD) + cpin dVout/dt
+
+with dV = VDD - 1.8 V, the compliance knee K(v) = v / (v^n + vknee^n)^(1/n), and three first-order
+high-pass sections HP_k(s) = s tau_k / (1 + s tau_k) that carry the supply ripple through the bias
+nodes. A source is the same on its headroom VDD - Vout. In power-down (PD above half the supply)
+every output carries its leakage ileak, and the supply module draws ipd in place of the quiescent
+current iq (1 + kq dV). The parameters are the model's only inputs besides its pins.
+
+The model bench (`benches/model.py`, a command bench of kunzite_bias.toml) fits them at each locked
+corner in CI. It runs one fixture (`benches/model.spice`: rail ramps at 1.62, 1.80 and 1.98 V, an AC
+run of supply ripple and one of the pins, both from 1 kHz to 100 MHz; `benches/model_pd.spice`) on the
+transistors with kb_core extracted, fits each bank's mean with numpy (`kbias/fit.py`), compiles the
+model with openvaf into the run folder, runs the same fixture on the model and prints err_pct, the
+worst output current error at 0.9 V over the three supplies and the ripple, with every fitted
+parameter. `make model-params` writes one corner's parameters a file, `model/params/CORNER.spice`
+(generated; its first line names the run), and `make model` compiles the model to
+`build/model/kunzite_bias.osdi`. A chip-level ngspice deck instantiates the macro with these lines
+(tests/test_model_va.py runs them at tt):
+
+```
+.include kunzite-bias/model/params/tt.spice
+.include kunzite-bias/model/kunzite_bias_model.spice
+xbias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias_model
+.control
+pre_osdi kunzite-bias/build/model/kunzite_bias.osdi
+.endc
+```
+
+Each parameter set holds at its own corner's temperature and process; the fit covers VDD from 1.62 to
+1.98 V, pins from the knee to 1.5 V, and ripple from 1 kHz to 100 MHz. The PD pin draws no current and
+has no capacitance on the model, and the model has no start-up: the settling rows hold on the
+transistors only.
+
 ## Set-up and the two commands
 
-The project needs the machine's ngspice 45, Magic, the SKY130 kit under `$PDK_ROOT` (sky130A),
-Python 3 with numpy and pytest, GNU make, and **`signoff`**, the sign-off tool that this project is judged
+The project needs the machine's ngspice 45, Magic, OpenVAF, the SKY130 kit under `$PDK_ROOT` (sky130A),
+Python 3 with numpy, pytest and matplotlib, GNU make, and **`signoff`**, the sign-off tool that this project is judged
 by (it is installed on the machine, not part of this repository; `signoff help`). Only a run whose
 last line is **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that all that failed is listed in
 `signoff/pending`.
@@ -111,7 +157,7 @@ Run the main bench at typical and print the twelve output currents (isnk0_ua .. 
 Run the tests and the sign-off (the unit tests, kb_core's layout, the loop bench at the five corners
 (`make loop`), then `signoff run` on each configuration in `signoff/`, whole and side by side, then the
 pending list); this is what `.ci/run`
-runs after installing numpy and pytest:
+runs after installing numpy, pytest and matplotlib:
 
     make test
 
@@ -120,20 +166,27 @@ reference loop's gain at the five corners, on kb_core's schematic split at nb by
 (build/layout/kb_core.mag and .gds from layout/kb_core.tcl), `make layout-png` (docs/kb_core_layout.png,
 with the Python that has the klayout module, `PYTHON_EXE`), `make size` (the banks' sizing step, writes
 docs/sizing.md), `make crossings` (the crossings that the five locked corners leave out, outside CI;
-docs/crossings.md).
+docs/crossings.md), `make model` and `make model-params` (the model, above), `make sweeps` (outside
+CI: the output current against temperature from -20 to 85 C at tt, ss and ff on the transistors, and
+the ripple transfer from 1 kHz to 100 MHz on the model fitted at each locked corner; writes
+docs/sweeps.md and the plots in docs/plots/, failures too). `make sweeps` imports matplotlib.
 
 ## Layout of the repository
 
 - `ip/` the blocks; `layout/` kb_core's Magic script and the PNG's generator; `benches/` plain ngspice
   decks (and the post scripts that turn what a deck wrote into figures), `benches/loads.spice` each
   output's cascoded input stage.
+- `model/` the Verilog-A model, its subcircuit with the macro's pins, and `params/` (one corner's fitted
+  parameters a file, generated by `make model-params`); `sweeps/` the configuration of `make sweeps`.
 - `kbias/` Python: `measure` (readers, edge interpolation, settling, worst, device lookup by nets, net
   capacitance), `probe` (finds the macro's devices in the simulated netlist for the decks), `nodeset`
   (a run's deck with every node seeded, for operating points), `size` (the banks' sizing step),
-  `results` (this README's results table from a run's figures). `tests/` pytest, with `tests/cases/`
+  `results` (this README's results table from a run's figures), `fit` (the model's fit and error),
+  `loopgain` (Tian's loop gain), `tempsweep`, `ripplesweep`, `plots` and `sweeps` (make sweeps). `tests/` pytest, with `tests/cases/`
   (inputs written here) and `tests/faults/` (the planted faults, patches applied to a copy).
 - `signoff/` the configurations (`kunzite_bias.toml` of kind models, which includes the locked limits
   `kunzite_bias.limits.toml`; `kb_core.toml` of kind analog for the drawn core, with
   `kb_core.limits.toml`) and `pending` (every row not met, every part not built yet).
 - `docs/` `sizing.md` (generated by `make size`), `review.md` (the review table),
-  `design-notes.md` (each design failure, its cause and fix), `crossings.md`, `kb_core_layout.png`.
+  `design-notes.md` (each design failure, its cause and fix), `crossings.md`, `sweeps.md` and
+  `plots/` (generated by `make sweeps`), `kb_core_layout.png`.

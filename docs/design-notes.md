@@ -210,3 +210,57 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
 - **Fix:** the fault moved to the source bank alone: its cascode with 4 fingers of the Vkp finger
   instead of 8 (tests/faults/src_cascode_four_fingers.patch), which leaves the reference alone and
   drops sat_mirror to 27 to 45 mV at four corners (signoff sim sat on the patched copy, schematic).
+
+## 18. The first model fit missed 3 % on the sources' ripple
+- **Failed:** the first model bench gave err_pct 11.8 % at tt; the DC part was 0.02 %, and the
+  sources' model ripple rose to three times the transistors' toward 100 MHz (signoff sim model, tt).
+- **Cause:** the source module put its pin capacitance between out and vdd, while the fit had read
+  it from a run that moves the pins with the supply still, which cannot tell vdd from vss. On the
+  model the capacitance carried jwC times the supply ripple into the pin.
+- **Fix:** cpin sits from out to vss in both modules, and whatever the supply couples into the pins
+  is left to the ripple sections, fitted on the supply run. err_pct 0.22 % at tt, 0.45 % at ss_cold.
+
+## 19. The model stopped at the first time point of a power-up
+- **Failed:** the model's fixture, which starts unpowered (uic), stopped with 'Timestep too small' at
+  t = 0 on every corner.
+- **Cause:** the source's knee is normalised at the headroom V(vdd) - 0.9 V, which is negative while
+  the supply is off; its softened value underflowed to zero and the ratio became a division by zero.
+- **Fix:** the knee is written as v / (v^n + vknee^n)^(1/n), which stays finite at v = 0, and the
+  reference headroom is held above vknee by a smooth floor that leaves it exact above 1.2 V of supply.
+
+## 20. The model's low-frequency ripple sat under the transistors' at ss_cold
+- **Failed:** at 1 kHz the model's ripple read 0.10 % where the transistors gave 0.12 % at ss_cold,
+  worst of the sinks (make sweeps' ripple plot, first run); err_pct still 0.45 %.
+- **Cause:** the line term was a straight line through the currents at 1.62, 1.80 and 1.98 V, whose
+  slope at 1.62 V falls short of the curve's, and a ripple is that local slope.
+- **Fix:** a curvature term (kline2), fitted through the three supplies; the DC error fell from
+  0.039 % to 0.0006 % and the low-frequency points agree within 6 % of their value
+  (docs/sweeps.md, section 2).
+
+## 21. The model fixture's rail trim failed at ss_cold
+- **Failed:** no figure at ss_cold ('sweep x is not strictly monotonic' in the trim step).
+- **Cause:** the fixture ramps the load rails far enough to reach each knee, and at the ends of the
+  ramp the pins stop at a rail, so the pin voltage repeats there.
+- **Fix:** benches/model.py reads the rail for 0.9 V only where the pin lies within 0.2 V of it.
+
+## 22. The output conductance read the knee's bend
+- **Failed:** the fit's known-answer test gave gout 0.0035 /V for 0.003 /V.
+- **Cause:** at 0.5 V, the bottom of the flat window, the knee still bends the curve by about 0.05 %,
+  which a straight-line fit takes for conductance.
+- **Fix:** kbias.fit fits gout and the knee in turn, four times, each on the curves divided by the
+  other's estimate; the test holds 5 %.
+
+## 23. A temperature set in .control reached the power-up transient only
+- **Failed:** the first temperature sweep's operating points all read the 27 C currents.
+- **Cause:** `option temp=T` in the control block set the power-up transient's temperature, but the
+  seeded copy of the netlist that the operating point runs on was parsed again at the header's `.temp 27`.
+- **Fix:** benches/temp.py writes `.temp T` into the deck after the header's include; a point whose
+  log shows an analysis at another temperature fails. The reference current moves 4.37, 5.00,
+  5.74 uA at -20, 27, 85 C (tt, make sweeps).
+
+## 24. signoff run skipped the loop bench
+- **Failed:** the reference loop-gain bench, which has no row, printed nothing in `signoff run`; its
+  log said that benches no row uses are not run.
+- **Cause:** sign-off runs the benches that its rows read.
+- **Fix:** `make loop` runs it with `signoff sim` at the five corners, and `make test` depends on it,
+  so CI fails if it cannot run.
