@@ -4,6 +4,9 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
+// The defaults below are design values, not a fit: each corner's fitted set is a .model card
+// in model/params/CORNER.spice.
+
 // ---------------------------------------------------------------- sink output
 // Current into out, to vss:
 //   I = i0 (1 + kline dV + kline2 dV^2) (1 + gout (vo - vref)) K(vo) / K(vref) + i0 sum_k a_k HP_k(V(vdd)) + cpin dvo/dt

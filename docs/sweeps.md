@@ -2,7 +2,7 @@
 # Sweeps
 
 The long sweeps of the macro, run outside CI by `make sweeps`, from the run of
-2026-12-25 17:37 on commit 232440e.
+2026-12-25 17:44 on commit 692860e.
 
 ## 1. Output current against temperature
 
@@ -102,20 +102,20 @@ Command: `signoff sim signoff/kunzite_bias.toml model -j 3 --corner tt,ss_cold,f
 
 The worst sink and source at each corner, model against transistors, in %.
 
-| corner | bank | 10 kHz | 1 MHz | 10 MHz | 100 MHz | model peak (MHz) |
+| corner | bank | 10 kHz | 1 MHz | 10 MHz | 100 MHz | model's peak |
 |---|---|---|---|---|---|---|
-| tt | sinks | 0.0749 (0.0757) | 1.09 (1.1) | 1.88 (1.91) | 11.5 (11.7) | 11.5 (100) |
-| tt | sources | 0.099 (0.0975) | 1.32 (1.33) | 1.3 (1.28) | 5.97 (5.75) | 5.97 (100) |
-| ss_cold | sinks | 0.121 (0.125) | 1.5 (1.5) | 2.47 (2.47) | 15.5 (15.6) | 15.5 (100) |
-| ss_cold | sources | 0.169 (0.175) | 1.82 (1.83) | 1.82 (1.79) | 8.35 (7.93) | 8.35 (100) |
-| ff_hot | sinks | 0.0484 (0.0509) | 0.804 (0.802) | 1.43 (1.42) | 8.12 (8.24) | 8.12 (100) |
-| ff_hot | sources | 0.0609 (0.0623) | 0.963 (0.966) | 0.966 (0.969) | 4.08 (3.99) | 4.08 (100) |
-| ss_hot | sinks | 0.0689 (0.0728) | 0.915 (0.916) | 1.45 (1.44) | 8.05 (8.15) | 8.05 (100) |
-| ss_hot | sources | 0.0956 (0.0984) | 1.11 (1.12) | 1.15 (1.15) | 4.92 (4.8) | 4.92 (100) |
-| ff_cold | sinks | 0.0804 (0.0822) | 1.26 (1.28) | 2.45 (2.46) | 15.5 (15.7) | 15.5 (100) |
-| ff_cold | sources | 0.0951 (0.0979) | 1.52 (1.54) | 1.43 (1.41) | 6.79 (6.49) | 6.79 (100) |
+| tt | sinks | 0.0749 (0.0757) | 1.09 (1.1) | 1.88 (1.91) | 11.5 (11.7) | 11.5 at 100 MHz |
+| tt | sources | 0.099 (0.0975) | 1.32 (1.33) | 1.3 (1.28) | 5.97 (5.75) | 5.97 at 100 MHz |
+| ss_cold | sinks | 0.121 (0.125) | 1.5 (1.5) | 2.47 (2.47) | 15.5 (15.6) | 15.5 at 100 MHz |
+| ss_cold | sources | 0.169 (0.175) | 1.82 (1.83) | 1.82 (1.79) | 8.35 (7.93) | 8.35 at 100 MHz |
+| ff_hot | sinks | 0.0484 (0.0509) | 0.804 (0.802) | 1.43 (1.42) | 8.12 (8.24) | 8.12 at 100 MHz |
+| ff_hot | sources | 0.0609 (0.0623) | 0.963 (0.966) | 0.966 (0.969) | 4.08 (3.99) | 4.08 at 100 MHz |
+| ss_hot | sinks | 0.0689 (0.0728) | 0.915 (0.916) | 1.45 (1.44) | 8.05 (8.15) | 8.05 at 100 MHz |
+| ss_hot | sources | 0.0956 (0.0984) | 1.11 (1.12) | 1.15 (1.15) | 4.92 (4.8) | 4.92 at 100 MHz |
+| ff_cold | sinks | 0.0804 (0.0822) | 1.26 (1.28) | 2.45 (2.46) | 15.5 (15.7) | 15.5 at 100 MHz |
+| ff_cold | sources | 0.0951 (0.0979) | 1.52 (1.54) | 1.43 (1.41) | 6.79 (6.49) | 6.79 at 100 MHz |
 
-Each cell gives the model, and the transistors in parentheses.
+Each frequency's cell gives the model, and the transistors in parentheses.
 
 ![Supply ripple transfer](plots/ripple_transfer.png)
 
