@@ -31,8 +31,6 @@ nbd together at DC, and every pin sits within PIN_TOL of 0.9 V.
 from __future__ import annotations
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -41,7 +39,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from kbias import loopgain  # noqa: E402
-from kbias.measure import Device, MeasureError, find, flatten, read_table  # noqa: E402
+from kbias.measure import Device, MeasureError, find, flatten, read_table, run_ngspice  # noqa: E402
 from kbias.probe import NFET, groups  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -320,9 +318,6 @@ def figures(run: Path, n_mn1: int, n_mn2: int) -> dict[str, float]:
 
 # ------------------------------------------------------------------ run
 
-_ERROR_RE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
-                       r"no such command|unable to open|can't open|could not find", re.IGNORECASE | re.MULTILINE)
-
 
 def run(folder: Path, header: Path, cells: Path) -> dict[str, float]:
     for path in (header, cells):
@@ -336,14 +331,7 @@ def run(folder: Path, header: Path, cells: Path) -> dict[str, float]:
     for name in ("loop_pins.txt", "loop_rails.ngs", "loop_nodes.txt", "loop_point.sp", "loop_op.txt",
                  "loop_acv.txt", "loop_aci.txt"):
         (folder / name).unlink(missing_ok=True)
-    log = folder / "run.log"
-    with log.open("w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text()
-    bad = _ERROR_RE.search(text)
-    if done.returncode != 0 or bad:
-        where = bad.group(0).strip() if bad else f"exit code {done.returncode}"
-        raise MeasureError(f"ngspice failed ({where}); see {log}")
+    run_ngspice(folder, deck.name)
     return figures(folder, len(found["mn1"]), len(found["mn2"]))
 
 

@@ -33,7 +33,7 @@ import numpy as np  # noqa: E402
 
 import ripple  # noqa: E402
 from kbias import fit  # noqa: E402
-from kbias.measure import MeasureError, interp_at, read_table  # noqa: E402
+from kbias.measure import MeasureError, interp_at, read_table, run_ngspice  # noqa: E402
 
 VA = ROOT / "model" / "kunzite_bias.va"
 WRAPPER = ROOT / "model" / "kunzite_bias_model.spice"
@@ -69,18 +69,6 @@ def trim(run: Path, vdd: float) -> None:
 
 # ------------------------------------------------------------------ runs
 
-def run_ngspice(folder: Path, deck: str) -> str:
-    """Run one deck in batch mode; any error, or a missing end, fails the bench."""
-    log = folder / (Path(deck).stem + ".log")
-    with open(log, "w") as out:
-        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
-    text = log.read_text(errors="replace")
-    bad = [ln for ln in text.splitlines() if re.search(r"\berror\b", ln, re.IGNORECASE)]
-    if rc != 0 or bad:
-        raise MeasureError(f"ngspice {folder.name}/{deck} exited {rc}: {(bad or ['no message'])[0].strip()}")
-    return text
-
-
 def fixture(folder: Path, dut: str, spiceinit: str | None = None) -> dict[str, np.ndarray]:
     """Write dut.spice and the two fixture decks into folder, run them, read their tables."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -90,7 +78,7 @@ def fixture(folder: Path, dut: str, spiceinit: str | None = None) -> dict[str, n
     for src, name in ((ROOT / "benches" / "model.spice", "model.sp"),
                       (ROOT / "benches" / "model_pd.spice", "model_pd.sp")):
         (folder / name).write_text(src.read_text().replace("$ROOT", str(ROOT)))
-        run_ngspice(folder, name)
+        run_ngspice(folder, name, Path(name).stem + ".log")
     return fit.read_fixture(folder)
 
 

@@ -15,7 +15,6 @@ from __future__ import annotations
 import fcntl
 import os
 import re
-import subprocess
 import sys
 import time
 from contextlib import contextmanager
@@ -24,7 +23,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from kbias.measure import MeasureError, read_table  # noqa: E402
+from kbias.measure import MeasureError, read_table, run_ngspice  # noqa: E402
 from kbias.probe import group_sum, read_dump, write_probes  # noqa: E402
 from kbias.tempsweep import (OUTPUTS, TEMPS, figures, point_currents, read_sweep,  # noqa: E402
                              read_trim, stepping_notes, trim_script, write_table)
@@ -73,15 +72,8 @@ def run_point(run: Path, temp: float, header: str, netlist: str) -> dict:
     where.mkdir(exist_ok=True)
     (where / "run.sp").write_text(point_deck(DECK.read_text(), temp, header, netlist))
     write_probes(ROOT, Path(netlist), ["ref"], ["id"], str(where / "temp_ref"))
-    with open(where / "run.log", "w") as log, sim_slot(run.parent):
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=where, stdout=log, stderr=subprocess.STDOUT)
-    text = (where / "run.log").read_text()
-    if done.returncode != 0:
-        raise MeasureError(f"ngspice exited {done.returncode}, see {where.name}/run.log")
-    if re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
-        raise MeasureError(f"ngspice reported an error, see {where.name}/run.log")
-    if re.search(r"simulation\(s\) aborted|no convergence|timestep too small", text, re.IGNORECASE):
-        raise MeasureError(f"an analysis did not converge, see {where.name}/run.log")
+    with sim_slot(run.parent):
+        text = run_ngspice(where, "run.sp")
     temps = set(re.findall(r"analysis at TEMP = (\S+)", text))
     if temps != {f"{temp:.6f}"}:
         raise MeasureError(f"run.log shows analyses at {sorted(temps)} C, want {temp:g} C only")

@@ -20,6 +20,7 @@ from __future__ import annotations
 import math
 import os
 import re
+import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -156,6 +157,30 @@ def read_table(path, ncols: int | None = None) -> np.ndarray:
         raise MeasureError(f"{path}: {width} columns, expected {ncols}")
     return np.array(rows, dtype=float)
 
+
+
+# ---------------------------------------------------------------- ngspice
+
+NGSPICE_FAILED = re.compile(r"\b(error|fatal)\b|simulation\(s\) aborted|timestep too small|no convergence|"
+                            r"no such command|unable to open|can't open|could not find|"
+                            r"not available or has zero length", re.IGNORECASE)
+
+
+def run_ngspice(folder, deck: str, log: str = "run.log") -> str:
+    """Run DECK in FOLDER in batch mode, its output in FOLDER/LOG; returns the log's text.
+
+    A non-zero exit, or a line that reports an error, an aborted analysis, a missing file or a
+    missing vector, fails: ngspice in batch mode exits 0 after many of them.
+    """
+    folder = Path(folder)
+    path = folder / log
+    with open(path, "w") as out:
+        rc = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
+    text = path.read_text(errors="replace")
+    bad = [ln.strip() for ln in text.splitlines() if NGSPICE_FAILED.search(ln)]
+    if rc != 0 or bad:
+        raise MeasureError(f"ngspice {deck} in {folder.name} exited {rc}: {(bad or ['no message'])[0]} (see {log})")
+    return text
 
 # ---------------------------------------------------------------- sweeps
 

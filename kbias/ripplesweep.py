@@ -15,8 +15,6 @@ bench (10 a decade) are read beside it for the plot.
 from __future__ import annotations
 
 import csv
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -26,7 +24,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from kbias import fit  # noqa: E402
-from kbias.measure import MeasureError, read_table  # noqa: E402
+from kbias.measure import MeasureError, read_table, run_ngspice  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
 F_LO, F_HI = 1e3, 1e8
@@ -73,13 +71,7 @@ def run_corner(folder: Path) -> Path:
         if not (model / name).is_file():
             raise MeasureError(f"{model / name}: no such file (run the model bench first)")
     (model / "ripple_sweep.sp").write_text(sweep_deck((model / "model_point.sp").read_text()))
-    log = model / "ripple_sweep.log"
-    with open(log, "w") as out:
-        rc = subprocess.run(["ngspice", "-b", "ripple_sweep.sp"], cwd=model, stdout=out,
-                            stderr=subprocess.STDOUT).returncode
-    bad = [ln for ln in log.read_text(errors="replace").splitlines() if re.search(r"\berror\b", ln, re.I)]
-    if rc != 0 or bad:
-        raise MeasureError(f"ngspice exited {rc} in {model}: {(bad or ['no message'])[0].strip()}")
+    run_ngspice(model, "ripple_sweep.sp", "ripple_sweep.log")
     f, snk, src = transfer_pct(read_table(model / "ripple_sweep_ac.txt", ncols=1 + 4 * fit.N_OUT),
                                read_table(model / "ripple_sweep_op.txt", ncols=3 + 2 * fit.N_OUT))
     if not (np.isclose(f[0], F_LO) and np.isclose(f[-1], F_HI)):

@@ -351,3 +351,21 @@ def test_net_capacitance_fails_on_bad_input():
         measure.net_capacitance(CASES / "core_pincap_garbled.spice", "kb_core", ["isnk0"])
     with pytest.raises(MeasureError, match="no such netlist"):
         measure.net_capacitance(CASES / "absent.spice", "kb_core", ["isnk0"])
+
+
+# ---------------------------------------------------------------- ngspice runs
+
+def test_run_ngspice_passes_a_clean_deck(tmp_path):
+    (tmp_path / "ok.sp").write_text("ok\nr1 a 0 1k\ni1 0 a 1m\n.control\nop\nprint v(a)\n.endc\n.end\n")
+    text = measure.run_ngspice(tmp_path, "ok.sp", "ok.log")
+    assert "v(a) = 1.000000e+00" in text
+    assert (tmp_path / "ok.log").is_file()
+
+
+def test_run_ngspice_fails_on_errors_ngspice_exits_zero_after(tmp_path):
+    (tmp_path / "bad.sp").write_text("bad\nr1 a 0 1k\n.control\nop\nprint v(nothere)\n.endc\n.end\n")
+    with pytest.raises(MeasureError, match="bad.sp"):
+        measure.run_ngspice(tmp_path, "bad.sp")
+    (tmp_path / "inc.sp").write_text("inc\n.include missing.spice\nr1 a 0 1k\n.end\n")
+    with pytest.raises(MeasureError):
+        measure.run_ngspice(tmp_path, "inc.sp")
