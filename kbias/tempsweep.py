@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kbias.measure import MeasureError, worst
+from kbias.measure import MeasureError, _number, worst
 
 TEMPS = (-20, -10, 0, 10, 20, 27, 35, 45, 55, 65, 75, 85)
 T_COLD, T_ROOM, T_HOT = -20, 27, 85
@@ -126,14 +126,9 @@ def write_table(path: Path, rows: list[dict]) -> None:
             out.writerow({c: row.get(c, "") for c in COLUMNS})
 
 
-def _float(text: str, where: str) -> float:
-    try:
-        value = float(text)
-    except (TypeError, ValueError):
-        raise MeasureError(f"{where}: not a number: {text!r}") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: non-finite value {text!r}")
-    return value
+def _float(text, where: str) -> float:
+    """A table cell as a number (measure's reader); an empty or missing cell fails."""
+    return _number(text if text is not None else "", where)
 
 
 def read_sweep(path) -> list[dict]:
