@@ -32,9 +32,9 @@ One block a file in `ip/` (hand-written SPICE, each size's reason beside the dev
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit 78fda42 with an empty
-HOME, 2026-12-25: 160 s of wall time by .ci/run's own count (`time`: 2 min 41 s real, 12 min 54 s
-user, 55 s system) on 8 cores; runs on 3a2375a and 80a349f gave the same figures. `signoff run` gave SIGNOFF PASS on both configurations,
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit 037d793 with an empty
+HOME, 2026-12-25: 142 s of wall time by .ci/run's own count (`time`: 2 min 22 s real, 11 min 13 s
+user, 49 s system) on 8 cores; runs on 3a2375a, 80a349f and 78fda42 gave the same figures. `signoff run` gave SIGNOFF PASS on both configurations,
 signoff/kb_core.toml and signoff/kunzite_bias.toml (the stretch rows print and gate nothing).
 Both simulate kb_core **extracted** from its layout (Magic, capacitance only); kb_vkp, kb_src,
 kb_startup and kb_pd are simulated from their schematics. model_fit compares the Verilog-A model,

@@ -27,5 +27,5 @@ open (listed in signoff/pending), not built (a later part).
 | R3-5 Trim logic on the macro's supply breaks pd_leak | no trim state in the macro; static pins through one inverter; pd at every code's worst | (the trim, a later part) | not built (trim in signoff/pending) |
 | R3-6 Four bits cannot give both the range and 2 % | range for the 27 C spread plus three sigma of the reference's mismatch; steps at most 5 % | (the trim, a later part) | not built (trim in signoff/pending) |
 | R3-7 The code is volatile and a code change is a step | production procedure with non-volatile storage; settling after a code change | (the trim, a later part) | not built (trim in signoff/pending) |
-| model_fit: the Verilog-A model against the transistors | a model of each output's current against its voltage, the supply and the ripple, fitted per corner from CI's own block runs, within 3 % at 0.9 V; a circuit fault that moves a model figure | model bench (benches/model.py, benches/model.spice and model_pd.spice on kb_core extracted; kbias/fit.py; tests/test_fit.py, test_model.py, test_model_va.py); fault src_cascode_one_finger (source output 3's cascode one finger instead of eight) | answered: err_pct 0.225 (tt), 0.450 (ss_cold), 0.138 (ff_hot), 0.126 (ss_hot), 0.317 (ff_cold) % in the CI of 78fda42, each from parameters fitted in that run; the fault caught by model_fit; the ripple transfer from 1 kHz to 100 MHz on the model beside the transistors' in docs/sweeps.md (make sweeps) |
-| The reference loop's gain stays below one | the constant-gm loop's gain at the operating point at every corner, with both sides' loading kept; no row | loop bench (benches/loop.py: Tian's series and shunt probes at MPC1's drain in a copy of kb_core's schematic split at nb at run time; kbias/loopgain.py; tests/test_loopgain.py, test_loop.py); `make loop`, run by `make test` | answered on the schematic: gain at DC 0.570 (tt), 0.555 (ss_cold), 0.590 (ff_hot), 0.597 (ss_hot), 0.549 (ff_cold), largest at DC with no peaking (CI of 78fda42); within 1.2 % of gm2 / (1 + (gm2 + gmbs2) RS) / gm1 from the operating points; not run extracted, since the break lies inside the drawn cell |
+| model_fit: the Verilog-A model against the transistors | a model of each output's current against its voltage, the supply and the ripple, fitted per corner from CI's own block runs, within 3 % at 0.9 V; a circuit fault that moves a model figure | model bench (benches/model.py, benches/model.spice and model_pd.spice on kb_core extracted; kbias/fit.py; tests/test_fit.py, test_model.py, test_model_va.py); fault src_cascode_one_finger (source output 3's cascode one finger instead of eight) | answered: err_pct 0.225 (tt), 0.450 (ss_cold), 0.138 (ff_hot), 0.126 (ss_hot), 0.317 (ff_cold) % in the CI of 037d793, each from parameters fitted in that run; the fault caught by model_fit; the ripple transfer from 1 kHz to 100 MHz on the model beside the transistors' in docs/sweeps.md (make sweeps) |
+| The reference loop's gain stays below one | the constant-gm loop's gain at the operating point at every corner, with both sides' loading kept; no row | loop bench (benches/loop.py: Tian's series and shunt probes at MPC1's drain in a copy of kb_core's schematic split at nb at run time; kbias/loopgain.py; tests/test_loopgain.py, test_loop.py); `make loop`, run by `make test` | answered on the schematic: gain at DC 0.570 (tt), 0.555 (ss_cold), 0.590 (ff_hot), 0.597 (ss_hot), 0.549 (ff_cold), largest at DC with no peaking (CI of 037d793); within 1.2 % of gm2 / (1 + (gm2 + gmbs2) RS) / gm1 from the operating points; not run extracted, since the break lies inside the drawn cell |
