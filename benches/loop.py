@@ -51,7 +51,7 @@ SOURCE_RAIL = 0.2
 F_LO, F_HI, PER_DECADE = 1.0, 1e9, 20
 N_SINK, N_SRC = 8, 4
 PINS = [f"isnk{k}" for k in range(N_SINK)] + [f"isrc{k}" for k in range(N_SRC)]
-TOP_LINE = "xdut vdd 0 pd " + " ".join(PINS) + " nb nbd kunzite_bias"
+TOP_LINE = "xdut vdd 0 pd " + " ".join(PINS) + " trim0 trim1 trim2 trim3 nb nbd kunzite_bias"
 SPLIT_FILES = ["kb_ref", "kb_vkn", "kb_sink", "kb_core", "kunzite_bias"]
 DRIVE = "nbd"
 # the same instance with nb and nbd named as inside the product's top level, for kbias.probe.groups
@@ -200,6 +200,7 @@ def deck_text(header: Path, cells: Path, split: Path, vectors: list[str]) -> str
 .include {cells}
 .include {split}
 .include {ROOT}/benches/loads.spice
+.include {ROOT}/benches/trim.spice
 .option method=gear
 
 * supply, PD and the macro
@@ -207,6 +208,7 @@ vsup vdd 0 dc {{vdd}} pwl(0 0 10u {{vdd}})
 vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
 {TOP_LINE}
+xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
 
 * probe: 0 V and 0 A at DC
 vlp nb nbd dc 0 ac 1

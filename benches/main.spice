@@ -4,6 +4,7 @@ kunzite-bias main: the twelve outputs at 0.9 V after a supply ramp, their ratio 
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/trim.spice
 
 * rest rails: sink pins 1.15 V below, source pins 0.65 V above
 .param vrs0={0.9 + 1.15}
@@ -13,7 +14,8 @@ kunzite-bias main: the twelve outputs at 0.9 V after a supply ramp, their ratio 
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
-xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
 
 * sink loads, read by 0 V sources
 vrs rails 0 dc {vrs0} pwl(0 0 10u {vrs0})

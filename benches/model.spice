@@ -5,6 +5,7 @@ kunzite-bias model fixture: output currents against pin voltage, supply and ripp
 * dut.spice, written into the run folder, defines kunzite_bias as transistors or as the model.
 .include dut.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/trim.spice
 .option method=gear
 
 * power-up, then rail ramps (V, s)
@@ -17,7 +18,8 @@ vsup vdd 0 dc {vdd} ac 0.05 pwl(0 0 {t_up} {vdd})
 vmdd vdd vddm 0
 vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
-xdut vddm 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
+xdut vddm 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
 
 * sink loads, rail stacked on the supply so that the ripple reaches them
 vrs rails vdd dc 0 ac 0 pwl(0 0 {t_up} {vrs_lo} {t_start} {vrs_lo} {t_stop} {vrs_hi})

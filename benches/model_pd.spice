@@ -3,6 +3,7 @@ kunzite-bias model fixture: output and supply currents in power-down, pins held 
 * model_pd.spice  Power-down currents for the model fit
 * ============================================================================
 .include dut.spice
+.include $ROOT/benches/trim.spice
 .option method=gear
 
 * supply and PD rise together, PD through 1 kOhm
@@ -10,7 +11,8 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 vmdd vdd vddm 0
 vpd pdrv 0 pwl(0 0 10u {vdd})
 rpd pdrv pd 1k
-xdut vddm 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
+xdut vddm 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
 
 * pins held at 0.9 V
 vh0 isnk0 0 0.9

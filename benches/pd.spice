@@ -4,6 +4,7 @@ kunzite-bias pd: supply current and floating nets with PD high
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/trim.spice
 
 * Gear integration, because the trapezoidal rule leaves a standing ringing in
 * capacitor currents after a fast edge, which would read as supply current.
@@ -18,7 +19,8 @@ kunzite-bias pd: supply current and floating nets with PD high
 vsup vdd 0 {vdd}
 vpd pdrv 0 {vdd}
 rpd pdrv pd 1k
-xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
 
 * pins held at 0.9 V
 * The hold sets each pin and takes its load's current, so none of it flows in vdd.

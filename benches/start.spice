@@ -4,6 +4,7 @@ kunzite-bias start: settling after a supply ramp and after a PD release
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/trim.spice
 
 * Gear integration, because the trapezoidal rule leaves a standing ringing in the
 * decoupling capacitors' currents after the 1 ns PD edges.
@@ -17,7 +18,8 @@ kunzite-bias start: settling after a supply ramp and after a PD release
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vpd pdrv 0 dc 0 pwl(0 0 60u 0 60.001u {vdd} 100u {vdd} 100.001u 0)
 rpd pdrv pd 1k
-xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
 
 * sink loads, rail ramped with the supply
 vrs rails 0 dc {vrs0} pwl(0 0 10u {vrs0})

@@ -7,6 +7,7 @@ kunzite-bias temp: every output's current at 0.9 V at one temperature
 .include $SIGNOFF_NETLIST
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/trim.spice
 .option method=gear
 
 * rest rails: sink pins 1.15 V below, source pins 0.65 V above
@@ -16,7 +17,8 @@ kunzite-bias temp: every output's current at 0.9 V at one temperature
 vsup vdd 0 dc {vdd} pwl(0 0 {t_up} {vdd})
 vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
-xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
 
 * sink loads, read by 0 V sources
 vrs rails 0 dc {vrs0} pwl(0 0 {t_up} {vrs0})

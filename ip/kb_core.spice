@@ -2,8 +2,8 @@
 * kb_core.spice  drawn core: reference, Vkn generator, sink bank
 * ============================================================================
 
-.subckt kb_core vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
-XREF vdd vss pdn pdb nb pb nbs vkn pbs vkp kb_ref
+.subckt kb_core vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 trim0 trim1 trim2 trim3
+XREF vdd vss pdn pdb nb pb nbs vkn pbs vkp trim0 trim1 trim2 trim3 kb_ref
 XVKN vss vkn kb_vkn
 XSNK vss pdn nbs vkn isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 kb_sink
 .ends kb_core

@@ -26,7 +26,21 @@ XF6 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.5
 XF7 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 .ends kb_ref_pcas
 
-.subckt kb_ref vdd vss pdn pdb nb pb nbs vkn pbs vkp
+* Trim switch, ten nfet fingers W 5 L 0.15: Ron 23 ohm at ss_hot, under a tenth of a unit (320 ohm)
+.subckt kb_ref_sw a g b vss
+XF1 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XF2 b g a vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XF3 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XF4 b g a vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XF5 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XF6 b g a vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XF7 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XF8 b g a vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XF9 a g b vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XF10 b g a vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.ends kb_ref_sw
+
+.subckt kb_ref vdd vss pdn pdb nb pb nbs vkn pbs vkp trim0 trim1 trim2 trim3
 * ---------------------------------------------------------------- NMOS side
 * unit nfet W/L 12/6: 72 um2 for <= 0.9 % a pair, Vov about 0.15 V
 * MN1: reference branch, one-VGS input under MNC1
@@ -40,11 +54,45 @@ XMN2C n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24
 XMN2D n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNC2A pb vkn n2d vss kb_ref_ncas
 XMNC2B pb vkn n2d vss kb_ref_ncas
-* RS: four res_high_po W 0.69 L 6.01 in series, 5.00 uA at tt
-XRS1 n2s rs1 vss sky130_fd_pr__res_high_po w=0.69 l=6.01
-XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=6.01
-XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=6.01
-XRS4 rs3 vss vss sky130_fd_pr__res_high_po w=0.69 l=6.01
+* RS = R0 + the trim segments; 4.91 uA at tt at the reset code 0111
+* R0: four res_high_po W 0.69 L 4.75; with 15 units, codes 0..15 span the 27 C spread and 3 sigma
+XRS1 n2s rs1 vss sky130_fd_pr__res_high_po w=0.69 l=4.75
+XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=4.75
+XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=4.75
+XRS4 rs3 rt3 vss sky130_fd_pr__res_high_po w=0.69 l=4.75
+* trim segments of 8, 4, 2, 1 units; unit res_high_po W 2.85 L 1.95 (365 ohm): <= 4.94 % a step
+* segment 3: 8 units, shunted by XSW3 while trim3 is low
+XRT3A rt3 rt3_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT3B rt3_1 rt3_2 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT3C rt3_2 rt3_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT3D rt3_3 rt3_4 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT3E rt3_4 rt3_5 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT3F rt3_5 rt3_6 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT3G rt3_6 rt3_7 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT3H rt3_7 rt2 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XSW3 rt3 sw3 rt2 vss kb_ref_sw
+* segment 2: 4 units, shunted by XSW2 while trim2 is low
+XRT2A rt2 rt2_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT2B rt2_1 rt2_2 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT2C rt2_2 rt2_3 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT2D rt2_3 rt1 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XSW2 rt2 sw2 rt1 vss kb_ref_sw
+* segment 1: 2 units, shunted by XSW1 while trim1 is low
+XRT1A rt1 rt1_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XRT1B rt1_1 rt0 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XSW1 rt1 sw1 rt0 vss kb_ref_sw
+* segment 0: 1 unit, shunted by XSW0 while trim0 is low
+XRT0A rt0 vss vss sky130_fd_pr__res_high_po w=2.85 l=1.95
+XSW0 rt0 sw0 vss vss kb_ref_sw
+* one inverter a bit, L 0.5: the pin's level to the switch gate, nA-free leakage in PD
+XIP3 sw3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN3 sw3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP2 sw2 trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN2 sw2 trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP1 sw1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN1 sw1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIP0 sw0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN0 sw0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * MNL1: leg into pbs, at MN1's VDS under the same cascode
 XMNL1 l1n nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNLC1A pbs vkn l1n vss kb_ref_ncas

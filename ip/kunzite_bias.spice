@@ -2,8 +2,8 @@
 * kunzite_bias.spice  bias macro top level
 * ============================================================================
 
-.subckt kunzite_bias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3
-XCORE vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 kb_core
+.subckt kunzite_bias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3
+XCORE vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 trim0 trim1 trim2 trim3 kb_core
 XVKP vdd vkp kb_vkp
 XSRC vdd vss pdn pdb pbs vkp isrc0 isrc1 isrc2 isrc3 kb_src
 XSTART vdd vss pdn pdb nb pb vkn kb_startup

@@ -30,7 +30,8 @@ from kbias.measure import Device, MeasureError, find, flatten, read_table  # noq
 N_SINK = 8
 N_SRC = 4
 PINS = [f"isnk{k}" for k in range(N_SINK)] + [f"isrc{k}" for k in range(N_SRC)]
-TOP_LINE = "xdut vdd 0 pd " + " ".join(PINS) + " kunzite_bias"
+TRIM_PINS = ["trim0", "trim1", "trim2", "trim3"]
+TOP_LINE = "xdut vdd 0 pd " + " ".join(PINS + TRIM_PINS) + " kunzite_bias"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"

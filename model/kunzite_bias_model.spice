@@ -3,7 +3,8 @@
 * ============================================================================
 * Needs model/kunzite_bias.va compiled by openvaf and loaded (osdi or pre_osdi), and one corner's
 * .model cards kb_sink_fit, kb_src_fit and kb_supply_fit (model/params/CORNER.spice).
-.subckt kunzite_bias_model vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3
+* The trim pins are inputs that the model leaves open: each parameter set holds at the reset code.
+.subckt kunzite_bias_model vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3
 * sinks
 NSNK0 isnk0 vdd vss pd kb_sink_fit
 NSNK1 isnk1 vdd vss pd kb_sink_fit

@@ -47,17 +47,17 @@ def test_only_the_split_lines_change(sources, split_file):
         k += 1
     assert k == len(lines)
     assert changed == {
-        ".subckt kb_ref vdd vss pdn pdb nb pb nbs vkn pbs vkp":
-            ".subckt kb_ref vdd vss pdn pdb nb pb nbs vkn pbs vkp nbd",
+        ".subckt kb_ref vdd vss pdn pdb nb pb nbs vkn pbs vkp trim0 trim1 trim2 trim3":
+            ".subckt kb_ref vdd vss pdn pdb nb pb nbs vkn pbs vkp trim0 trim1 trim2 trim3 nbd",
         "XMPC1 nb vkp p1m vdd kb_ref_pcas": "XMPC1 nbd vkp p1m vdd kb_ref_pcas",
-        ".subckt kb_core vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7":
-            ".subckt kb_core vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 nbd",
-        "XREF vdd vss pdn pdb nb pb nbs vkn pbs vkp kb_ref":
-            "XREF vdd vss pdn pdb nb pb nbs vkn pbs vkp nbd kb_ref",
-        ".subckt kunzite_bias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3":
-            ".subckt kunzite_bias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 nb nbd",
-        "XCORE vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 kb_core":
-            "XCORE vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 nbd kb_core",
+        ".subckt kb_core vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 trim0 trim1 trim2 trim3":
+            ".subckt kb_core vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 trim0 trim1 trim2 trim3 nbd",
+        "XREF vdd vss pdn pdb nb pb nbs vkn pbs vkp trim0 trim1 trim2 trim3 kb_ref":
+            "XREF vdd vss pdn pdb nb pb nbs vkn pbs vkp trim0 trim1 trim2 trim3 nbd kb_ref",
+        ".subckt kunzite_bias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3":
+            ".subckt kunzite_bias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 nb nbd",
+        "XCORE vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 trim0 trim1 trim2 trim3 kb_core":
+            "XCORE vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 trim0 trim1 trim2 trim3 nbd kb_core",
     }
 
 

@@ -12,7 +12,7 @@ from kbias.measure import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
-PINS = "isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3"
+PINS = "isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3"
 
 
 def test_parameter_sets_of_every_corner():

@@ -130,7 +130,7 @@ parameter. `make model-params` writes one corner's parameters a file, `model/par
 ```
 .include kunzite-bias/model/params/tt.spice
 .include kunzite-bias/model/kunzite_bias_model.spice
-xbias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 kunzite_bias_model
+xbias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias_model
 .control
 pre_osdi kunzite-bias/build/model/kunzite_bias.osdi
 .endc
