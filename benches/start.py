@@ -11,11 +11,13 @@ d = nb, s = vdd) and writes start.vars.ngs and start.json. The post prints:
 
 ramp_us       time after the supply ramp until every output stays within 2% of final (us)
 wake_us       the same after PD falls (us)
+code_us       the same after the trim code steps from 0 to 15 (us)
 inject_na     the injectors' summed |drain current| once settled, the larger of the two finals (nA)
 inject_on_ua  the largest injected current in the 2 us after PD falls (uA)
 
-No figure unless every output conducts at the operating point, is off by the end of PD, and ends
-each segment within 2% of the operating point.
+No figure unless every output conducts at the operating point, is off by the end of PD, ends
+each segment within 2% of the operating point at its code (the reset code, then code 15), and moves
+by more than a fifth of its final current at the code step.
 """
 from __future__ import annotations
 
@@ -35,13 +37,16 @@ from kbias.probe import PINS, TOP_LINE  # noqa: E402
 T_RAMP_END = 10e-6
 T_PD_RISE  = 60e-6
 T_PD_FALL  = 100e-6
-T_END      = 160e-6
+T_CODE_LO  = 160e-6        # trim code 0111 -> 0000
+T_CODE_HI  = 200e-6        # trim code 0000 -> 1111
+T_END      = 260e-6
 
 # windows and bands
 T_LAST   = 1e-6            # settled stretch over which the injection is read
 T_ON     = 2e-6            # stretch after PD falls for the peak injection
 T_GUARD  = 20e-9           # a stretch ending at a PD edge stops this short of it
 TOL      = 0.02            # settling band, final against operating point, "off" in PD
+STEP_MIN = 0.2             # code step, relative to the final current, at least
 I_DESIGN = 5e-6
 I_MIN    = 0.5 * I_DESIGN  # not conducting at or below this (A)
 PREFIX   = "start"
@@ -78,7 +83,7 @@ def write_probe(root: Path, cells: Path, prefix: str = PREFIX) -> dict:
 
 
 def read_run(folder: Path, prefix: str = PREFIX):
-    """The columns, the operating point (dict) and the transient (time, {vector: values})."""
+    """The columns, the operating points (reset code, code 15) and the transient (time, {vector: values})."""
     try:
         cols = json.loads((folder / f"{prefix}.json").read_text())
     except (OSError, ValueError) as exc:
@@ -87,13 +92,14 @@ def read_run(folder: Path, prefix: str = PREFIX):
         if not isinstance(cols.get(key), list) or not cols[key]:
             raise MeasureError(f"{prefix}.json: no {key!r} list")
     op = read_values(folder / f"{prefix}.op.txt")
+    op15 = read_values(folder / f"{prefix}.op15.txt")
     names = cols["outputs"] + cols["nodes"] + cols["probe"]
     tab = read_table(folder / f"{prefix}.tran.txt", ncols=2 * len(names))
     t = tab[:, 0]
     if not np.allclose(tab[:, 0::2], t[:, None], rtol=0, atol=1e-15):
         raise MeasureError(f"{prefix}.tran.txt: the time columns differ")
     tran = {n: tab[:, 2 * k + 1] for k, n in enumerate(names)}
-    return cols, op, t, tran
+    return cols, op, op15, t, tran
 
 
 def _window(t, y, t0, t1):
@@ -104,20 +110,21 @@ def _window(t, y, t0, t1):
     return t[k], y[k]
 
 
-def figures(op: dict, t, outputs: dict, inject: dict) -> dict:
-    """ramp_us, wake_us, inject_na and inject_on_ua from the operating point and the transient.
+def figures(op: dict, op15: dict, t, outputs: dict, inject: dict) -> dict:
+    """ramp_us, wake_us, code_us, inject_na and inject_on_ua from the operating points and the transient.
 
-    op: output name -> current at the conducting operating point (A);
+    op, op15: output name -> current at the conducting operating point at the reset code, at code 15 (A);
     outputs: output name -> current against t (A); inject: injector column -> its drain current (A).
     Raises MeasureError (no figure) if an output does not conduct at the operating point, if an output
     is not off by the end of PD, if a final current after the ramp or after the PD release is more than
-    TOL off its operating point, or if an output has not settled by the end of its segment.
+    TOL off its operating point, if an output has not settled by the end of its segment, or if the code
+    step moves an output by less than STEP_MIN of its final current.
     """
     if not outputs:
         raise MeasureError("no output currents")
-    if set(op) != set(outputs):
-        raise MeasureError(f"operating point and transient name different outputs: "
-                           f"{sorted(op)} / {sorted(outputs)}")
+    if set(op) != set(outputs) or set(op15) != set(outputs):
+        raise MeasureError(f"operating points and transient name different outputs: "
+                           f"{sorted(op)} / {sorted(op15)} / {sorted(outputs)}")
     if not inject:
         raise MeasureError("no injector current")
     t = np.asarray(t, dtype=float)
@@ -127,6 +134,7 @@ def figures(op: dict, t, outputs: dict, inject: dict) -> dict:
         raise MeasureError(f"transient covers {t[0]:g} .. {t[-1]:g} s, not 0 .. {T_END:g} s")
     t_ramp = []
     t_wake = []
+    t_code = []
     for name, i in outputs.items():
         i = np.abs(np.asarray(i, dtype=float))
         if i.shape != t.shape:
@@ -139,14 +147,20 @@ def figures(op: dict, t, outputs: dict, inject: dict) -> dict:
         if np.max(ipd) > TOL * i_op:
             raise MeasureError(f"{name}: {np.max(ipd):g} A at the end of PD, not below "
                                f"{TOL:.0%} of {i_op:g} A: PD did not turn it off")
-        for label, t0, t1, acc in (("ramp", T_RAMP_END, T_PD_RISE - T_GUARD, t_ramp),
-                                   ("wake", T_PD_FALL, T_END, t_wake)):
+        i_op15 = abs(float(op15[name]))
+        for label, t0, t1, target, acc in (("ramp", T_RAMP_END, T_PD_RISE - T_GUARD, i_op, t_ramp),
+                                           ("wake", T_PD_FALL, T_CODE_LO - T_GUARD, i_op, t_wake),
+                                           ("code step", T_CODE_HI, T_END, i_op15, t_code)):
             tw, iw = _window(t, i, t0, t1)
             final = float(iw[-1])
-            if abs(final - i_op) > TOL * i_op:
+            if abs(final - target) > TOL * target:
                 raise MeasureError(f"{name}: final current after the {label} is {final:g} A, "
-                                   f"more than {TOL:.0%} off the operating point {i_op:g} A")
+                                   f"more than {TOL:.0%} off the operating point {target:g} A")
             acc.append(settle_time(tw, iw, t0, tol=TOL, final=final))
+        _, before = _window(t, i, T_CODE_HI - T_LAST, T_CODE_HI - T_GUARD)
+        if abs(float(before[-1]) - i_op15) < STEP_MIN * i_op15:
+            raise MeasureError(f"{name}: the code step moves it from {float(before[-1]):g} A to "
+                               f"{i_op15:g} A, less than {STEP_MIN:.0%}: the trim pins do not reach it")
     total = None
     for name, i in inject.items():
         i = np.abs(np.asarray(i, dtype=float))
@@ -156,22 +170,23 @@ def figures(op: dict, t, outputs: dict, inject: dict) -> dict:
             raise MeasureError(f"{name}: non-finite injector current")
         total = i if total is None else total + i
     settled = [float(np.max(_window(t, total, t1 - T_LAST, t1)[1]))
-               for t1 in (T_PD_RISE - T_GUARD, T_END)]
+               for t1 in (T_PD_RISE - T_GUARD, T_CODE_LO - T_GUARD)]
     on = float(np.max(_window(t, total, T_PD_FALL, T_PD_FALL + T_ON)[1]))
-    return {"ramp_us": max(t_ramp) * 1e6, "wake_us": max(t_wake) * 1e6,
+    return {"ramp_us": max(t_ramp) * 1e6, "wake_us": max(t_wake) * 1e6, "code_us": max(t_code) * 1e6,
             "inject_na": max(settled) * 1e9, "inject_on_ua": on * 1e6}
 
 
 def post(folder: Path) -> dict:
-    cols, op_all, t, tran = read_run(folder)
-    op = {}
+    cols, op_all, op15_all, t, tran = read_run(folder)
+    op, op15 = {}, {}
     for name in cols["outputs"]:
-        if name not in op_all:
-            raise MeasureError(f"start.op.txt has no {name}")
-        op[name] = op_all[name]
+        for src, dst, file in ((op_all, op, "start.op.txt"), (op15_all, op15, "start.op15.txt")):
+            if name not in src:
+                raise MeasureError(f"{file} has no {name}")
+            dst[name] = src[name]
     outputs = {n: tran[n] for n in cols["outputs"]}
     inject = {n: tran[n] for n in cols["injector"]}
-    return figures(op, t, outputs, inject)
+    return figures(op, op15, t, outputs, inject)
 
 
 def main(argv: list[str]) -> int:

@@ -1,10 +1,9 @@
-kunzite-bias start: settling after a supply ramp and after a PD release
+kunzite-bias start: settling after a supply ramp, a PD release and a trim code change
 * ============================================================================
-* start.spice  Start-up settling, wake from PD, residual injection
+* start.spice  Start-up, wake from PD, trim code step
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
-.include $ROOT/benches/trim.spice
 
 * Gear integration, because the trapezoidal rule leaves a standing ringing in the
 * decoupling capacitors' currents after the 1 ns PD edges.
@@ -19,7 +18,16 @@ vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vpd pdrv 0 dc 0 pwl(0 0 60u 0 60.001u {vdd} 100u {vdd} 100.001u 0)
 rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
-xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
+
+* trim pins through 1 kOhm: reset code 0111, code 0 at 160 us, code 15 at 200 us
+vt0 td0 0 dc {vdd} pwl(0 0 10u {vdd} 160u {vdd} 160.005u 0 200u 0 200.005u {vdd})
+vt1 td1 0 dc {vdd} pwl(0 0 10u {vdd} 160u {vdd} 160.005u 0 200u 0 200.005u {vdd})
+vt2 td2 0 dc {vdd} pwl(0 0 10u {vdd} 160u {vdd} 160.005u 0 200u 0 200.005u {vdd})
+vt3 td3 0 dc 0 pwl(0 0 200u 0 200.005u {vdd})
+rt0 td0 trim0 1k
+rt1 td1 trim1 1k
+rt2 td2 trim2 1k
+rt3 td3 trim3 1k
 
 * sink loads, rail ramped with the supply
 vrs rails 0 dc {vrs0} pwl(0 0 10u {vrs0})
@@ -62,7 +70,7 @@ source start.vars.ngs
 
 * ramp and PD cycle, from an unpowered start
 save i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(pd) v(xdut.nb) v(xdut.pb) $probe
-tran 10n 160u uic
+tran 10n 260u uic
 linearize
 wrdata start.tran.txt i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(pd) v(xdut.nb) v(xdut.pb) $probe
 
@@ -75,5 +83,11 @@ shell python3 $ROOT/kbias/nodeset.py start_nodes.txt run.sp start_point.sp
 source start_point.sp
 op
 print i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) > start.op.txt
+
+* operating point at code 15
+let vhigh = @vt0[dc]
+alter vt3 dc = vhigh
+op
+print i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) > start.op15.txt
 .endc
 .end

@@ -20,14 +20,17 @@ _spec.loader.exec_module(start)
 
 CELLS = ["kb_ref", "kb_vkn", "kb_sink", "kb_core", "kb_vkp", "kb_src", "kb_startup", "kb_pd"]
 I_OP = 5e-6
+I_LO = 1.3 * I_OP      # code 0
+I_HI = 0.75 * I_OP     # code 15
 DT = 10e-9
 T = np.round(np.arange(0.0, start.T_END + DT / 2, DT), 12)
 
 
 def wave(settle_ramp=None, settle_wake=None, i_op=I_OP, tau_wake=None, final_wake=None,
-         pd_level=0.0):
+         pd_level=0.0, settle_code=None, tau_code=None, i_hi=I_HI, i_lo=I_LO):
     """An output current: zero until the ramp's end (or a step at settle_ramp after it), at i_op,
-    pd_level during PD, then a step back at settle_wake after PD falls (or an exponential rise)."""
+    pd_level during PD, then a step back at settle_wake after PD falls (or an exponential rise);
+    i_lo at code 0, then i_hi at settle_code after the step to code 15 (or an exponential fall)."""
     y = np.zeros_like(T)
     t_on = start.T_RAMP_END + (settle_ramp or 0.0)
     y[T >= t_on] = i_op
@@ -39,13 +42,20 @@ def wave(settle_ramp=None, settle_wake=None, i_op=I_OP, tau_wake=None, final_wak
     else:
         y[after] = 0.0
         y[T >= start.T_PD_FALL + (settle_wake or 0.0)] = fin
+    y[T >= start.T_CODE_LO] = i_lo
+    after = T >= start.T_CODE_HI
+    if tau_code is not None:
+        y[after] = i_hi + (i_lo - i_hi) * np.exp(-(T[after] - start.T_CODE_HI) / tau_code)
+    else:
+        y[T >= start.T_CODE_HI + (settle_code or 0.0)] = i_hi
     return y
 
 
-def run(outputs, op=None, inject=None):
+def run(outputs, op=None, inject=None, op15=None):
     op = {n: I_OP for n in outputs} if op is None else op
+    op15 = {n: I_HI for n in outputs} if op15 is None else op15
     inject = {"min": np.zeros_like(T), "mip": np.zeros_like(T)} if inject is None else inject
-    return start.figures(op, T, outputs, inject)
+    return start.figures(op, op15, T, outputs, inject)
 
 
 # ------------------------------------------------------------------ known answers
@@ -54,12 +64,20 @@ def test_already_settled_reads_zero():
     f = run({"a": wave(), "b": wave()})
     assert f["ramp_us"] == 0.0
     assert f["wake_us"] == 0.0
+    assert f["code_us"] == 0.0
 
 
 def test_step_reads_its_time():
-    f = run({"a": wave(settle_ramp=2e-6, settle_wake=3e-6)})
+    f = run({"a": wave(settle_ramp=2e-6, settle_wake=3e-6, settle_code=4e-6)})
     assert f["ramp_us"] == pytest.approx(2.0, abs=0.02)
     assert f["wake_us"] == pytest.approx(3.0, abs=0.02)  # ramp and wake not swapped
+    assert f["code_us"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_code_step_settles_at_tau_ln_of_step_over_band():
+    # from 1.3 to 0.75 of 5 uA: within 2 % of 0.75 once 0.55 e^(-t/tau) <= 0.015
+    f = run({"a": wave(tau_code=1e-6)})
+    assert f["code_us"] == pytest.approx(np.log(0.55 / 0.015), rel=2e-3)  # 3.60 us
 
 
 def test_exponential_settles_at_tau_ln50():
@@ -79,6 +97,9 @@ def test_worst_output_in_both_orders():
     slow, fast = wave(settle_ramp=4e-6), wave(settle_ramp=1e-6)
     assert run({"a": slow, "b": fast})["ramp_us"] == pytest.approx(4.0, abs=0.02)
     assert run({"a": fast, "b": slow})["ramp_us"] == pytest.approx(4.0, abs=0.02)
+    slow, fast = wave(settle_code=6e-6), wave(settle_code=1e-6)
+    assert run({"a": slow, "b": fast})["code_us"] == pytest.approx(6.0, abs=0.02)
+    assert run({"a": fast, "b": slow})["code_us"] == pytest.approx(6.0, abs=0.02)
 
 
 def test_forced_injection_reads_5_na():
@@ -92,7 +113,8 @@ def test_forced_injection_reads_5_na():
 def test_injection_worst_of_the_two_settled_stretches():
     for late in (True, False):
         i = np.zeros_like(T)
-        k = T > (start.T_END - 0.5e-6) if late else (T > start.T_PD_RISE - 0.5e-6) & (T <= start.T_PD_RISE)
+        k = ((T > start.T_CODE_LO - 0.5e-6) & (T <= start.T_CODE_LO) if late
+             else (T > start.T_PD_RISE - 0.5e-6) & (T <= start.T_PD_RISE))
         i[k] = 7e-9
         f = run({"a": wave()}, inject={"min": i, "mip": np.zeros_like(T)})
         assert f["inject_na"] == pytest.approx(7.0, rel=1e-9)
@@ -134,6 +156,17 @@ def test_dead_operating_point_gives_no_figure():
         run({"a": wave(i_op=2.5e-6)}, op={"a": 2.5e-6})  # exactly half is not above half
 
 
+def test_code_step_to_the_wrong_current_gives_no_figure():
+    with pytest.raises(MeasureError, match="after the code step"):
+        run({"a": wave(i_hi=0.9 * I_HI)})
+
+
+def test_trim_pins_that_do_not_reach_the_macro_give_no_figure():
+    # code 0 and code 15 the same current: the step did not happen
+    with pytest.raises(MeasureError, match="do not reach"):
+        run({"a": wave(i_lo=I_HI)})
+
+
 def test_pd_that_does_not_turn_off_gives_no_figure():
     with pytest.raises(MeasureError, match="PD did not turn it off"):
         run({"a": wave(pd_level=0.5 * I_OP)})
@@ -141,38 +174,43 @@ def test_pd_that_does_not_turn_off_gives_no_figure():
 
 def test_unsettled_at_the_end_gives_no_figure():
     y = wave()
-    y[-1] = 1.1 * I_OP
-    with pytest.raises(MeasureError):
-        run({"a": y}, op={"a": 1.1 * I_OP})
+    y[-1] = 1.1 * I_HI
+    with pytest.raises(MeasureError, match="after the code step"):
+        run({"a": y})
 
 
 def test_mismatched_names_and_short_records_fail():
     with pytest.raises(MeasureError, match="different outputs"):
         run({"a": wave()}, op={"b": I_OP})
+    with pytest.raises(MeasureError, match="different outputs"):
+        run({"a": wave()}, op15={"b": I_HI})
     with pytest.raises(MeasureError, match="no injector"):
         run({"a": wave()}, inject={})
     with pytest.raises(MeasureError, match="covers"):
-        start.figures({"a": I_OP}, T[T < 150e-6], {"a": wave()[T < 150e-6]},
+        start.figures({"a": I_OP}, {"a": I_HI}, T[T < 150e-6], {"a": wave()[T < 150e-6]},
                       {"min": np.zeros(np.count_nonzero(T < 150e-6))})
 
 
 # ------------------------------------------------------------------ files and probe
 
-def write_run(folder: Path, outputs: dict, inject: dict, op: dict):
+def write_run(folder: Path, outputs: dict, inject: dict, op: dict, op15: dict | None = None):
     cols = {"outputs": list(outputs), "nodes": ["v(pd)"], "probe": list(inject),
             "injector": list(inject)}
     (folder / "start.json").write_text(json.dumps(cols))
     (folder / "start.op.txt").write_text("".join(f"{k} = {v:.6e}\n" for k, v in op.items()))
+    op15 = {k: v * I_HI / I_OP for k, v in op.items()} if op15 is None else op15
+    (folder / "start.op15.txt").write_text("".join(f"{k} = {v:.6e}\n" for k, v in op15.items()))
     vecs = list(outputs.values()) + [np.zeros_like(T)] + list(inject.values())
     tab = np.column_stack([c for v in vecs for c in (T, v)])
     np.savetxt(folder / "start.tran.txt", tab, fmt="%.10e")
 
 
 def test_post_reads_the_run_folder(tmp_path):
-    write_run(tmp_path, {"i(vms0)": wave(settle_wake=3e-6), "i(vmr0)": -wave()},
+    write_run(tmp_path, {"i(vms0)": wave(settle_wake=3e-6), "i(vmr0)": -wave(settle_code=2e-6)},
               {"@m.a[id]": np.full_like(T, 5e-9)}, {"i(vms0)": I_OP, "i(vmr0)": -I_OP})
     f = start.post(tmp_path)
     assert f["wake_us"] == pytest.approx(3.0, abs=0.02)
+    assert f["code_us"] == pytest.approx(2.0, abs=0.02)
     assert f["inject_na"] == pytest.approx(5.0, rel=1e-6)
 
 
@@ -185,6 +223,10 @@ def test_post_fails_on_missing_or_garbled_files(tmp_path):
         start.post(tmp_path)
     write_run(tmp_path, {"i(vms0)": wave()}, {"@m.a[id]": np.zeros_like(T)}, {"i(vms1)": I_OP})
     with pytest.raises(MeasureError, match="no i\\(vms0\\)"):
+        start.post(tmp_path)
+    write_run(tmp_path, {"i(vms0)": wave()}, {"@m.a[id]": np.zeros_like(T)}, {"i(vms0)": I_OP},
+              {"i(vms1)": I_HI})
+    with pytest.raises(MeasureError, match="op15.txt has no i\\(vms0\\)"):
         start.post(tmp_path)
     write_run(tmp_path, {"i(vms0)": wave()}, {"@m.a[id]": np.zeros_like(T)}, {"i(vms0)": I_OP})
     lines = (tmp_path / "start.tran.txt").read_text().splitlines()
