@@ -8,13 +8,16 @@
 
 The probe lists every net inside the macro and writes pd.vars.ngs, pd.json and pd_start.sp (the
 run's netlist with every such net started at {vic}, schematic or extracted names). The post reads
-pd.hi.txt and pd.lo.txt (v(vdd), i(vsup), then the nets) and prints:
+pd.hi.txt and pd.lo.txt (trim code 0), pd.hi15.txt and pd.lo15.txt (code 15), each v(vdd), i(vsup),
+then the nets, and prints:
 
-idd_na    supply current with PD high, mean over the last T_LAST, the larger run (nA)
-float_mv  largest difference of any net between the two runs over their last T_LAST (mV)
+idd_na         supply current with PD high, mean over the last T_LAST, the largest run (nA)
+float_mv       largest difference of any net between a code's two runs over their last T_LAST (mV)
+idd_code0_na   idd_na of code 0's two runs alone (nA)
+idd_code15_na  idd_na of code 15's two runs alone (nA)
 
-No figure unless each run started from its state (every net within START_TOL of VDD in the hi run
-and of 0 V in the lo run).
+No figure unless each run started from its state (every net within START_TOL of VDD in a hi run
+and of 0 V in a lo run).
 """
 from __future__ import annotations
 
@@ -130,9 +133,23 @@ def post(folder: Path) -> dict:
         raise MeasureError(f"{folder / (PREFIX + '.json')}: {exc}") from exc
     if not isinstance(nets, list) or not nets:
         raise MeasureError(f"{PREFIX}.json: no nets")
-    hi = read_run(folder / f"{PREFIX}.hi.txt", nets)
-    lo = read_run(folder / f"{PREFIX}.lo.txt", nets)
-    return figures(hi, lo)
+    codes = {}
+    for code, tag in ((0, ""), (15, "15")):
+        hi = read_run(folder / f"{PREFIX}.hi{tag}.txt", nets)
+        lo = read_run(folder / f"{PREFIX}.lo{tag}.txt", nets)
+        codes[code] = figures(hi, lo)
+    return worst_code(codes)
+
+
+def worst_code(codes: dict) -> dict:
+    """idd_na and float_mv, the largest over the trim codes, and each code's idd (code -> figures)."""
+    if not codes:
+        raise MeasureError("no trim code's runs")
+    out = {"idd_na": max(f["idd_na"] for f in codes.values()),
+           "float_mv": max(f["float_mv"] for f in codes.values())}
+    for code, f in codes.items():
+        out[f"idd_code{code}_na"] = f["idd_na"]
+    return out
 
 
 def main(argv: list[str]) -> int:

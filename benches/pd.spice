@@ -4,7 +4,6 @@ kunzite-bias pd: supply current and floating nets with PD high
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
-.include $ROOT/benches/trim.spice
 
 * Gear integration, because the trapezoidal rule leaves a standing ringing in
 * capacitor currents after a fast edge, which would read as supply current.
@@ -13,14 +12,26 @@ kunzite-bias pd: supply current and floating nets with PD high
 * load rails, starting level of the inner nets
 .param vrs0={0.9 + 1.15}
 .param vrr0=0.25
-.param vic={vdd}
+.param vicx=1
+.param vic={vicx*vdd}
 
 * supply on, PD high from the start
 vsup vdd 0 {vdd}
 vpd pdrv 0 {vdd}
 rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
-xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
+
+* trim pins through 1 kOhm, all low (code 0) or all high (code 15, tall = 1)
+* Each bit's inverter leaks by its own level alone, so one of the two codes leaks most.
+.param tall=0
+vt0 td0 0 {tall*vdd}
+vt1 td1 0 {tall*vdd}
+vt2 td2 0 {tall*vdd}
+vt3 td3 0 {tall*vdd}
+rt0 td0 trim0 1k
+rt1 td1 trim1 1k
+rt2 td2 trim2 1k
+rt3 td3 trim3 1k
 
 * pins held at 0.9 V
 * The hold sets each pin and takes its load's current, so none of it flows in vdd.
@@ -64,18 +75,34 @@ source pd.vars.ngs
 * netlist (extracted or schematic), so pd.py writes the .ic cards into a copy of it.
 source pd_start.sp
 
-* run 1, inner nets from VDD
+* run 1, code 0, inner nets from VDD
 save v(vdd) i(vsup) $nets
 tran 10n 20u
 linearize
 wrdata pd.hi.txt v(vdd) i(vsup) $nets
 
-* run 2, inner nets from 0 V
-alterparam vic=0
+* run 2, code 0, inner nets from 0 V
+alterparam vicx=0
 reset
 save v(vdd) i(vsup) $nets
 tran 10n 20u
 linearize
 wrdata pd.lo.txt v(vdd) i(vsup) $nets
+
+* run 3, code 15, inner nets from 0 V
+alterparam tall=1
+reset
+save v(vdd) i(vsup) $nets
+tran 10n 20u
+linearize
+wrdata pd.lo15.txt v(vdd) i(vsup) $nets
+
+* run 4, code 15, inner nets from VDD
+alterparam vicx=1
+reset
+save v(vdd) i(vsup) $nets
+tran 10n 20u
+linearize
+wrdata pd.hi15.txt v(vdd) i(vsup) $nets
 .endc
 .end

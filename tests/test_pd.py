@@ -103,9 +103,12 @@ def test_short_or_mismatched_runs_give_no_figure():
         pd.figures((hi[0], np.zeros_like(T), hi[2], hi[3]), lo)
 
 
-def write(folder: Path, nets, hi, lo):
+def write(folder: Path, nets, hi, lo, hi15=None, lo15=None):
+    """The four runs' tables; code 15's runs default to code 0's."""
     (folder / "pd.json").write_text(json.dumps({"nets": nets}))
-    for name, (t, vdd, idd, v) in (("hi", hi), ("lo", lo)):
+    hi15 = hi if hi15 is None else hi15
+    lo15 = lo if lo15 is None else lo15
+    for name, (t, vdd, idd, v) in (("hi", hi), ("lo", lo), ("hi15", hi15), ("lo15", lo15)):
         vecs = [vdd, idd] + [v[n] for n in nets]
         np.savetxt(folder / f"pd.{name}.txt", np.column_stack([c for y in vecs for c in (t, y)]),
                    fmt="%.10e")
@@ -119,12 +122,35 @@ def test_post_reads_the_run_folder(tmp_path):
     assert f["idd_na"] == pytest.approx(20.0, rel=1e-6)
 
 
+def test_post_takes_the_leakier_code_in_both_orders(tmp_path):
+    low, high = runs({"v(a)": 0.0}, {"v(a)": 0.0}, -3e-9, -3e-9), runs({"v(a)": 0.0}, {"v(a)": 0.0}, -9e-9, -9e-9)
+    write(tmp_path, ["v(a)"], *low, *high)
+    f = pd.post(tmp_path)
+    assert (f["idd_na"], f["idd_code0_na"], f["idd_code15_na"]) == pytest.approx((9.0, 3.0, 9.0), rel=1e-6)
+    write(tmp_path, ["v(a)"], *high, *low)
+    f = pd.post(tmp_path)
+    assert (f["idd_na"], f["idd_code0_na"], f["idd_code15_na"]) == pytest.approx((9.0, 9.0, 3.0), rel=1e-6)
+
+
+def test_post_takes_the_larger_float_over_the_codes(tmp_path):
+    held = runs({"v(a)": 0.0}, {"v(a)": 0.0})
+    floating = runs({"v(a)": 0.0}, {"v(a)": 0.2})
+    write(tmp_path, ["v(a)"], *held, *floating)
+    assert pd.post(tmp_path)["float_mv"] == pytest.approx(200.0, rel=1e-6)
+    write(tmp_path, ["v(a)"], *floating, *held)
+    assert pd.post(tmp_path)["float_mv"] == pytest.approx(200.0, rel=1e-6)
+
+
 def test_post_fails_on_missing_or_garbled_files(tmp_path):
     with pytest.raises(MeasureError):
         pd.post(tmp_path)
     hi, lo = runs({"v(a)": 0.0}, {"v(a)": 0.0})
     write(tmp_path, ["v(a)"], hi, lo)
     (tmp_path / "pd.lo.txt").unlink()
+    with pytest.raises(MeasureError):
+        pd.post(tmp_path)
+    write(tmp_path, ["v(a)"], hi, lo)
+    (tmp_path / "pd.hi15.txt").unlink()
     with pytest.raises(MeasureError):
         pd.post(tmp_path)
     write(tmp_path, ["v(a)"], hi, lo)
