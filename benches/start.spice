@@ -19,8 +19,8 @@ vpd pdrv 0 dc 0 pwl(0 0 60u 0 60.001u {vdd} 100u {vdd} 100.001u 0)
 rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
 
-* trim pins through 1 kOhm: reset code 0111, code 0 at 160 us, code 15 at 200 us
-vt0 td0 0 dc {vdd} pwl(0 0 10u {vdd} 160u {vdd} 160.005u 0 200u 0 200.005u {vdd})
+* trim pins through 1 kOhm: reset code 0110, code 0 at 160 us, code 15 at 200 us
+vt0 td0 0 dc 0 pwl(0 0 200u 0 200.005u {vdd})
 vt1 td1 0 dc {vdd} pwl(0 0 10u {vdd} 160u {vdd} 160.005u 0 200u 0 200.005u {vdd})
 vt2 td2 0 dc {vdd} pwl(0 0 10u {vdd} 160u {vdd} 160.005u 0 200u 0 200.005u {vdd})
 vt3 td3 0 dc 0 pwl(0 0 200u 0 200.005u {vdd})
@@ -85,7 +85,8 @@ op
 print i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) > start.op.txt
 
 * operating point at code 15
-let vhigh = @vt0[dc]
+let vhigh = @vt1[dc]
+alter vt0 dc = vhigh
 alter vt3 dc = vhigh
 op
 print i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) > start.op15.txt

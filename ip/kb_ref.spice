@@ -54,12 +54,12 @@ XMN2C n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24
 XMN2D n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMNC2A pb vkn n2d vss kb_ref_ncas
 XMNC2B pb vkn n2d vss kb_ref_ncas
-* RS = R0 + the trim segments; 4.91 uA at tt at the reset code 0111
-* R0: four res_high_po W 0.69 L 4.75; with 15 units, codes 0..15 span the 27 C spread and 3 sigma
-XRS1 n2s rs1 vss sky130_fd_pr__res_high_po w=0.69 l=4.75
-XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=4.75
-XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=4.75
-XRS4 rs3 rt3 vss sky130_fd_pr__res_high_po w=0.69 l=4.75
+* RS = R0 + the trim segments; 5.07 uA at tt at the reset code 0110
+* R0: four res_high_po W 0.69 L 4.77; with 15 units, codes 0..15 span the 27 C spread and 3 sigma
+XRS1 n2s rs1 vss sky130_fd_pr__res_high_po w=0.69 l=4.77
+XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=4.77
+XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=4.77
+XRS4 rs3 rt3 vss sky130_fd_pr__res_high_po w=0.69 l=4.77
 * trim segments of 8, 4, 2, 1 units; unit res_high_po W 2.85 L 1.95 (365 ohm): <= 4.94 % a step
 * segment 3: 8 units, shunted by XSW3 while trim3 is low
 XRT3A rt3 rt3_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
