@@ -10,7 +10,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main sim loop test pytest signoff pending size crossings sweeps sweep-temp sweep-ripple layout layout-png model model-params clean
+.PHONY: main sim loop test pytest signoff pending size crossings sweeps sweep-temp sweep-ripple plots layout layout-png model model-params clean
 
 # The main bench at typical: prints the twelve output currents (isnk0_ua .. isrc3_ua) and the main figures.
 main:
@@ -102,6 +102,17 @@ sweep-ripple:
 	@cmd="signoff sim $(CONFIG) model -j 3 --corner $(CORNERS)"; echo "$$cmd" > build/sweeps/ripple.cmd; echo "== $$cmd"; \
 	{ $$cmd && $(PYTHON) -m kbias.ripplesweep build/signoff/kunzite_bias.sim.model/spec; } > build/sweeps/ripple.log 2>&1; \
 	echo $$? > build/sweeps/ripple.rc; cat build/sweeps/ripple.log
+
+# The datasheet's curves at the five corners: docs/plots/current_vs_output_voltage.png from the swing
+# bench (sweeps/sweeps.toml) and docs/plots/current_vs_supply.png from the line bench. PLOT_VIEW=
+# (empty) runs them with kb_core extracted, after the layout.
+PLOT_VIEW ?= --schematic
+
+plots: $(if $(PLOT_VIEW),,layout)
+	signoff sim $(SWEEPS) swing -j 2 --corner $(CORNERS) $(PLOT_VIEW)
+	signoff sim $(CONFIG) line -j 2 --corner $(CORNERS) $(PLOT_VIEW)
+	$(PYTHON) -m kbias.plots compliance build/signoff/sweeps.sim.swing/spec
+	$(PYTHON) -m kbias.plots supply build/signoff/kunzite_bias.sim.line/spec
 
 clean:
 	rm -rf build
