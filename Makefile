@@ -10,7 +10,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main sim loop test pytest signoff pending size crossings sweeps sweep-temp sweep-ripple plots layout layout-png model model-params clean
+.PHONY: main sim loop test pytest signoff pending size trim-size crossings sweeps sweep-temp sweep-ripple plots layout layout-png model model-params clean
 
 # The main bench at typical: prints the twelve output currents (isnk0_ua .. isrc3_ua) and the main figures.
 main:
@@ -72,6 +72,10 @@ model-params: layout
 # The banks' sizing step: simulates the unit devices at the five corners, writes docs/sizing.md.
 size:
 	$(PYTHON) -m kbias.size --out docs/sizing.md
+
+# The trim's range, step and switch against the budgets, on the schematic; writes docs/trim-sizing.md.
+trim-size:
+	$(PYTHON) -m kbias.trimsize --out docs/trim-sizing.md
 
 # The crossings that the locked corners leave out, run outside CI; results recorded in docs/crossings.md.
 crossings: layout

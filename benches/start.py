@@ -37,7 +37,7 @@ from kbias.probe import PINS, TOP_LINE  # noqa: E402
 T_RAMP_END = 10e-6
 T_PD_RISE  = 60e-6
 T_PD_FALL  = 100e-6
-T_CODE_LO  = 160e-6        # trim code 0111 -> 0000
+T_CODE_LO  = 160e-6        # trim code 0110 -> 0000
 T_CODE_HI  = 200e-6        # trim code 0000 -> 1111
 T_END      = 260e-6
 

@@ -33,6 +33,7 @@ if __package__ in (None, ""):
 
 from kbias.measure import MeasureError  # noqa: E402
 from kbias import curves, ripplesweep  # noqa: E402
+from kbias.trimsize import RESET_CODE  # noqa: E402
 from kbias.tempsweep import SINKS, SOURCES, read_sweep  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -117,7 +118,7 @@ def ripple_transfer(run: Path, out_dir: Path) -> Path:
 
 CORNER_COLORS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red", "ss_hot": "tab:purple",
                  "ff_cold": "tab:orange"}
-TRIM_NOTE = "Trim at its reset code 0111"
+TRIM_NOTE = f"Trim at its reset code {RESET_CODE:04b}"
 
 
 def current_vs_output_voltage(run: Path, out_dir: Path) -> Path:
