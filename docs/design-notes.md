@@ -264,3 +264,51 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
 - **Cause:** sign-off runs the benches that its rows read.
 - **Fix:** `make loop` runs it with `signoff sim` at the five corners, and `make test` depends on it,
   so CI fails if it cannot run.
+
+## 25. The first trim network stepped 5.4 % at the top of the range
+- **Failed:** with R0 four 0.69 x 4.73 segments and a unit of 2.85 x 2.3 (400 ohm), the step from
+  code 0 to code 1 read 5.42 % at ss with res low and 5.30 % at tt with res low, against 5 %
+  (operating points at 27 C, schematic, the sizing script's first run).
+- **Cause:** the current goes as RS^-S, and S is not one number. It is 1.38 at tt with RS scaled by 1.25,
+  but 1.56 near code 0 at ss with res low, where the reference runs at its largest overdrive.
+- **Fix:** the unit became 2.85 x 1.95 (365 ohm), so the step is 4.89 % there (docs/trim-sizing.md,
+  `make trim-size`).
+
+## 26. Four binary-weighted bits leave no step of margin at either end
+- **Failed:** the budget asks that the 16 codes cover the 27 C spread of tt, ss and ff with res low,
+  typical and high, plus three sigma of the reference's mismatch, with one step of margin at each
+  end, and that no step exceed 5 %. The best design gives margins of -0.10 step (ff, res high, a
+  die 3 sigma low, at code 0) and -0.05 step (ss, res low, 3 sigma high, at code 15), with the
+  largest step at 4.89 % (docs/trim-sizing.md).
+- **Cause:** the untrimmed current at 27 C runs from 4.09 to 6.45 uA, a ratio of 1.576, and 3 sigma
+  of the reference's mismatch (2.14 % sigma over 40 seeds, transistors only) widens it to 1.79.
+  With R0 in series with 15 equal units the steps shrink as RS grows: if the first step is held at
+  5 %, the whole range is S ln(1 + 15 r) with (1 + r)^S = 1.05, 0.596 in ln of current at S = 1.38
+  and 0.629 at S = 2, whereas the spread with a step at each end needs ln 1.79 + 2 ln 1.05 = 0.68.
+  Equal steps of 5 % in ln would give 15 ln 1.05 = 0.73, so the loss is the linear segment law,
+  not the number of codes.
+- **Attempts:** (1) a unit of 400 ohm, centred: margins above one step at both ends but a 5.42 % step
+  (note 25); (2) a unit of 365 ohm with R0 at 4.75 um: step 4.92 %, margins +0.01 and -0.16 step,
+  and the reset code at a tie (note 27); (3) R0 at 4.77 um, the same unit: step 4.89 %, margins
+  -0.10 and -0.05 step. In (3), a die 3 sigma off on the worst combination sits at an end code
+  within 0.5 % of 5 uA (a tenth of a step beyond it), so it still trims; what is missing is the
+  step held in reserve beyond 3 sigma.
+- **Kept:** the 5 % step and monotonicity, which set the trimmed accuracy, are met; the margin stays
+  in signoff/pending as trim_margin with these figures.
+
+## 27. The code nearest 5 uA at tt was a tie
+- **Failed:** with R0 at 4.75 um the reset code was to be 0111, but at tt code 6 gave 5.087 uA and
+  code 7 4.901 uA, 0.24 % of 5 uA apart in distance; extraction moves the current by about that.
+- **Cause:** R0 was centred for the margins alone.
+- **Fix:** R0 at 4.77 um balances the two margins and puts code 6 at 5.066 uA and code 7 at 4.882 uA,
+  so the reset code is 0110 with room either way. kbias.trimsize holds it and a test checks that
+  benches/trim.spice drives the same code.
+
+## 28. The compliance bench's ramps do not draw whole curves
+- **Failed:** the datasheet's current-against-output-voltage plot from the comply bench's data
+  stopped 55 to 75 mV short of VDD on the sources at the ff corners, with 2.6 to 5.2 uA still flowing,
+  and crossed the sinks' knee below 0.15 V at one point every 50 mV.
+- **Cause:** the comply ramps are set for the 2 % window: the source rail stops at 1.3 V and the sink
+  knee is crossed at 10 V/ms.
+- **Fix:** a swing bench (benches/swing.spice, part of `make plots` through sweeps/sweeps.toml) ramps
+  both load rails at 1 V/ms over the whole range; the comply bench is unchanged.
