@@ -5,10 +5,11 @@
 
 Called from a deck's .control block, in its run folder:
 
-    shell python3 $ROOT/kbias/nodeset.py NODES DECK OUT
+    shell python3 $ROOT/kbias/nodeset.py NODES DECK OUT [FREE]
 
 writes OUT, the netlist of DECK (run.sp) without its .control block, with a .nodeset line for
 every '.ic v(NODE) = VALUE' line of NODES. The deck then sources OUT and runs its analyses there.
+FREE, a file of node names one a line, lists nodes left without a .nodeset; each must be in NODES.
 """
 from __future__ import annotations
 
@@ -25,8 +26,12 @@ from kbias.measure import MeasureError  # noqa: E402
 _IC_RE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
 
 
-def nodesets(text: str) -> list[str]:
-    """.nodeset lines from the .ic lines that wrnodev writes; any other card is an error."""
+def nodesets(text: str, free=()) -> list[str]:
+    """.nodeset lines from the .ic lines that wrnodev writes; any other card is an error.
+
+    Nodes in free get none, and a free node missing from the text is an error."""
+    free = {node.lower() for node in free}
+    seen = set()
     out = []
     for n, line in enumerate(text.splitlines(), 1):
         line = line.strip()
@@ -41,15 +46,20 @@ def nodesets(text: str) -> list[str]:
             value = math.nan
         if not math.isfinite(value):
             raise MeasureError(f"node file line {n}: not a voltage: {m.group(2)!r}")
+        if m.group(1).lower() in free:
+            seen.add(m.group(1).lower())
+            continue
         out.append(f".nodeset v({m.group(1)}) = {value:.9g}")
+    if free - seen:
+        raise MeasureError(f"node file has no node {', '.join(sorted(free - seen))}")
     if not out:
         raise MeasureError("node file holds no node voltage")
     return out
 
 
-def seeded_deck(deck: str, nodes: str) -> str:
-    """The deck's netlist without its .control block, with a .nodeset on every node."""
-    return netlist_with(deck, nodesets(nodes))
+def seeded_deck(deck: str, nodes: str, free=()) -> str:
+    """The deck's netlist without its .control block, with a .nodeset on every node but the free ones."""
+    return netlist_with(deck, nodesets(nodes, free))
 
 
 def netlist_with(deck: str, extra: list[str]) -> str:
@@ -68,19 +78,20 @@ def netlist_with(deck: str, extra: list[str]) -> str:
     return "\n".join(netlist + list(extra) + [".end"]) + "\n"
 
 
-def write_seeded(nodes: Path, deck: Path, out: Path) -> None:
-    for f in (nodes, deck):
+def write_seeded(nodes: Path, deck: Path, out: Path, free: Path | None = None) -> None:
+    for f in (nodes, deck) + ((free,) if free is not None else ()):
         if not f.is_file():
             raise MeasureError(f"{f}: no such file")
-    out.write_text(seeded_deck(deck.read_text(), nodes.read_text()))
+    names = free.read_text().split() if free is not None else ()
+    out.write_text(seeded_deck(deck.read_text(), nodes.read_text(), names))
 
 
 def main(argv: list[str]) -> int:
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         print(__doc__, file=sys.stderr)
         return 2
     try:
-        write_seeded(Path(argv[1]), Path(argv[2]), Path(argv[3]))
+        write_seeded(Path(argv[1]), Path(argv[2]), Path(argv[3]), Path(argv[4]) if len(argv) == 5 else None)
     except MeasureError as exc:
         print(f"nodeset: {exc}", file=sys.stderr)
         return 1

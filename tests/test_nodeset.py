@@ -53,3 +53,18 @@ def test_command_line(tmp_path, capsys):
     assert main(["nodeset.py", str(nodes), str(deck)]) == 2
     assert main(["nodeset.py", str(nodes), str(deck), str(out)]) == 0
     assert out.read_text() == seeded_deck(DECK, NODES)
+
+
+def test_free_nodes_get_no_nodeset(tmp_path):
+    lines = nodesets(NODES, ["XDUT.nb"])
+    assert lines == [".nodeset v(vdd) = 1.8", ".nodeset v(xls0.m) = 0.15"]
+    with pytest.raises(MeasureError, match="no node xdut.sw0"):
+        nodesets(NODES, ["xdut.nb", "xdut.sw0"])
+    deck, nodes, free, out = (tmp_path / n for n in ("run.sp", "nodes.txt", "free.txt", "point.sp"))
+    deck.write_text(DECK)
+    nodes.write_text(NODES)
+    free.write_text("xls0.m\n")
+    assert main(["nodeset.py", str(nodes), str(deck), str(out), str(free)]) == 0
+    assert out.read_text() == seeded_deck(DECK, NODES, ["xls0.m"])
+    assert "xls0.m" not in out.read_text()
+    assert main(["nodeset.py", str(nodes), str(deck), str(out), str(tmp_path / "none.txt")]) == 1
