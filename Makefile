@@ -10,7 +10,7 @@ PDK_ROOT   ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: main sim loop test pytest signoff pending size crossings sweeps sweep-temp sweep-ripple layout layout-png model model-params clean
+.PHONY: main sim loop trim test pytest signoff pending size crossings sweeps sweep-temp sweep-ripple layout layout-png model model-params clean
 
 # The main bench at typical: prints the twelve output currents (isnk0_ua .. isrc3_ua) and the main figures.
 main:
@@ -24,9 +24,15 @@ sim:
 loop:
 	signoff sim $(CONFIG) loop -j 2 --corner $(CORNERS)
 
-# The test command: the unit tests, the loop bench, then `signoff run`, whole, on every configuration side by side (each
+# The trim search and code table at the five corners; no row reads it either. TRIM_FLAGS=--schematic
+# runs every block as its schematic. Plot: python3 -m kbias.plots trim build/signoff/kunzite_bias.sim.trim/spec
+TRIM_FLAGS ?=
+trim:
+	signoff sim $(CONFIG) trim -j 2 --corner $(CORNERS) $(TRIM_FLAGS)
+
+# The test command: the unit tests, the loop and trim benches, then `signoff run`, whole, on every configuration side by side (each
 # log printed when all are done), then the pending list; the target fails if any run fails.
-test: pytest layout loop
+test: pytest layout loop trim
 	@mkdir -p build/ci; rc=0; \
 	for c in $(CONFIGS); do n=$$(basename $$c .toml); signoff run $$c > build/ci/$$n.log 2>&1 & echo "$$! $$c" >> build/ci/pids.$$$$; done; \
 	while read pid c; do wait $$pid || rc=1; echo "== signoff run $$c"; cat build/ci/$$(basename $$c .toml).log; done < build/ci/pids.$$$$; \
