@@ -32,6 +32,7 @@ import numpy as np
 
 from kbias import size
 from kbias.measure import MeasureError, read_values
+from kbias.trim import RESET_CODE
 
 ROOT = Path(__file__).resolve().parent.parent
 I_TARGET     = 5e-6
@@ -40,7 +41,6 @@ VDD_TEST     = 1.8
 PROCESSES    = ("tt", "ss", "ff")
 RESISTORS    = ("low", "nom", "high")
 CODES        = range(16)
-RESET_CODE   = 6             # benches/trim.spice's kb_trim_reset
 SEEDS        = 40
 N_SIGMA      = 3.0
 STEP_MAX     = 0.05          # of current, every step
