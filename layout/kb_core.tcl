@@ -25,9 +25,17 @@ set pcas_l       0.5
 set pcas_fingers 7
 set pd_w         0.42    ;# PD pull-downs
 set pd_l         1.0
-set rs_w         0.69    ;# RS: four segments in series
-set rs_l         6.01
+set rs_w         0.69    ;# R0: four segments in series
+set rs_l         4.75
 set rs_segments  4
+set trim_l       1.95    ;# trim unit res_high_po 2.85 wide, fifteen in series
+set trim_units   15
+set sw_w         5.0     ;# trim switches: ten fingers of 5/0.15
+set sw_l         0.15
+set sw_fingers   10
+set invp_w       0.84    ;# trim inverters, L 0.5
+set invn_w       0.42
+set inv_l        0.5
 
 set row_gap      3.0     ;# ring to ring between rows
 set ring_gap     0.7     ;# ring to ring within a row; shared rings clash at their contacts
@@ -169,11 +177,11 @@ proc place_mos {kind x y w l nf} {
     load kb_core_draw
     box values 0 0 0 0
     getcell $cell child 0 0 parent [iu $cx] [iu $y]
-    return [dict create cx $cx cy $y w $w l $l nf $nf pitch [expr {$l + 0.29}] \
+    return [dict create cx $cx cy $y w $w l $l nf $nf pitch [expr {max($l + 0.29, 0.48)}] \
         x1 [expr {$cx + $rx1}] x2 [expr {$cx + $rx2}] y1 [expr {$y + $ry1}] y2 [expr {$y + $ry2}]]
 }
 
-# strip k (source/drain column); the generator's finger pitch is l + 0.29
+# strip k (source/drain column); the generator's finger pitch is l + 0.29, at least 0.48
 proc sx {d k} {
     return [expr {[dict get $d cx] + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
 }
@@ -231,7 +239,7 @@ proc place_pd {net x y} {
 }
 
 # ===================================================================================================
-# Floor plan: rows A (bottom) to F (top), drawn from F down
+# Floor plan: rows A to F (top), drawn from F down, then the trim row T under A
 # ===================================================================================================
 load kb_core_draw
 snap internal
@@ -255,7 +263,6 @@ set yD [expr {$yC + $hC + $row_gap + $hD}]
 set yE [expr {$yD + $hD + $row_gap + $hE}]
 set yF [expr {$yE + $hE + $row_gap + $hF}]
 set ytop [expr {$yF + $hF + 1.5}]
-set ybot -1.5
 
 # ---------------------------------------------------------------------------------------------------
 # Row F: sink cascodes, MK between dummies, each cascode under its own pin
@@ -467,7 +474,7 @@ foreach name $order {
 }
 set bL [dict get $dev(DB0) x1]
 
-# RS: six segments, dummies at both ends
+# R0: six segments, dummies at both ends
 set rcell [device_cell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rs_w]] \
     [list l $rs_l nx [expr {$rs_segments + 2}] viagt 100 viagb 100]]
 lassign [ring_of $rcell] rx1 ry1 rx2 ry2
@@ -488,23 +495,28 @@ for {set i 1} {$i < $rs_segments} {incr i} {
     rect metal1 [expr {[seg_x $i] - 0.2}] [expr {$yp - 0.25}] [expr {[seg_x [expr {$i+1}]] + 0.2}] [expr {$yp + 0.25}]
 }
 
-set tr(vss) -4.6
-set tr(n2s) -3.6
+# runs on the bottom heads (via centres from rs_l/2 + 0.13 to rs_l/2 + 1.85)
+set tr(vss) [expr {-$rs_l / 2.0 - 1.7}]
+set tr(n2s) [expr {-$rs_l / 2.0 - 1.1}]
+set tr(rt3) [expr {-$rs_l / 2.0 - 0.5}]
 set tr(n1d) -1.5
 set tr(n2d) -0.5
 set tr(l1n)  0.5
 set tr(vkp)  1.5
 set conn {DB0 {vss vss} MNL1 {vss l1n} MN2A {n2s n2d} MN2B {n2s n2d} MN1 {vss n1d}
           MN2C {n2s n2d} MN2D {n2s n2d} MNL2 {vss vkp} DB1 {vss vss}}
-foreach net {vss n2s n1d n2d l1n vkp} {set pts($net) {}}
+foreach net {vss n2s rt3 n1d n2d l1n vkp} {set pts($net) {}}
 foreach {name nets} $conn {
     lassign $nets s d
     lappend pts($s) [list $dev($name) 0]
     lappend pts($d) [list $dev($name) 1]
 }
-lappend pts(vss) bot0 bot$rs_segments bot[expr {$rs_segments + 1}]
+lappend pts(vss) bot0 bot[expr {$rs_segments + 1}]
 lappend pts(n2s) bot1
-foreach net {vss n2s n1d n2d l1n vkp} {
+lappend pts(rt3) bot$rs_segments
+# rt3 leaves R0 on a spine of its own, down to the trim row
+set spine(rt3) [expr {$rcx + $rx2 + 1.0}]
+foreach net {vss n2s rt3 n1d n2d l1n vkp} {
     set y [expr {$yB + $tr($net)}]
     set xs {}
     foreach p $pts($net) {
@@ -535,7 +547,7 @@ foreach net {n1d n2d l1n} {
     m3 $net $spine($net) $trB($net) $srow($net)
 }
 # dummy segments' tops to vss
-set yt [expr {$yB + 4.6}]
+set yt [expr {$yB + $rs_l / 2.0 + 1.7}]
 foreach i [list 0 [expr {$rs_segments + 1}]] {via1 [seg_x $i] $yt}
 m2 vss $yt [seg_x 0] [seg_x [expr {$rs_segments + 1}]]
 jog [seg_x 0] $yt [expr {$yB + $ry2}]
@@ -634,6 +646,130 @@ drop vkp $spine(vkp) $gAc
 m2 vkp $trB(vkp) [sx $dev(MNL2) 1] $spine(vkp)
 drop vkp $spine(vkp) $trB(vkp)
 
+# ---------------------------------------------------------------------------------------------------
+# Row T: trim, one inverter and one switch a bit, then the unit array
+# ---------------------------------------------------------------------------------------------------
+# Each bit is [pfet nfet] [switch]; the array's top heads sit level with the switches' strips, so
+# that the four taps run straight across on metal2.
+set hT [expr {$sw_w / 2.0 + 0.785}]
+set yT [expr {-$row_gap - $hT}]
+set tdy  -1.2                              ;# array centre below the switches
+set idy  -1.8                              ;# inverter centre below the switches
+set trh(rt0) 0.0
+set trh(rt1) 0.5
+set trh(rt2) 1.0
+set trh(rt3) 1.5
+set swnets {0 {rt0 vss} 1 {rt1 rt0} 2 {rt2 rt1} 3 {rt3 rt2}}
+
+set yI [expr {$yT + $idy}]
+set yvdd [expr {$yI + $invp_w / 2.0 + 0.83}]
+set ygp [expr {$yI + $invp_w / 2.0 + 0.32}]
+set ygn [expr {$yI + $invn_w / 2.0 + 0.275}]
+set yvss [expr {$yT - $hT}]
+set ysw0 [expr {$yT - 2.3}]
+foreach net {rt0 rt1 rt2 rt3} {set tpts($net) {}}
+lassign [mos_ring $nfet $invn_w $inv_l 1] nrx1
+set x 0.5
+foreach k {0 1 2 3} {
+    # inverter: pfet and nfet side by side, sources strapped to their rings
+    set ip [place_mos $pfet $x $yI $invp_w $inv_l 1]
+    set xp [dict get $ip cx]
+    set in [place_mos $nfet [expr {$xp + 3.0 + $nrx1}] $yI $invn_w $inv_l 1]
+    set xn [dict get $in cx]
+    # the ring's sides carry local interconnect only
+    foreach d [list $ip $in] {
+        rect locali [dict get $d x1] [expr {$yI - 0.1}] [sx $d 0] [expr {$yI + 0.1}]
+    }
+    via1 [sx $ip 1] $yI
+    via1 [sx $in 1] $yI
+    via1 $xp $ygp h
+    via1 $xn $ygn h
+    rect metal2 [expr {$xn - 0.16}] [expr {$ygn - 0.16}] [expr {$xn + 0.16}] $ygp
+    m2 trim$k $ygp $xp $xn
+    set tx($k) [expr {($xp + $xn) / 2.0}]
+    drop trim$k $tx($k) $ygp
+    via1 $xp $yvdd h
+    set yn1 [dict get $in y1]
+    via1 $xn $yn1 h
+    jog $xn $yn1 $yvss
+    lappend invx $xp
+
+    # switch: a on the even strips, b on the odd; gate contacts alternate, so both bars are used
+    set sw [place_mos $nfet [expr {[dict get $in x2] + $ring_gap}] $yT $sw_w $sw_l $sw_fingers]
+    lassign [dict get $swnets $k] a b
+    for {set s 0} {$s <= $sw_fingers} {incr s} {
+        set net [expr {$s % 2 ? $b : $a}]
+        if {$net eq "vss"} {
+            via1 [sx $sw $s] $ysw0
+        } else {
+            via1 [sx $sw $s] [expr {$yT + $trh($net)}]
+            lappend tpts($net) [sx $sw $s]
+        }
+    }
+    if {$b eq "vss"} {
+        set xj [expr {[dict get $sw x2] + 0.55}]
+        m2 vss $ysw0 [sx $sw 1] $xj
+        jog $xj $ysw0 $yvss
+    }
+    set kv [expr {$sw_fingers / 2}]
+    set xr [fcx $sw $kv]
+    set ygt [gate_bar $sw 0 [expr {$sw_fingers - 1}] $kv top]
+    set ygb [gate_bar $sw 0 [expr {$sw_fingers - 1}] $kv bottom]
+    drop sw$k $xr $ygt
+    drop sw$k $xr $ygb
+    m3 sw$k $xr $ygb $ygt
+    m2 sw$k $yI [sx $ip 1] $xr
+    drop sw$k $xr $yI
+    via1 [dict get $sw cx] $yvss h
+    set x [expr {[dict get $sw x2] + 1.1}]
+}
+set x [expr {$x - 1.1 + $ring_gap}]
+
+# unit array: dummy, u1 .. u15, dummy; serpentine, so every tap is on a top head
+set tcell [device_cell sky130_fd_pr__res_high_po_2p85 \
+    [list l $trim_l nx [expr {$trim_units + 2}] viagt 100 viagb 100]]
+lassign [ring_of $tcell] rx1 ry1 rx2 ry2
+set tcx [expr {$x - $rx1}]
+set tcy [expr {$yT + $tdy}]
+load kb_core_draw
+box values 0 0 0 0
+getcell $tcell child 0 0 parent [iu $tcx] [iu $tcy]
+set tpitch 3.33
+proc unit_x {i} {
+    global tcx tpitch trim_units
+    return [expr {$tcx + ($i - ($trim_units + 1) / 2.0) * $tpitch}]
+}
+set head [expr {$trim_l / 2.0 - 0.08}]
+for {set i 1} {$i < $trim_units} {incr i} {
+    set yp [expr {$tcy + ($i % 2 ? -1 : 1) * ($head + 0.5)}]
+    rect metal1 [expr {[unit_x $i] - 0.2}] [expr {$yp - 0.25}] [expr {[unit_x [expr {$i+1}]] + 0.2}] [expr {$yp + 0.25}]
+}
+# taps: rt3 on u1, rt2 after u8, rt1 after u12, rt0 after u14; u15's bottom on vss
+foreach {net i} {rt3 1 rt2 8 rt1 12 rt0 14} {
+    via1 [unit_x $i] [expr {$yT + $trh($net)}]
+    lappend tpts($net) [unit_x $i]
+}
+lappend tpts(rt3) $spine(rt3)
+foreach net {rt0 rt1 rt2 rt3} {
+    m2 $net [expr {$yT + $trh($net)}] [tcl::mathfunc::min {*}$tpts($net)] [tcl::mathfunc::max {*}$tpts($net)]
+}
+drop rt3 $spine(rt3) $trB(rt3)
+m3 rt3 $spine(rt3) [expr {$yT + $trh(rt3)}] $trB(rt3)
+drop rt3 $spine(rt3) [expr {$yT + $trh(rt3)}]
+# dummies strapped to the ring at both ends
+foreach i [list 0 [expr {$trim_units + 1}]] {
+    foreach s {-1 1} {
+        rect metal1 [expr {[unit_x $i] - 0.5}] [expr {$tcy + $s * ($head + 2.0)}] \
+                    [expr {[unit_x $i] + 0.5}] [expr {$tcy + $s * $ry2}]
+    }
+}
+foreach i [list 0 $trim_units [expr {$trim_units + 1}]] {via1 [unit_x $i] $yvss}
+m2 vss $yvss $vss_x [unit_x [expr {$trim_units + 1}]]
+drop vss $vss_x $yvss
+m2 vdd $yvdd [tcl::mathfunc::min $vdd_x {*}$invx] [tcl::mathfunc::max $vdd_x {*}$invx]
+drop vdd $vdd_x $yvdd
+set ybot [expr {$tcy + $ry1 - 1.5}]
+
 # ===================================================================================================
 # Spines and ports (non-sink ports on the bottom edge)
 # ===================================================================================================
@@ -657,6 +793,14 @@ foreach {net x} [list vdd $vdd_x vss $vss_x pdb $pdb_x pdn $pdn_x nb $spine(nb) 
                     nbs $spine(nbs) vkn $spine(vkn) pbs $spine(pbs) vkp $spine(vkp)] {
     rect metal3 [expr {$x - 0.2}] [expr {$ybot - 0.2}] [expr {$x + 0.2}] [expr {$ybot + 0.4}]
     label $net c metal3
+    port make
+}
+# trim ports after the others, in the schematic's order
+foreach k {0 1 2 3} {
+    set x $tx($k)
+    m3 trim$k $x $ybot $ygp
+    rect metal3 [expr {$x - 0.2}] [expr {$ybot - 0.2}] [expr {$x + 0.2}] [expr {$ybot + 0.4}]
+    label trim$k c metal3
     port make
 }
 
