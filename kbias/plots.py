@@ -155,47 +155,28 @@ def current_vs_output_voltage(run: Path, out_dir: Path) -> Path:
              "Shaded: compliance window.", ha="right", va="bottom", fontsize=7, color="0.3")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     out = out_dir / "current_vs_output_voltage.png"
+    save_small(fig, out)
+    return out
+
+
 TRIM_CORNERS = {"tt": ("tt", "res typical"), "ss_cold": ("ss", "res high"), "ff_hot": ("ff", "res low"),
                 "ss_hot": ("ss", "res low"), "ff_cold": ("ff", "res high")}
-TRIM_COLORS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red", "ss_hot": "tab:purple",
-               "ff_cold": "tab:orange"}
 TRIM_BAND = 0.025
-ROOT = Path(__file__).resolve().parent.parent
-
-
-def core_view(cells: Path) -> str:
-    """How a run simulated kb_core: its schematic when the run's cells hold ip/kb_ref.spice's cards
-    verbatim, else its extracted layout."""
-    if not cells.is_file():
-        raise MeasureError(f"{cells}: no such file")
-    return core_view_text(cells.read_text())
-
-
-def core_view_text(text: str) -> str:
-    lines = set(text.splitlines())
-    cards = [ln for ln in (ROOT / "ip" / "kb_ref.spice").read_text().splitlines()
-             if ln.strip() and not ln.startswith("*")]
-    if all(card in lines for card in cards):
-        return "Schematic of every block"
-    return "kb_core extracted (C), other blocks schematic"
 
 
 def trim_codes(run: Path, out_dir: Path) -> Path:
     """docs/plots/trim_codes.png: isnk0 against the trim code at 27 C and 1.8 V, at each locked
     corner's process and resistor models, from each corner's trim_codes.txt."""
+    folders = curves.corner_folders(run, "trim", TRIM_CORNERS)
+    view = curves.runs_view(folders)
     fig, ax = plt.subplots(figsize=SIZE_IN, dpi=DPI)
     codes = np.arange(trim.N_CODES)
-    views = set()
     for corner, (process, res) in TRIM_CORNERS.items():
-        folder = run / "trim" / corner
-        table = trim.read_table(folder / "trim_codes.txt")
-        views.add(core_view(folder / "cells.spice"))
+        table = trim.read_table(folders[corner] / "trim_codes.txt")
         found, amps, _ = trim.search(lambda c: table[c])
-        ax.plot(codes, table * 1e6, color=TRIM_COLORS[corner], marker=".", lw=1.2,
+        ax.plot(codes, table * 1e6, color=CORNER_COLORS[corner], marker=".", lw=1.2,
                 label=f"{process}, {res} ({corner}): code {found}")
-        ax.plot([found], [amps * 1e6], "o", color=TRIM_COLORS[corner], ms=7, mfc="none", mew=1.2)
-    if len(views) != 1:
-        raise MeasureError(f"the corners were run on different netlists: {sorted(views)}")
+        ax.plot([found], [amps * 1e6], "o", color=CORNER_COLORS[corner], ms=7, mfc="none", mew=1.2)
     target = trim.I_TARGET * 1e6
     ax.axhline(target, color="0.2", lw=0.8)
     ax.axhspan(target * (1 - TRIM_BAND), target * (1 + TRIM_BAND), color="0.5", alpha=0.15, lw=0,
@@ -204,7 +185,7 @@ def trim_codes(run: Path, out_dir: Path) -> Path:
     ax.set_xlabel("Trim code (trim3..trim0)")
     ax.set_ylabel("isnk0 at 0.9 V (uA)")
     ax.set_title("Output current against trim code, 27 C, VDD 1.8 V", fontsize=10)
-    ax.text(0.01, 0.02, f"{views.pop()}. Circles: the code that the search finds.",
+    ax.text(0.01, 0.02, f"{curves.view_caption(view)}. Circles: the code that the search finds.",
             transform=ax.transAxes, ha="left", va="bottom", fontsize=7, color="0.3")
     ax.grid(True, lw=0.4, alpha=0.5)
     ax.legend(fontsize=7, loc="upper right")

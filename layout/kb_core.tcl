@@ -26,7 +26,7 @@ set pcas_fingers 7
 set pd_w         0.42    ;# PD pull-downs
 set pd_l         1.0
 set rs_w         0.69    ;# R0: four segments in series
-set rs_l         4.75
+set rs_l         4.77
 set rs_segments  4
 set trim_l       1.95    ;# trim unit res_high_po 2.85 wide, fifteen in series
 set trim_units   15

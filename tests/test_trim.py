@@ -196,7 +196,9 @@ def test_decks(tmp_path):
     deck = bench.deck_27(Path("header.spice"), Path("cells.spice"))
     lines = deck.splitlines()
     assert lines.index(".temp 27") == lines.index(".include header.spice") + 1
-    assert "vt3 tdrv3 0 dc 0 pwl(0 0 10u 0)" in lines and "vt0 tdrv0 0 dc 1.8 pwl(0 0 10u 1.8)" in lines
+    for b in range(4):
+        level = "1.8" if trim.RESET_CODE >> b & 1 else "0"
+        assert f"vt{b} tdrv{b} 0 dc {level} pwl(0 0 10u {level})" in lines
     assert "vforce isnk0 0 dc 0.9 pwl(0 0 10u 0.9)" in lines
     assert deck.count("\nop\n") == trim.N_CODES
     corner = bench.deck_corner(Path("header.spice"), Path("cells.spice"), 12)
@@ -265,13 +267,20 @@ def plot_run(tmp_path, cells_text):
 
 def test_trim_plot(tmp_path):
     from kbias import plots
-    schematic = (ROOT / "ip" / "kb_ref.spice").read_text()
-    assert plots.core_view_text(schematic) == "Schematic of every block"
-    assert plots.core_view_text(".subckt kb_core vdd vss\nX0 a b c d sky130_fd_pr__nfet_01v8 w=12 l=6\n.ends\n") \
-        == "kb_core extracted (C), other blocks schematic"
-    run = plot_run(tmp_path, schematic)
+    run = plot_run(tmp_path, "* The cells of bench trim\n* kb_core\n* kb_vkp\n")
     out = plots.trim_codes(run, tmp_path)
     assert out.name == "trim_codes.png" and out.stat().st_size > 1000
     (run / "trim" / "ff_cold" / "trim_codes.txt").unlink()
     with pytest.raises(MeasureError, match="no such file"):
+        plots.trim_codes(run, tmp_path)
+    (run / "trim" / "ff_cold").rename(tmp_path / "gone")
+    with pytest.raises(MeasureError, match="no run folder for corner ff_cold"):
+        plots.trim_codes(run, tmp_path)
+
+
+def test_trim_plot_refuses_mixed_netlists(tmp_path):
+    from kbias import plots
+    run = plot_run(tmp_path, "* The cells of bench trim\n* kb_core\n")
+    (run / "trim" / "tt" / "cells.spice").write_text("* The cells of bench trim\n* kb_core, extracted by Magic\n")
+    with pytest.raises(MeasureError, match="different netlists"):
         plots.trim_codes(run, tmp_path)
