@@ -13,11 +13,11 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 .PHONY: main sim loop trim test pytest signoff pending size trim-size crossings sweeps sweep-temp sweep-ripple plots layout layout-png model model-params clean
 
 # The main bench at typical: prints the twelve output currents (isnk0_ua .. isrc3_ua) and the main figures.
-main:
+main: layout
 	signoff sim $(CONFIG) main --corner tt
 
 # One bench at one corner while designing: make sim BENCH=comply CORNER=ss_hot
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # The reference loop's gain at the five corners; no row reads it, so signoff run leaves it out.
@@ -27,7 +27,7 @@ loop:
 # The trim search and code table at the five corners; no row reads it either. TRIM_FLAGS=--schematic
 # runs every block as its schematic. Plot: python3 -m kbias.plots trim build/signoff/kunzite_bias.sim.trim/spec
 TRIM_FLAGS ?=
-trim:
+trim: $(if $(TRIM_FLAGS),,layout)
 	signoff sim $(CONFIG) trim -j 2 --corner $(CORNERS) $(TRIM_FLAGS)
 
 # The test command: the unit tests, the loop and trim benches, then `signoff run`, whole, on every configuration side by side (each

@@ -312,3 +312,9 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   knee is crossed at 10 V/ms.
 - **Fix:** a swing bench (benches/swing.spice, part of `make plots` through sweeps/sweeps.toml) ramps
   both load rails at 1 V/ms over the whole range; the comply bench is unchanged.
+
+## 29. The README's main command failed in a fresh clone
+- **Failed:** `make main` in a clean clone gave no figure: 'there is no file build/layout/kb_core.mag'.
+- **Cause:** the main and sim targets called `signoff sim` on a configuration whose kb_core is its
+  drawn layout, and nothing built the layout first (CI built it through `make test`).
+- **Fix:** main, sim and trim depend on the layout target.
