@@ -94,7 +94,8 @@ def temp_section(run: Path, command: str, status: int, log: str) -> tuple[list[s
         except MeasureError as exc:
             ok = False
             summary.append(f"| {corner} | no figure: {exc} |" + " |" * 8)
-        table = [f"### 1.{len(sections) + 1} Corner {corner}", "",
+        number = sum(1 for s in sections if s.startswith("### ")) + 1
+        table = [f"### 1.{number} Corner {corner}", "",
                  f"The currents at {corner}, in uA (bank mean and the least to the largest output).", "",
                  "| T (C) | sinks mean | sinks range | sources mean | sources range | reference | "
                  "pin error (mV) | stepping | point |",

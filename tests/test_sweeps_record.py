@@ -25,6 +25,8 @@ def test_record_of_a_passed_run(tmp_path):
     assert ok
     assert "| tt | 4.412 | 5 | 5.725 |" in text
     assert "failed" not in text
+    heads = [line for line in lines if line.startswith("### ")]
+    assert heads == ["### 1.1 Corner tt", "### 1.2 Corner ss", "### 1.3 Corner ff"]
 
 
 def test_failed_point_and_missing_table_are_recorded(tmp_path):
