@@ -151,9 +151,9 @@ def current_vs_output_voltage(run: Path, out_dir: Path) -> Path:
         ax.grid(True, lw=0.4, alpha=0.5)
     sink_ax.legend(fontsize=6.5, loc="lower right")
     fig.suptitle("Output current against output voltage, at the five corners", fontsize=10)
-    fig.text(0.99, 0.01, f"{curves.view_caption(view)}, swing bench (slow rail ramps). {TRIM_NOTE}. "
-             "Shaded: compliance window.", ha="right", va="bottom", fontsize=7, color="0.3")
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.99, 0.01, f"{curves.view_caption(view)}, swing bench (slow rail ramps).\n"
+             f"{TRIM_NOTE}. Shaded: compliance window.", ha="right", va="bottom", fontsize=7, color="0.3")
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     out = out_dir / "current_vs_output_voltage.png"
     save_small(fig, out)
     return out
