@@ -4,6 +4,7 @@
 """The README's results table from one `signoff run`'s figures:
 
     python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv [--schematic VALUES_CSV]
+    python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv --datasheet
 
 Reads the run's values.csv (row, where, value, unit, netlist) and the locked limits
 (signoff/kunzite_bias.limits.toml) and prints a markdown table: each row's limit, its figure at each of
@@ -11,7 +12,9 @@ the five locked corners, its worst figure and corner (the largest for a row with
 for a row with a minimum) and whether that worst meets the limit. A mismatch row (one figure over its
 seeds) shows its single figure under tt. With --schematic, the worst figure of a second run (the
 schematic of every block) stands beside it, and a last column names the netlist that the sign-off
-judged: kb_core extracted (the model row: the model against it). It judges nothing for sign-off: the run's own verdict does.
+judged: kb_core extracted (the model row: the model against it). With --datasheet it prints the
+datasheet's form instead: each row's condition (the limits' about), limit, worst figure and corner,
+status and source. It judges nothing for sign-off: the run's own verdict does.
 A missing file, a row that the limits do not know, or a value that is not a finite number fails.
 """
 from __future__ import annotations
@@ -108,15 +111,43 @@ def table(order: list[str], figs: dict[str, dict[str, float]], limits: dict,
     return "\n".join(out) + "\n"
 
 
+def datasheet_table(order: list[str], figs: dict[str, dict[str, float]], limits: dict) -> str:
+    """The datasheet's form: row, condition, limit, worst (corner), status, source."""
+    spec = {s["name"]: s for s in limits["spec"]}
+    corners = [c["name"] for c in limits["corner"]]
+    out = ["| row | condition | limit | worst | at | status | from |", "|---|---|---|---|---|---|---|"]
+    for name in order:
+        if name not in spec:
+            raise MeasureError(f"row {name} is not in the limits")
+        s = spec[name]
+        is_max = "max" in s
+        bound = s["max"] if is_max else s["min"]
+        unit = f" {s['unit']}" if s.get("unit") else ""
+        v, at = _worst_cell(figs[name], s, corners)
+        ok = v <= bound if is_max else v >= bound
+        status = ("met" if ok else "missed") + (" (stretch)" if s.get("stretch") else "")
+        source = ("model against kb_core extracted" if s.get("figure", "").startswith("model.")
+                  else "kb_core extracted, other blocks schematic")
+        out.append(f"| {name} | {s.get('about', '')} | {'<=' if is_max else '>='} {bound:g}{unit} | "
+                   f"{_fmt(v)}{unit} | {at} | {status} | {source} |")
+    return "\n".join(out) + "\n"
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) not in (1, 3) or (len(argv) == 3 and argv[1] != "--schematic"):
-        print("usage: python3 -m kbias.results VALUES_CSV [--schematic VALUES_CSV]", file=sys.stderr)
+    usage = "usage: python3 -m kbias.results VALUES_CSV [--schematic VALUES_CSV | --datasheet]"
+    if not (len(argv) == 1 or (len(argv) == 3 and argv[1] == "--schematic")
+            or (len(argv) == 2 and argv[1] == "--datasheet")):
+        print(usage, file=sys.stderr)
         return 2
     try:
         order, figs = read_figures(Path(argv[0]))
+        limits = tomllib.loads(LIMITS.read_text())
+        if len(argv) == 2:
+            print(datasheet_table(order, figs, limits), end="")
+            return 0
         schematic = read_figures(Path(argv[2]))[1] if len(argv) == 3 else None
-        print(table(order, figs, tomllib.loads(LIMITS.read_text()), schematic), end="")
+        print(table(order, figs, limits, schematic), end="")
     except MeasureError as exc:
         print(f"kbias.results: {exc}", file=sys.stderr)
         return 1

@@ -79,3 +79,16 @@ def test_model_row_names_what_it_compares(tmp_path):
     order, figs = results.read_figures(values)
     t = results.table(order, figs, LIMITS, {}).splitlines()
     assert t[2].endswith("| 0.45 (ss_cold) | met | | model against extracted |")
+
+
+def test_datasheet_table_known_answer(capsys):
+    order, figs = results.read_figures(CASES / "results_values.csv")
+    t = results.datasheet_table(order, figs, LIMITS).splitlines()
+    line = next(r for r in t if r.startswith("| line "))
+    assert "| <= 2 % | 1.5 % | ss_cold | met |" in line
+    sat = next(r for r in t if r.startswith("| sat_mirror "))
+    assert "| >= 50 mV | 45 mV | ff_cold | missed |" in sat
+    assert "| tt, 40 seeds | met |" in next(r for r in t if r.startswith("| match_sink0 "))
+    assert results.main([str(CASES / "results_values.csv"), "--datasheet"]) == 0
+    assert capsys.readouterr().out.startswith("| row | condition |")
+    assert results.main([str(CASES / "results_values.csv"), "--data"]) == 2
