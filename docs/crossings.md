@@ -5,14 +5,14 @@ run once outside CI with `make crossings` (`signoff run crossings/crossings.toml
 specification's limits; a case that misses stays as a row in crossings/crossings.toml and is recorded
 here.
 
-Run: `make crossings` on the working tree at commit e57e06a (kb_core extracted, the
-transient-ramp benches), 2026-12-25: 57 s of wall time and 6 min 17 s of CPU on 8 cores; verdict
-SIGNOFF PASS, every row met. kb_core is simulated from Magic's extraction of build/layout/kb_core.mag
-(capacitance only); kb_vkp, kb_src, kb_startup and kb_pd from their schematics. The run's own row
-lines call every figure "schematic"; signoff/pending, tool_netlist_label, says why that label is not
-the netlist. The ramps bench's operating point, against which it checks the final currents, still
-falls back to gmin or source stepping at these corners (2 to 4 notes a run), since it seeds only four
-nets; its settling figures come from its transient.
+Run: `make crossings` on commit ab066a4 (kb_core extracted, with the trim at its reset code 0110
+driven through 1 kOhm), 2026-12-25: 1 min 14 s of wall time and 7 min 49 s of user CPU on 8 cores;
+verdict SIGNOFF PASS, every row met. kb_core is simulated from Magic's extraction of
+build/layout/kb_core.mag (capacitance only); kb_vkp, kb_src, kb_startup and kb_pd from their
+schematics. The run's own row lines call every figure "schematic"; signoff/pending,
+tool_netlist_label, says why that label is not the netlist. The ramps bench's operating point,
+against which it checks the final currents, still falls back to gmin or source stepping at these
+corners, since it seeds only four nets; its settling figures come from its transient.
 
 | corner | process | VDD V | T C | res, cap |
 |---|---|---|---|---|
@@ -25,12 +25,12 @@ nets; its settling figures come from its transient.
 
 | row | limit | ff_lowv_hot | ss_highv_cold | tt_res_low | tt_res_high | ss_cold_res_low | worst |
 |---|---|---|---|---|---|---|---|
-| function (ratio dev, %) | <= 3 | 0.161 | 0.150 | 0.137 | 0.166 | 0.324 | 0.324 ss_cold_res_low |
-| line (%) | <= 2 | 0.532 | 0.949 | 0.673 | 0.708 | 0.932 | 0.949 ss_highv_cold |
-| sat_out (mV) | >= 0 | 77.6 | 64.5 | 80.5 | 69.2 | 66.7 | 64.5 ss_highv_cold |
-| sat_mirror (mV) | >= 50 | 77.6 | 64.5 | 80.5 | 69.2 | 66.7 | 64.5 ss_highv_cold |
-| settle_ramp (us) | <= 10 | 0.100 | 0 | 0 | 0.018 | 0.727 | 0.727 ss_cold_res_low |
-| settle_wake (us) | <= 10 | 1.85 | 1.46 | 1.53 | 1.74 | 1.80 | 1.85 ff_lowv_hot |
+| function (ratio dev, %) | <= 3 | 0.160 | 0.149 | 0.136 | 0.165 | 0.323 | 0.323 ss_cold_res_low |
+| line (%) | <= 2 | 0.580 | 1.007 | 0.732 | 0.748 | 1.002 | 1.007 ss_highv_cold |
+| sat_out (mV) | >= 0 | 78.1 | 64.6 | 80.8 | 69.5 | 66.8 | 64.6 ss_highv_cold |
+| sat_mirror (mV) | >= 50 | 78.1 | 64.6 | 80.8 | 69.5 | 66.8 | 64.6 ss_highv_cold |
+| settle_ramp (us) | <= 10 | 0.088 | 0 | 0 | 0.006 | 0.725 | 0.725 ss_cold_res_low |
+| settle_wake (us) | <= 10 | 1.85 | 1.45 | 1.53 | 1.73 | 1.80 | 1.85 ff_lowv_hot |
 | startup_off (nA) | <= 10 | 1.2e-3 | 6.5e-7 | 3.6e-5 | 3.8e-5 | 4.8e-7 | 1.2e-3 ff_lowv_hot |
 
 Slow ramp and brown-out (ramps bench: a 1 ms supply ramp; a brown-out to 0.6 V for 20 us and a
@@ -47,5 +47,5 @@ Second review, case 2. The reference's own headroom there, from `make size` (doc
 "Reference headroom"; schematic with the inner wire loads that kb_core has since lost, whole macro's
 operating point, pins at 0.9 V, the present RS; not run again on the extracted core):
 MN1 VDS 215 mV (92 mV above VDSAT), MN2 148 mV (76 mV), MP1 176 mV (80 mV). The least margin of the
-reference over all ten corners is MN2's 57 mV at ff_lowv_hot. Line there 0.93 %, the start rows met
+reference over all ten corners is MN2's 57 mV at ff_lowv_hot. Line there 1.00 %, the start rows met
 (table above).
