@@ -294,7 +294,10 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   within 0.5 % of 5 uA (a tenth of a step beyond it), so it still trims; what is missing is the
   step held in reserve beyond 3 sigma.
 - **Kept:** the 5 % step and monotonicity, which set the trimmed accuracy, are met; the margin stays
-  in signoff/pending as trim_margin with these figures.
+  in signoff/pending as trim_margin with these figures. A reference nearer weak inversion would fit
+  the budget: at S = 1 the first step of 5 % leaves ln 1.75 = 0.56, and the resistor spread, no
+  longer multiplied by S, with 3 sigma and a step each end needs about 0.51; that is a new reference,
+  not a trim change.
 
 ## 27. The code nearest 5 uA at tt was a tie
 - **Failed:** with R0 at 4.75 um the reset code was to be 0111, but at tt code 6 gave 5.087 uA and
