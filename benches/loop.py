@@ -30,7 +30,6 @@ nbd together at DC, and every pin sits within PIN_TOL of 0.9 V.
 """
 from __future__ import annotations
 
-import os
 import sys
 from pathlib import Path
 
@@ -39,7 +38,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from kbias import loopgain  # noqa: E402
-from kbias.measure import Device, MeasureError, find, flatten, read_table, run_ngspice  # noqa: E402
+from kbias.measure import Device, MeasureError, command_main, find, flatten, read_table, run_ngspice  # noqa: E402
 from kbias.probe import NFET, groups  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -349,20 +348,9 @@ def main(argv: list[str]) -> int:
     if len(argv) != 1:
         print("usage: loop.py [rails]", file=sys.stderr)
         return 2
-    try:
-        env = {k: os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST")}
-        unset = [k for k, v in env.items() if not v]
-        if unset:
-            raise MeasureError(f"{', '.join(unset)} not set")
-        figs = run(Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]))
-        if not all(np.isfinite(list(figs.values()))):
-            raise MeasureError(f"a figure is not finite: {figs}")
-    except MeasureError as exc:
-        print(f"loop: no figure: {exc}")
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command_main("loop", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"],
+                        lambda env: run(Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
+                                        Path(env["SIGNOFF_NETLIST"])))
 
 
 if __name__ == "__main__":

@@ -23,7 +23,6 @@ stepping note, or an analysis at another temperature gives no figure and exit 1.
 """
 from __future__ import annotations
 
-import os
 import re
 import sys
 from pathlib import Path
@@ -34,7 +33,7 @@ sys.path.insert(0, str(ROOT))
 import numpy as np  # noqa: E402
 
 from kbias import trim  # noqa: E402
-from kbias.measure import MeasureError, find, flatten, read_table, run_ngspice  # noqa: E402
+from kbias.measure import MeasureError, command_main, find, flatten, read_table, run_ngspice  # noqa: E402
 from kbias.tempsweep import stepping_notes  # noqa: E402
 
 T_TESTER, VDD_TESTER = 27.0, 1.8
@@ -293,22 +292,10 @@ def main(argv: list[str]) -> int:
     if len(argv) != 1:
         print("usage: trim.py [step]", file=sys.stderr)
         return 2
-    try:
-        env = {k: os.environ.get(k) for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-                                              "SIGNOFF_VDD", "SIGNOFF_TEMP")}
-        unset = [k for k, v in env.items() if not v]
-        if unset:
-            raise MeasureError(f"{', '.join(unset)} not set")
-        figs = run(Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]),
-                   float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"]))
-        if not all(np.isfinite(list(figs.values()))):
-            raise MeasureError(f"a figure is not finite: {figs}")
-    except (MeasureError, ValueError) as exc:
-        print(f"trim: no figure: {exc}")
-        return 1
-    for name, value in figs.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command_main("trim", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"],
+                        lambda env: run(Path(env["SIGNOFF_DIR"]), Path(env["SIGNOFF_HEADER"]),
+                                        Path(env["SIGNOFF_NETLIST"]), float(env["SIGNOFF_VDD"]),
+                                        float(env["SIGNOFF_TEMP"])))
 
 
 if __name__ == "__main__":

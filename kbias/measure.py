@@ -634,28 +634,36 @@ def net_capacitance(path, subckt: str, nets) -> dict[str, float]:
 
 # ---------------------------------------------------------------- bench post step
 
-def post_main(bench: str, figures) -> int:
-    """signoff's post step for a bench: figures(run folder) gives {name: value}, printed 'name = value'.
+def command_main(bench: str, keys, figures) -> int:
+    """A bench's figures printed 'name = value': figures(env) with env the variables named in keys
+    (SIGNOFF_DIR, SIGNOFF_HEADER, ...), each of which must be set.
 
-    The run folder is $SIGNOFF_DIR, which must be set. A MeasureError (a missing, garbled or failed
-    input, or a non-finite figure) prints 'BENCH: no figure: reason' and returns 1, so the run fails.
+    A MeasureError or ValueError (a missing, garbled or failed input, or a non-finite figure) prints
+    'BENCH: no figure: reason' and returns 1, so the run fails.
     """
     try:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            raise MeasureError("SIGNOFF_DIR is not set")
-        figs = figures(Path(folder))
+        env = {k: os.environ.get(k) for k in keys}
+        unset = [k for k, v in env.items() if not v]
+        if unset:
+            raise MeasureError(f"{', '.join(unset)} {'is' if len(unset) == 1 else 'are'} not set")
+        figs = figures(env)
         if not figs:
             raise MeasureError("no figure was computed")
         for name, value in figs.items():
             if not math.isfinite(float(value)):
                 raise MeasureError(f"{name} is not finite: {value}")
-    except MeasureError as exc:
+    except (MeasureError, ValueError) as exc:
         print(f"{bench}: no figure: {exc}")
         return 1
     for name, value in figs.items():
         print(f"{name} = {float(value):.6g}")
     return 0
+
+
+def post_main(bench: str, figures) -> int:
+    """signoff's post step for a bench: figures(run folder) gives {name: value} (command_main on
+    $SIGNOFF_DIR)."""
+    return command_main(bench, ["SIGNOFF_DIR"], lambda env: figures(Path(env["SIGNOFF_DIR"])))
 
 
 def bench_main(argv: list[str], bench: str, figures, write_probe=None, usage: str = "") -> int:

@@ -74,6 +74,20 @@ def _worst_cell(fig: dict[str, float], s: dict, corners: list[str]) -> tuple[flo
     return v, f"tt, {s.get('samples', '?')} seeds"       # a mismatch row: one figure over its seeds
 
 
+def _row(spec: dict, name: str) -> tuple[dict, bool, float, str]:
+    """(row, is_max, bound, ' unit') of a row of the limits."""
+    if name not in spec:
+        raise MeasureError(f"row {name} is not in the limits")
+    s = spec[name]
+    is_max = "max" in s
+    return s, is_max, s["max"] if is_max else s["min"], f" {s['unit']}" if s.get("unit") else ""
+
+
+def _status(v: float, s: dict, is_max: bool, bound: float) -> str:
+    ok = v <= bound if is_max else v >= bound
+    return ("met" if ok else "missed") + (" (stretch)" if s.get("stretch") else "")
+
+
 def table(order: list[str], figs: dict[str, dict[str, float]], limits: dict,
           schematic: dict[str, dict[str, float]] | None = None) -> str:
     spec = {s["name"]: s for s in limits["spec"]}
@@ -82,12 +96,7 @@ def table(order: list[str], figs: dict[str, dict[str, float]], limits: dict,
     out = ["| row | limit | " + " | ".join(corners) + " | worst (corner) | status |" + extra,
            "|---|---|" + "---|" * len(corners) + "---|---|" + ("---|---|" if extra else "")]
     for name in order:
-        if name not in spec:
-            raise MeasureError(f"row {name} is not in the limits")
-        s = spec[name]
-        is_max = "max" in s
-        bound = s["max"] if is_max else s["min"]
-        unit = f" {s['unit']}" if s.get("unit") else ""
+        s, is_max, bound, unit = _row(spec, name)
         fig = figs[name]
         where, v = worst_of(fig, is_max)
         if set(fig) <= set(corners):
@@ -96,8 +105,7 @@ def table(order: list[str], figs: dict[str, dict[str, float]], limits: dict,
         else:                      # a mismatch row: one figure over its seeds
             cells = [_fmt(v)] + [""] * (len(corners) - 1)
             at = f"tt, {s.get('samples', '?')} seeds"
-        ok = v <= bound if is_max else v >= bound
-        status = ("met" if ok else "missed") + (" (stretch)" if s.get("stretch") else "")
+        status = _status(v, s, is_max, bound)
         row = (f"| {name} | {'<=' if is_max else '>='} {bound:g}{unit} | " + " | ".join(cells)
                + f" | {_fmt(v)} ({at}) | {status} |")
         if schematic is not None:
@@ -117,15 +125,9 @@ def datasheet_table(order: list[str], figs: dict[str, dict[str, float]], limits:
     corners = [c["name"] for c in limits["corner"]]
     out = ["| row | condition | limit | worst | at | status | from |", "|---|---|---|---|---|---|---|"]
     for name in order:
-        if name not in spec:
-            raise MeasureError(f"row {name} is not in the limits")
-        s = spec[name]
-        is_max = "max" in s
-        bound = s["max"] if is_max else s["min"]
-        unit = f" {s['unit']}" if s.get("unit") else ""
+        s, is_max, bound, unit = _row(spec, name)
         v, at = _worst_cell(figs[name], s, corners)
-        ok = v <= bound if is_max else v >= bound
-        status = ("met" if ok else "missed") + (" (stretch)" if s.get("stretch") else "")
+        status = _status(v, s, is_max, bound)
         source = ("model against kb_core extracted" if s.get("figure", "").startswith("model.")
                   else "kb_core extracted, other blocks schematic")
         out.append(f"| {name} | {s.get('about', '')} | {'<=' if is_max else '>='} {bound:g}{unit} | "
