@@ -291,6 +291,25 @@ def test_post_main_fails_without_a_figure(tmp_path, monkeypatch, capsys):
     assert post_main("b", lambda run: {}) == 1
 
 
+def test_command_main_passes_every_variable_and_names_the_unset(monkeypatch, capsys):
+    from kbias.measure import command_main
+    monkeypatch.setenv("SIGNOFF_DIR", "/run")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    keys = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    assert command_main("t", keys, lambda env: {"x": 1.0}) == 1
+    assert capsys.readouterr().out.startswith("t: no figure: SIGNOFF_HEADER, SIGNOFF_TEMP are not set")
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-20")
+    assert command_main("t", keys, lambda env: {"vdd_v": float(env["SIGNOFF_VDD"]),
+                                                "temp_c": float(env["SIGNOFF_TEMP"])}) == 0
+    assert capsys.readouterr().out.splitlines() == ["vdd_v = 1.62", "temp_c = -20"]
+    monkeypatch.setenv("SIGNOFF_VDD", "garbled")
+    assert command_main("t", keys, lambda env: {"vdd_v": float(env["SIGNOFF_VDD"])}) == 1
+    assert capsys.readouterr().out.startswith("t: no figure:")
+
+
 # ------------------------------------------------------------ DC sweeps of the macro
 
 def test_sweep_supply_known_answer_and_bad_tables():
