@@ -35,15 +35,18 @@ One block a file in `ip/` (hand-written SPICE, each size's reason beside the dev
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit 037d793 with an empty
-HOME, 2026-12-25: 142 s of wall time by .ci/run's own count (`time`: 2 min 22 s real, 11 min 13 s
-user, 49 s system) on 8 cores; runs on 3a2375a, 80a349f and 78fda42 gave the same figures. `signoff run` gave SIGNOFF PASS on both configurations,
+The figures below come from `.ci/run` (`make test`) on a clean clone of commit ef942d8 with an empty
+HOME, 2026-12-25: 211 s of wall time by .ci/run's own count (`time`: 3 min 31 s real, 16 min 1 s
+user, 56 s system) on 8 cores. `signoff run` gave SIGNOFF PASS on both configurations,
 signoff/kb_core.toml and signoff/kunzite_bias.toml (the stretch rows print and gate nothing).
 Both simulate kb_core **extracted** from its layout (Magic, capacitance only); kb_vkp, kb_src,
-kb_startup and kb_pd are simulated from their schematics. model_fit compares the Verilog-A model,
-fitted in the same run at each corner, with those transistors. The schematic column is the worst
-figure of `signoff sim signoff/kunzite_bias.toml main comply sat line ripple start pd match
---schematic` on commit 615084c (every block from its schematic, outside CI). signoff's own row lines
+kb_startup and kb_pd are simulated from their schematics. Every bench drives the trim pins at the
+reset code 0110 through 1 kOhm (the pd bench at codes 0 and 15, and the start bench also steps the
+code from 0 to 15). model_fit compares the Verilog-A model, fitted in the same run at each corner,
+with those transistors. The schematic column is the worst figure of `signoff sim
+signoff/kunzite_bias.toml main comply sat line ripple start pd match --schematic` at the five
+corners on commit ef942d8 (every block from its schematic, outside CI; the rows that hold at tt
+alone are read at tt). signoff's own row lines
 and values.csv call these figures "schematic" in kunzite_bias.toml; `signoff/pending`
 (tool_netlist_label) records that, and the ripple bench's wire_ff (3.99 fF, read from the simulated
 netlist; 0 on the schematic) shows which netlist ran.
@@ -56,48 +59,51 @@ SCHEMATIC_VALUES_CSV` from those two runs' values.csv.
 
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | worst (corner) | status | schematic worst (corner) | judged on |
 |---|---|---|---|---|---|---|---|---|---|---|
-| function_tt | <= 5 % | 0.25 |  |  |  |  | 0.25 (tt) | met | 0.246 (tt) | extracted |
-| function | <= 3 % | 0.152 | 0.357 | 0.132 | 0.134 | 0.185 | 0.357 (ss_cold) | met | 0.357 (ss_cold) | extracted |
-| absolute | <= 25 % | 0.25 | 25.5 | 41.7 | 48.6 | 28 | 48.6 (ss_hot) | missed (stretch) | 48.6 (ss_hot) | extracted |
-| quiescent | <= 60 uA | 30.7 |  |  |  |  | 30.7 (tt) | met | 30.7 (tt) | extracted |
-| comply_sink | <= 2 % | 0.192 | 0.243 | 0.161 | 0.149 | 0.262 | 0.262 (ff_cold) | met | 0.262 (ff_cold) | extracted |
-| comply_src | <= 2 % | 0.419 | 0.612 | 0.351 | 0.32 | 0.609 | 0.612 (ss_cold) | met | 0.612 (ss_cold) | extracted |
-| sat_out | >= 0 mV | 73.7 | 60.9 | 65.7 | 92.1 | 60.6 | 60.6 (ff_cold) | met | 60.6 (ff_cold) | extracted |
-| sat_mirror | >= 50 mV | 73.7 | 60.9 | 85.6 | 92.1 | 60.6 | 60.6 (ff_cold) | met | 60.6 (ff_cold) | extracted |
-| line | <= 2 % | 0.693 | 0.96 | 0.515 | 0.566 | 0.84 | 0.96 (ss_cold) | met | 0.959 (ss_cold) | extracted |
-| ripple | <= 3 % | 1.91 | 2.47 | 1.42 | 1.44 | 2.46 | 2.47 (ss_cold) | met | 2.37 (ss_cold) | extracted |
-| ripple_1pct | <= 1 % | 1.91 | 2.47 | 1.42 | 1.44 | 2.46 | 2.47 (ss_cold) | missed (stretch) | 2.37 (ss_cold) | extracted |
-| settle_ramp | <= 10 us | 0 | 0.943 | 0 | 0.245 | 0 | 0.943 (ss_cold) | met | 0.91 (ss_cold) | extracted |
-| settle_wake | <= 10 us | 1.64 | 2.01 | 1.43 | 1.89 | 1.5 | 2.01 (ss_cold) | met | 1.96 (ss_cold) | extracted |
-| startup_off | <= 10 nA | 3.67e-05 | 5e-07 | 0.00141 | 0.000472 | 2.42e-06 | 0.00141 (ff_hot) | met | 0.00141 (ff_hot) | extracted |
-| pd_leak | <= 50 nA | 0.348 | 0.257 | 1.11 | 0.613 | 0.513 | 1.11 (ff_hot) | met | 1.2 (ff_hot) | extracted |
-| pd_float | <= 50 mV | 1e-07 | 4.93e-11 | 1.02e-10 | 1e-07 | 3.74e-11 | 1e-07 (tt) | met | 1e-07 (tt) | extracted |
-| match_sink0 | <= 0.02 | 0.012 |  |  |  |  | 0.012 (tt, 40 seeds) | met | 0.0149 (tt, 40 seeds) | extracted |
-| match_sink1 | <= 0.02 | 0.0134 |  |  |  |  | 0.0134 (tt, 40 seeds) | met | 0.0118 (tt, 40 seeds) | extracted |
-| match_sink2 | <= 0.02 | 0.0125 |  |  |  |  | 0.0125 (tt, 40 seeds) | met | 0.013 (tt, 40 seeds) | extracted |
-| match_sink3 | <= 0.02 | 0.0135 |  |  |  |  | 0.0135 (tt, 40 seeds) | met | 0.0128 (tt, 40 seeds) | extracted |
-| match_sink4 | <= 0.02 | 0.0102 |  |  |  |  | 0.0102 (tt, 40 seeds) | met | 0.0145 (tt, 40 seeds) | extracted |
-| match_sink5 | <= 0.02 | 0.0144 |  |  |  |  | 0.0144 (tt, 40 seeds) | met | 0.014 (tt, 40 seeds) | extracted |
-| match_sink6 | <= 0.02 | 0.0138 |  |  |  |  | 0.0138 (tt, 40 seeds) | met | 0.0132 (tt, 40 seeds) | extracted |
-| match_sink7 | <= 0.02 | 0.0141 |  |  |  |  | 0.0141 (tt, 40 seeds) | met | 0.0143 (tt, 40 seeds) | extracted |
-| match_src0 | <= 0.02 | 0.0111 |  |  |  |  | 0.0111 (tt, 40 seeds) | met | 0.0133 (tt, 40 seeds) | extracted |
-| match_src1 | <= 0.02 | 0.0113 |  |  |  |  | 0.0113 (tt, 40 seeds) | met | 0.0122 (tt, 40 seeds) | extracted |
-| match_src2 | <= 0.02 | 0.0105 |  |  |  |  | 0.0105 (tt, 40 seeds) | met | 0.0117 (tt, 40 seeds) | extracted |
-| match_src3 | <= 0.02 | 0.0121 |  |  |  |  | 0.0121 (tt, 40 seeds) | met | 0.0132 (tt, 40 seeds) | extracted |
-| model_fit | <= 3 % | 0.225 | 0.45 | 0.138 | 0.126 | 0.317 | 0.45 (ss_cold) | met | | model against extracted |
+| function_tt | <= 5 % | 1.48 |  |  |  |  | 1.48 (tt) | met | 1.47 (tt) | extracted |
+| function | <= 3 % | 0.151 | 0.357 | 0.131 | 0.134 | 0.183 | 0.357 (ss_cold) | met | 0.357 (ss_cold) | extracted |
+| absolute | <= 25 % | 1.48 | 24.9 | 43.9 | 49.9 | 26.9 | 49.9 (ss_hot) | missed (stretch) | 49.9 (ss_hot) | extracted |
+| quiescent | <= 60 uA | 31.1 |  |  |  |  | 31.1 (tt) | met | 31.1 (tt) | extracted |
+| comply_sink | <= 2 % | 0.191 | 0.242 | 0.16 | 0.148 | 0.26 | 0.26 (ff_cold) | met | 0.26 (ff_cold) | extracted |
+| comply_src | <= 2 % | 0.417 | 0.61 | 0.35 | 0.318 | 0.606 | 0.61 (ss_cold) | met | 0.61 (ss_cold) | extracted |
+| sat_out | >= 0 mV | 74 | 61 | 64 | 91.3 | 60.9 | 60.9 (ff_cold) | met | 60.9 (ff_cold) | extracted |
+| sat_mirror | >= 50 mV | 74 | 61 | 86.2 | 92.3 | 60.9 | 60.9 (ff_cold) | met | 60.9 (ff_cold) | extracted |
+| line | <= 2 % | 0.741 | 1.01 | 0.575 | 0.655 | 0.871 | 1.01 (ss_cold) | met | 1.01 (ss_cold) | extracted |
+| ripple | <= 3 % | 1.95 | 2.51 | 1.45 | 1.47 | 2.49 | 2.51 (ss_cold) | met | 2.41 (ss_cold) | extracted |
+| ripple_1pct | <= 1 % | 1.95 | 2.51 | 1.45 | 1.47 | 2.49 | 2.51 (ss_cold) | missed (stretch) | 2.41 (ss_cold) | extracted |
+| settle_ramp | <= 10 us | 0 | 0.938 | 0 | 0.241 | 0 | 0.938 (ss_cold) | met | 0.905 (ss_cold) | extracted |
+| settle_wake | <= 10 us | 1.63 | 2.01 | 1.43 | 1.89 | 1.49 | 2.01 (ss_cold) | met | 1.96 (ss_cold) | extracted |
+| startup_off | <= 10 nA | 3.66e-05 | 4.99e-07 | 0.0014 | 0.000471 | 2.41e-06 | 0.0014 (ff_hot) | met | 0.0014 (ff_hot) | extracted |
+| pd_leak | <= 50 nA | 0.357 | 0.264 | 1.14 | 0.627 | 0.527 | 1.14 (ff_hot) | met | 1.23 (ff_hot) | extracted |
+| pd_float | <= 50 mV | 1e-07 | 6.43e-11 | 1.01e-10 | 1e-07 | 5.73e-11 | 1e-07 (tt) | met | 1e-07 (tt) | extracted |
+| match_sink0 | <= 0.02 | 0.0136 |  |  |  |  | 0.0136 (tt, 40 seeds) | met | 0.0135 (tt, 40 seeds) | extracted |
+| match_sink1 | <= 0.02 | 0.0131 |  |  |  |  | 0.0131 (tt, 40 seeds) | met | 0.0125 (tt, 40 seeds) | extracted |
+| match_sink2 | <= 0.02 | 0.0125 |  |  |  |  | 0.0125 (tt, 40 seeds) | met | 0.0148 (tt, 40 seeds) | extracted |
+| match_sink3 | <= 0.02 | 0.0145 |  |  |  |  | 0.0145 (tt, 40 seeds) | met | 0.0131 (tt, 40 seeds) | extracted |
+| match_sink4 | <= 0.02 | 0.0143 |  |  |  |  | 0.0143 (tt, 40 seeds) | met | 0.0131 (tt, 40 seeds) | extracted |
+| match_sink5 | <= 0.02 | 0.015 |  |  |  |  | 0.015 (tt, 40 seeds) | met | 0.0135 (tt, 40 seeds) | extracted |
+| match_sink6 | <= 0.02 | 0.0118 |  |  |  |  | 0.0118 (tt, 40 seeds) | met | 0.0138 (tt, 40 seeds) | extracted |
+| match_sink7 | <= 0.02 | 0.0113 |  |  |  |  | 0.0113 (tt, 40 seeds) | met | 0.0154 (tt, 40 seeds) | extracted |
+| match_src0 | <= 0.02 | 0.0108 |  |  |  |  | 0.0108 (tt, 40 seeds) | met | 0.0143 (tt, 40 seeds) | extracted |
+| match_src1 | <= 0.02 | 0.0132 |  |  |  |  | 0.0132 (tt, 40 seeds) | met | 0.0164 (tt, 40 seeds) | extracted |
+| match_src2 | <= 0.02 | 0.0109 |  |  |  |  | 0.0109 (tt, 40 seeds) | met | 0.0154 (tt, 40 seeds) | extracted |
+| match_src3 | <= 0.02 | 0.00988 |  |  |  |  | 0.00988 (tt, 40 seeds) | met | 0.0134 (tt, 40 seeds) | extracted |
+| model_fit | <= 3 % | 0.233 | 0.463 | 0.141 | 0.143 | 0.286 | 0.463 (ss_cold) | met | | model against extracted |
 
 The model bench's parts at each corner (same CI run): err_dc_pct (the three supplies) 0.0003 to
-0.0006 %, err_ac_pct (ripple, 1 kHz to 100 MHz) 0.126 to 0.450 %, so the ripple sets err_pct; at the
+0.0006 %, err_ac_pct (ripple, 1 kHz to 100 MHz) 0.141 to 0.463 %, so the ripple sets err_pct; at the
 compliance edges (0.4 V, VDD - 0.4 V; outside the row) the model is within 0.11 %. The reference
 loop's gain (`make loop` in the same CI run, kb_core's schematic split at nb, Tian's probe) is largest
-at DC and falls off above about 2 MHz with no peaking: 0.570 (tt), 0.555 (ss_cold), 0.590 (ff_hot),
-0.597 (ss_hot), 0.549 (ff_cold), each below one.
+at DC and falls off above about 2 MHz with no peaking: 0.570 (tt), 0.556 (ss_cold), 0.592 (ff_hot),
+0.598 (ss_hot), 0.550 (ff_cold), each below one. The trim search (`make trim` in the same CI run)
+trims every corner's process and resistor models to within 1.95 % of 5 uA at 27 C; docs/datasheet.md,
+section 5, gives its figures.
 
 kb_core on its own (`signoff run signoff/kb_core.toml`, the same CI run): DRC clean in KLayout's deck
-and Magic's full rules, LVS a match, comply_sink 0.192 % (tt), 0.243 % (ss_cold), 0.262 % (ff_cold)
-on the extracted core. Its area (kb_core.area_um2) is 11,053 um2, about 147 x 75 um, against a budget
-of 15,000 um2; its extracted wiring capacitance (kb_core.wiring_fF) is 964 fF in all, of which each
-sink pin carries 3.98 to 3.99 fF inside the core (5 fF budget).
+and Magic's full rules, LVS a match, comply_sink 0.191 % (tt), 0.242 % (ss_cold), 0.260 % (ff_cold)
+on the extracted core. Its area (kb_core.area_um2) is 12,683 um2, 146.75 x 86.4 um with the trim row,
+against a budget of 15,000 um2; its extracted wiring capacitance (kb_core.wiring_fF) is 1,135 fF in
+all, of which each sink pin carries 3.98 to 3.99 fF inside the core (5 fF budget). The macro with its
+schematic blocks is estimated at 20,600 um2 (`python3 -m kbias.area 12683`).
 
 ![kb_core layout](docs/kb_core_layout.png)
 

@@ -7,7 +7,7 @@ rises. RS is a fixed part R0 in series with four binary-weighted res_high_po seg
 units, each shunted by an nfet switch that conducts while its bit is low. Each bit enters the macro
 on its own pin (trim0 to trim3, trim0 the least significant) through one inverter. A set bit puts its
 segment in, so a higher code gives a smaller current: at tt and 27 C, code 0 gives about 6.6 uA and
-code 15 about 3.7 uA, in steps of 2.8 to 4.6 %.
+code 15 about 3.7 uA, in steps of 2.8 to 4.5 %.
 
 The macro holds no trim state. The code comes from the chip's always-on register, which the
 microcontroller loads from its non-volatile memory at boot, and the pins must be static while the
@@ -73,9 +73,29 @@ spreads over the process and resistor corners (section 6). The boot firmware mus
 3. release PD and wait at least 10 us before the front-end uses the bias currents.
 
 A code written while PD is low moves every output by up to the trim range (from code 0 to code 15
-about 44 % of current) and the outputs settle within 1 us; the front-end must not be sampling
+about 43 % of current) and the outputs settle within 1 us; the front-end must not be sampling
 during such a write.
 
 ## 6. Expected results
 
-FIGURES
+The trim search (`make trim`, benches/trim.py) runs this procedure on the simulated macro: at each
+locked corner's process and resistor models, at 27 C and 1.8 V, with isnk0 forced to 0.9 V and the
+other outputs on their loads, then at the corner's own supply and temperature with the code it
+found. The following table gives its figures from `.ci/run` on commit ef942d8 (kb_core extracted,
+the other blocks schematic).
+
+| corner's models | code found | isnk0 at 27 C | isnk0 at the corner | reset code at 27 C | largest step |
+|---|---|---|---|---|---|
+| tt, res typical | 0110 | +1.48 % | +1.48 % | +1.48 % | 4.54 % |
+| ss, res high (ss_cold) | 0010 | +1.89 % | -11.35 % (1.62 V, -20 C) | -13.44 % | 4.44 % |
+| ff, res low (ff_hot) | 1100 | -0.09 % | +15.17 % (1.98 V, 85 C) | +24.54 % | 4.72 % |
+| ss, res low (ss_hot) | 1101 | +0.35 % | +15.37 % (1.62 V, 85 C) | +30.00 % | 4.89 % |
+| ff, res high (ff_cold) | 0001 | +1.94 % | -10.64 % (1.98 V, -20 C) | -16.72 % | 4.32 % |
+
+Every corner trims to within 2 % at 27 C. Away from 27 C the trimmed current follows the macro's
+temperature coefficient, about +2,640 ppm/K, which a trim at one temperature cannot remove.
+
+The codes cover the 27 C spread of tt, ss and ff with res low, typical and high and 3 sigma of the
+reference's mismatch, but with less than the one step of margin at each end that the budget asks
+(docs/trim-sizing.md, -0.10 and -0.05 step). A die beyond about 3 sigma at the extreme corners
+lands on code 0 or 15 outside the 2.5 % band, and the check in section 4 rejects it.
