@@ -135,8 +135,8 @@ listed below.
 | budget | limit | figure | source |
 |---|---|---|---|
 | every step the same sign | yes | yes, at tt, ss and ff with res low, typical and high | trim-sizing, schematic; trim bench, extracted |
-| largest step | at most 5 % | 4.89 % (ss, res low, code 0 to 1) | trim-sizing, schematic |
-| trimmed at 27 C | within 2.5 % | within 1.95 % at the five corners | trim bench, extracted |
+| largest step | at most 5 % | 4.89 % (ss, res low, code 0 to 1); 4.86 to 5.07 % over 10 mismatch seeds at ss_hot's models, not met in one | trim-sizing, schematic; trim bench with 10 seeds, extracted |
+| trimmed at 27 C | within 2.5 % | within 1.95 % at the five corners; within 1.89 % over 10 mismatch seeds each at tt and ss_hot | trim bench, extracted |
 | range: 27 C spread and 3 sigma of the reference's mismatch | one step of margin at each end | -0.10 step (ff, res high), -0.05 step (ss, res low); not met | trim-sizing, schematic |
 | switch on-resistance | under a tenth of a unit | 0.071 of a unit (ss_hot) | trim-sizing, schematic |
 | leakage added in power-down | at most 5 nA at ff_hot | 0.03 nA (1.229 against 1.201 nA without the trim) | pd bench at ff_hot, schematic |
@@ -209,7 +209,9 @@ The items below stay open in signoff/pending, each with its best figure.
 | absolute (stretch) | 49.9 % at ss_hot, untrimmed at the reset code | the constant-gm current goes as res_high_po and the mobility; the trim removes the 27 C part at test |
 | ripple_1pct (stretch) | 2.51 % at ss_cold, sinks at 10 MHz | the pins' wiring and the output devices' drain capacitance |
 | trim_margin | -0.10 and -0.05 step against one step at each end | four binary-weighted bits in series with R0 (design notes 26) |
+| trim_step_mismatch | 5.07 % in 1 of 10 seeds at ss_hot's models, against 5 % | one unit's own mismatch in the first step (design notes 30) |
 | tool_netlist_label | | signoff labels every figure of kunzite_bias.toml 'schematic'; the ripple bench's wire_ff (3.99 fF) shows that kb_core ran extracted |
 
 What was not run: the loop gain with kb_core extracted (the loop is broken inside the drawn cell),
-the trim search over mismatch seeds, the model at the crossings, and anything on silicon.
+the trim search over mismatch seeds at the corners other than tt and ss_hot, the model at the
+crossings, and anything on silicon.

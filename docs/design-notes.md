@@ -321,3 +321,14 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
 - **Cause:** the main and sim targets called `signoff sim` on a configuration whose kb_core is its
   drawn layout, and nothing built the layout first (CI built it through `make test`).
 - **Fix:** main, sim and trim depend on the layout target.
+
+## 30. With mismatch the first trim step passed 5 %
+- **Failed:** over 10 mismatch seeds at ss_hot's process and resistor models (kb_core extracted,
+  `signoff sim ... trim --samples 10`), the largest step between neighbouring codes ran from 4.86 to
+  5.07 %, against at most 5 %; at tt 4.51 to 4.70 %.
+- **Cause:** the step from code 0 to 1 is one unit over R0 and the switches, so one unit's own mismatch
+  (res_high_po 2.85 x 1.95 um) moves it by about 0.07 points at 4.89 % nominal.
+- **Kept:** the trimmed current stayed within 1.89 % of 5 uA at 27 C in all 20 seeds. A unit of
+  1.90 um would hold 5 % at 3 sigma, but it shortens the range by about a quarter of a step at each
+  end, where the margin is already short (note 26); the step stays in signoff/pending as
+  trim_step_mismatch.

@@ -25,7 +25,7 @@ open (listed in signoff/pending), not built (a later part).
 | R3-3 Split cascodes lengthen the sink pins past the ripple budget | each cascode's fingers together toward its own pin; mirror units common-centroid, joined at the midpoint; each sink pin's wiring in the core at most 5 fF, printed | layout/kb_core.tcl (cascode row, one cascode under each pin); benches/ripple.py (isnkK_wire_ff, wire_ff from the simulated netlist, kbias.measure.net_capacitance) | answered: pin wiring 3.98 .. 3.99 fF with the trim row drawn; ripple 2.51 % at ss_cold extracted against 3 % (CI of ef942d8) |
 | R3-4 CI passes 30 minutes once kb_core.toml is added | R3-1 first; sparse sweeps away from the edges, dense near them; configurations side by side; CI within 60 CPU-minutes | the ramps of R3-1 (1 V/ms in the edge windows, 10 V/ms elsewhere); Makefile `test` runs the configurations side by side | answered: .ci/run on a clean clone of ef942d8, 3 min 31 s wall, 16 min 1 s user and 56 s system CPU on 8 cores (with the loop and trim benches at five corners) |
 | R3-5 Trim logic on the macro's supply breaks pd_leak | no trim state in the macro; static pins through one inverter; pd at every code's worst | ip/kb_ref.spice (four pins, one inverter a bit at L 0.5 um, no register); benches/pd.spice and pd.py (four runs: codes 0 and 15, each from VDD and from 0 V; idd_na and float_mv the worst; since each bit's inverter leaks by its own level, one of the two codes leaks most); tests/test_pd.py | answered: pd_leak 1.14 nA at ff_hot, the worse of codes 0 (1.138 nA) and 15 (1.125 nA) (CI of ef942d8); the trim adds 0.03 nA at ff_hot (1.229 against 1.201 nA, pd bench on the schematic before and after the trim) |
-| R3-6 Four bits cannot give both the range and 2 % | range for the 27 C spread plus three sigma of the reference's mismatch; steps at most 5 % | kbias/trimsize.py (`make trim-size`: 16 codes at 27 C at nine process and resistor combinations, 40-seed sigma, switch against unit; docs/trim-sizing.md); benches/trim.py (`make trim`, run by `make test`: successive approximation at 27 C, then the code at the corner); kbias/trim.py; tests/test_trim.py, test_trimsize.py | answered in part: largest step 4.89 %, every step the same sign at tt, ss, ff with res low, typical, high (docs/trim-sizing.md, schematic); trimmed within 1.95 % of 5 uA at 27 C at the five corners' models (trim bench, CI of ef942d8); the range covers the 27 C spread and 3 sigma (2.14 %) with -0.10 and -0.05 step of margin, not one step: open (trim_margin in signoff/pending, design notes 26) |
+| R3-6 Four bits cannot give both the range and 2 % | range for the 27 C spread plus three sigma of the reference's mismatch; steps at most 5 % | kbias/trimsize.py (`make trim-size`: 16 codes at 27 C at nine process and resistor combinations, 40-seed sigma, switch against unit; docs/trim-sizing.md); benches/trim.py (`make trim`, run by `make test`: successive approximation at 27 C, then the code at the corner); kbias/trim.py; tests/test_trim.py, test_trimsize.py | answered in part: largest step 4.89 %, every step the same sign at tt, ss, ff with res low, typical, high (docs/trim-sizing.md, schematic); trimmed within 1.95 % of 5 uA at 27 C at the five corners' models (trim bench, CI of ef942d8) and within 1.89 % over 10 mismatch seeds each at tt and ss_hot (signoff sim trim --samples 10, extracted), where the largest step reached 5.07 % in one seed (trim_step_mismatch in signoff/pending, design notes 30); the range covers the 27 C spread and 3 sigma (2.14 %) with -0.10 and -0.05 step of margin, not one step: open (trim_margin in signoff/pending, design notes 26) |
 | R3-7 The code is volatile and a code change is a step | production procedure with non-volatile storage; settling after a code change | docs/trim-procedure.md; benches/start.spice and start.py (code 0 to 15 at 200 us, code_us within 2 % of the code-15 operating point); tests/test_start.py | answered: docs/trim-procedure.md (tester, computation, write, check, storage, boot sequence); code_us at most 0.99 us (ff_cold) at the five corners (CI of ef942d8) |
 | model_fit: the Verilog-A model against the transistors | a model of each output's current against its voltage, the supply and the ripple, fitted per corner from CI's own block runs, within 3 % at 0.9 V; a circuit fault that moves a model figure | model bench (benches/model.py, benches/model.spice and model_pd.spice on kb_core extracted; kbias/fit.py; tests/test_fit.py, test_model.py, test_model_va.py); fault src_cascode_one_finger (source output 3's cascode one finger instead of eight) | answered: err_pct 0.233 (tt), 0.463 (ss_cold), 0.141 (ff_hot), 0.143 (ss_hot), 0.286 (ff_cold) % in the CI of ef942d8, each from parameters fitted in that run at the reset code; the fault caught by model_fit; the ripple transfer from 1 kHz to 100 MHz on the model beside the transistors' in docs/sweeps.md (make sweeps) |
 | The reference loop's gain stays below one | the constant-gm loop's gain at the operating point at every corner, with both sides' loading kept; no row | loop bench (benches/loop.py: Tian's series and shunt probes at MPC1's drain in a copy of kb_core's schematic split at nb at run time; kbias/loopgain.py; tests/test_loopgain.py, test_loop.py); `make loop`, run by `make test` | answered on the schematic: gain at DC 0.570 (tt), 0.556 (ss_cold), 0.592 (ff_hot), 0.598 (ss_hot), 0.550 (ff_cold), largest at DC with no peaking (CI of ef942d8); within 1.2 % of gm2 / (1 + (gm2 + gmbs2) RS) / gm1 from the operating points; not run extracted, since the break lies inside the drawn cell |
