@@ -53,7 +53,8 @@ a check:
 
 Because every step lowers the current (the steps are monotonic at every process and resistor
 corner), the search cannot settle on a wrong code. The trimmed current is then within half a step
-of 5 uA, at most 2.5 %.
+of 5 uA: the largest step is 4.89 % at nominal models and reached 5.07 % in the worst of 10 mismatch
+seeds, so the residual is about 2.5 % at most.
 
 ## 4. Writing, checking and storing
 
