@@ -332,3 +332,24 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   1.90 um would hold 5 % at 3 sigma, but it shortens the range by about a quarter of a step at each
   end, where the margin is already short (note 26); the step stays in signoff/pending as
   trim_step_mismatch.
+
+## 31. A trim code change stalled the seeded operating point
+- **Failed:** in the first trim bench, after a power-up at the reset code, an `op` on the seeded copy of
+  the netlist fell back to gmin stepping at every other code, and a transient-started operating point
+  settled on the zero-current state (tt, schematic).
+- **Cause:** the seed holds the trim pins, their drivers and the switch gates at the reset code's logic
+  levels; Newton starts from those levels, each inverter flips as the seed is released, and the
+  cascoded reference loop stalls as in note 14.
+- **Fix:** kbias.nodeset leaves a list of nodes free, and the trim bench frees the four trim pins,
+  their drivers and the four switch gates (found by net in the simulated netlist). Every point then
+  converges with no stepping note at the five corners, and the search's points agree with the code
+  table's within 0.05 %, which the bench checks.
+
+## 32. The trim switches failed DRC at the generator's finger pitch
+- **Failed:** the first drawn trim row failed DRC at the ten-finger switches, while LVS matched.
+- **Cause:** the kit's generator spaces fingers at L + 0.29 um but never under 0.48 um, and the
+  placement script assumed L + 0.29 um, which at L 0.15 um is 0.44 um.
+- **Fix:** layout/kb_core.tcl takes the generator's pitch. At L 0.15 um the gate contacts alternate
+  between the fingers' two ends, so each switch gate has a metal1 bar at both ends joined by a metal3
+  line, and the inverter sources are strapped to their rings in local interconnect, since extra ring
+  contacts broke the ring corners' spacing.
