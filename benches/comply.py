@@ -16,8 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import (MeasureError, check_conducts, compliance_pct, post_main, read_table,  # noqa: E402
-                           sweep_supply, worst)
+from kbias.measure import MeasureError, compliance_pct, post_main, read_bank_ramps, worst  # noqa: E402
 
 I_DESIGN = 5e-6
 V_REF = 0.9
@@ -38,13 +37,7 @@ def bank_pct(tab: np.ndarray, n: int, lo: float, hi: float, tag: str) -> dict[st
 
 
 def figures(run: Path) -> dict[str, float]:
-    snk = read_table(run / "comply_snk.txt", ncols=2 + 2 * N_SINK)
-    src = read_table(run / "comply_src.txt", ncols=2 + 2 * N_SRC)
-    check_conducts(read_table(run / "comply_ref_snk.txt", ncols=2), snk[:, 0], "sink ramp", I_DESIGN)
-    check_conducts(read_table(run / "comply_ref_src.txt", ncols=2), src[:, 0], "source ramp", I_DESIGN)
-    vdd = sweep_supply(src)
-    if abs(sweep_supply(snk) - vdd) > 1e-6:
-        raise MeasureError("the two ramps ran at different supplies")
+    snk, src, vdd = read_bank_ramps(run, "comply", N_SINK, N_SRC, I_DESIGN)
     sinks = bank_pct(snk, N_SINK, SINK_LO, SINK_HI, "isnk")
     srcs = bank_pct(src, N_SRC, SRC_LO, vdd - SRC_HEADROOM, "isrc")
     out = {f"{k}_pct": v for k, v in (sinks | srcs).items()}

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kbias.measure import MeasureError, check_conducts, read_table, sweep_supply
+from kbias.measure import MeasureError, read_bank_ramps, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
@@ -102,13 +102,7 @@ def bank_mean(tab: np.ndarray, n: int, lo: float, hi: float, tag: str) -> tuple[
 
 def swing_curves(folder: Path) -> dict:
     """One corner's swing run: its supply and each bank's (pin voltage, mean current in A)."""
-    snk = read_table(folder / "swing_snk.txt", ncols=2 + 2 * N_SINK)
-    src = read_table(folder / "swing_src.txt", ncols=2 + 2 * N_SRC)
-    check_conducts(read_table(folder / "swing_ref_snk.txt", ncols=2), snk[:, 0], "sink ramp", I_DESIGN)
-    check_conducts(read_table(folder / "swing_ref_src.txt", ncols=2), src[:, 0], "source ramp", I_DESIGN)
-    vdd = sweep_supply(src)
-    if abs(sweep_supply(snk) - vdd) > 1e-6:
-        raise MeasureError("the two ramps ran at different supplies")
+    snk, src, vdd = read_bank_ramps(folder, "swing", N_SINK, N_SRC, I_DESIGN)
     return {"vdd": vdd,
             "sink": bank_mean(snk, N_SINK, *SINK_SPAN, "isnk"),
             "source": bank_mean(src, N_SRC, 0.0, vdd, "isrc")}

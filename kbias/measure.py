@@ -279,6 +279,21 @@ def sweep_supply(tab: np.ndarray) -> float:
     return float(v[0])
 
 
+def read_bank_ramps(folder, prefix: str, n_sink: int, n_src: int, i_design: float):
+    """(sink table, source table, VDD) of a bench's two load-rail ramps, PREFIX_snk.txt and
+    PREFIX_src.txt, each checked against its reference table (PREFIX_ref_snk.txt, _ref_src.txt) to
+    conduct; both must run at one supply."""
+    folder = Path(folder)
+    snk = read_table(folder / f"{prefix}_snk.txt", ncols=2 + 2 * n_sink)
+    src = read_table(folder / f"{prefix}_src.txt", ncols=2 + 2 * n_src)
+    check_conducts(read_table(folder / f"{prefix}_ref_snk.txt", ncols=2), snk[:, 0], "sink ramp", i_design)
+    check_conducts(read_table(folder / f"{prefix}_ref_src.txt", ncols=2), src[:, 0], "source ramp", i_design)
+    vdd = sweep_supply(src)
+    if abs(sweep_supply(snk) - vdd) > 1e-6:
+        raise MeasureError("the two ramps ran at different supplies")
+    return snk, src, vdd
+
+
 def check_conducts(iref: np.ndarray, scale: np.ndarray, what: str, i_design: float) -> None:
     """Raise unless the reference-branch table [scale, I] shares the sweep's points (scale) and the
     branch carries more than half of i_design at every point."""

@@ -13,7 +13,6 @@ FREE, a file of node names one a line, lists nodes left without a .nodeset; each
 """
 from __future__ import annotations
 
-import math
 import re
 import sys
 from pathlib import Path
@@ -21,7 +20,7 @@ from pathlib import Path
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from kbias.measure import MeasureError  # noqa: E402
+from kbias.measure import MeasureError, _number  # noqa: E402
 
 _IC_RE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)$", re.IGNORECASE)
 
@@ -40,12 +39,7 @@ def nodesets(text: str, free=()) -> list[str]:
         m = _IC_RE.match(line)
         if not m:
             raise MeasureError(f"node file line {n}: not '.ic v(NODE) = VALUE': {line!r}")
-        try:
-            value = float(m.group(2))
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise MeasureError(f"node file line {n}: not a voltage: {m.group(2)!r}")
+        value = _number(m.group(2), f"node file line {n}: not a voltage")
         if m.group(1).lower() in free:
             seen.add(m.group(1).lower())
             continue

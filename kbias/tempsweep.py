@@ -10,7 +10,6 @@ that does not conduct or a failed point, so a sweep with a hole gives no figure.
 from __future__ import annotations
 
 import csv
-import math
 import re
 from pathlib import Path
 
@@ -57,12 +56,7 @@ def read_trim(text: str) -> dict[str, float]:
         m = _ALTER_RE.match(line)
         if not m or m.group(1) in out:
             raise MeasureError(f"trim script line {n}: not a new 'alter vmXK dc = V': {line!r}")
-        try:
-            value = float(m.group(2))
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise MeasureError(f"trim script line {n}: not a voltage: {m.group(2)!r}")
+        value = _number(m.group(2), f"trim script line {n}: not a voltage")
         out[m.group(1)] = value
     if sorted(out) != sorted(ammeters()):
         raise MeasureError(f"trim script sets {sorted(out)}, want {sorted(ammeters())}")
