@@ -42,24 +42,29 @@ XF10 b g a vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 
 
 .subckt kb_ref vdd vss pdn pdb nb pb nbs vkn pbs vkp trim0 trim1 trim2 trim3
 * ---------------------------------------------------------------- NMOS side
-* unit nfet W/L 12/6: 72 um2 for <= 0.9 % a pair, Vov about 0.15 V
-* MN1: reference branch, one-VGS input under MNC1
-XMN1 n1d nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* unit nfet W/L 12/6 as two 6/6 halves: 72 um2 for <= 0.9 % a pair, Vov about 0.15 V
+* MN1: reference branch, one-VGS input under MNC1; two halves at row B's centre
+XMN1A n1d nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN1B n1d nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNC1A nb vkn n1d vss kb_ref_ncas
 XMNC1B nb vkn n1d vss kb_ref_ncas
-* MN2: K = 4 units on RS, same cascode as MN1
-XMN2A n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMN2B n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMN2C n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMN2D n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* MN2: K = 4 units on RS as eight halves, MN1's geometry so that its Vt bin is MN1's
+XMN2A n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2B n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2C n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2D n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2E n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2F n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2G n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2H n2d nb n2s vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNC2A pb vkn n2d vss kb_ref_ncas
 XMNC2B pb vkn n2d vss kb_ref_ncas
 * RS = R0 + the trim segments; 5.07 uA at tt at the reset code 0110
-* R0: four res_high_po W 0.69 L 4.77; with 15 units, codes 0..15 span the 27 C spread and 3 sigma
-XRS1 n2s rs1 vss sky130_fd_pr__res_high_po w=0.69 l=4.77
-XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=4.77
-XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=4.77
-XRS4 rs3 rt3 vss sky130_fd_pr__res_high_po w=0.69 l=4.77
+* R0: four res_high_po W 0.69 L 4.79; with 15 units, codes 0..15 span the 27 C spread and 3 sigma
+XRS1 n2s rs1 vss sky130_fd_pr__res_high_po w=0.69 l=4.79
+XRS2 rs1 rs2 vss sky130_fd_pr__res_high_po w=0.69 l=4.79
+XRS3 rs2 rs3 vss sky130_fd_pr__res_high_po w=0.69 l=4.79
+XRS4 rs3 rt3 vss sky130_fd_pr__res_high_po w=0.69 l=4.79
 * trim segments of 8, 4, 2, 1 units; unit res_high_po W 2.85 L 1.95 (365 ohm): <= 4.94 % a step
 * segment 3: 8 units, shunted by XSW3 while trim3 is low
 XRT3A rt3 rt3_1 vss sky130_fd_pr__res_high_po w=2.85 l=1.95
@@ -93,12 +98,14 @@ XIP1 sw1 trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24
 XIN1 sw1 trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIP0 sw0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIN0 sw0 trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* MNL1: leg into pbs, at MN1's VDS under the same cascode
-XMNL1 l1n nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* MNL1: leg into pbs, at MN1's VDS under the same cascode; halves beside MN1's
+XMNL1A l1n nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNL1B l1n nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMNLC1A pbs vkn l1n vss kb_ref_ncas
 XMNLC1B pbs vkn l1n vss kb_ref_ncas
-* MNL2: leg into vkp, uncascoded to avoid a hold at zero
-XMNL2 vkp nb vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* MNL2: leg into vkp, uncascoded to avoid a hold at zero; halves
+XMNL2A vkp nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMNL2B vkp nb vss vss sky130_fd_pr__nfet_01v8 w=6 l=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * ---------------------------------------------------------------- PMOS side
 * unit pfet W/L 60/4: 240 um2 for <= 0.9 % a pair, VSG 1.11 V at tt
 * MP2: loop diode

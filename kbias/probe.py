@@ -10,7 +10,8 @@
     source PREFIX.dump.ngs      writes PREFIX.txt, one column pair per device value
 
 GROUPS are group names of groups() (shell patterns allowed), PARAMS BSIM values (id, vds, vdsat), each
-list joined by '+' or ','. PREFIX.json names every column. A group that finds no device fails.
+list joined by '+' or ','. PREFIX.json names every column; a group's id is one column, the sum over its
+units. A group that finds no device fails.
 """
 from __future__ import annotations
 
@@ -120,14 +121,28 @@ def write_probes(root: Path, cells: Path, group_names: list[str], params: list[s
         if not hits:
             raise MeasureError(f"no probe group matches {pattern!r}; known: {sorted(found)}")
         names += [g for g in hits if g not in names]
+    saved = []
+    sums = []
+    base = Path(prefix).name
     for g in names:
-        for dev in found[g]:
-            for prm in params:
-                cols.append({"group": g, "device": dev.path, "param": prm, "vector": dev.op(prm)})
-    vecs = " ".join(c["vector"] for c in cols)
-    var = f"{Path(prefix).name}_save"
-    Path(f"{prefix}.save.ngs").write_text(f"*ng_script\nset {var} = ( {vecs} )\n")
-    Path(f"{prefix}.dump.ngs").write_text(f"*ng_script\nwrdata {prefix}.txt {vecs}\n")
+        for prm in params:
+            vectors = [dev.op(prm) for dev in found[g]]
+            saved += vectors
+            if prm == "id":
+                # A device split into parallel units (MN1's halves) is one current: its units are
+                # summed in the deck, so the dump keeps one column a group.
+                name = f"{base}_{g}_id"
+                sums.append(f"let {name} = {' + '.join(vectors)}")
+                cols.append({"group": g, "device": "+".join(d.path for d in found[g]),
+                             "param": prm, "vector": name})
+            else:
+                cols += [{"group": g, "device": d.path, "param": prm, "vector": v}
+                         for d, v in zip(found[g], vectors)]
+    var = f"{base}_save"
+    dump = "".join(line + "\n" for line in sums)
+    Path(f"{prefix}.save.ngs").write_text(f"*ng_script\nset {var} = ( {' '.join(saved)} )\n")
+    Path(f"{prefix}.dump.ngs").write_text(f"*ng_script\n{dump}wrdata {prefix}.txt "
+                                          f"{' '.join(c['vector'] for c in cols)}\n")
     Path(f"{prefix}.json").write_text(json.dumps(cols, indent=1))
     return cols
 

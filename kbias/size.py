@@ -148,8 +148,8 @@ def _op(path: str, model: str, prm: str) -> str:
 
 
 # The reference's devices whose headroom the supply and the passives squeeze (DR-5, second review
-# case 2): MN1 (one-VGS input under its cascode), MN2 (one of its 4 units, RS below it), MP1.
-REF_DEVICES = {"MN1": ("xdut.xcore.xref.xmn1", NFET), "MN2": ("xdut.xcore.xref.xmn2a", NFET),
+# case 2): MN1 (one of its two halves, a one-VGS input under its cascode), MN2 (one of its 4 units, RS below it), MP1.
+REF_DEVICES = {"MN1": ("xdut.xcore.xref.xmn1a", NFET), "MN2": ("xdut.xcore.xref.xmn2a", NFET),
                "MP1": ("xdut.xcore.xref.xmp1", PFET)}
 CROSSINGS = ROOT / "crossings" / "crossings.toml"
 
@@ -212,7 +212,7 @@ def deck_macro(c: dict, startup: bool) -> str:
     mb = f"{pre}xcore.xsnk.xo0.xmb"
     mbp = f"{pre}xsrc.xo0.xmb"
     vals = {
-        "iref": _op(f"{pre}xcore.xref.xmn1", NFET, "id"),
+        "iref": " + ".join(_op(f"{pre}xcore.xref.xmn1{h}", NFET, "id") for h in "ab"),
         "vds_mb": f"v({pre}xcore.xsnk.xo0.mid)",
         "vdsat_mb": _op(mb, NFET, "vdsat"),
         "vsd_mbp": f"v(vdd)-v({pre}xsrc.xo0.mid)",

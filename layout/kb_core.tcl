@@ -26,7 +26,7 @@ set pcas_fingers 7
 set pd_w         0.42    ;# PD pull-downs
 set pd_l         1.0
 set rs_w         0.69    ;# R0: four segments in series
-set rs_l         4.77
+set rs_l         4.79 
 set rs_segments  4
 set trim_l       1.95    ;# trim unit res_high_po 2.85 wide, fifteen in series
 set trim_units   15
@@ -249,7 +249,7 @@ set nf_pmir [expr {4 * $pref_fingers + 2}]
 
 # ring half heights (generator: ring line w/2 + 0.785 nfet, w/2 + 0.83 pfet)
 set hA [expr {$pref_w / 2.0 + 0.83}]
-set hB [expr {$ref_w / 2.0 + 0.785}]
+set hB [expr {$ref_w / 2.0 + 2 * 0.785 + $ring_gap / 2.0}]
 set hC [expr {$ncas_w / 2.0 + 0.785}]
 set hD [expr {$sink_w / 2.0 + 0.785}]
 set hE [expr {$pd_w / 2.0 + 0.785}]
@@ -463,18 +463,28 @@ m2 vss $yr [dict get $pdP(l2m) x2] $vss_x
 drop vss $vss_x $yr
 
 # ---------------------------------------------------------------------------------------------------
-# Row B: reference NMOS, MN1 at the centre, MN2's units either side; RS beside
+# Row B: reference NMOS in two sub-rows, common-centroid about the row's centre; RS beside
 # ---------------------------------------------------------------------------------------------------
+# Every device is made of 6/6 halves: MN1, MNL1 and MNL2 two each, MN2 eight. Each device's halves
+# are point-symmetric about the centre between the sub-rows, MN1's stacked at the centre column with
+# MNL1's beside them, so a linear gradient in either direction leaves the legs' ratio to MN1 alone.
 set bW [expr {$ref_l + 0.29 + 1.14}]
-set x [expr {$cF - 4.5 * $bW}]
-set order {DB0 MNL1 MN2A MN2B MN1 MN2C MN2D MNL2 DB1}
-foreach name $order {
-    set dev($name) [place_mos $nfet $x $yB $ref_w $ref_l 1]
-    set x [expr {[dict get $dev($name) x2] + $ring_gap}]
+set half_w [expr {$ref_w / 2.0}]
+set hh [expr {$half_w / 2.0 + 0.785}]
+set yBt [expr {$yB + $ring_gap / 2.0 + $hh}]
+set yBb [expr {$yB - $ring_gap / 2.0 - $hh}]
+set rowB(top) {DT0 MN2A MN2B MNL2A MN1A MNL1A MN2C MN2D DT1}
+set rowB(bot) {DB0 MN2E MN2F MNL1B MN1B MNL2B MN2G MN2H DB1}
+set bL [expr {$cF - 4.5 * $bW}]
+foreach side {top bot} cy [list $yBt $yBb] {
+    set x $bL
+    foreach name $rowB($side) {
+        set dev($name) [place_mos $nfet $x $cy $half_w $ref_l 1]
+        set x [expr {[dict get $dev($name) x2] + $ring_gap}]
+    }
 }
-set bL [dict get $dev(DB0) x1]
 
-# R0: six segments, dummies at both ends
+# R0: six segments, dummies at both ends, centred between the sub-rows
 set rcell [device_cell sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $rs_w]] \
     [list l $rs_l nx [expr {$rs_segments + 2}] viagt 100 viagb 100]]
 lassign [ring_of $rcell] rx1 ry1 rx2 ry2
@@ -495,56 +505,79 @@ for {set i 1} {$i < $rs_segments} {incr i} {
     rect metal1 [expr {[seg_x $i] - 0.2}] [expr {$yp - 0.25}] [expr {[seg_x [expr {$i+1}]] + 0.2}] [expr {$yp + 0.25}]
 }
 
-# runs on the bottom heads (via centres from rs_l/2 + 0.13 to rs_l/2 + 1.85)
-set tr(vss) [expr {-$rs_l / 2.0 - 1.7}]
-set tr(n2s) [expr {-$rs_l / 2.0 - 1.1}]
-set tr(rt3) [expr {-$rs_l / 2.0 - 0.5}]
-set tr(n1d) -1.5
-set tr(n2d) -0.5
-set tr(l1n)  0.5
-set tr(vkp)  1.5
-set conn {DB0 {vss vss} MNL1 {vss l1n} MN2A {n2s n2d} MN2B {n2s n2d} MN1 {vss n1d}
-          MN2C {n2s n2d} MN2D {n2s n2d} MNL2 {vss vkp} DB1 {vss vss}}
-foreach net {vss n2s rt3 n1d n2d l1n vkp} {set pts($net) {}}
-foreach {name nets} $conn {
-    lassign $nets s d
-    lappend pts($s) [list $dev($name) 0]
-    lappend pts($d) [list $dev($name) 1]
-}
-lappend pts(vss) bot0 bot[expr {$rs_segments + 1}]
-lappend pts(n2s) bot1
-lappend pts(rt3) bot$rs_segments
-# rt3 leaves R0 on a spine of its own, down to the trim row
-set spine(rt3) [expr {$rcx + $rx2 + 1.0}]
-foreach net {vss n2s rt3 n1d n2d l1n vkp} {
-    set y [expr {$yB + $tr($net)}]
-    set xs {}
-    foreach p $pts($net) {
-        if {[string match bot* $p]} {
-            set xx [seg_x [string range $p 3 end]]
-        } else {
-            set xx [sx [lindex $p 0] [lindex $p 1]]
-        }
-        via1 $xx $y
-        lappend xs $xx
+# runs: the bottom sub-row's vss, n2s and rt3 on R0's bottom heads (via centres from rs_l/2 + 0.13 to
+# rs_l/2 + 1.85 below the centre), its drains under them; the top sub-row's runs about its centre
+set tr(bot,vss) [expr {$yB - $rs_l / 2.0 - 1.7}]
+set tr(bot,n2s) [expr {$yB - $rs_l / 2.0 - 1.1}]
+set tr(bot,rt3) [expr {$yB - $rs_l / 2.0 - 0.5}]
+foreach {net k} {vkp 1 l1n 2 n1d 3 n2d 4} {set tr(bot,$net) [expr {$tr(bot,vss) - 0.6 * $k}]}
+foreach {net k} {vss -2.5 n2s -1.5 n2d -0.5 n1d 0.5 l1n 1.5 vkp 2.5} {set tr(top,$net) [expr {$yBt + 0.6 * $k}]}
+set conn {DB0 {vss vss} DT0 {vss vss} DB1 {vss vss} DT1 {vss vss} MN1A {vss n1d} MN1B {vss n1d}
+          MNL1A {vss l1n} MNL1B {vss l1n} MNL2A {vss vkp} MNL2B {vss vkp}}
+foreach name {MN2A MN2B MN2C MN2D MN2E MN2F MN2G MN2H} {lappend conn $name {n2s n2d}}
+foreach side {top bot} {
+    foreach net {vss n2s rt3 n1d n2d l1n vkp} {set pts($side,$net) {}}
+    foreach name $rowB($side) {
+        lassign [dict get $conn $name] s d
+        lappend pts($side,$s) [list $dev($name) 0]
+        lappend pts($side,$d) [list $dev($name) 1]
     }
-    if {$net eq "vss"} {lappend xs $vss_x}
-    if {[info exists spine($net)]} {lappend xs $spine($net)}
-    m2 $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
-    set trB($net) $y
 }
-drop vss $vss_x $trB(vss)
+lappend pts(bot,vss) bot0 bot[expr {$rs_segments + 1}]
+lappend pts(bot,n2s) bot1
+lappend pts(bot,rt3) bot$rs_segments
+# rt3 leaves R0 on a spine of its own, down to the trim row; n2s joins its sub-rows on its own spine
+set spine(rt3) [expr {$rcx + $rx2 + 1.0}]
+set spine(n2s) [expr {[dict get $dev(MN2H) x2] + $ring_gap / 2.0}]
+# the bottom sub-row's vkp joins the top one on a short spine, clear of R0's heads
+set vkp_join [expr {[dict get $dev(MNL2B) x2] + $ring_gap / 2.0}]
+foreach side {top bot} {
+    foreach net {vss n2s rt3 n1d n2d l1n vkp} {
+        if {$pts($side,$net) eq {}} continue
+        set y $tr($side,$net)
+        set xs {}
+        foreach p $pts($side,$net) {
+            if {[string match bot* $p]} {
+                set xx [seg_x [string range $p 3 end]]
+            } else {
+                set xx [sx [lindex $p 0] [lindex $p 1]]
+            }
+            via1 $xx $y
+            lappend xs $xx
+        }
+        if {$net eq "vss"} {lappend xs $vss_x}
+        if {[info exists spine($net)]} {lappend xs $spine($net)}
+        if {$net eq "vkp"} {lappend xs $vkp_join}
+        m2 $net $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+        set trB($side,$net) $y
+    }
+}
+foreach side {top bot} {drop vss $vss_x $trB($side,vss)}
+foreach side {top bot} {drop n2s $spine(n2s) $trB($side,n2s)}
+m3 n2s $spine(n2s) $trB(bot,n2s) $trB(top,n2s)
+foreach side {top bot} {drop vkp $vkp_join $trB($side,vkp)}
+m3 vkp $vkp_join $trB(bot,vkp) $trB(top,vkp)
+set trB(rt3) $trB(bot,rt3)
+set trB(vkp) $trB(top,vkp)
 
-# rings to vss along the bottom line
-set yr [dict get $dev(MN1) y1]
-foreach name $order {via1 [dict get $dev($name) cx] $yr h}
+# rings to vss: the bottom sub-row's bottom line, and the two lines between the sub-rows
+set yr [dict get $dev(MN1B) y1]
+set yr1 [dict get $dev(MN1B) y2]
+set yr2 [dict get $dev(MN1A) y1]
+foreach name $rowB(bot) {via1 [dict get $dev($name) cx] $yr h}
+foreach name $rowB(bot) {via1 [dict get $dev($name) cx] $yr1 h}
+foreach name $rowB(top) {via1 [dict get $dev($name) cx] $yr2 h}
 via1 $rcx [expr {$yB + $ry1}] h
 jog $rcx [expr {$yB + $ry1}] $yr
 m2 vss $yr $rcx $vss_x
 drop vss $vss_x $yr
+set xe [dict get $dev(DB1) cx]
+rect metal2 [expr {$vss_x - 0.2}] [expr {$yr1 - 0.16}] [expr {$xe + 0.2}] [expr {$yr2 + 0.16}]
+lappend m2runs [list vss [expr {($yr1 + $yr2) / 2.0}] [expr {$vss_x - 0.2}] [expr {$xe + 0.2}]]
+drop vss $vss_x [expr {($yr1 + $yr2) / 2.0}]
 foreach net {n1d n2d l1n} {
-    drop $net $spine($net) $trB($net)
-    m3 $net $spine($net) $trB($net) $srow($net)
+    foreach side {top bot} {drop $net $spine($net) $trB($side,$net)}
+    m3 $net $spine($net) $trB(bot,$net) $srow($net)
 }
 # dummy segments' tops to vss
 set yt [expr {$yB + $rs_l / 2.0 + 1.7}]
@@ -553,14 +586,20 @@ m2 vss $yt [seg_x 0] [seg_x [expr {$rs_segments + 1}]]
 jog [seg_x 0] $yt [expr {$yB + $ry2}]
 via1 [seg_x 0] [expr {$yB + $ry2}] h
 
-# gates: nb
-set gB [gate_y $dev(MN1)]
-foreach name {MNL1 MN2A MN2B MN1 MN2C MN2D MNL2} {gate_bar $dev($name) 0 0 0}
-dummy_gate $dev(DB0) 0
-dummy_gate $dev(DB1) 0
-m2 nb $gB [expr {min([fcx $dev(MNL1) 0], $spine(nb))}] [expr {max([fcx $dev(MNL2) 0], $spine(nb))}]
-drop nb $spine(nb) $gB
-m3 nb $spine(nb) $gB [expr {$yC + $cdy}]
+# gates: nb, on the outer contacts of each sub-row
+set gBt [gate_y $dev(MN1A) top]
+set gBb [gate_y $dev(MN1B) bottom]
+foreach side {top bot} g [list $gBt $gBb] {
+    set active [lrange $rowB($side) 1 end-1]
+    foreach name $active {gate_bar $dev($name) 0 0 0 $side}
+    dummy_gate $dev([lindex $rowB($side) 0]) 0
+    dummy_gate $dev([lindex $rowB($side) end]) 0
+    m2 nb $g [expr {min([fcx $dev([lindex $active 0]) 0], $spine(nb))}] \
+             [expr {max([fcx $dev([lindex $active end]) 0], $spine(nb))}]
+    drop nb $spine(nb) $g
+}
+set gB $gBb
+m3 nb $spine(nb) $gBb [expr {$yC + $cdy}]
 
 # ---------------------------------------------------------------------------------------------------
 # Row A: PMOS mirror in one n-well, common-centroid, lvt cascodes beside it
@@ -643,7 +682,7 @@ set gAc [gate_y $dev(MPC1)]
 foreach name {MPC1 MPLC1 MPLC2} {gate_bar $dev($name) 0 [expr {$pcas_fingers - 1}] 3}
 m2 vkp $gAc [fcx $dev(MPC1) 3] [fcx $dev(MPLC2) 3]
 drop vkp $spine(vkp) $gAc
-m2 vkp $trB(vkp) [sx $dev(MNL2) 1] $spine(vkp)
+m2 vkp $trB(vkp) [sx $dev(MNL2A) 1] $spine(vkp)
 drop vkp $spine(vkp) $trB(vkp)
 
 # ---------------------------------------------------------------------------------------------------

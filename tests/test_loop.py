@@ -74,16 +74,16 @@ def test_split_moves_only_mpc1s_drain(split_file):
             moved.append(new.path)
     assert moved == [f"xdut.xcore.xref.xmpc1.xf{k}" for k in range(1, 8)]
     on_nb = [d.path for d in split if "xdut.nb" in (d.d, d.g, d.s)]
-    assert "xdut.xcore.xref.xmnc1a.xf1" in on_nb and "xdut.xcore.xref.xmn1" in on_nb
+    assert "xdut.xcore.xref.xmnc1a.xf1" in on_nb and "xdut.xcore.xref.xmn1a" in on_nb
 
 
 def test_loop_devices(split_file):
     found = loop.loop_devices([split_file] + block_files())
-    assert [d.path for d in found["mn1"]] == ["xdut.xcore.xref.xmn1"]
-    assert [d.path for d in found["mn2"]] == [f"xdut.xcore.xref.xmn2{c}" for c in "abcd"]
+    assert [d.path for d in found["mn1"]] == ["xdut.xcore.xref.xmn1a", "xdut.xcore.xref.xmn1b"]
+    assert [d.path for d in found["mn2"]] == [f"xdut.xcore.xref.xmn2{c}" for c in "abcdefgh"]
     vecs = loop.op_vectors(found)
-    assert vecs[0] == "v(xdut.xcore.xref.n2s)" and len(vecs) == 1 + 3 * 5
-    assert vecs[1] == "@m.xdut.xcore.xref.xmn1.msky130_fd_pr__nfet_01v8[id]"
+    assert vecs[0] == "v(xdut.xcore.xref.n2s)" and len(vecs) == 1 + 3 * 10
+    assert vecs[1] == "@m.xdut.xcore.xref.xmn1a.msky130_fd_pr__nfet_01v8[id]"
 
 
 def test_split_refuses_a_netlist_it_cannot_split(sources):
@@ -97,7 +97,7 @@ def test_split_refuses_a_netlist_it_cannot_split(sources):
     fails("2 lines for XMPC1", kb_ref=ref.replace("XMPC1 nb vkp p1m vdd kb_ref_pcas\n",
                                                    "XMPC1 nb vkp p1m vdd kb_ref_pcas\n" * 2))
     fails("no port nb", kb_ref=ref.replace("pdn pdb nb pb", "pdn pdb nq pb"))
-    fails("already uses the net nbd", kb_ref=ref.replace("XMN1 n1d", "XMN1 nbd"))
+    fails("already uses the net nbd", kb_ref=ref.replace("XMN1A n1d", "XMN1A nbd"))
     fails("kunzite_bias has no net nb", kunzite_bias=top.replace(" nb ", " nq ").replace("Cw_nb nb", "Cw_nb nq"))
     fails("0 definitions of subckt kb_core", kb_core="* empty\n")
     partial = dict(sources)

@@ -24,24 +24,44 @@ def found():
 
 def test_reference_branch_is_mn1_alone(found):
     ref = found["ref"]
-    # MN1 is one unit: the K = 4 units of MN2 and the legs MNL1, MNL2 share its gate (nb) and source but
-    # sit under other cascodes (drains pb, pbs) or on vkp
-    assert units(ref) == 1
-    (mn1,) = ref
-    assert mn1.g == "xdut.nb" and mn1.s == "0" and mn1.d != "xdut.nb"
-    assert mn1.model == probe.NFET
-    assert mn1.path.startswith("xdut.xcore.xref.")
+    # MN1 is two halves of 6/6: the K = 4 units of MN2 and the legs MNL1, MNL2 (two halves each) share
+    # its gate (nb) and source but sit under other cascodes (drains pb, pbs) or on vkp
+    assert units(ref) == 2 and total_w(ref) == pytest.approx(12.0)
+    assert {d.d for d in ref} == {ref[0].d}
+    for half in ref:
+        assert half.g == "xdut.nb" and half.s == "0" and half.d != "xdut.nb"
+        assert half.model == probe.NFET
+        assert half.path.startswith("xdut.xcore.xref.")
 
 
 def test_reference_found_through_its_cascode():
     files = [ROOT / "ip" / f"{c}.spice" for c in CELLS] + [ROOT / "ip" / "kunzite_bias.spice"]
     devs = flatten(files, probe.TOP_LINE)
-    (mn1,) = probe.groups(devs)["ref"]
+    ref = probe.groups(devs)["ref"]
+    mid = ref[0].d
     # the cascode over MN1: drain nb, gate vkn, source = MN1's drain; no other device shares that net
     cas = [d for d in devs if d.d == "xdut.nb" and d.g == "xdut.vkn"]
-    assert cas and {d.s for d in cas} == {mn1.d}
-    others = [d for d in devs if d.g == "xdut.nb" and d.s == "0" and d.path != mn1.path]
-    assert len(others) == 2 and all(d.d != mn1.d for d in others)  # MNL1 and MNL2
+    assert cas and {d.s for d in cas} == {mid}
+    paths = {d.path for d in ref}
+    others = [d for d in devs if d.g == "xdut.nb" and d.s == "0" and d.path not in paths]
+    assert len(others) == 4 and all(d.d != mid for d in others)  # MNL1's and MNL2's halves
+
+
+def test_write_probes_sums_a_groups_units(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "ip" / f"{c}.spice").read_text() for c in CELLS))
+    monkeypatch.chdir(tmp_path)
+    cols = probe.write_probes(ROOT, cells, ["ref"], ["id", "vds"], "pp")
+    # id: one column, the sum of MN1's two halves; vds: one column a half
+    ids = [c for c in cols if c["param"] == "id"]
+    assert len(ids) == 1 and ids[0]["vector"] == "pp_ref_id"
+    assert len([c for c in cols if c["param"] == "vds"]) == 2
+    dump = (tmp_path / "pp.dump.ngs").read_text().splitlines()
+    halves = [c["vector"] for c in cols if c["param"] == "vds"]
+    assert dump[1] == "let pp_ref_id = " + " + ".join(v.replace("[vds]", "[id]") for v in halves)
+    assert dump[2] == "wrdata pp.txt pp_ref_id " + " ".join(halves)
+    saved = (tmp_path / "pp.save.ngs").read_text()
+    assert all(v.replace("[vds]", "[id]") in saved and v in saved for v in halves)
 
 
 def test_every_output_has_its_own_mirror_and_cascode(found):
@@ -65,10 +85,10 @@ def test_every_output_has_its_own_mirror_and_cascode(found):
 def test_missing_device_fails():
     files = [ROOT / "ip" / f"{c}.spice" for c in CELLS] + [ROOT / "ip" / "kunzite_bias.spice"]
     devs = flatten(files, probe.TOP_LINE)
-    (mn1,) = probe.groups(devs)["ref"]
+    halves = {d.path for d in probe.groups(devs)["ref"]}
     # without MN1
     with pytest.raises(MeasureError, match="ref"):
-        probe.groups([d for d in devs if d.path != mn1.path])
+        probe.groups([d for d in devs if d.path not in halves])
     # without MN1's cascode
     with pytest.raises(MeasureError, match="ref"):
         probe.groups([d for d in devs if not (d.d == "xdut.nb" and d.g == "xdut.vkn")])
