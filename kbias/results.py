@@ -5,6 +5,7 @@
 
     python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv [--schematic VALUES_CSV]
     python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv --datasheet
+    python3 -m kbias.results build/signoff/kunzite_bias.sim.match/spec/values.csv --match
 
 Reads the run's values.csv (row, where, value, unit, netlist) and the locked limits
 (signoff/kunzite_bias.limits.toml) and prints a markdown table: each row's limit, its figure at each of
@@ -14,7 +15,9 @@ seeds) shows its single figure under tt. With --schematic, the worst figure of a
 schematic of every block) stands beside it, and a last column names the netlist that the sign-off
 judged: kb_core extracted (the model row: the model against it). With --datasheet it prints the
 datasheet's form instead: each row's condition (the limits' about), limit, worst figure and corner,
-status and source. It judges nothing for sign-off: the run's own verdict does.
+status and source. With --match it reads a match run over several corners (each figure's where is
+"CORNER, sigma/mean of N samples") and prints each mismatch row's figure at every corner, its worst
+and the seed count. It judges nothing for sign-off: the run's own verdict does.
 A missing file, a row that the limits do not know, or a value that is not a finite number fails.
 """
 from __future__ import annotations
@@ -135,18 +138,56 @@ def datasheet_table(order: list[str], figs: dict[str, dict[str, float]], limits:
     return "\n".join(out) + "\n"
 
 
+def match_by_corner(figs: dict[str, dict[str, float]], corners: list[str]) -> tuple[dict, int]:
+    """({row: {corner: figure}}, seeds) from a mismatch run at several corners.
+
+    Each where must read "CORNER, sigma/mean of N samples" with a locked corner and one N for the run."""
+    out: dict[str, dict[str, float]] = {}
+    seeds = set()
+    for name, fig in figs.items():
+        for where, v in fig.items():
+            corner, sep, rest = where.partition(", ")
+            words = rest.split()
+            if (not sep or corner not in corners or len(words) != 4 or words[:2] != ["sigma/mean", "of"]
+                    or words[3] != "samples" or not words[2].isdigit()):
+                raise MeasureError(f"{name}: {where!r} is not 'CORNER, sigma/mean of N samples'")
+            seeds.add(int(words[2]))
+            out.setdefault(name, {})[corner] = v
+    if len(seeds) != 1:
+        raise MeasureError(f"the figures come from different seed counts: {sorted(seeds)}")
+    return out, seeds.pop()
+
+
+def match_table(order: list[str], figs: dict[str, dict[str, float]], limits: dict) -> str:
+    """Each mismatch row at every corner of a match run, its worst (corner) and status at its limit."""
+    spec = {s["name"]: s for s in limits["spec"]}
+    corners = [c["name"] for c in limits["corner"]]
+    by_corner, seeds = match_by_corner(figs, corners)
+    out = [f"| row | limit | " + " | ".join(corners) + f" | worst (corner, {seeds} seeds) | status |",
+           "|---|---|" + "---|" * len(corners) + "---|---|"]
+    for name in order:
+        s, is_max, bound, unit = _row(spec, name)
+        fig = by_corner[name]
+        where, v = worst_of(fig, is_max)
+        cells = [_fmt(fig[c]) if c in fig else "" for c in corners]
+        out.append(f"| {name} | {'<=' if is_max else '>='} {bound:g}{unit} | " + " | ".join(cells)
+                   + f" | {_fmt(v)} ({where}) | {_status(v, s, is_max, bound)} |")
+    return "\n".join(out) + "\n"
+
+
 def main(argv: list[str] | None = None) -> int:
     argv = sys.argv[1:] if argv is None else argv
-    usage = "usage: python3 -m kbias.results VALUES_CSV [--schematic VALUES_CSV | --datasheet]"
+    usage = "usage: python3 -m kbias.results VALUES_CSV [--schematic VALUES_CSV | --datasheet | --match]"
     if not (len(argv) == 1 or (len(argv) == 3 and argv[1] == "--schematic")
-            or (len(argv) == 2 and argv[1] == "--datasheet")):
+            or (len(argv) == 2 and argv[1] in ("--datasheet", "--match"))):
         print(usage, file=sys.stderr)
         return 2
     try:
         order, figs = read_figures(Path(argv[0]))
         limits = tomllib.loads(LIMITS.read_text())
         if len(argv) == 2:
-            print(datasheet_table(order, figs, limits), end="")
+            form = match_table if argv[1] == "--match" else datasheet_table
+            print(form(order, figs, limits), end="")
             return 0
         schematic = read_figures(Path(argv[2]))[1] if len(argv) == 3 else None
         print(table(order, figs, limits, schematic), end="")

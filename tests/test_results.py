@@ -92,3 +92,32 @@ def test_datasheet_table_known_answer(capsys):
     assert results.main([str(CASES / "results_values.csv"), "--datasheet"]) == 0
     assert capsys.readouterr().out.startswith("| row | condition |")
     assert results.main([str(CASES / "results_values.csv"), "--data"]) == 2
+
+
+def test_match_table_by_corner_known_answer():
+    order, figs = results.read_figures(CASES / "results_match.csv")
+    t = results.match_table(order, figs, LIMITS).splitlines()
+    assert t[0].startswith("| row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | worst (corner, 40 seeds)")
+    # sink 0 worst at ss_cold (middle of three), source 1 worst at ff_cold (last) and over the limit
+    assert t[2] == "| match_sink0 | <= 0.02 | 0.0125 | 0.0161 |  |  | 0.015 | 0.0161 (ss_cold) | met |"
+    assert t[3] == "| match_src1 | <= 0.02 | 0.0102 | 0.0091 |  |  | 0.0213 | 0.0213 (ff_cold) | missed |"
+
+
+def test_match_table_worst_in_both_orders():
+    corners = [c["name"] for c in LIMITS["corner"]]
+    a = {"m": {"tt, sigma/mean of 4 samples": 0.01, "ff_hot, sigma/mean of 4 samples": 0.02}}
+    b = {"m": {"ff_hot, sigma/mean of 4 samples": 0.02, "tt, sigma/mean of 4 samples": 0.01}}
+    for figs in (a, b):
+        by, seeds = results.match_by_corner(figs, corners)
+        assert seeds == 4 and results.worst_of(by["m"], True) == ("ff_hot", 0.02)
+
+
+def test_match_table_refuses_garbled_wheres():
+    corners = [c["name"] for c in LIMITS["corner"]]
+    for where in ("tt", "nocorner, sigma/mean of 4 samples", "tt, sigma/mean of four samples",
+                  "tt, mean of 4 samples"):
+        with pytest.raises(MeasureError):
+            results.match_by_corner({"m": {where: 0.01}}, corners)
+    with pytest.raises(MeasureError, match="seed counts"):
+        results.match_by_corner({"m": {"tt, sigma/mean of 4 samples": 0.01,
+                                       "ss_cold, sigma/mean of 40 samples": 0.01}}, corners)
