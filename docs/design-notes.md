@@ -353,3 +353,21 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   between the fingers' two ends, so each switch gate has a metal1 bar at both ends joined by a metal3
   line, and the inverter sources are strapped to their rings in local interconnect, since extra ring
   contacts broke the ring corners' spacing.
+
+## 33. Halves of another width moved the reference current
+- **Failed:** with MN1, MNL1 and MNL2 split into 6/6 halves for the common-centroid row B and MN2's four
+  units left at 12/6, the main bench at tt (kb_core extracted) read 5.24 uA at the reset code, against
+  5.07 uA before: function_tt 4.77 % against its 5 % limit.
+- **Cause:** the constant-gm current rests on MN1 and MN2 being the same device at a 1:4 ratio; the
+  kit's nfet at W 6 um and at W 12 um differ in threshold, so the ratio no longer set the current alone.
+- **Fix:** MN2 became eight 6/6 halves, the geometry of MN1's, and row B two sub-rows of seven halves
+  with a dummy at each end, each device's halves point-symmetric about the centre (MN1's stacked at the
+  centre column, MNL1's beside them, MNL2's and MN2's outward). The current at tt read 5.10 uA, and
+  code 0111 came nearer 5 uA (-1.68 %) than the reset code 0110 (+2.03 %, trim bench at tt); R0 went
+  from L 4.77 to 4.79 um, which put 0110 at +1.62 % at 27 C and kept it the nearest code.
+
+## 34. A resistor length off the half grid broke LVS, DRC clean
+- **Failed:** R0 at L 4.785 um drew DRC-clean but failed LVS: four nets of row B merged or opened.
+- **Cause:** the runs on R0's heads are placed at half its length from the centre, 2.3925 um, which is
+  off Magic's 5 nm grid; vias and their pads rounded to different sides.
+- **Fix:** L 4.79 um, whose half lies on the grid.
