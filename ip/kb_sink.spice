@@ -18,8 +18,8 @@ XF10 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2
 
 * One output
 .subckt kb_sink_out vss pdn nbs vkn out
-* MB: 72 um2 for matching; W/L 18 keeps VDSAT at 0.05 .. 0.08 V
-XMB mid nbs vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* MB: 141 um2 for <= 1.5 % at the cold corners; W/L 18 keeps VDSAT at 0.05 .. 0.08 V
+XMB mid nbs vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=2.8 nf=1 ad=14.616 as=14.616 pd=101.38 ps=101.38
 * MD: cascode, alone on the pin
 XMD out vkn mid vss kb_sink_cas
 * MPD: PD pull-down
@@ -28,7 +28,7 @@ XMPD mid pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=
 
 .subckt kb_sink vss pdn nbs vkn isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
 * MA: input, the MB unit at MB's VDS
-XMA xa nbs vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMA xa nbs vss vss sky130_fd_pr__nfet_01v8 w=50.4 l=2.8 nf=1 ad=14.616 as=14.616 pd=101.38 ps=101.38
 * MC: input cascode, drain on MA's gate (one-VGS input)
 XMC nbs vkn xa vss kb_sink_cas
 * MPA: PD pull-down

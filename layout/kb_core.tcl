@@ -6,8 +6,8 @@
 # ===================================================================================================
 # Sizes (as in ip/kb_ref.spice, ip/kb_vkn.spice, ip/kb_sink.spice)
 # ===================================================================================================
-set sink_w       9.0     ;# MA, MB: 36/2 as four fingers of 9/2
-set sink_l       2.0
+set sink_w       12.6    ;# MA, MB: 50.4/2.8 as four fingers of 12.6/2.8
+set sink_l       2.8
 set sink_fingers 4
 set scas_w       1.0     ;# MC, MD: ten fingers of 1/1; MK one of them
 set scas_l       1.0

@@ -371,3 +371,20 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
 - **Cause:** the runs on R0's heads are placed at half its length from the centre, 2.3925 um, which is
   off Magic's 5 nm grid; vias and their pads rounded to different sides.
 - **Fix:** L 4.79 um, whose half lies on the grid.
+
+## 35. Match passed 1.5 % at the cold corners
+- **Failed:** match over 40 seeds at the five corners (`make match-corners`, kb_core extracted with the
+  common-centroid row B) gave sinks 1.25 to 1.89 % and sources 1.22 to 1.49 % at ss_cold and ff_cold,
+  against 1.06 to 1.60 % at tt: sink 2 at 1.89 % (ff_cold) sits within the 40-seed scatter (about
+  11 %) of the 2 % limit.
+- **Cause:** the overdrives fall to about 0.7 of tt's at the cold corners, so gm/I and with it each
+  pair's Vt mismatch weigh more. Scratch runs at ff_cold on the schematic (40 seeds, one change each)
+  sorted the pairs: MA and MB at twice the area took the sinks from 1.53 .. 1.86 % to 1.20 .. 1.47 %;
+  MP1 and the PMOS legs at twice the area gave 1.45 .. 1.72 % only; for the sources MA_p and MB_p at
+  twice the area gave 1.17 .. 1.42 % (from 1.41 .. 1.72 %), and MN1, MNL1 and MN2 at twice the area
+  1.22 .. 1.54 %. The layout's gradients do not enter the Monte Carlo, so row B's new order does not
+  show here.
+- **Fix:** MA and MB at 50.4/2.8 (141 um2, W/L 18 as before): sinks at most 1.49 % (ff_cold) at the
+  five corners; kb_core grows to 13,545 um2. The source mirror at twice the area would bring the
+  sources (1.48 to 1.60 % at the cold corners after the change) under 1.5 %, at the cost of twice the
+  gate capacitance on pbs, which the wake slews after PD.
