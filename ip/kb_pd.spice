@@ -10,12 +10,11 @@ XI2P pdn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2
 XI2N pdn pdb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * NMOS gate nets to vss; W/L 1 pulls 2 pF in under 1 us
 XSN1 nb pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSN2 nbs pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSN3 vkn pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * PMOS gate nets to vdd
 XSP1 pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSP2 pbs pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP3 vkp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nbs and pbs: held by kb_startup's release
 * decaps, bottom plate on the net's own rail; 0.29 pF each keeps settling short
 XC1 nb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XC2 nbs vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12

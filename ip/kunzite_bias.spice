@@ -6,7 +6,7 @@
 XCORE vdd vss pdn pdb nb pb nbs vkn pbs vkp isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 trim0 trim1 trim2 trim3 kb_core
 XVKP vdd vkp kb_vkp
 XSRC vdd vss pdn pdb pbs vkp isrc0 isrc1 isrc2 isrc3 kb_src
-XSTART vdd vss pdn pdb nb pb vkn kb_startup
+XSTART vdd vss pdn nb pb vkn vkp nbs pbs kb_startup
 XPD vdd vss pd pdn pdb nb pb nbs vkn pbs vkp kb_pd
 * estimated wire loads between blocks
 Cw_pdn pdn vss 10f

@@ -71,7 +71,7 @@ def main(argv: list[str]) -> int:
         files = [ROOT / "ip" / f"{n}.spice" for n in OTHER_BLOCKS]
         other = (flatten(files, "xvkp vdd vkp kb_vkp")
                  + flatten(files, "xsrc vdd vss pdn pdb pbs vkp isrc0 isrc1 isrc2 isrc3 kb_src")
-                 + flatten(files, "xstart vdd vss pdn pdb nb pb vkn kb_startup")
+                 + flatten(files, "xstart vdd vss pdn nb pb vkn vkp nbs pbs kb_startup")
                  + flatten(files, "xpd vdd vss pd pdn pdb nb pb nbs vkn pbs vkp kb_pd"))
         e = estimate(core_area, core, other)
     except MeasureError as exc:

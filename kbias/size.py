@@ -220,9 +220,10 @@ def deck_macro(c: dict, startup: bool) -> str:
         "isnk0": "-i(visnk0)", "isrc0": "i(visrc0)",
     }
     if startup:
-        # the start-up's two injectors: MIN (nfet, pb to vss) and MIP (pfet, vdd to nb)
+        # the start-up's three injectors: MIN (nfet, pb to vss), MIP (pfet, vdd to nb), MIK (nfet, vkp to vss)
         vals["inject"] = (f"abs({_op('xdut.xstart.xmin', NFET, 'id')})"
-                          f"+abs({_op('xdut.xstart.xmip', PFET, 'id')})")
+                          f"+abs({_op('xdut.xstart.xmip', PFET, 'id')})"
+                          f"+abs({_op('xdut.xstart.xmik', NFET, 'id')})")
         for dev, (path, model) in REF_DEVICES.items():
             vals[f"{dev.lower()}_vds"] = _op(path, model, "vds")
             vals[f"{dev.lower()}_vdsat"] = _op(path, model, "vdsat")
