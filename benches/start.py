@@ -7,11 +7,18 @@
     python3 benches/start.py               (signoff's post, with SIGNOFF_DIR set)
 
 The probe finds the start-up's injectors by their nets (MIN: nfet, d = pb, s = vss; MIP: pfet,
-d = nb, s = vdd) and writes start.vars.ngs and start.json. The post prints:
+d = nb, s = vdd; MIK: nfet in the start-up, d = vkp, s = vss), checks that the start-up node ST_NODE
+exists, and writes start.vars.ngs and start.json. The post prints:
 
 ramp_us       time after the supply ramp until every output stays within 2% of final (us)
 wake_us       the same after PD falls (us)
+pulse_us      the same after PD falls at the end of the 200 ns PD pulse (us)
 code_us       the same after the trim code steps from 0 to 15 (us)
+ramp_peak     largest max|i| / |i_final| of any output from T_RAMP_GUARD to PD's rise
+wake_peak     the same from PD's fall to the pulse
+pulse_peak    the same from the pulse to the first code step
+peak          the largest of ramp_peak, wake_peak and pulse_peak
+st_mv         the start-up node's largest excursion below vss or above vdd over the run (mV)
 inject_na     the injectors' summed |drain current| once settled, the larger of the two finals (nA)
 inject_on_ua  the largest injected current in the 2 us after PD falls (uA)
 
@@ -30,51 +37,66 @@ if __package__ in (None, ""):
 
 import numpy as np  # noqa: E402
 
-from kbias.measure import MeasureError, find, flatten, read_table, read_values, settle_time, bench_main  # noqa: E402
+from kbias.measure import (MeasureError, find, flatten, read_table, read_values, settle_time,  # noqa: E402
+                           bench_main, worst)
 from kbias.probe import PINS, TOP_LINE  # noqa: E402
 
 # deck timing (s)
-T_RAMP_END = 10e-6
-T_PD_RISE  = 60e-6
-T_PD_FALL  = 100e-6
-T_CODE_LO  = 160e-6        # trim code 0110 -> 0000
-T_CODE_HI  = 200e-6        # trim code 0000 -> 1111
-T_END      = 260e-6
+T_RAMP_END   = 10e-6
+T_PD_RISE    = 60e-6
+T_PD_FALL    = 100e-6
+T_PULSE      = 130e-6      # PD high for 200 ns
+T_PULSE_FALL = 130.2e-6
+T_CODE_LO    = 160e-6      # trim code 0110 -> 0000
+T_CODE_HI    = 200e-6      # trim code 0000 -> 1111
+T_END        = 260e-6
 
 # windows and bands
-T_LAST   = 1e-6            # settled stretch over which the injection is read
-T_ON     = 2e-6            # stretch after PD falls for the peak injection
-T_GUARD  = 20e-9           # a stretch ending at a PD edge stops this short of it
-TOL      = 0.02            # settling band, final against operating point, "off" in PD
-STEP_MIN = 0.2             # code step, relative to the final current, at least
-I_DESIGN = 5e-6
-I_MIN    = 0.5 * I_DESIGN  # not conducting at or below this (A)
-PREFIX   = "start"
+T_LAST       = 1e-6        # settled stretch over which the injection is read
+T_ON         = 2e-6        # stretch after PD falls for the peak injection
+T_GUARD      = 20e-9       # a stretch ending at a PD edge stops this short of it
+T_RAMP_GUARD = 50e-9       # the ramp's peak skips the uic step into the source loads at t = 0
+TOL          = 0.02        # settling band, final against operating point, "off" in PD
+STEP_MIN     = 0.2         # code step, relative to the final current, at least
+I_DESIGN     = 5e-6
+I_MIN        = 0.5 * I_DESIGN  # not conducting at or below this (A)
+PREFIX       = "start"
 
 # output meters
 METERS = [f"vms{k}" for k in range(8)] + [f"vmr{k}" for k in range(4)]
 
+# start-up node and the rail it is judged against
+ST_NODE  = "v(xdut.xstart.st)"
+VDD_NODE = "v(vdd)"
+
 
 def injectors(devices):
-    """The start-up's injectors: MIN (nfet, d = pb, s = vss) and MIP (pfet, d = nb, s = vdd).
+    """The start-up's injectors: MIN (nfet, d = pb, s = vss), MIP (pfet, d = nb, s = vdd) and MIK
+    (nfet inside xdut.xstart, d = vkp, s = vss; MNL2 in the reference has the same nets).
 
     Each must be found (a start-up with one of them missing is not the one this bench measures)."""
     n = [d for d in find(devices, model="nfet", d="xdut.pb", s="0")]
     p = [d for d in find(devices, model="pfet", d="xdut.nb", s="vdd")]
+    k = [d for d in find(devices, model="nfet", d="xdut.vkp", s="0") if d.path.startswith("xdut.xstart.")]
     if not n:
         raise MeasureError("no pb injector found (nfet with d = pb, s = vss)")
     if not p:
         raise MeasureError("no nb injector found (pfet with d = nb, s = vdd)")
-    return n + p
+    if not k:
+        raise MeasureError("no vkp injector found (nfet in the start-up with d = vkp, s = vss)")
+    return n + p + k
 
 
 def write_probe(root: Path, cells: Path, prefix: str = PREFIX) -> dict:
     """Write PREFIX.vars.ngs (sets $probe) and PREFIX.json (the columns); return the columns."""
     devices = flatten([cells, root / "ip" / "kunzite_bias.spice"], TOP_LINE)
     inj = injectors(devices)
+    st = ST_NODE[2:-1]
+    if not any(st in (d.d, d.g, d.s) for d in devices):
+        raise MeasureError(f"no start-up node {st} in the netlist")
     probe = [d.op("id") for d in inj]
     cols = {"outputs": [f"i({m})" for m in METERS], "pins": PINS,
-            "nodes": ["v(pd)", "v(xdut.nb)", "v(xdut.pb)"],
+            "nodes": ["v(pd)", "v(xdut.nb)", "v(xdut.pb)", VDD_NODE, ST_NODE],
             "injector": probe, "injector_paths": [d.path for d in inj],
             "probe": probe}
     Path(f"{prefix}.vars.ngs").write_text("*ng_script\nset probe = ( " + " ".join(probe) + " )\n")
@@ -110,8 +132,30 @@ def _window(t, y, t0, t1):
     return t[k], y[k]
 
 
+def peak_ratio(t, i, t0, t1, final) -> float:
+    """max |i| from t0 to t1 over |final|."""
+    _, iw = _window(t, np.abs(np.asarray(i, dtype=float)), t0, t1)
+    final = abs(float(final))
+    if not final > 0:
+        raise MeasureError(f"final current {final:g} A: no peak ratio")
+    return float(np.max(iw)) / final
+
+
+def excursion_mv(t, v, rail) -> float:
+    """Largest excursion of v below 0 or above rail (both against t), in mV; 0 if it stays inside."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    rail = np.asarray(rail, dtype=float)
+    if v.shape != t.shape or rail.shape != t.shape:
+        raise MeasureError(f"start-up node: {v.size} and rail {rail.size} samples against {t.size} times")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(rail))):
+        raise MeasureError("start-up node or rail: non-finite record")
+    return max(0.0, float(np.max(-v)), float(np.max(v - rail))) * 1e3
+
+
 def figures(op: dict, op15: dict, t, outputs: dict, inject: dict) -> dict:
-    """ramp_us, wake_us, code_us, inject_na and inject_on_ua from the operating points and the transient.
+    """The settling times, the peaks, inject_na and inject_on_ua from the operating points and the
+    transient.
 
     op, op15: output name -> current at the conducting operating point at the reset code, at code 15 (A);
     outputs: output name -> current against t (A); inject: injector column -> its drain current (A).
@@ -134,7 +178,9 @@ def figures(op: dict, op15: dict, t, outputs: dict, inject: dict) -> dict:
         raise MeasureError(f"transient covers {t[0]:g} .. {t[-1]:g} s, not 0 .. {T_END:g} s")
     t_ramp = []
     t_wake = []
+    t_pulse = []
     t_code = []
+    peaks = {"ramp": {}, "wake": {}, "pulse": {}}
     for name, i in outputs.items():
         i = np.abs(np.asarray(i, dtype=float))
         if i.shape != t.shape:
@@ -149,7 +195,8 @@ def figures(op: dict, op15: dict, t, outputs: dict, inject: dict) -> dict:
                                f"{TOL:.0%} of {i_op:g} A: PD did not turn it off")
         i_op15 = abs(float(op15[name]))
         for label, t0, t1, target, acc in (("ramp", T_RAMP_END, T_PD_RISE - T_GUARD, i_op, t_ramp),
-                                           ("wake", T_PD_FALL, T_CODE_LO - T_GUARD, i_op, t_wake),
+                                           ("wake", T_PD_FALL, T_PULSE - T_GUARD, i_op, t_wake),
+                                           ("pulse", T_PULSE_FALL, T_CODE_LO - T_GUARD, i_op, t_pulse),
                                            ("code step", T_CODE_HI, T_END, i_op15, t_code)):
             tw, iw = _window(t, i, t0, t1)
             final = float(iw[-1])
@@ -157,6 +204,10 @@ def figures(op: dict, op15: dict, t, outputs: dict, inject: dict) -> dict:
                 raise MeasureError(f"{name}: final current after the {label} is {final:g} A, "
                                    f"more than {TOL:.0%} off the operating point {target:g} A")
             acc.append(settle_time(tw, iw, t0, tol=TOL, final=final))
+            # the peak windows open at the event that starts each segment
+            start = {"ramp": T_RAMP_GUARD, "wake": T_PD_FALL, "pulse": T_PULSE}.get(label)
+            if start is not None:
+                peaks[label][name] = peak_ratio(t, i, start, t1, final)
         _, before = _window(t, i, T_CODE_HI - T_LAST, T_CODE_HI - T_GUARD)
         if abs(float(before[-1]) - i_op15) < STEP_MIN * i_op15:
             raise MeasureError(f"{name}: the code step moves it from {float(before[-1]):g} A to "
@@ -172,8 +223,13 @@ def figures(op: dict, op15: dict, t, outputs: dict, inject: dict) -> dict:
     settled = [float(np.max(_window(t, total, t1 - T_LAST, t1)[1]))
                for t1 in (T_PD_RISE - T_GUARD, T_CODE_LO - T_GUARD)]
     on = float(np.max(_window(t, total, T_PD_FALL, T_PD_FALL + T_ON)[1]))
-    return {"ramp_us": max(t_ramp) * 1e6, "wake_us": max(t_wake) * 1e6, "code_us": max(t_code) * 1e6,
-            "inject_na": max(settled) * 1e9, "inject_on_ua": on * 1e6}
+    out = {"ramp_us": max(t_ramp) * 1e6, "wake_us": max(t_wake) * 1e6, "pulse_us": max(t_pulse) * 1e6,
+           "code_us": max(t_code) * 1e6}
+    for label, ratios in peaks.items():
+        out[f"{label}_peak"] = worst(ratios)[1]
+    out["peak"] = max(out["ramp_peak"], out["wake_peak"], out["pulse_peak"])
+    out.update({"inject_na": max(settled) * 1e9, "inject_on_ua": on * 1e6})
+    return out
 
 
 def post(folder: Path) -> dict:
@@ -186,7 +242,12 @@ def post(folder: Path) -> dict:
             dst[name] = src[name]
     outputs = {n: tran[n] for n in cols["outputs"]}
     inject = {n: tran[n] for n in cols["injector"]}
-    return figures(op, op15, t, outputs, inject)
+    out = figures(op, op15, t, outputs, inject)
+    for node in (ST_NODE, VDD_NODE):
+        if node not in tran:
+            raise MeasureError(f"{PREFIX}.json: no node {node}")
+    out["st_mv"] = excursion_mv(t, tran[ST_NODE], tran[VDD_NODE])
+    return out
 
 
 def main(argv: list[str]) -> int:

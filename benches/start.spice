@@ -1,6 +1,6 @@
-kunzite-bias start: settling after a supply ramp, a PD release and a trim code change
+kunzite-bias start: settling after a supply ramp, a PD release, a PD pulse and a trim code change
 * ============================================================================
-* start.spice  Start-up, wake from PD, trim code step
+* start.spice  Start-up, wake from PD, PD pulse, trim code step
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
@@ -13,9 +13,9 @@ kunzite-bias start: settling after a supply ramp, a PD release and a trim code c
 .param vrs0={0.9 + 1.15}
 .param vrr0=0.25
 
-* supply ramp, PD pulse from 60 to 100 us
+* supply ramp, PD high from 60 to 100 us, then for 200 ns at 130 us
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
-vpd pdrv 0 dc 0 pwl(0 0 60u 0 60.001u {vdd} 100u {vdd} 100.001u 0)
+vpd pdrv 0 dc 0 pwl(0 0 60u 0 60.001u {vdd} 100u {vdd} 100.001u 0 130u 0 130.001u {vdd} 130.2u {vdd} 130.201u 0)
 rpd pdrv pd 1k
 xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
 
@@ -68,11 +68,11 @@ set num_threads=1
 shell python3 $ROOT/benches/start.py probe $ROOT
 source start.vars.ngs
 
-* ramp and PD cycle, from an unpowered start
-save i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(pd) v(xdut.nb) v(xdut.pb) $probe
+* ramp and PD cycles, from an unpowered start
+save i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(pd) v(xdut.nb) v(xdut.pb) v(vdd) v(xdut.xstart.st) $probe
 tran 10n 260u uic
 linearize
-wrdata start.tran.txt i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(pd) v(xdut.nb) v(xdut.pb) $probe
+wrdata start.tran.txt i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(pd) v(xdut.nb) v(xdut.pb) v(vdd) v(xdut.xstart.st) $probe
 
 * conducting operating point: full supply, PD low
 * A DC solve of the self-biased loop stalls in Newton or lands in its dead state, so a

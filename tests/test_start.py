@@ -5,6 +5,7 @@
 
 import importlib.util
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -27,9 +28,11 @@ T = np.round(np.arange(0.0, start.T_END + DT / 2, DT), 12)
 
 
 def wave(settle_ramp=None, settle_wake=None, i_op=I_OP, tau_wake=None, final_wake=None,
-         pd_level=0.0, settle_code=None, tau_code=None, i_hi=I_HI, i_lo=I_LO):
+         pd_level=0.0, settle_code=None, tau_code=None, i_hi=I_HI, i_lo=I_LO, settle_pulse=None,
+         final_pulse=None):
     """An output current: zero until the ramp's end (or a step at settle_ramp after it), at i_op,
     pd_level during PD, then a step back at settle_wake after PD falls (or an exponential rise);
+    zero during the 200 ns pulse, then a step back at settle_pulse after PD falls again;
     i_lo at code 0, then i_hi at settle_code after the step to code 15 (or an exponential fall)."""
     y = np.zeros_like(T)
     t_on = start.T_RAMP_END + (settle_ramp or 0.0)
@@ -42,12 +45,21 @@ def wave(settle_ramp=None, settle_wake=None, i_op=I_OP, tau_wake=None, final_wak
     else:
         y[after] = 0.0
         y[T >= start.T_PD_FALL + (settle_wake or 0.0)] = fin
+    y[T >= start.T_PULSE] = 0.0
+    y[T >= start.T_PULSE_FALL + (settle_pulse or 0.0)] = i_op if final_pulse is None else final_pulse
     y[T >= start.T_CODE_LO] = i_lo
     after = T >= start.T_CODE_HI
     if tau_code is not None:
         y[after] = i_hi + (i_lo - i_hi) * np.exp(-(T[after] - start.T_CODE_HI) / tau_code)
     else:
         y[T >= start.T_CODE_HI + (settle_code or 0.0)] = i_hi
+    return y
+
+
+def spike(y, t0, level, width=100e-9):
+    """y with level over width from t0."""
+    y = y.copy()
+    y[(T >= t0) & (T < t0 + width)] = level
     return y
 
 
@@ -193,25 +205,42 @@ def test_mismatched_names_and_short_records_fail():
 
 # ------------------------------------------------------------------ files and probe
 
-def write_run(folder: Path, outputs: dict, inject: dict, op: dict, op15: dict | None = None):
-    cols = {"outputs": list(outputs), "nodes": ["v(pd)"], "probe": list(inject),
+def write_run(folder: Path, outputs: dict, inject: dict, op: dict, op15: dict | None = None,
+              st=None, nodes=None):
+    nodes = ["v(pd)", start.VDD_NODE, start.ST_NODE] if nodes is None else nodes
+    cols = {"outputs": list(outputs), "nodes": nodes, "probe": list(inject),
             "injector": list(inject)}
     (folder / "start.json").write_text(json.dumps(cols))
     (folder / "start.op.txt").write_text("".join(f"{k} = {v:.6e}\n" for k, v in op.items()))
     op15 = {k: v * I_HI / I_OP for k, v in op.items()} if op15 is None else op15
     (folder / "start.op15.txt").write_text("".join(f"{k} = {v:.6e}\n" for k, v in op15.items()))
-    vecs = list(outputs.values()) + [np.zeros_like(T)] + list(inject.values())
+    levels = {"v(pd)": np.zeros_like(T), start.VDD_NODE: np.full_like(T, 1.8),
+              start.ST_NODE: np.zeros_like(T) if st is None else st}
+    vecs = list(outputs.values()) + [levels[n] for n in nodes] + list(inject.values())
     tab = np.column_stack([c for v in vecs for c in (T, v)])
     np.savetxt(folder / "start.tran.txt", tab, fmt="%.10e")
 
 
 def test_post_reads_the_run_folder(tmp_path):
-    write_run(tmp_path, {"i(vms0)": wave(settle_wake=3e-6), "i(vmr0)": -wave(settle_code=2e-6)},
-              {"@m.a[id]": np.full_like(T, 5e-9)}, {"i(vms0)": I_OP, "i(vmr0)": -I_OP})
+    st = np.zeros_like(T)
+    st[np.argmin(np.abs(T - start.T_PD_FALL - 20e-9))] = -0.35
+    sink = spike(wave(settle_wake=3e-6), start.T_PD_FALL + 0.5e-6, 2.0 * I_OP)
+    write_run(tmp_path, {"i(vms0)": sink, "i(vmr0)": -wave(settle_code=2e-6)},
+              {"@m.a[id]": np.full_like(T, 5e-9)}, {"i(vms0)": I_OP, "i(vmr0)": -I_OP}, st=st)
     f = start.post(tmp_path)
     assert f["wake_us"] == pytest.approx(3.0, abs=0.02)
     assert f["code_us"] == pytest.approx(2.0, abs=0.02)
     assert f["inject_na"] == pytest.approx(5.0, rel=1e-6)
+    assert f["wake_peak"] == pytest.approx(2.0, rel=1e-6)
+    assert f["peak"] == pytest.approx(2.0, rel=1e-6)
+    assert f["st_mv"] == pytest.approx(350.0, rel=1e-6)
+
+
+def test_post_without_the_start_up_node_fails(tmp_path):
+    write_run(tmp_path, {"i(vms0)": wave()}, {"@m.a[id]": np.zeros_like(T)}, {"i(vms0)": I_OP},
+              nodes=["v(pd)", start.VDD_NODE])
+    with pytest.raises(MeasureError, match="no node v\\(xdut.xstart.st\\)"):
+        start.post(tmp_path)
 
 
 def test_post_fails_on_missing_or_garbled_files(tmp_path):
@@ -251,10 +280,11 @@ def cells_file(tmp_path, replace=None):
     return out
 
 
-def test_probe_finds_both_injectors(tmp_path, monkeypatch):
+def test_probe_finds_the_three_injectors(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     cols = start.write_probe(ROOT, cells_file(tmp_path))
-    assert cols["injector_paths"] == ["xdut.xstart.xmin", "xdut.xstart.xmip"]
+    assert cols["injector_paths"] == ["xdut.xstart.xmin", "xdut.xstart.xmip", "xdut.xstart.xmik"]
+    assert start.ST_NODE in cols["nodes"] and start.VDD_NODE in cols["nodes"]
     assert (tmp_path / "start.vars.ngs").read_text().startswith("*ng_script\nset probe = ( @m.")
 
 
@@ -262,4 +292,152 @@ def test_probe_refuses_a_start_up_without_mip(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     cells = cells_file(tmp_path, {"kb_startup": CASES / "kb_startup_no_mip.spice"})
     with pytest.raises(MeasureError, match="no nb injector"):
+        start.write_probe(ROOT, cells)
+
+
+# ------------------------------------------------------------------ pulse and peaks
+
+def test_pulse_reads_its_own_settling():
+    f = run({"a": wave(settle_wake=3e-6, settle_pulse=2e-6)})
+    assert f["pulse_us"] == pytest.approx(2.0, abs=0.02)
+    assert f["wake_us"] == pytest.approx(3.0, abs=0.02)  # wake and pulse not swapped
+
+
+def test_pulse_worst_output_in_both_orders():
+    slow, fast = wave(settle_pulse=4e-6), wave(settle_pulse=1e-6)
+    assert run({"a": slow, "b": fast})["pulse_us"] == pytest.approx(4.0, abs=0.02)
+    assert run({"a": fast, "b": slow})["pulse_us"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_settled_outputs_peak_at_one():
+    f = run({"a": wave(), "b": -wave()}, op={"a": I_OP, "b": -I_OP})
+    for key in ("ramp_peak", "wake_peak", "pulse_peak", "peak"):
+        assert f[key] == pytest.approx(1.0, rel=1e-12)
+
+
+def test_each_peak_reads_its_own_event():
+    y = wave()
+    y = spike(y, start.T_RAMP_END + 1e-6, 1.5 * I_OP)
+    y = spike(y, start.T_PD_FALL + 0.5e-6, 2.0 * I_OP)
+    y = spike(y, start.T_PULSE_FALL + 0.5e-6, 1.3 * I_OP)
+    f = run({"a": y})
+    assert f["ramp_peak"] == pytest.approx(1.5, rel=1e-9)
+    assert f["wake_peak"] == pytest.approx(2.0, rel=1e-9)
+    assert f["pulse_peak"] == pytest.approx(1.3, rel=1e-9)
+    assert f["peak"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_peak_is_over_the_final_not_the_operating_point():
+    # final 1 % above the operating point: the ratio is to the final
+    y = spike(wave(final_wake=1.01 * I_OP), start.T_PD_FALL + 0.5e-6, 2.02 * I_OP)
+    assert run({"a": y})["wake_peak"] == pytest.approx(2.0, rel=1e-9)
+
+
+def test_peak_of_a_source_reads_its_magnitude():
+    y = -spike(wave(), start.T_PD_FALL + 0.5e-6, 1.6 * I_OP)
+    f = run({"a": y}, op={"a": -I_OP})
+    assert f["wake_peak"] == pytest.approx(1.6, rel=1e-9)
+
+
+def test_ramp_peak_skips_the_uic_step_only():
+    y = wave()
+    y[0] = 288e-6 / 5e-6 * I_OP
+    assert run({"a": y})["ramp_peak"] == pytest.approx(1.0, rel=1e-12)
+    y = spike(y, 0.1e-6, 3.0 * I_OP)
+    assert run({"a": y})["ramp_peak"] == pytest.approx(3.0, rel=1e-9)
+
+
+def test_a_glitch_during_the_pulse_counts_for_the_pulse():
+    y = spike(wave(), start.T_PULSE + 50e-9, 1.4 * I_OP, width=50e-9)
+    f = run({"a": y})
+    assert f["pulse_peak"] == pytest.approx(1.4, rel=1e-9)
+    assert f["wake_peak"] == pytest.approx(1.0, rel=1e-12)
+
+
+def test_peaks_worst_output_in_both_orders():
+    for t0, key in ((start.T_RAMP_END + 1e-6, "ramp_peak"), (start.T_PD_FALL + 0.5e-6, "wake_peak"),
+                    (start.T_PULSE_FALL + 0.5e-6, "pulse_peak")):
+        high, low = spike(wave(), t0, 1.8 * I_OP), spike(wave(), t0, 1.2 * I_OP)
+        assert run({"a": high, "b": low})[key] == pytest.approx(1.8, rel=1e-9)
+        assert run({"a": low, "b": high})[key] == pytest.approx(1.8, rel=1e-9)
+    ramp = spike(wave(), start.T_RAMP_END + 1e-6, 1.7 * I_OP)
+    pulse = spike(wave(), start.T_PULSE_FALL + 0.5e-6, 1.4 * I_OP)
+    assert run({"a": ramp, "b": pulse})["peak"] == pytest.approx(1.7, rel=1e-9)
+    assert run({"a": pulse, "b": ramp})["peak"] == pytest.approx(1.7, rel=1e-9)
+
+
+def test_no_return_after_the_pulse_gives_no_figure():
+    with pytest.raises(MeasureError, match="after the pulse"):
+        run({"a": wave(), "b": wave(final_pulse=0.0)})
+
+
+def test_peak_ratio_of_a_dead_final_fails():
+    with pytest.raises(MeasureError, match="no peak ratio"):
+        start.peak_ratio(T, wave(), start.T_PD_FALL, start.T_PULSE, 0.0)
+
+
+# ------------------------------------------------------------------ start-up node excursion
+
+def test_excursion_below_vss_reads_its_depth():
+    v = np.zeros_like(T)
+    v[T > start.T_PD_FALL] = 1.5
+    v[(T > start.T_PD_FALL) & (T < start.T_PD_FALL + 20e-9)] = -0.35
+    assert start.excursion_mv(T, v, np.full_like(T, 1.8)) == pytest.approx(350.0, rel=1e-9)
+
+
+def test_excursion_above_the_rail_follows_the_rail():
+    rail = np.minimum(T / start.T_RAMP_END, 1.0) * 1.8
+    v = rail.copy()
+    k = np.argmin(np.abs(T - 5e-6))
+    v[k] = rail[k] + 0.1         # 0.1 V over the ramping rail, below its final 1.8 V
+    assert start.excursion_mv(T, v, rail) == pytest.approx(100.0, rel=1e-6)
+
+
+def test_excursion_worst_side_in_both_orders():
+    rail = np.full_like(T, 1.8)
+    for low, high, want in ((-0.05, 1.92, 120.0), (-0.12, 1.85, 120.0)):
+        v = np.zeros_like(T)
+        v[10] = low
+        v[20] = high
+        assert start.excursion_mv(T, v, rail) == pytest.approx(want, rel=1e-6)
+
+
+def test_node_inside_the_rails_reads_zero():
+    v = np.full_like(T, 0.9)
+    assert start.excursion_mv(T, v, np.full_like(T, 1.8)) == 0.0
+
+
+def test_excursion_of_a_bad_record_fails():
+    with pytest.raises(MeasureError, match="samples"):
+        start.excursion_mv(T, np.zeros(5), np.full_like(T, 1.8))
+    v = np.zeros_like(T)
+    v[3] = np.nan
+    with pytest.raises(MeasureError, match="non-finite"):
+        start.excursion_mv(T, v, np.full_like(T, 1.8))
+
+
+def startup_without(tmp_path, prefix):
+    """ip/kb_startup.spice less its lines that start with prefix."""
+    lines = (ROOT / "ip" / "kb_startup.spice").read_text().splitlines(keepends=True)
+    kept = [ln for ln in lines if not ln.startswith(prefix)]
+    assert len(kept) < len(lines)
+    out = tmp_path / "kb_startup_cut.spice"
+    out.write_text("".join(kept))
+    return out
+
+
+def test_probe_refuses_a_start_up_without_mik(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cells = cells_file(tmp_path, {"kb_startup": startup_without(tmp_path, "XMIK ")})
+    with pytest.raises(MeasureError, match="no vkp injector"):
+        start.write_probe(ROOT, cells)
+
+
+def test_probe_refuses_a_start_up_without_its_node(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    text = (ROOT / "ip" / "kb_startup.spice").read_text()
+    renamed = tmp_path / "kb_startup_renamed.spice"
+    renamed.write_text(re.sub(r"\bst\b", "sx", text))
+    cells = cells_file(tmp_path, {"kb_startup": renamed})
+    with pytest.raises(MeasureError, match="no start-up node"):
         start.write_probe(ROOT, cells)
