@@ -14,6 +14,13 @@ csnk_ff       largest effective sink pin capacitance at the top frequency, in fF
 isnkK_wire_ff, wire_ff   each sink pin's wiring capacitance inside kb_core (the simulated
               netlist's C elements; 0 on the schematic), and the largest
 
+The ripple's parts, at the worst sink's worst frequency (snk_*) and the worst source's (src_*):
+snk_out, snk_mhz        that output (0..7, 8..11 as worst_out) and frequency, in MHz
+snk_pin_pct             the part that the pin's own voltage drives: the pin's admittance (from the
+                        second AC run, ripple on the load rails only) times the pin's ripple, in %
+snk_int_pct             the rest, which arrives through the bias nets, in %
+snk_NET_mv              the ripple of nb, nbs, vkn against vss and of pb, pbs, vkp against vdd, in mV
+
 No figure unless the reference branch and every output carry more than half of 5 uA at the operating
 point and every pin sits within 2 mV of 0.9 V.
 """
@@ -36,6 +43,8 @@ RIPPLE_V = 0.05
 F_LO, F_HI = 1e4, 1e7
 N_SINK, N_SRC = 8, 4
 N_OUT = N_SINK + N_SRC
+BIAS_NETS = ("nb", "pb", "nbs", "vkn", "pbs", "vkp")
+VDD_NETS = ("pb", "pbs", "vkp")
 
 
 def output_names() -> list[str]:
@@ -122,6 +131,44 @@ def ac_response(ac: np.ndarray) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     return f, v, i
 
 
+def bias_ripple(table: np.ndarray, f: np.ndarray) -> dict[str, np.ndarray]:
+    """Each bias net's ripple magnitude in V, PMOS gate nets against vdd, NMOS ones against vss.
+
+    table: f, then re/im of v(vdd) and of each net in BIAS_NETS, on the ripple run's frequencies.
+    """
+    if table.shape[1] != 3 + 2 * len(BIAS_NETS):
+        raise MeasureError(f"bias table has {table.shape[1]} columns, want {3 + 2 * len(BIAS_NETS)}")
+    if table.shape[0] != f.size or not np.allclose(table[:, 0], f, rtol=1e-9, atol=0):
+        raise MeasureError("bias table's frequencies are not the ac table's")
+    v = table[:, 1::2] + 1j * table[:, 2::2]
+    vdd = v[:, 0]
+    if not np.allclose(np.abs(vdd), RIPPLE_V, rtol=1e-3):
+        raise MeasureError(f"supply ripple is {np.min(np.abs(vdd)) * 1e3:.4g} .. "
+                           f"{np.max(np.abs(vdd)) * 1e3:.4g} mV, want {RIPPLE_V * 1e3:g} mV")
+    return {net: np.abs(v[:, 1 + k] - (vdd if net in VDD_NETS else 0.0)) for k, net in enumerate(BIAS_NETS)}
+
+
+def pin_admittance(pin: np.ndarray, f: np.ndarray) -> np.ndarray:
+    """Each pin's admittance i/v from the run with the ripple on the load rails only."""
+    fp, v, i = ac_response(pin)
+    if fp.size != f.size or not np.allclose(fp, f, rtol=1e-9, atol=0):
+        raise MeasureError("pin table's frequencies are not the ac table's")
+    if np.min(np.abs(v)) < 0.5 * RIPPLE_V:
+        raise MeasureError(f"a pin moves by {np.min(np.abs(v)) * 1e3:.3g} mV in the pins' run, "
+                           f"want about {RIPPLE_V * 1e3:g} mV")
+    return i / v
+
+
+def ripple_parts(side: str, k: int, r: int, f, v, i, y, idc, nets) -> dict[str, float]:
+    """Output k's ripple at frequency index r split into its pin and internal parts, with the bias nets."""
+    pin = y[r, k] * v[r, k]
+    out = {f"{side}_out": float(k), f"{side}_mhz": float(f[r]) / 1e6,
+           f"{side}_pin_pct": float(abs(pin)) / idc[k] * 100.0,
+           f"{side}_int_pct": float(abs(i[r, k] - pin)) / idc[k] * 100.0}
+    out.update({f"{side}_{net}_mv": float(nets[net][r]) * 1e3 for net in BIAS_NETS})
+    return out
+
+
 def figures(run: Path) -> dict[str, float]:
     names = output_names()
     op = read_table(run / "ripple_op.txt", ncols=1 + 2 * N_OUT)
@@ -143,6 +190,11 @@ def figures(run: Path) -> dict[str, float]:
     for nm in names[:N_SINK]:
         out[f"{nm}_wire_ff"] = wire[nm] * 1e15
     out["wire_ff"] = max(wire.values()) * 1e15
+    y = pin_admittance(read_table(run / "ripple_pin.txt", ncols=1 + 4 * N_OUT), f)
+    nets = bias_ripple(read_table(run / "ripple_bias.txt", ncols=3 + 2 * len(BIAS_NETS)), f)
+    for side, part in (("snk", names[:N_SINK]), ("src", names[N_SINK:])):
+        kw = names.index(worst({nm: per_out[nm] for nm in part})[0])
+        out.update(ripple_parts(side, kw, int(np.argmax(pct[:, kw])), f, v, i, y, idc, nets))
     out["worst_pct"] = value
     return out
 

@@ -83,5 +83,15 @@ wrdata ripple_op.txt v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3)
 source ripple_ref.dump.ngs
 ac dec 20 10k 10meg
 wrdata ripple_ac.txt v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7) v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
+wrdata ripple_bias.txt v(vdd) v(xdut.nb) v(xdut.pb) v(xdut.nbs) v(xdut.vkn) v(xdut.pbs) v(xdut.vkp)
+
+* the same ripple on the load rails only, the macro's supply quiet
+* This run gives each pin's own admittance, so the post script can split the output's ripple
+* into the part that the pin's voltage drives and the part that arrives through the bias nets.
+alter @vsup[acmag] = 0
+alter @vrs[acmag] = 0.05
+alter @vrr[acmag] = 0.05
+ac dec 20 10k 10meg
+wrdata ripple_pin.txt v(isnk0) i(vms0) v(isnk1) i(vms1) v(isnk2) i(vms2) v(isnk3) i(vms3) v(isnk4) i(vms4) v(isnk5) i(vms5) v(isnk6) i(vms6) v(isnk7) i(vms7) v(isrc0) i(vmr0) v(isrc1) i(vmr1) v(isrc2) i(vmr2) v(isrc3) i(vmr3)
 .endc
 .end

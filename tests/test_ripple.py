@@ -16,8 +16,17 @@ F = np.logspace(4, 7, 61)
 N = 12
 
 
-def write_run(tmp: Path, amp=None, idc=5e-6, iref=5e-6, pins=0.9, c_snk=0.0, v_pin=0.05, f=F):
-    """An operating point and an AC table. amp[k](f): output k's |i| as a fraction of its DC current."""
+# each bias net's ripple at 1 MHz, growing as f, in quadrature with the supply
+NETS = {"nb": 1e-3, "pb": 2e-3, "nbs": 3e-3, "vkn": 4e-3, "pbs": 5e-3, "vkp": 6e-3}
+
+
+def write_run(tmp: Path, amp=None, idc=5e-6, iref=5e-6, pins=0.9, c_snk=0.0, v_pin=0.05, f=F,
+              nets=NETS, vdd=0.05, pin_move=0.05):
+    """An operating point, the ripple's AC table, the pins' run and the bias nets.
+
+    amp[k](f): output k's current apart from its pin's capacitance, as a fraction of its DC current
+    (complex allowed). The pins' run moves every pin by pin_move with the supply quiet.
+    """
     op = [1.8]
     for k in range(N):
         op += [pins if np.isscalar(pins) else pins[k], -idc if k < 8 else idc]
@@ -32,6 +41,17 @@ def write_run(tmp: Path, amp=None, idc=5e-6, iref=5e-6, pins=0.9, c_snk=0.0, v_p
             i = i + 1j * 2 * math.pi * f * c_snk * v
         cols += [v.real, v.imag, i.real, i.imag]
     np.savetxt(tmp / "ripple_ac.txt", np.column_stack(cols))
+    cols = [f]
+    for k in range(N):
+        v = pin_move * np.ones_like(f) + 0j
+        i = 1j * 2 * math.pi * f * (c_snk if k < 8 else 0.0) * v
+        cols += [v.real, v.imag, i.real, i.imag]
+    np.savetxt(tmp / "ripple_pin.txt", np.column_stack(cols))
+    cols = [f, vdd * np.ones_like(f), np.zeros_like(f)]
+    for net, x in nets.items():
+        w = 1j * x * f / 1e6 + (vdd if net in ("pb", "pbs", "vkp") else 0.0)
+        cols += [w.real, w.imag]
+    np.savetxt(tmp / "ripple_bias.txt", np.column_stack(cols))
     (tmp / "cells.spice").write_text((CASES / "core_pins8.spice").read_text())
 
 
@@ -166,4 +186,82 @@ def test_wiring_capacitance_of_each_sink_pin(tmp_path):
         ripple.figures(tmp_path)
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(MeasureError, match="no such netlist"):
+        ripple.figures(tmp_path)
+
+
+# ------------------------------------------------------------------ the ripple's parts
+
+def test_parts_known_answer(tmp_path):
+    # isnk3: 10 fF on a pin that moves by 50 mV (0.628 % at 10 MHz) and an internal 1 % in phase with
+    # it, 1.628 % in all; a swapped sign gives an internal 2.26 %, a doubled admittance 0.37 %
+    c = 10e-15
+    amp = [flat(0.002)] * N
+    amp[3] = lambda f: np.where(np.isclose(f, 1e7), 0.01j, 0.002)
+    amp[9] = peak(0.015, 1e6)
+    write_run(tmp_path, amp, c_snk=c)
+    f = ripple.figures(tmp_path)
+    pin = 2 * math.pi * 1e7 * c * 0.05 / 5e-6 * 100
+    assert (f["snk_out"], f["snk_mhz"]) == (3, pytest.approx(10.0))
+    assert f["isnk3_pct"] == pytest.approx(pin + 1.0, rel=1e-6)
+    assert f["snk_pin_pct"] == pytest.approx(pin, rel=1e-6)
+    assert f["snk_int_pct"] == pytest.approx(1.0, rel=1e-6)
+    assert (f["src_out"], f["src_mhz"]) == (9, pytest.approx(1.0))
+    assert f["src_pin_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert f["src_int_pct"] == pytest.approx(1.5, rel=1e-6)
+
+
+def test_bias_nets_against_their_own_rails(tmp_path):
+    # at 10 MHz each net is ten times its 1 MHz ripple; PMOS gate nets ride on the 50 mV of vdd
+    amp = [flat(0.002)] * N
+    amp[5], amp[11] = peak(0.02, 1e7), peak(0.02, 1e6)
+    write_run(tmp_path, amp)
+    f = ripple.figures(tmp_path)
+    for net, x in NETS.items():
+        assert f[f"snk_{net}_mv"] == pytest.approx(x * 10 * 1e3, rel=1e-6), net
+        assert f[f"src_{net}_mv"] == pytest.approx(x * 1e3, rel=1e-6), net
+
+
+def test_parts_follow_the_worst_in_both_orders(tmp_path):
+    amp = [flat(0.002)] * N
+    amp[1], amp[6] = peak(0.012, 1e5), peak(0.018, 1e6)
+    amp[8], amp[10] = peak(0.011, 1e7), peak(0.016, 1e5)
+    write_run(tmp_path, amp)
+    f = ripple.figures(tmp_path)
+    assert (f["snk_out"], f["snk_mhz"], f["snk_int_pct"]) == (6, pytest.approx(1.0), pytest.approx(1.8))
+    assert (f["src_out"], f["src_mhz"], f["src_int_pct"]) == (10, pytest.approx(0.1), pytest.approx(1.6))
+    assert f["snk_vkn_mv"] == pytest.approx(4.0) and f["src_vkn_mv"] == pytest.approx(0.4)
+    amp[1], amp[6] = peak(0.018, 1e6), peak(0.012, 1e5)
+    amp[8], amp[10] = peak(0.016, 1e5), peak(0.011, 1e7)
+    write_run(tmp_path, amp)
+    f = ripple.figures(tmp_path)
+    assert (f["snk_out"], f["snk_mhz"], f["snk_int_pct"]) == (1, pytest.approx(1.0), pytest.approx(1.8))
+    assert (f["src_out"], f["src_mhz"], f["src_int_pct"]) == (8, pytest.approx(0.1), pytest.approx(1.6))
+
+
+def test_parts_refuse_missing_and_garbled_runs(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "ripple_pin.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        ripple.figures(tmp_path)
+    write_run(tmp_path)
+    (tmp_path / "ripple_bias.txt").unlink()
+    with pytest.raises(MeasureError, match="no such file"):
+        ripple.figures(tmp_path)
+    write_run(tmp_path, pin_move=0.0)                              # pins' run without its ripple
+    with pytest.raises(MeasureError, match="pins' run"):
+        ripple.figures(tmp_path)
+    write_run(tmp_path, vdd=0.025)                                 # bias nets from another run
+    with pytest.raises(MeasureError, match="supply ripple"):
+        ripple.figures(tmp_path)
+    write_run(tmp_path)
+    bias = np.loadtxt(tmp_path / "ripple_bias.txt")
+    np.savetxt(tmp_path / "ripple_bias.txt", bias[:, :-2])         # one net short
+    with pytest.raises(MeasureError, match="columns"):
+        ripple.figures(tmp_path)
+    np.savetxt(tmp_path / "ripple_bias.txt", bias[:-1])            # one frequency short
+    with pytest.raises(MeasureError, match="frequencies"):
+        ripple.figures(tmp_path)
+    write_run(tmp_path)
+    (tmp_path / "ripple_pin.txt").write_text((CASES / "table_nan.txt").read_text())
+    with pytest.raises(MeasureError):
         ripple.figures(tmp_path)
