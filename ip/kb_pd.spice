@@ -16,11 +16,13 @@ XSN3 vkn pdn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 XSP1 pb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP2 pbs pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP3 vkp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* decaps, bottom plate on the net's own rail; 0.29 pF each keeps settling short
-XC1 nb vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC2 nbs vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC3 vkn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* decaps, bottom plate on the net's own rail
+* 1.94 pF (31 x 31) where the net's own capacitance must swamp the far rail's junctions and wiring
+XC1 nb vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XC2 nbs vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XC3 vkn vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* pb keeps 0.29 pF: more moves the sinks' 10 MHz ripple up, not down
 XC4 pb vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC5 pbs vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
-XC6 vkp vdd sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XC5 pbs vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XC6 vkp vdd sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 .ends kb_pd
