@@ -50,7 +50,9 @@ SOURCE_RAIL = 0.2
 F_LO, F_HI, PER_DECADE = 1.0, 1e9, 20
 N_SINK, N_SRC = 8, 4
 PINS = [f"isnk{k}" for k in range(N_SINK)] + [f"isrc{k}" for k in range(N_SRC)]
-TOP_LINE = "xdut vdd 0 pd " + " ".join(PINS) + " trim0 trim1 trim2 trim3 nb nbd kunzite_bias"
+EN_PINS = [f"{pin}_en" for pin in PINS]
+TOP_LINE = ("xdut vdd 0 pd " + " ".join(PINS) + " trim0 trim1 trim2 trim3 " + " ".join(EN_PINS)
+            + " nb nbd kunzite_bias")
 SPLIT_FILES = ["kb_ref", "kb_vkn", "kb_sink", "kb_core", "kunzite_bias"]
 DRIVE = "nbd"
 # the same instance with nb and nbd named as inside the product's top level, for kbias.probe.groups
@@ -200,6 +202,7 @@ def deck_text(header: Path, cells: Path, split: Path, vectors: list[str]) -> str
 .include {split}
 .include {ROOT}/benches/loads.spice
 .include {ROOT}/benches/trim.spice
+.include {ROOT}/benches/enables.spice
 .option method=gear
 
 * supply, PD and the macro
@@ -208,6 +211,7 @@ vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
 {TOP_LINE}
 xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
+xen vdd {" ".join(EN_PINS)} kb_en_on
 
 * probe: 0 V and 0 A at DC
 vlp nb nbd dc 0 ac 1

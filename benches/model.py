@@ -38,7 +38,7 @@ from kbias.measure import MeasureError, interp_at, read_table, run_ngspice  # no
 VA = ROOT / "model" / "kunzite_bias.va"
 WRAPPER = ROOT / "model" / "kunzite_bias_model.spice"
 TOP = ROOT / "ip" / "kunzite_bias.spice"
-PINS = "vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3"
+PINS = "vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 " + " ".join(f"{pin}_en" for pin in "isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3".split())
 V_KNEE = 0.4
 
 

@@ -6,6 +6,7 @@ kunzite-bias model fixture: output currents against pin voltage, supply and ripp
 .include dut.spice
 .include $ROOT/benches/loads.spice
 .include $ROOT/benches/trim.spice
+.include $ROOT/benches/enables.spice
 .option method=gear
 
 * power-up, then rail ramps (V, s)
@@ -18,8 +19,9 @@ vsup vdd 0 dc {vdd} ac 0.05 pwl(0 0 {t_up} {vdd})
 vmdd vdd vddm 0
 vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
-xdut vddm 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xdut vddm 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kunzite_bias
 xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
+xen vdd isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kb_en_on
 
 * sink loads, rail stacked on the supply so that the ripple reaches them
 vrs rails vdd dc 0 ac 0 pwl(0 0 {t_up} {vrs_lo} {t_start} {vrs_lo} {t_stop} {vrs_hi})

@@ -4,6 +4,7 @@ kunzite-bias model fixture: output and supply currents in power-down, pins held 
 * ============================================================================
 .include dut.spice
 .include $ROOT/benches/trim.spice
+.include $ROOT/benches/enables.spice
 .option method=gear
 
 * supply and PD rise together, PD through 1 kOhm
@@ -11,8 +12,9 @@ vsup vdd 0 pwl(0 0 10u {vdd})
 vmdd vdd vddm 0
 vpd pdrv 0 pwl(0 0 10u {vdd})
 rpd pdrv pd 1k
-xdut vddm 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xdut vddm 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kunzite_bias
 xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
+xen vdd isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kb_en_on
 
 * pins held at 0.9 V
 vh0 isnk0 0 0.9

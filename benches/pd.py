@@ -8,13 +8,18 @@
 
 The probe lists every net inside the macro and writes pd.vars.ngs, pd.json and pd_start.sp (the
 run's netlist with every such net started at {vic}, schematic or extracted names). The post reads
-pd.hi.txt and pd.lo.txt (trim code 0), pd.hi15.txt and pd.lo15.txt (code 15), each v(vdd), i(vsup),
-then the nets, and prints:
+two runs (pd.hiTAG.txt, pd.loTAG.txt) of each case in CASES, the trim code and the enables' level,
+each v(vdd), i(vsup), then the nets, and prints:
 
 idd_na         supply current with PD high, mean over the last T_LAST, the largest run (nA)
-float_mv       largest difference of any net between a code's two runs over their last T_LAST (mV)
-idd_code0_na   idd_na of code 0's two runs alone (nA)
-idd_code15_na  idd_na of code 15's two runs alone (nA)
+float_mv       largest difference of any net between a case's two runs over their last T_LAST (mV)
+idd_CASE_na    idd_na of that case's two runs alone (nA)
+
+CASES          tag   trim code   enables
+code0          ""    0           low
+code15         15    15          high
+code0_en1      0h    0           high
+code15_en0     15l   15          low
 
 No figure unless each run started from its state (every net within START_TOL of VDD in a hi run
 and of 0 V in a lo run).
@@ -38,6 +43,7 @@ T_END     = 20e-6     # each run's length
 T_LAST    = 1e-6      # end stretch over which the figures are read
 START_TOL = 0.05      # first sample's distance from its starting state (V)
 PREFIX    = "pd"
+CASES     = {"code0": "", "code15": "15", "code0_en1": "0h", "code15_en0": "15l"}
 
 
 def macro_nets(devices) -> list[str]:
@@ -133,22 +139,22 @@ def post(folder: Path) -> dict:
         raise MeasureError(f"{folder / (PREFIX + '.json')}: {exc}") from exc
     if not isinstance(nets, list) or not nets:
         raise MeasureError(f"{PREFIX}.json: no nets")
-    codes = {}
-    for code, tag in ((0, ""), (15, "15")):
+    cases = {}
+    for case, tag in CASES.items():
         hi = read_run(folder / f"{PREFIX}.hi{tag}.txt", nets)
         lo = read_run(folder / f"{PREFIX}.lo{tag}.txt", nets)
-        codes[code] = figures(hi, lo)
-    return worst_code(codes)
+        cases[case] = figures(hi, lo)
+    return worst_case(cases)
 
 
-def worst_code(codes: dict) -> dict:
-    """idd_na and float_mv, the largest over the trim codes, and each code's idd (code -> figures)."""
-    if not codes:
-        raise MeasureError("no trim code's runs")
-    out = {"idd_na": max(f["idd_na"] for f in codes.values()),
-           "float_mv": max(f["float_mv"] for f in codes.values())}
-    for code, f in codes.items():
-        out[f"idd_code{code}_na"] = f["idd_na"]
+def worst_case(cases: dict) -> dict:
+    """idd_na and float_mv, the largest over the cases, and each case's idd (case -> figures)."""
+    if not cases:
+        raise MeasureError("no case's runs")
+    out = {"idd_na": max(f["idd_na"] for f in cases.values()),
+           "float_mv": max(f["float_mv"] for f in cases.values())}
+    for case, f in cases.items():
+        out[f"idd_{case}_na"] = f["idd_na"]
     return out
 
 

@@ -4,6 +4,7 @@ kunzite-bias pd: supply current and floating nets with PD high
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/enables.spice
 
 * Gear integration, because the trapezoidal rule leaves a standing ringing in
 * capacitor currents after a fast edge, which would read as supply current.
@@ -19,7 +20,7 @@ kunzite-bias pd: supply current and floating nets with PD high
 vsup vdd 0 {vdd}
 vpd pdrv 0 {vdd}
 rpd pdrv pd 1k
-xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kunzite_bias
 
 * trim pins through 1 kOhm, all low (code 0) or all high (code 15, tall = 1)
 * Each bit's inverter leaks by its own level alone, so one of the two codes leaks most.
@@ -32,6 +33,11 @@ rt0 td0 trim0 1k
 rt1 td1 trim1 1k
 rt2 td2 trim2 1k
 rt3 td3 trim3 1k
+
+* enable pins through 1 kOhm, all low (eall = 0) or all high (eall = 1)
+.param eall=0
+ven ed 0 {eall*vdd}
+xen ed isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kb_en_on
 
 * pins held at 0.9 V
 * The hold sets each pin and takes its load's current, so none of it flows in vdd.
@@ -75,13 +81,13 @@ source pd.vars.ngs
 * netlist (extracted or schematic), so pd.py writes the .ic cards into a copy of it.
 source pd_start.sp
 
-* run 1, code 0, inner nets from VDD
+* run 1, code 0, enables low, inner nets from VDD
 save v(vdd) i(vsup) $nets
 tran 10n 20u
 linearize
 wrdata pd.hi.txt v(vdd) i(vsup) $nets
 
-* run 2, code 0, inner nets from 0 V
+* run 2, code 0, enables low, inner nets from 0 V
 alterparam vicx=0
 reset
 save v(vdd) i(vsup) $nets
@@ -89,20 +95,57 @@ tran 10n 20u
 linearize
 wrdata pd.lo.txt v(vdd) i(vsup) $nets
 
-* run 3, code 15, inner nets from 0 V
+* run 3, code 15, enables high, inner nets from 0 V
 alterparam tall=1
+alterparam eall=1
 reset
 save v(vdd) i(vsup) $nets
 tran 10n 20u
 linearize
 wrdata pd.lo15.txt v(vdd) i(vsup) $nets
 
-* run 4, code 15, inner nets from VDD
+* run 4, code 15, enables high, inner nets from VDD
 alterparam vicx=1
 reset
 save v(vdd) i(vsup) $nets
 tran 10n 20u
 linearize
 wrdata pd.hi15.txt v(vdd) i(vsup) $nets
+
+* The first four runs hold the enables at the trim code's level (eall = tall); the last four
+* cross them, since each enable's inverter also leaks by its own level alone.
+
+* run 5, code 15, enables low, inner nets from VDD
+alterparam eall=0
+reset
+save v(vdd) i(vsup) $nets
+tran 10n 20u
+linearize
+wrdata pd.hi15l.txt v(vdd) i(vsup) $nets
+
+* run 6, code 15, enables low, inner nets from 0 V
+alterparam vicx=0
+reset
+save v(vdd) i(vsup) $nets
+tran 10n 20u
+linearize
+wrdata pd.lo15l.txt v(vdd) i(vsup) $nets
+
+* run 7, code 0, enables high, inner nets from 0 V
+alterparam tall=0
+alterparam eall=1
+reset
+save v(vdd) i(vsup) $nets
+tran 10n 20u
+linearize
+wrdata pd.lo0h.txt v(vdd) i(vsup) $nets
+
+* run 8, code 0, enables high, inner nets from VDD
+alterparam vicx=1
+reset
+save v(vdd) i(vsup) $nets
+tran 10n 20u
+linearize
+wrdata pd.hi0h.txt v(vdd) i(vsup) $nets
 .endc
 .end

@@ -5,6 +5,7 @@ kunzite-bias ramps: a 1 ms supply ramp, then a brown-out and a re-ramp
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
 .include $ROOT/benches/trim.spice
+.include $ROOT/benches/enables.spice
 * Gear integration, as in start.spice
 .option method=gear
 
@@ -16,8 +17,9 @@ kunzite-bias ramps: a 1 ms supply ramp, then a brown-out and a re-ramp
 vsup vdd 0 dc {vdd} pwl(0 0 1m {vdd} 1.1m {vdd} 1.101m 0.6 1.121m 0.6 1.131m {vdd})
 vpd pdrv 0 dc 0
 rpd pdrv pd 1k
-xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kunzite_bias
 xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
+xen vdd isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kb_en_on
 
 * sink loads, rail stacked on the supply as on the die
 vrs rails vdd dc {vrs0 - vdd}

@@ -5,13 +5,15 @@ kunzite-bias sat: least VDS - VDSAT of the banks' output and mirror devices acro
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
 .include $ROOT/benches/trim.spice
+.include $ROOT/benches/enables.spice
 
 * supply and PD
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vpd pdrv 0 dc 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
-xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kunzite_bias
 xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
+xen vdd isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kb_en_on
 
 * sink loads, read by 0 V sources
 vrs rails 0 pwl(0 0 10u 2.05)

@@ -4,6 +4,7 @@ kunzite-bias start: settling after a supply ramp, a PD release and a trim code c
 * ============================================================================
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
+.include $ROOT/benches/enables.spice
 
 * Gear integration, because the trapezoidal rule leaves a standing ringing in the
 * decoupling capacitors' currents after the 1 ns PD edges.
@@ -17,7 +18,8 @@ kunzite-bias start: settling after a supply ramp, a PD release and a trim code c
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 vpd pdrv 0 dc 0 pwl(0 0 60u 0 60.001u {vdd} 100u {vdd} 100.001u 0)
 rpd pdrv pd 1k
-xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kunzite_bias
+xen vdd isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kb_en_on
 
 * trim pins through 1 kOhm: reset code 0110, code 0 at 160 us, code 15 at 200 us
 vt0 td0 0 dc 0 pwl(0 0 200u 0 200.005u {vdd})

@@ -8,6 +8,7 @@ kunzite-bias temp: every output's current at 0.9 V at one temperature
 .include $ROOT/ip/kunzite_bias.spice
 .include $ROOT/benches/loads.spice
 .include $ROOT/benches/trim.spice
+.include $ROOT/benches/enables.spice
 .option method=gear
 
 * rest rails: sink pins 1.15 V below, source pins 0.65 V above
@@ -17,8 +18,9 @@ kunzite-bias temp: every output's current at 0.9 V at one temperature
 vsup vdd 0 dc {vdd} pwl(0 0 {t_up} {vdd})
 vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
-xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias
+xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kunzite_bias
 xtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset
+xen vdd isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kb_en_on
 
 * sink loads, read by 0 V sources
 vrs rails 0 dc {vrs0} pwl(0 0 {t_up} {vrs0})

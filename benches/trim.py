@@ -49,8 +49,9 @@ OUTPUTS = ["isnk0"] + LOADED
 POINT = "i(vforce) v(vdd) v(isnk0) " + " ".join(f"v({p}) i({m})" for p, m in zip(LOADED, METERS))
 POINT_COLS = 1 + 3 + 2 * len(LOADED)
 SAR_STEPS = 7
+EN_PINS = " ".join(f"{pin}_en" for pin in "isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3".split())
 TOP_LINE = ("xdut vdd 0 pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 "
-            "trim0 trim1 trim2 trim3 kunzite_bias")
+            "trim0 trim1 trim2 trim3 " + EN_PINS + " kunzite_bias")
 
 DECK_27 = "trim_27.sp"
 DECK_CORNER = "trim_corner.sp"
@@ -90,6 +91,7 @@ def netlist(header: Path, cells: Path, temp: str, supply: str, code: int, title:
 {temp_line}.include {cells}
 .include {ROOT}/ip/kunzite_bias.spice
 .include {ROOT}/benches/loads.spice
+.include {ROOT}/benches/enables.spice
 .option method=gear
 
 * supply, PD and the macro
@@ -97,6 +99,7 @@ vsup vdd 0 dc {supply} pwl(0 0 10u {supply})
 vpd pdrv 0 pwl(0 0 1n 0)
 rpd pdrv pd 1k
 {TOP_LINE}
+xen vdd {EN_PINS} kb_en_on
 
 * trim pins, each from its own source through 1 kOhm
 {chr(10).join(trims)}

@@ -16,29 +16,51 @@ XF9 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 XF10 d g s vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kb_sink_cas
 
-* One output
-.subckt kb_sink_out vss pdn nbs vkn out
+* ---------------------------------------------------------------- one output
+* The enable ramps the cascode gate g over about 1 us through the follower XPS, so that MB's
+* channel charge reaches nbs slowly (MB goes between saturation and triode as the current stops).
+.subckt kb_sink_out vdd vss pdn pbs nbs vkn out en
 * MB: 72 um2 for matching; W/L 18 keeps VDSAT at 0.05 .. 0.08 V
 XMB mid nbs vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * MD: cascode, alone on the pin
-XMD out vkn mid vss kb_sink_cas
+XMD out g mid vss kb_sink_cas
 * MPD: PD pull-down
 XMPD mid pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* enable: the pin's inverter at L 0.5, as the trim bits, then a second one
+XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XAP ena enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XAN ena enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ramp r, current-starved from the mirrors' gates with the sources on ena
+* Biased from pbs and nbs, whose low overdrive keeps each device's channel charge small.
+* XRU: about 60 nA, r rises 0.3 V/us across g's window
+XRU r pbs ena vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XRD: about 40 nA, r falls across the window in about 2 us
+XRD r nbs ena vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XCR: 200 fF above VT, little below, so r crosses the dead zone below VT fast
+XCR vss r vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* XPS: follower from vkn, g = r - VT until g reaches vkn, then a switch
+XPS vkn r g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XGD: the follower's load while r falls, off while enabled (nbs below vkn)
+XGD g nbs ena vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PD pull-downs of the enable nets
+XPDR r pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDG g pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends kb_sink_out
 
-.subckt kb_sink vss pdn nbs vkn isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7
+.subckt kb_sink vss pdn nbs vkn isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en vdd pbs
 * MA: input, the MB unit at MB's VDS
 XMA xa nbs vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
 * MC: input cascode, drain on MA's gate (one-VGS input)
 XMC nbs vkn xa vss kb_sink_cas
 * MPA: PD pull-down
 XMPA xa pdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XO0 vss pdn nbs vkn isnk0 kb_sink_out
-XO1 vss pdn nbs vkn isnk1 kb_sink_out
-XO2 vss pdn nbs vkn isnk2 kb_sink_out
-XO3 vss pdn nbs vkn isnk3 kb_sink_out
-XO4 vss pdn nbs vkn isnk4 kb_sink_out
-XO5 vss pdn nbs vkn isnk5 kb_sink_out
-XO6 vss pdn nbs vkn isnk6 kb_sink_out
-XO7 vss pdn nbs vkn isnk7 kb_sink_out
+XO0 vdd vss pdn pbs nbs vkn isnk0 isnk0_en kb_sink_out
+XO1 vdd vss pdn pbs nbs vkn isnk1 isnk1_en kb_sink_out
+XO2 vdd vss pdn pbs nbs vkn isnk2 isnk2_en kb_sink_out
+XO3 vdd vss pdn pbs nbs vkn isnk3 isnk3_en kb_sink_out
+XO4 vdd vss pdn pbs nbs vkn isnk4 isnk4_en kb_sink_out
+XO5 vdd vss pdn pbs nbs vkn isnk5 isnk5_en kb_sink_out
+XO6 vdd vss pdn pbs nbs vkn isnk6 isnk6_en kb_sink_out
+XO7 vdd vss pdn pbs nbs vkn isnk7 isnk7_en kb_sink_out
 .ends kb_sink

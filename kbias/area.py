@@ -67,10 +67,12 @@ def main(argv: list[str]) -> int:
     try:
         core_area = _spice_value(argv[1], "CORE_AREA_UM2")
         core = block_devices(CORE_BLOCKS, "xcore vdd vss pdn pdb nb pb nbs vkn pbs vkp "
-                             + " ".join(f"isnk{k}" for k in range(8)) + " trim0 trim1 trim2 trim3 kb_core")
+                             + " ".join(f"isnk{k}" for k in range(8)) + " trim0 trim1 trim2 trim3 "
+                             + " ".join(f"isnk{k}_en" for k in range(8)) + " kb_core")
         files = [ROOT / "ip" / f"{n}.spice" for n in OTHER_BLOCKS]
         other = (flatten(files, "xvkp vdd vkp kb_vkp")
-                 + flatten(files, "xsrc vdd vss pdn pdb pbs vkp isrc0 isrc1 isrc2 isrc3 kb_src")
+                 + flatten(files, "xsrc vdd vss pdn pdb pbs vkp isrc0 isrc1 isrc2 isrc3 "
+                           "isrc0_en isrc1_en isrc2_en isrc3_en nbs kb_src")
                  + flatten(files, "xstart vdd vss pdn pdb nb pb vkn kb_startup")
                  + flatten(files, "xpd vdd vss pd pdn pdb nb pb nbs vkn pbs vkp kb_pd"))
         e = estimate(core_area, core, other)

@@ -31,7 +31,8 @@ N_SINK = 8
 N_SRC = 4
 PINS = [f"isnk{k}" for k in range(N_SINK)] + [f"isrc{k}" for k in range(N_SRC)]
 TRIM_PINS = ["trim0", "trim1", "trim2", "trim3"]
-TOP_LINE = "xdut vdd 0 pd " + " ".join(PINS + TRIM_PINS) + " kunzite_bias"
+EN_PINS = [f"{pin}_en" for pin in PINS]
+TOP_LINE = "xdut vdd 0 pd " + " ".join(PINS + TRIM_PINS + EN_PINS) + " kunzite_bias"
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
@@ -62,8 +63,9 @@ def groups(devices: list[Device]) -> dict[str, list[Device]]:
     snk_in_mb    MA, the sink input's mirror device: g = nbs, s = vss, d = the source of MC
     snk_in_md    MC, the sink input's cascode: g = vkn, d = nbs
     snkK_mb      MB of sink K: g = nbs, s = vss, d = the source of sink K's cascode
-    snkK_md      MD of sink K: g = vkn, d = pin isnkK
-    src_in_mb, src_in_md, srcK_mb, srcK_md   the same for the source bank (g = pbs / vkp, s = vdd)
+    snkK_md      MD of sink K: d = pin isnkK (its gate is the output's own, switched from vkn)
+    src_in_mb, src_in_md, srcK_mb, srcK_md   the same for the source bank (g = pbs / vkp, s = vdd);
+                 a source's MB_p may reach its cascode through one standard-Vt blocker
     """
     n = _exact(devices, NFET)
     p = _exact(devices, PFET)
@@ -80,10 +82,16 @@ def groups(devices: list[Device]) -> dict[str, list[Device]]:
         out[f"{tag}_in_md"] = md_in
         out[f"{tag}_in_mb"] = _need(find(mirrors, g=gate_m, s=rail, d=mid), f"{tag}_in_mb")
         for k, pin in enumerate(pins):
-            md = _need(find(cascodes, g=gate_c, d=pin), f"{tag}{k}_md")
+            md = _need(find(cascodes, d=pin), f"{tag}{k}_md")
             mid = _one_net(md, f"{tag}{k}_md", "s")
             out[f"{tag}{k}_md"] = md
-            out[f"{tag}{k}_mb"] = _need(find(mirrors, g=gate_m, s=rail, d=mid), f"{tag}{k}_mb")
+            mb = find(mirrors, g=gate_m, s=rail, d=mid)
+            if not mb:
+                blocker = [dev for dev in mirrors if mid in (dev.d, dev.s) and dev.g != gate_m]
+                if len(blocker) == 1:
+                    far = blocker[0].s if blocker[0].d == mid else blocker[0].d
+                    mb = find(mirrors, g=gate_m, s=rail, d=far)
+            out[f"{tag}{k}_mb"] = _need(mb, f"{tag}{k}_mb")
 
     bank("snk", n, n, "xdut.nbs", "xdut.nbs", "xdut.vkn", "0", PINS[:N_SINK])
     bank("src", p, plvt, "xdut.pbs", "xdut.pbs", "xdut.vkp", "vdd", PINS[N_SINK:])

@@ -141,6 +141,7 @@ IP_FILES = ["kb_ref", "kb_vkn", "kb_sink", "kb_core", "kb_vkp", "kb_src", "kb_st
 PINS_SNK = [f"isnk{k}" for k in range(8)]
 PINS_SRC = [f"isrc{k}" for k in range(4)]
 TRIM_PINS = ["trim0", "trim1", "trim2", "trim3"]
+EN_PINS = [f"{pin}_en" for pin in PINS_SNK + PINS_SRC]
 
 
 def _op(path: str, model: str, prm: str) -> str:
@@ -201,7 +202,7 @@ def macro_without_startup() -> str:
 def deck_macro(c: dict, startup: bool) -> str:
     """DC operating point of the macro, PD low through 1 kOhm, all twelve pins held at 0.9 V."""
     inc = "".join(f".include {ROOT / 'ip' / f}.spice\n" for f in IP_FILES)
-    top = "xdut vdd 0 pd " + " ".join(PINS_SNK + PINS_SRC + TRIM_PINS)
+    top = "xdut vdd 0 pd " + " ".join(PINS_SNK + PINS_SRC + TRIM_PINS + EN_PINS)
     if startup:
         dut = top + " kunzite_bias\n"
     else:
@@ -230,7 +231,9 @@ def deck_macro(c: dict, startup: bool) -> str:
     saves = " ".join(re.findall(r"@m\.[^\s)\]]+\[\w+\]", " ".join(vals.values())))
     return (f"* kbias.size: macro op ({'start-up in' if startup else 'start-up out'})\n"
             + header(c) + inc + f".include {ROOT / 'benches' / 'trim.spice'}\n"
-            + "vsup vdd 0 {vdd}\nvpd pdrv 0 0\nrpd pdrv pd 1k\nxtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset\n" + dut + pins
+            + "vsup vdd 0 {vdd}\nvpd pdrv 0 0\nrpd pdrv pd 1k\nxtrim vdd 0 trim0 trim1 trim2 trim3 kb_trim_reset\n"
+            + f".include {ROOT / 'benches' / 'enables.spice'}\n"
+            + "xen vdd " + " ".join(EN_PINS) + " kb_en_on\n" + dut + pins
             + ".control\nset num_threads=1\n"
             + f"save all {saves}\nop\n" + lets
             + "print " + " ".join(vals) + " > values.txt\n.endc\n.end\n")

@@ -11,10 +11,10 @@
 // Current into out, to vss:
 //   I = i0 (1 + kline dV + kline2 dV^2) (1 + gout (vo - vref)) K(vo) / K(vref) + i0 sum_k a_k HP_k(V(vdd)) + cpin dvo/dt
 //   K(v) = v / (v^nknee + vknee^nknee)^(1 / nknee),  HP_k(s) = s tau_k / (1 + s tau_k)
-// dV = V(vdd) - vnom. In power-down every term but cpin gives way to ileak.
-module kb_sink_model(out, vdd, vss, pd);
-    inout out, vdd, vss, pd;
-    electrical out, vdd, vss, pd;
+// dV = V(vdd) - vnom. In power-down, or with en low, every term but cpin gives way to ileak.
+module kb_sink_model(out, vdd, vss, pd, en);
+    inout out, vdd, vss, pd, en;
+    electrical out, vdd, vss, pd, en;
     electrical x1, x2, x3;
 
     parameter real i0     = 5e-6  from (0:inf);    // current at vref and vnom (A)
@@ -61,6 +61,9 @@ module kb_sink_model(out, vdd, vss, pd);
         // power-down: PD above half the supply
         on = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / pdwidth));
 
+        // enable: en above half the supply
+        on = on * 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / pdwidth));
+
         I(out, vss) <+ on * (idc + iripple) + (1 - on) * ileak;
         I(out, vss) <+ cpin * ddt(V(out, vss));
     end
@@ -70,9 +73,9 @@ endmodule
 // Current from vdd into out, with cpin from out to vss:
 //   I = i0 (1 + kline dV + kline2 dV^2) (1 - gout (vo - vref)) K(V(vdd) - vo) / K(V(vdd) - vref) + i0 sum_k a_k HP_k(V(vdd))
 // The knee is taken on the headroom to vdd, so i0 (1 + kline dV + kline2 dV^2) stays the current at vref.
-module kb_src_model(out, vdd, vss, pd);
-    inout out, vdd, vss, pd;
-    electrical out, vdd, vss, pd;
+module kb_src_model(out, vdd, vss, pd, en);
+    inout out, vdd, vss, pd, en;
+    electrical out, vdd, vss, pd, en;
     electrical x1, x2, x3;
 
     parameter real i0     = 5e-6  from (0:inf);
@@ -123,6 +126,9 @@ module kb_src_model(out, vdd, vss, pd);
 
         // power-down
         on = 0.5 * (1 - tanh((V(pd, vss) - 0.5 * V(vdd, vss)) / pdwidth));
+
+        // enable: en above half the supply
+        on = on * 0.5 * (1 + tanh((V(en, vss) - 0.5 * V(vdd, vss)) / pdwidth));
 
         I(vdd, out) <+ on * (idc + iripple) + (1 - on) * ileak;
         I(out, vss) <+ cpin * ddt(V(out, vss));

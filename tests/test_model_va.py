@@ -12,7 +12,7 @@ from kbias.measure import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_hot", "ff_cold")
-PINS = "isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3"
+PINS = "isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 " + " ".join(f"{pin}_en" for pin in "isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3".split())
 
 
 def test_parameter_sets_of_every_corner():
@@ -57,14 +57,23 @@ wrdata off.txt i(vdd) {currents}
 """
 
 
+CURRENTS = " ".join(f"i(vh{k})" for k in range(12))
+
+
+def holds(low=()):
+    """Outputs and trim pins held at 0.9 V, every enable at the supply but those in low."""
+    pins = PINS.split()
+    lines = [f"vh{k} {pin} 0 0.9" for k, pin in enumerate(pins[:16])]
+    lines += [f"ve{k} {pin} 0 {0 if pin in low else 1.8}" for k, pin in enumerate(pins[16:])]
+    return "\n".join(lines)
+
+
 def test_instance_lines_give_the_fitted_currents(tmp_path):
     osdi = tmp_path / "kunzite_bias.osdi"
     subprocess.run(["openvaf", str(ROOT / "model" / "kunzite_bias.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
-    holds = "\n".join(f"vh{k} {pin} 0 0.9" for k, pin in enumerate(PINS.split()))
-    currents = " ".join(f"i(vh{k})" for k in range(12))
-    (tmp_path / "deck.sp").write_text(DECK.format(corner="tt", root=ROOT, pins=PINS, holds=holds, osdi=osdi,
-                                                  currents=currents))
+    (tmp_path / "deck.sp").write_text(DECK.format(corner="tt", root=ROOT, pins=PINS, holds=holds(), osdi=osdi,
+                                                  currents=CURRENTS))
     res = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert res.returncode == 0, res.stdout + res.stderr
     cards = fit.read_cards(ROOT / "model" / "params" / "tt.spice")
@@ -77,3 +86,23 @@ def test_instance_lines_give_the_fitted_currents(tmp_path):
     assert np.allclose(-off[2:10], cards["sink"]["ileak"], rtol=1e-3)
     assert np.allclose(off[10:14], cards["source"]["ileak"], rtol=1e-3)
     assert -off[1] == pytest.approx(cards["supply"]["ipd"] + 4 * cards["source"]["ileak"], rel=1e-3)
+
+
+def test_an_output_is_off_while_its_enable_is_low(tmp_path):
+    osdi = tmp_path / "kunzite_bias.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "kunzite_bias.va"), "-o", str(osdi)], check=True,
+                   capture_output=True)
+    (tmp_path / "deck.sp").write_text(DECK.format(corner="tt", root=ROOT, pins=PINS, osdi=osdi,
+                                                  holds=holds(low=("isnk2_en", "isrc1_en")),
+                                                  currents=CURRENTS))
+    res = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert res.returncode == 0, res.stdout + res.stderr
+    cards = fit.read_cards(ROOT / "model" / "params" / "tt.spice")
+    on = read_table(tmp_path / "on.txt", ncols=14)[0]
+    sinks, sources = -on[2:10], on[10:14]
+    assert sinks[2] == pytest.approx(cards["sink"]["ileak"], rel=1e-3)
+    assert sources[1] == pytest.approx(cards["source"]["ileak"], rel=1e-3)
+    assert np.allclose(np.delete(sinks, 2), cards["sink"]["i0"], rtol=1e-6)
+    assert np.allclose(np.delete(sources, 1), cards["source"]["i0"], rtol=1e-6)
+    assert -on[1] == pytest.approx(cards["supply"]["iq"] + 3 * cards["source"]["i0"]
+                                   + cards["source"]["ileak"], rel=1e-6)

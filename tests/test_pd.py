@@ -103,12 +103,17 @@ def test_short_or_mismatched_runs_give_no_figure():
         pd.figures((hi[0], np.zeros_like(T), hi[2], hi[3]), lo)
 
 
-def write(folder: Path, nets, hi, lo, hi15=None, lo15=None):
-    """The four runs' tables; code 15's runs default to code 0's."""
+def write(folder: Path, nets, hi, lo, hi15=None, lo15=None, others=None):
+    """The eight runs' tables; code 15's runs default to code 0's, the crossed cases' to code 0's."""
     (folder / "pd.json").write_text(json.dumps({"nets": nets}))
     hi15 = hi if hi15 is None else hi15
     lo15 = lo if lo15 is None else lo15
-    for name, (t, vdd, idd, v) in (("hi", hi), ("lo", lo), ("hi15", hi15), ("lo15", lo15)):
+    others = others or {}
+    tables = [("hi", hi), ("lo", lo), ("hi15", hi15), ("lo15", lo15)]
+    for tag in ("0h", "15l"):
+        h, l = others.get(tag, (hi, lo))
+        tables += [("hi" + tag, h), ("lo" + tag, l)]
+    for name, (t, vdd, idd, v) in tables:
         vecs = [vdd, idd] + [v[n] for n in nets]
         np.savetxt(folder / f"pd.{name}.txt", np.column_stack([c for y in vecs for c in (t, y)]),
                    fmt="%.10e")
@@ -132,6 +137,23 @@ def test_post_takes_the_leakier_code_in_both_orders(tmp_path):
     assert (f["idd_na"], f["idd_code0_na"], f["idd_code15_na"]) == pytest.approx((9.0, 9.0, 3.0), rel=1e-6)
 
 
+def test_post_takes_the_leakier_enable_level_in_both_orders(tmp_path):
+    low, high = runs({"v(a)": 0.0}, {"v(a)": 0.0}, -3e-9, -3e-9), runs({"v(a)": 0.0}, {"v(a)": 0.0}, -11e-9, -11e-9)
+    for leaky, quiet in (("0h", "15l"), ("15l", "0h")):
+        write(tmp_path, ["v(a)"], *low, *low, others={leaky: high, quiet: low})
+        f = pd.post(tmp_path)
+        assert f["idd_na"] == pytest.approx(11.0, rel=1e-6)
+        key = {"0h": "idd_code0_en1_na", "15l": "idd_code15_en0_na"}
+        assert (f[key[leaky]], f[key[quiet]], f["idd_code0_na"]) == pytest.approx((11.0, 3.0, 3.0), rel=1e-6)
+
+
+def test_post_takes_the_float_of_a_crossed_case(tmp_path):
+    held = runs({"v(a)": 0.0}, {"v(a)": 0.0})
+    floating = runs({"v(a)": 0.0}, {"v(a)": 0.3})
+    write(tmp_path, ["v(a)"], *held, *held, others={"15l": floating})
+    assert pd.post(tmp_path)["float_mv"] == pytest.approx(300.0, rel=1e-6)
+
+
 def test_post_takes_the_larger_float_over_the_codes(tmp_path):
     held = runs({"v(a)": 0.0}, {"v(a)": 0.0})
     floating = runs({"v(a)": 0.0}, {"v(a)": 0.2})
@@ -151,6 +173,10 @@ def test_post_fails_on_missing_or_garbled_files(tmp_path):
         pd.post(tmp_path)
     write(tmp_path, ["v(a)"], hi, lo)
     (tmp_path / "pd.hi15.txt").unlink()
+    with pytest.raises(MeasureError):
+        pd.post(tmp_path)
+    write(tmp_path, ["v(a)"], hi, lo)
+    (tmp_path / "pd.lo0h.txt").unlink()
     with pytest.raises(MeasureError):
         pd.post(tmp_path)
     write(tmp_path, ["v(a)"], hi, lo)
