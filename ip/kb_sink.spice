@@ -33,9 +33,9 @@ XAP ena enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd
 XAN ena enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ramp r, current-starved from the mirrors' gates with the sources on ena
 * Biased from pbs and nbs, whose low overdrive keeps each device's channel charge small.
-* XRU: about 60 nA, r rises 0.3 V/us across g's window
+* XRU: r rises 0.4 V/us at tt (80 nA into XCR), g crosses its window in about 1 us
 XRU r pbs ena vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* XRD: about 40 nA, r falls across the window in about 2 us
+* XRD: r falls 0.2 V/us at tt, g crosses its window in about 2 us
 XRD r nbs ena vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XCR: 200 fF above VT, little below, so r crosses the dead zone below VT fast
 XCR vss r vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

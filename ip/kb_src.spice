@@ -15,8 +15,8 @@ XF8 d g s vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58
 .ends kb_src_cas
 
 * ---------------------------------------------------------------- one output
-* The enable ramps r' over about 2 us; the follower XPS moves the cascode gate g and the
-* blocker XBK cuts the midpoint, both from r', so MB_p's channel charge reaches pbs slowly.
+* The enable ramps rp over about 1.5 us; the follower XPS moves the cascode gate g and the
+* blocker XBK cuts the midpoint, both from rp, so MB_p's channel charge reaches pbs slowly.
 .subckt kb_src_out vdd vss pdn pdb nbs pbs vkp out en
 * MB_p: 240 um2 for matching; W/L 60 keeps VSDSAT at 0.05 .. 0.08 V
 XMB m1 pbs vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=1 ad=34.8 as=34.8 pd=240.58 ps=240.58
@@ -33,24 +33,24 @@ XIP enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.24 as=0.24 pd=
 XIN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * ramp rp, current-starved from the mirrors' gates with the sources on enb
 * Biased from pbs and nbs, whose low overdrive keeps each device's channel charge small.
-* XRU: about 60 nA, rp rises across the window in about 1.5 us
+* XRU: L 4, rp rises across the window in about 1.5 us
 XRU rp pbs enb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* XRD: about 40 nA, rp falls 0.25 V/us across g's window
-XRD rp nbs enb vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* XCR: 200 fF below vdd - VT, little above, so rp crosses the dead zone fast
-XCR vdd rp vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* XPS: follower to vkp, g = rp + VT until g reaches vkp, then a switch
-XPS vkp rp g vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XRD: L 2.5, rp falls across the window in about 1.5 us, settling within 5 us
+XRD rp nbs enb vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XCR: 200 fF to vss above VT; to vss so that rp, low while enabled, carries no supply ripple
+XCR vss rp vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* XPS: follower to vkp, g = rp + VT until g reaches vkp, then a switch; lvt, for 0.8 V of overdrive on
+XPS vkp rp g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XGU: the follower's load while rp rises, off while enabled (VSG 0.4 V below VT)
 XGU g pbs enb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * PD pull-ups of the enable nets
 XPDR rp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPDG g pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire loads, over the n-well
+* estimated wire loads, over the n-well but rp
 Cw_mid mid vdd 5f
 Cw_m1 m1 vdd 5f
 Cw_g g vdd 5f
-Cw_rp rp vdd 5f
+Cw_rp rp vss 5f
 Cw_enb enb vdd 5f
 .ends kb_src_out
 
