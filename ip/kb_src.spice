@@ -43,8 +43,10 @@ XCR vss rp vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58
 XPS vkp rp g vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XGU: the follower's load while rp rises, off while enabled (VSG 0.4 V below VT)
 XGU g pbs enb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* PD pull-ups of the enable nets
-XPDR rp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PD: rp held at enb, so that an enabled output's g follows vkp down at the wake with no ramp
+XPDR rp pdb enb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPDRN rp pdn enb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* PD pull-up of g
 XPDG g pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * estimated wire loads, over the n-well but rp
 Cw_mid mid vdd 5f
