@@ -39,8 +39,9 @@ XRU r pbs ena vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.4
 XRD r nbs ena vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XCR: 200 fF above VT, little below, so r crosses the dead zone below VT fast
 XCR vss r vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-* XPS: follower from vkn, g = r - VT until g reaches vkn, then a switch
-XPS vkn r g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XPS: follower from vkn, g = r - VT until g reaches vkn, then a switch; lvt, so that at
+* 1.62 V its on-resistance still holds g to vkn against the pin at 10 MHz
+XPS vkn r g vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XGD: the follower's load while r falls, off while enabled (nbs below vkn)
 XGD g nbs ena vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * PD: r held at ena, so that an enabled output's g follows vkn up at the wake with no ramp
