@@ -33,13 +33,25 @@ set trim_units   15
 set sw_w         5.0     ;# trim switches: ten fingers of 5/0.15
 set sw_l         0.15
 set sw_fingers   10
-set invp_w       0.84    ;# trim inverters, L 0.5
+set invp_w       0.84    ;# trim and enable inverters, L 0.5
 set invn_w       0.42
 set inv_l        0.5
+set rampu_w      0.42    ;# XRU: ramp up, pfet
+set rampu_l      4.0
+set rampd_w      0.42    ;# XRD: ramp down
+set rampd_l      4.0
+set load_w       0.42    ;# XGD: follower load
+set load_l       2.0
+set fol_w        0.42    ;# XPS: follower
+set fol_l        0.5
+set cap_w        5.0     ;# XCR: ramp capacitor
+set cap_l        5.0
 
 set row_gap      3.0     ;# ring to ring between rows
 set ring_gap     0.7     ;# ring to ring within a row; shared rings clash at their contacts
 set well_gap     4.0     ;# PMOS row to the NMOS rows
+set en_gap       0.7     ;# ring to ring about the enable rows
+set en_well_gap  1.0     ;# enable PMOS row to the NMOS below
 
 set out [file normalize build/layout]
 file mkdir $out
@@ -177,7 +189,8 @@ proc place_mos {kind x y w l nf} {
     load kb_core_draw
     box values 0 0 0 0
     getcell $cell child 0 0 parent [iu $cx] [iu $y]
-    return [dict create cx $cx cy $y w $w l $l nf $nf pitch [expr {max($l + 0.29, 0.48)}] \
+    set goff [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
+    return [dict create cx $cx cy $y w $w l $l nf $nf pitch [expr {max($l + 0.29, 0.48)}] goff $goff \
         x1 [expr {$cx + $rx1}] x2 [expr {$cx + $rx2}] y1 [expr {$y + $ry1}] y2 [expr {$y + $ry2}]]
 }
 
@@ -185,10 +198,10 @@ proc place_mos {kind x y w l nf} {
 proc sx {d k} {
     return [expr {[dict get $d cx] + ($k - [dict get $d nf] / 2.0) * [dict get $d pitch]}]
 }
-# gate contact row, 0.275 beyond the diffusion
+# gate contact row, 0.275 beyond the diffusion (0.32 on a pfet)
 proc gate_y {d {side top}} {
     set s [expr {$side eq "top" ? 1 : -1}]
-    return [expr {[dict get $d cy] + $s * ([dict get $d w] / 2.0 + 0.275)}]
+    return [expr {[dict get $d cy] + $s * ([dict get $d w] / 2.0 + [dict get $d goff])}]
 }
 proc fcx {d k} {return [expr {([sx $d $k] + [sx $d [expr {$k+1}]]) / 2.0}]}
 
@@ -260,17 +273,33 @@ set yB [expr {$yA + $hA + $well_gap + $hB}]
 set yP [expr {$yB + $hB + $row_gap + $hP}]
 set yC [expr {$yP + $hP + $row_gap + $hC}]
 set yD [expr {$yC + $hC + $row_gap + $hD}]
-set yE [expr {$yD + $hD + $row_gap + $hE}]
-set yF [expr {$yE + $hE + $row_gap + $hF}]
+set yE [expr {$yD + $hD + $en_gap + $hE}]
+
+# row G: the ramp capacitor beside three lines of small NMOS; row H: the enable PMOS, tops aligned
+set nfet sky130_fd_pr__nfet_01v8
+set pfet sky130_fd_pr__pfet_01v8
+set lvt  sky130_fd_pr__pfet_01v8_lvt
+lassign [mos_ring $nfet $fol_w $fol_l 1] rx1 ry1
+set hL [expr {-$ry1}]
+lassign [mos_ring $nfet $cap_w $cap_l 1] rx1 ry1
+set hX [expr {-$ry1}]
+lassign [mos_ring $pfet $invp_w $inv_l 1] rx1 ry1
+set hH [expr {-$ry1}]
+lassign [mos_ring $pfet $rampu_w $rampu_l 1] rx1 ry1
+set hU [expr {-$ry1}]
+set yGb [expr {$yE + $hE + $en_gap}]
+set cA [expr {$yGb + $hL}]
+set cB [expr {$cA + 2 * $hL + $ring_gap}]
+set cC [expr {$cB + 2 * $hL + $ring_gap}]
+set yGt [expr {max($cC + $hL, $yGb + 2 * $hX)}]
+set yH [expr {$yGt + $en_well_gap + $hH}]
+set yHu [expr {$yH + $hH - $hU}]
+set yF [expr {$yH + $hH + $en_gap + $hF}]
 set ytop [expr {$yF + $hF + 1.5}]
 
 # ---------------------------------------------------------------------------------------------------
 # Row F: sink cascodes, MK between dummies, each cascode under its own pin
 # ---------------------------------------------------------------------------------------------------
-set nfet sky130_fd_pr__nfet_01v8
-set pfet sky130_fd_pr__pfet_01v8
-set lvt  sky130_fd_pr__pfet_01v8_lvt
-
 set x 0.0
 foreach name {MD0 MD1 MD2 MD3 MC MKL MK MKR MD4 MD5 MD6 MD7} {
     set nf [expr {[string match MK* $name] ? 1 : $scas_fingers}]
@@ -289,13 +318,11 @@ for {set k 0} {$k <= $scas_fingers} {incr k} {
     if {$k % 2} {lappend odd $k} else {lappend even $k}
 }
 
-# gate line (metal2) across the row, on the bottom contacts, away from the pins
+# gates on the bottom contacts, away from the pins: MC and MK on vkn, each MD on its own enable (row G)
 set gF [gate_y $dev(MD0) bottom]
-foreach name {MD0 MD1 MD2 MD3 MC MD4 MD5 MD6 MD7} {
-    gate_bar $dev($name) 0 [expr {$scas_fingers - 1}] 0 bottom
-}
+gate_bar $dev(MC) 0 [expr {$scas_fingers - 1}] 0 bottom
 gate_bar $dev(MK) 0 0 0 bottom
-m2 vkn $gF [fcx $dev(MD0) 0] [fcx $dev(MD7) 0]
+m2 vkn $gF [fcx $dev(MC) 0] [sx $dev(MK) 1]
 dummy_gate $dev(MKL) 0
 dummy_gate $dev(MKR) 0
 
@@ -347,9 +374,168 @@ m2 vss $yr $xF2 $vss_x
 drop vss $vss_x $yr
 
 # ---------------------------------------------------------------------------------------------------
-# Row E: PD pull-downs of the sink midpoints, each on its own midpoint's spine
+# Rows H and G: output enables, one cell under each cascode
+# ---------------------------------------------------------------------------------------------------
+# Row G has the ramp capacitor, then three lines: XRD; XGD and XPS; XAN and XIN. Row H has XIP, XAP
+# and XRU in one n-well. Each cell's nets rise on metal3 columns: ena and r on XRD's strips, g between
+# XGD and XPS, enb over the capacitor, en in the ring gap left of its cascode (the pin's own column).
+set yAg  [expr {$cA - $fol_w / 2.0 - 0.275}]   ;# r: capacitor gate
+set yAt  [expr {$cA + $fol_w / 2.0 + 0.275}]   ;# nbs: XRD gates
+set yBg  [expr {$cB - $fol_w / 2.0 - 0.275}]   ;# nbs: XGD gates
+set yBt  [expr {$cB + $fol_w / 2.0 + 0.275}]   ;# r: XPS gate
+set yBC  [expr {$cB + $hL + $ring_gap / 2.0}]  ;# vkn, between the lines
+set yCg  [expr {$cC - $invn_w / 2.0 - 0.275}]  ;# enb
+set yCt  [expr {$cC + $invn_w / 2.0 + 0.275}]  ;# en
+set yHb  [expr {$yH - $hH}]                    ;# vdd, the n-well ties
+set yHg  [expr {$yH - $invp_w / 2.0 - 0.32}]   ;# en, enb
+set sH   [expr {$yH + 0.25}]                   ;# strips, level with XRU's
+set yHt  [expr {$yH + $invp_w / 2.0 + 0.32}]   ;# pbs: XRU gates
+
+foreach list {vssG vddH nbsG vknG pbsH} {set $list {}}
+foreach k {0 1 2 3 4 5 6 7} {
+    set md $dev(MD$k)
+    set X [dict get $md x1]
+
+    # row G
+    set cap [place_mos $nfet $X [expr {$yGb + $hX}] $cap_w $cap_l 1]
+    set xl [expr {[dict get $cap x2] + $ring_gap}]
+    set rd [place_mos $nfet $xl $cA $rampd_w $rampd_l 1]
+    set gd [place_mos $nfet $xl $cB $load_w $load_l 1]
+    set ps [place_mos $nfet [expr {[dict get $gd x2] + $ring_gap}] $cB $fol_w $fol_l 1]
+    set an [place_mos $nfet $xl $cC $invn_w $inv_l 1]
+    set in [place_mos $nfet [expr {[dict get $an x2] + $ring_gap}] $cC $invn_w $inv_l 1]
+    # row H
+    set ip [place_mos $pfet $X $yH $invp_w $inv_l 1]
+    set ap [place_mos $pfet [expr {[dict get $ip x2] + $ring_gap}] $yH $invp_w $inv_l 1]
+    set ru [place_mos $pfet [expr {[dict get $ap x2] + $ring_gap}] $yHu $rampu_w $rampu_l 1]
+    if {$k == 0} {set hX1 [expr {[dict get $ip x1] - 0.265}]}
+    set hX2 [expr {[dict get $ru x2] + 0.265}]
+
+    set xen  [expr {$X - $ring_gap / 2.0}]
+    set xenb [sx $md 1]
+    set xena [sx $rd 0]
+    set xr   [sx $rd 1]
+    set xg   [expr {([sx $gd 1] + [sx $ps 0]) / 2.0}]
+    set col(r,$k) [expr {$xena - 1.2}]
+    set col(g,$k) $xg
+
+    # rings: G's bottom line to vss, the lines strapped to each other, H's tops strapped
+    lappend vssG [dict get $cap cx] [dict get $rd cx]
+    set xs [expr {[dict get $rd x2] + 0.115}]
+    foreach d [list $gd $ps $an $in] {set xs [expr {max($xs, [dict get $d x2] + 0.115)}]}
+    foreach c1 [list $cA $cB] {
+        rect metal1 [expr {$xl - 0.115}] [expr {$c1 + $hL - 0.115}] $xs [expr {$c1 + $hL + $ring_gap + 0.115}]
+    }
+    lappend vddH [dict get $ip cx] [dict get $ap cx]
+    rect metal1 [expr {[dict get $ip x1] - 0.115}] [expr {$yH + $hH - 0.115}] \
+                [expr {[dict get $ru x2] + 0.115}] [expr {$yH + $hH + 0.115}]
+
+    # sources on their own rings
+    foreach {d s side} [list $cap 0 x1 $cap 1 x2 $an 1 x2 $in 0 x1 $ip 1 x2 $ap 0 x1] {
+        set y [dict get $d cy]
+        rect locali [dict get $d $side] [expr {$y - 0.1}] [sx $d $s] [expr {$y + 0.1}]
+    }
+
+    # r: capacitor, ramp drains, follower gate
+    gate_bar $cap 0 0 0 bottom
+    m2 r$k $yAg [fcx $cap 0] $xr
+    drop r$k $xr $yAg
+    drop r$k $col(r,$k) $yAg
+    stack r$k $xr $cA
+    gate_bar $ps 0 0 0 top
+    m2 r$k $yBt [fcx $ps 0] $xr
+    drop r$k $xr $yBt
+    via1 [sx $ru 1] $sH
+    m2 r$k $sH [sx $ru 1] $xr
+    drop r$k $xr $sH
+    m3 r$k $xr $yAg $sH
+
+    # ena: second inverter, ramp sources, follower load
+    stack ena$k $xena $cA
+    stack ena$k $xena $cB
+    stack ena$k $xena $cC
+    via1 [sx $ap 1] $sH
+    via1 [sx $ru 0] $sH
+    m2 ena$k $sH [sx $ap 1] $xena
+    drop ena$k $xena $sH
+    m3 ena$k $xena $cA $sH
+
+    # g: follower source, load drain; the cascode's gate
+    foreach x [list [sx $gd 1] [sx $ps 0]] {via1 $x $cB}
+    m2 g$k $cB [sx $gd 1] [sx $ps 0]
+    drop g$k $xg $cB
+    set kv [expr {min($scas_fingers - 1, int(($xg - [sx $md 0]) / [dict get $md pitch]))}]
+    gate_bar $md 0 [expr {$scas_fingers - 1}] $kv bottom
+    m2 g$k $gF [fcx $md $kv] $xg
+    drop g$k $xg $gF
+
+    # vkn: follower drain, up between the lines
+    via1 [sx $ps 1] $cB
+    set xv [expr {[dict get $ps x2] + $ring_gap / 2.0}]
+    m2 vkn $cB [sx $ps 1] $xv
+    jog $xv $cB $yBC
+    lappend vknG $xv
+
+    # nbs: ramp down and load gates
+    gate_bar $rd 0 0 0 top
+    gate_bar $gd 0 0 0 bottom
+    lappend nbsG [fcx $rd 0] [fcx $gd 0]
+
+    # enb: first inverter's drains, second inverter's gates
+    via1 [sx $in 1] $cC
+    jog [sx $in 1] $cC $yCg
+    gate_bar $an 0 0 0 bottom
+    m2 enb$k $yCg $xenb [sx $in 1]
+    drop enb$k $xenb $yCg
+    via1 [sx $ip 0] $sH
+    m2 enb$k $sH [sx $ip 0] $xenb
+    drop enb$k $xenb $sH
+    gate_bar $ap 0 0 0 bottom
+    m2 enb$k $yHg $xenb [fcx $ap 0]
+    drop enb$k $xenb $yHg
+    m3 enb$k $xenb $yCg $sH
+
+    # en: the pin, to the top edge beside its cascode
+    gate_bar $in 0 0 0 top
+    m2 isnk${k}_en $yCt $xen [fcx $in 0]
+    drop isnk${k}_en $xen $yCt
+    gate_bar $ip 0 0 0 bottom
+    m2 isnk${k}_en $yHg $xen [fcx $ip 0]
+    drop isnk${k}_en $xen $yHg
+    m3 isnk${k}_en $xen $yCt $ytop
+    set col(en,$k) $xen
+
+    # pbs: ramp up gate
+    gate_bar $ru 0 0 0 top
+    lappend pbsH [fcx $ru 0]
+}
+
+# rails: vss under row G, vdd under row H (its spine on the left edge), nbs, vkn, pbs across
+foreach x $vssG {via1 $x $yGb h}
+m2 vss $yGb $vss_x [lindex $vssG end]
+drop vss $vss_x $yGb
+set vdd_e [expr {$vss_x + 1.0}]
+foreach x $vddH {via1 $x $yHb h}
+m2 vdd $yHb $vdd_e [lindex $vddH end]
+drop vdd $vdd_e $yHb
+rect nwell $hX1 [expr {$yHb - 0.265}] $hX2 [expr {$yH + $hH + 0.265}]
+foreach y [list $yAt $yBg] {
+    m2 nbs $y [tcl::mathfunc::min {*}$nbsG] [tcl::mathfunc::max {*}$nbsG]
+    drop nbs $spine(nbs) $y
+}
+m2 vkn $yBC [lindex $vknG 0] [lindex $vknG end]
+drop vkn $spine(vkn) $yBC
+m2 pbs $yHt [lindex $pbsH 0] [lindex $pbsH end]
+
+# ---------------------------------------------------------------------------------------------------
+# Row E: PD pull-downs of the sink midpoints and of the enables' r and g, each on its own spine
 # ---------------------------------------------------------------------------------------------------
 set pdnets {xa mid0 mid1 mid2 mid3 mid4 mid5 mid6 mid7}
+foreach k {0 1 2 3 4 5 6 7} {
+    lappend pdnets r$k g$k
+    set spine(r$k) $col(r,$k)
+    set spine(g$k) $col(g,$k)
+}
 set eL 1e9
 set eR -1e9
 foreach net $pdnets {
@@ -357,6 +543,11 @@ foreach net $pdnets {
     set eL [expr {min($eL, [dict get $d x1])}]
     set eR [expr {max($eR, [dict get $d x2])}]
     set pdE($net) $d
+}
+# the enables' ramp and cascode gate, up to row G and row F
+foreach k {0 1 2 3 4 5 6 7} {
+    m3 r$k $spine(r$k) $yE $yAg
+    m3 g$k $spine(g$k) $yE $gF
 }
 set gE [gate_y $pdE(xa)]
 m2 pdn $gE $eL $pdn_x
@@ -805,8 +996,9 @@ foreach i [list 0 [expr {$trim_units + 1}]] {
 foreach i [list 0 $trim_units [expr {$trim_units + 1}]] {via1 [unit_x $i] $yvss}
 m2 vss $yvss $vss_x [unit_x [expr {$trim_units + 1}]]
 drop vss $vss_x $yvss
-m2 vdd $yvdd [tcl::mathfunc::min $vdd_x {*}$invx] [tcl::mathfunc::max $vdd_x {*}$invx]
+m2 vdd $yvdd $vdd_e [tcl::mathfunc::max $vdd_x {*}$invx]
 drop vdd $vdd_x $yvdd
+drop vdd $vdd_e $yvdd
 set ybot [expr {$tcy + $ry1 - 1.5}]
 
 # ===================================================================================================
@@ -817,7 +1009,8 @@ m3 nb   $spine(nb)   $ybot [expr {$yC + $cdy}]
 m3 nbs  $spine(nbs)  $ybot [expr {$yF + $pin_dy}]
 m3 vkn  $spine(vkn)  $ybot $ysF
 m3 vkp  $spine(vkp)  $ybot $trB(vkp)
-m3 pbs  $spine(pbs)  $ybot [expr {$yC + $cdy}]
+m3 pbs  $spine(pbs)  $ybot $yHt
+drop pbs $spine(pbs) $yHt
 m3 pdn  $pdn_x       $ybot $gE
 m3 vss  $vss_x       $ybot [dict get $dev(MD0) y1]
 
@@ -825,6 +1018,7 @@ set yv [dict get $pmir y1]
 via1 $vdd_x $yv h
 drop vdd $vdd_x $yv
 m3 vdd $vdd_x $ybot $yv
+m3 vdd $vdd_e $yvdd $yHb
 set pdb_x [expr {$vdd_x - 1.5}]
 m3 pdb $pdb_x $ybot [expr {$ybot + 1.0}]
 
@@ -840,6 +1034,14 @@ foreach k {0 1 2 3} {
     m3 trim$k $x $ybot $ygp
     rect metal3 [expr {$x - 0.2}] [expr {$ybot - 0.2}] [expr {$x + 0.2}] [expr {$ybot + 0.4}]
     label trim$k c metal3
+    port make
+}
+
+# enables after the trim, at the top edge
+foreach k {0 1 2 3 4 5 6 7} {
+    set x $col(en,$k)
+    rect metal3 [expr {$x - 0.2}] [expr {$ytop - 0.6}] [expr {$x + 0.2}] $ytop
+    label isnk${k}_en c metal3
     port make
 }
 
