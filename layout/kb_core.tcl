@@ -252,7 +252,8 @@ proc place_pd {net x y} {
 }
 
 # ===================================================================================================
-# Floor plan: rows A to F (top), drawn from F down, then the trim row T under A
+# Floor plan: rows A to F (top) with the enable rows G and H under F, drawn from F down, then the
+# trim row T under A
 # ===================================================================================================
 load kb_core_draw
 snap internal
@@ -279,8 +280,11 @@ set yE [expr {$yD + $hD + $en_gap + $hE}]
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set lvt  sky130_fd_pr__pfet_01v8_lvt
-lassign [mos_ring $nfet $fol_w $fol_l 1] rx1 ry1
-set hL [expr {-$ry1}]
+set hL 0.0
+foreach {w l} [list $rampd_w $rampd_l $load_w $load_l $fol_w $fol_l $invn_w $inv_l] {
+    lassign [mos_ring $nfet $w $l 1] rx1 ry1
+    set hL [expr {max($hL, -$ry1)}]
+}
 lassign [mos_ring $nfet $cap_w $cap_l 1] rx1 ry1
 set hX [expr {-$ry1}]
 lassign [mos_ring $pfet $invp_w $inv_l 1] rx1 ry1
@@ -353,7 +357,7 @@ drop xa $spine(xa) $y
 set spine(vkn) [sx $dev(MK) 1]
 stack vkn $spine(vkn) $ysF
 drop vkn $spine(vkn) $gF
-# their sources go up to the ring tops, clear of the gate line
+# their sources go up to the ring tops, clear of the gate run
 set yt [dict get $dev(MK) y2]
 set xg [expr {[dict get $dev(MKL) x2] + $ring_gap / 2.0}]
 strips vss $dev(MKL) {0 1} -$pin_dy [sx $dev(MK) 0]
@@ -376,12 +380,13 @@ drop vss $vss_x $yr
 # ---------------------------------------------------------------------------------------------------
 # Rows H and G: output enables, one cell under each cascode
 # ---------------------------------------------------------------------------------------------------
-# Row G has the ramp capacitor, then three lines: XRD; XGD and XPS; XAN and XIN. Row H has XIP, XAP
-# and XRU in one n-well. Each cell's nets rise on metal3 columns: ena and r on XRD's strips, g between
-# XGD and XPS, enb over the capacitor, en in the ring gap left of its cascode (the pin's own column).
-set yAg  [expr {$cA - $fol_w / 2.0 - 0.275}]   ;# r: capacitor gate
-set yAt  [expr {$cA + $fol_w / 2.0 + 0.275}]   ;# nbs: XRD gates
-set yBg  [expr {$cB - $fol_w / 2.0 - 0.275}]   ;# nbs: XGD gates
+# Row G has the ramp capacitor and three lines of small NMOS (XRD, then XGD and XPS, then XAN and XIN),
+# row H has XIP, XAP and XRU in one n-well. Each cell's nets rise on metal3 columns, ena and r on XRD's
+# strips and g between XGD and XPS. The en pin rises in the ring gap left of its cascode, so that it
+# crosses none of the sink pin's metal.
+set yAg  [expr {$yGb + 0.51}]                  ;# r: capacitor gate
+set yAt  [expr {$cA + $rampd_w / 2.0 + 0.275}] ;# nbs: XRD gates
+set yBg  [expr {$cB - $load_w / 2.0 - 0.275}]  ;# nbs: XGD gates
 set yBt  [expr {$cB + $fol_w / 2.0 + 0.275}]   ;# r: XPS gate
 set yBC  [expr {$cB + $hL + $ring_gap / 2.0}]  ;# vkn, between the lines
 set yCg  [expr {$cC - $invn_w / 2.0 - 0.275}]  ;# enb
@@ -408,23 +413,24 @@ foreach k {0 1 2 3 4 5 6 7} {
     set ip [place_mos $pfet $X $yH $invp_w $inv_l 1]
     set ap [place_mos $pfet [expr {[dict get $ip x2] + $ring_gap}] $yH $invp_w $inv_l 1]
     set ru [place_mos $pfet [expr {[dict get $ap x2] + $ring_gap}] $yHu $rampu_w $rampu_l 1]
-    if {$k == 0} {set hX1 [expr {[dict get $ip x1] - 0.265}]}
-    set hX2 [expr {[dict get $ru x2] + 0.265}]
+    if {$k == 0} {set wellL [expr {[dict get $ip x1] - 0.265}]}
+    set wellR [expr {[dict get $ru x2] + 0.265}]
 
     set xen  [expr {$X - $ring_gap / 2.0}]
     set xenb [sx $md 1]
     set xena [sx $rd 0]
     set xr   [sx $rd 1]
-    set xg   [expr {([sx $gd 1] + [sx $ps 0]) / 2.0}]
+    set xg   [expr {min(([sx $gd 1] + [sx $ps 0]) / 2.0, $xr - 0.75)}]
+    # row E's pull-downs: r's left of the ena column, g's under its own column
     set col(r,$k) [expr {$xena - 1.2}]
     set col(g,$k) $xg
 
     # rings: G's bottom line to vss, the lines strapped to each other, H's tops strapped
     lappend vssG [dict get $cap cx] [dict get $rd cx]
-    set xs [expr {[dict get $rd x2] + 0.115}]
-    foreach d [list $gd $ps $an $in] {set xs [expr {max($xs, [dict get $d x2] + 0.115)}]}
-    foreach c1 [list $cA $cB] {
-        rect metal1 [expr {$xl - 0.115}] [expr {$c1 + $hL - 0.115}] $xs [expr {$c1 + $hL + $ring_gap + 0.115}]
+    set xstrap [expr {[dict get $rd x2] + 0.115}]
+    foreach d [list $gd $ps $an $in] {set xstrap [expr {max($xstrap, [dict get $d x2] + 0.115)}]}
+    foreach c [list $cA $cB] {
+        rect metal1 [expr {$xl - 0.115}] [expr {$c + $hL - 0.115}] $xstrap [expr {$c + $hL + $ring_gap + 0.115}]
     }
     lappend vddH [dict get $ip cx] [dict get $ap cx]
     rect metal1 [expr {[dict get $ip x1] - 0.115}] [expr {$yH + $hH - 0.115}] \
@@ -495,7 +501,7 @@ foreach k {0 1 2 3 4 5 6 7} {
     drop enb$k $xenb $yHg
     m3 enb$k $xenb $yCg $sH
 
-    # en: the pin, to the top edge beside its cascode
+    # en: the pin, up to the top edge
     gate_bar $in 0 0 0 top
     m2 isnk${k}_en $yCt $xen [fcx $in 0]
     drop isnk${k}_en $xen $yCt
@@ -518,7 +524,7 @@ set vdd_e [expr {$vss_x + 1.0}]
 foreach x $vddH {via1 $x $yHb h}
 m2 vdd $yHb $vdd_e [lindex $vddH end]
 drop vdd $vdd_e $yHb
-rect nwell $hX1 [expr {$yHb - 0.265}] $hX2 [expr {$yH + $hH + 0.265}]
+rect nwell $wellL [expr {$yHb - 0.265}] $wellR [expr {$yH + $hH + 0.265}]
 foreach y [list $yAt $yBg] {
     m2 nbs $y [tcl::mathfunc::min {*}$nbsG] [tcl::mathfunc::max {*}$nbsG]
     drop nbs $spine(nbs) $y
@@ -1002,7 +1008,7 @@ drop vdd $vdd_e $yvdd
 set ybot [expr {$tcy + $ry1 - 1.5}]
 
 # ===================================================================================================
-# Spines and ports (non-sink ports on the bottom edge)
+# Spines and ports (sink and enable pins on the top edge, the others on the bottom)
 # ===================================================================================================
 m3 pb   $spine(pb)   $ybot [expr {$yC + $cdy}]
 m3 nb   $spine(nb)   $ybot [expr {$yC + $cdy}]
