@@ -42,7 +42,7 @@ set rampd_w      0.42    ;# XRD: ramp down
 set rampd_l      4.0
 set load_w       0.42    ;# XGD: follower load
 set load_l       2.0
-set fol_w        0.42    ;# XPS: follower
+set fol_w        0.42    ;# XPS: follower, nfet lvt
 set fol_l        0.5
 set cap_w        5.0     ;# XCR: ramp capacitor
 set cap_l        5.0
@@ -251,6 +251,18 @@ proc place_pd {net x y} {
     return $d
 }
 
+# PD pass device with its drain on the spine at x and its source one pitch right, both up on metal3
+proc place_pass {net src x y} {
+    global nfet pd_w pd_l
+    lassign [mos_ring $nfet $pd_w $pd_l 1] rx1
+    set d [place_mos $nfet [expr {$x + ($pd_l + 0.29) / 2.0 + $rx1}] $y $pd_w $pd_l 1]
+    stack $net [sx $d 0] $y
+    stack $src [sx $d 1] $y
+    gate_bar $d 0 0 0
+    via1 [dict get $d cx] [dict get $d y1] h
+    return $d
+}
+
 # ===================================================================================================
 # Floor plan: rows A to F (top) with the enable rows G and H under F, drawn from F down, then the
 # trim row T under A
@@ -280,6 +292,7 @@ set yE [expr {$yD + $hD + $en_gap + $hE}]
 set nfet sky130_fd_pr__nfet_01v8
 set pfet sky130_fd_pr__pfet_01v8
 set lvt  sky130_fd_pr__pfet_01v8_lvt
+set nlvt sky130_fd_pr__nfet_01v8_lvt
 set hL 0.0
 foreach {w l} [list $rampd_w $rampd_l $load_w $load_l $fol_w $fol_l $invn_w $inv_l] {
     lassign [mos_ring $nfet $w $l 1] rx1 ry1
@@ -406,7 +419,7 @@ foreach k {0 1 2 3 4 5 6 7} {
     set xl [expr {[dict get $cap x2] + $ring_gap}]
     set rd [place_mos $nfet $xl $cA $rampd_w $rampd_l 1]
     set gd [place_mos $nfet $xl $cB $load_w $load_l 1]
-    set ps [place_mos $nfet [expr {[dict get $gd x2] + $ring_gap}] $cB $fol_w $fol_l 1]
+    set ps [place_mos $nlvt [expr {[dict get $gd x2] + $ring_gap}] $cB $fol_w $fol_l 1]
     set an [place_mos $nfet $xl $cC $invn_w $inv_l 1]
     set in [place_mos $nfet [expr {[dict get $an x2] + $ring_gap}] $cC $invn_w $inv_l 1]
     # row H
@@ -421,8 +434,8 @@ foreach k {0 1 2 3 4 5 6 7} {
     set xena [sx $rd 0]
     set xr   [sx $rd 1]
     set xg   [expr {min(([sx $gd 1] + [sx $ps 0]) / 2.0, $xr - 0.75)}]
-    # row E's pull-downs: r's left of the ena column, g's under its own column
-    set col(r,$k) [expr {$xena - 1.2}]
+    # row E: r's PD pass device one pitch left of the ena column, g's pull-down under its own column
+    set col(r,$k) [expr {$xena - ($pd_l + 0.29)}]
     set col(g,$k) $xg
 
     # rings: G's bottom line to vss, the lines strapped to each other, H's tops strapped
@@ -545,7 +558,11 @@ foreach k {0 1 2 3 4 5 6 7} {
 set eL 1e9
 set eR -1e9
 foreach net $pdnets {
-    set d [place_pd $net $spine($net) $yE]
+    if {[string match r* $net]} {
+        set d [place_pass $net ena[string range $net 1 end] $spine($net) $yE]
+    } else {
+        set d [place_pd $net $spine($net) $yE]
+    }
     set eL [expr {min($eL, [dict get $d x1])}]
     set eR [expr {max($eR, [dict get $d x2])}]
     set pdE($net) $d
@@ -554,6 +571,7 @@ foreach net $pdnets {
 foreach k {0 1 2 3 4 5 6 7} {
     m3 r$k $spine(r$k) $yE $yAg
     m3 g$k $spine(g$k) $yE $gF
+    m3 ena$k [expr {$spine(r$k) + $pd_l + 0.29}] $yE $cA
 }
 set gE [gate_y $pdE(xa)]
 m2 pdn $gE $eL $pdn_x
