@@ -388,3 +388,119 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   five corners; kb_core grows to 13,545 um2. The source mirror at twice the area would bring the
   sources (1.48 to 1.60 % at the cold corners after the change) under 1.5 %, at the cost of twice the
   gate capacitance on pbs, which the wake slews after PD.
+
+## 36. Holding the banks alone left a 1.4 overshoot
+- **Failed:** with nbs and pbs held in their PD state and released by a timer on the old start-up, the
+  sinks still peaked at 1.40 times their final current after PD fell (tt, scratch deck), and at 1.47
+  once the vkp pull-down was added with the nb push-up still at L 2.
+- **Cause:** the timer charged from a copy of the reference current during the loop's own overshoot:
+  at the start-up's turn-off pb sat at 0.45 V, so the copy ran at about 15 times its final current and
+  the banks were released about 0.1 us later, while the reference still carried 1.3 to 1.6 times its
+  final current.
+- **Fix:** the cascodes lead the loop. MIK (W 1 L 8, gate st) pulls vkp down while the start-up is on,
+  so the PMOS cascodes conduct from the start and vkn rises with pb, and MIP went from L 2 to L 8
+  (1.5 to 4.3 uA), so nb peaks at 0.90 V against 0.67 V final. The timer (MT, a 1/15 copy of MP1 into
+  0.4 pF, reset while st is high and in PD) then times a settled current and releases the banks 0.23 to
+  0.6 us after the start-up turns off. A dead reference keeps st high and is never released (scratch
+  run at tt with the injectors removed). Start bench, kb_core extracted, before and after (ramp / wake
+  / 200 ns pulse peak over final): tt 7.40 / 15.8 / 16.0 to 1.02 / 1.02 / 1.02; ff_cold 9.14 / 29.2 /
+  29.4 to 1.02 / 1.01 / 1.01; every corner at most 1.07.
+
+## 37. A long device beside the start-up node drove it below vss
+- **Failed:** st swung to -0.35 V after each PD release. Moving the pdn-gated device of the pull-up
+  stack to the vdd end still left -0.21 to -0.30 V, and with a small device at st the swing moved to
+  the stack's inner nodes (-0.47 to -0.55 V), which then needed their own PD pull-downs.
+- **Cause:** whichever long (L 20) device sits next to st forms its channel at the wake and draws part
+  of that charge from its drain, st (about 100 fF), whether its gate is pdn or vss.
+- **Fix:** the pdn-gated device is a W 0.42 L 4 PMOS at st, with the two L 20 devices above it on vss
+  gates, so their nodes sit at vdd in PD with no extra device. st stays within 3 mV of the rails at
+  every corner (start bench, st_mv); the pull-up current rose to 0.25 to 0.75 uA (+0.1 uA quiescent).
+
+## 38. The ripple had an internal path through the bias nets
+- **Failed:** ripple 2.51 % at ss_cold (kb_core extracted): the part driven by the pin's own voltage
+  was 1.80 % and the internal part 1.38 %; 1.6 % was already there at 1 to 2 MHz, where the pin part
+  is 0.3 %.
+- **Cause:** each bias net carries the far rail's junctions and wiring against its own capacitance.
+  The PMOS cascodes' drains and the wiring put vdd onto nb, nbs and vkn, the NMOS cascodes' drains and
+  the wire estimates put vss onto pb, pbs and vkp, and the reference loop (gain 0.56) amplifies the
+  nb and pb part. vkn, with about 1.3 pF of its own, carried 4 mV at 10 MHz.
+- **Attempts** (ss_cold, scratch AC runs on the bench's deck): each net held quiet in turn with 1 uF
+  (pb quiet took the sinks at 1 MHz from 1.33 to 0.42 %, vkn quiet at 10 MHz from 2.41 to 1.51 %);
+  one decap at a time at 1.94 pF (vkn alone 1.85 %); a decap moved to the far rail (every one worse,
+  vkn to vdd 5.88 %); the cascodes' drain junctions removed (2.57 % and 2.01 %, part of the path only);
+  the wire estimates on pb, pbs and vkp moved to vdd (2.42 %, a routing rule for the top level, not
+  kept); combinations (all six at 1.94 pF 1.74 / 1.43 % sinks / sources; the kept set 1.64 / 1.43 %).
+- **Fix:** 1.94 pF MIM (31 x 31 um) on nb, nbs, vkn, pbs and vkp, each to its own rail; pb keeps
+  0.29 pF, since more raises the sinks at 10 MHz. Ripple 0.97 to 1.66 % at the five corners before
+  the enables. The ripple bench prints the worst sink's and source's parts (the pin part from the
+  pin's own admittance in a second AC run with the ripple on the load rails only) and the six bias
+  nets' ripple, as diagnostics without rows.
+- **Left:** at the cold corners the sinks' pin part alone is about 1.6 %, set by the 10 fF top-level
+  pin estimate, the core's 4 fF and MD's drain; a scratch run with 5 fF of top-level wire gave 1.31 %.
+  The 1.5 % goal waits for the drawn top level (ripple_goal in signoff/pending).
+
+## 39. The first starved ramps ran ten times too fast
+- **Failed:** the first enable ramps, current-starved devices W 0.5 L 0.5 with their gates on pbs and
+  nbs, swung the cascode gate in about 0.1 us, and the other outputs moved by 2 to 8 %.
+- **Cause:** at short L such a device carries far more than the ratio to the L 2 mirror predicts.
+- **Fix:** L 2 to 4 and a 200 fF ramp capacitor (nfet W 5 L 5) on each ramp node.
+
+## 40. The follower's load kicked a disabled source by 4 %
+- **Failed:** disabling a source moved the others by -4 %.
+- **Cause:** its follower load XGU (W 1 L 0.5) pulled g up by 84 mV within nanoseconds while the
+  follower was still on.
+- **Fix:** XGU at W 0.42 L 2.
+
+## 41. The source's ramp node carried the supply ripple
+- **Failed:** with the enables in, the ripple rose to 2.35 % on the sinks and 2.03 % on the sources at
+  tt (schematic).
+- **Cause:** rp had its ramp capacitor and wire load to vdd while held low only by the weak starved
+  XRD, so it carried the supply ripple into nbs (through XRD's channel) and into the blocker.
+- **Fix:** capacitor and wire load of rp to vss, and an lvt follower: 1.95 / 1.92 %.
+
+## 42. A disabled output's load does not set its pin
+- **Failed:** sweeping the load rail left a disabled sink's pin at 0.28 V and a source's at 1.49 V, so
+  the off current over the pin's range could not be read, and a load rail at 0 V forward-biased the
+  load's n-well.
+- **Cause:** a load that carries no current does not set the pin.
+- **Fix:** the enable bench ramps the pin itself, with the load's rail following it.
+
+## 43. The enable ramp after PD pushed the wake past 10 us
+- **Failed:** with the enables merged, settle_wake read 10.36 us at ss_cold against its 10 us limit
+  (5.82 us at tt), on the schematic.
+- **Cause:** in PD every ramp node was pulled to its off level, so after the banks' release each
+  enabled output's ramp still had to charge at 0.2 to 0.4 V/us, starved from pbs and nbs, which the
+  release itself holds until then.
+- **Fix:** in PD each ramp node is held at its own logic level instead: a sink's r through an nfet
+  pass from ena (a threshold below vdd when enabled, which the lvt follower still passes), a source's
+  rp through an nfet and pfet pair from enb. An enabled output's cascode gate then follows vkn (vkp)
+  at the wake. settle_wake 3.41 us at ss_cold. The supply ramp still waits for the ramp node (settle_ramp
+  4.81 us at ss_cold), since PD is low through it.
+
+## 44. The sink follower left the cascode gate loose at 1.62 V
+- **Failed:** the sinks' ripple at ss_cold rose from 1.60 % to 1.96 % with the enables (schematic), and
+  the effective pin capacitance from 17 to 22 fF there, while tt hardly moved.
+- **Cause:** the follower XPS (nfet W 0.42 L 0.5), fully on, still had little overdrive at 1.62 V with
+  its source at vkn, so its on-resistance left the cascode gate g free to follow the pin through MD's
+  gate-drain capacitance at 10 MHz. A 35 fF decap on g gave 1.70 %.
+- **Fix:** XPS on nfet_01v8_lvt: 1.58 % on the sinks at ss_cold, effective pin capacitance 17.0 fF.
+
+## 45. Every enable edge kicks the other outputs
+- **Failed:** enable_kick 0.88 to 2.82 % at the five corners against 1 % (worst a source disabled at
+  ss_cold), and enable_settle 7.71 us for a source at ss_cold against 5 us (schematic).
+- **Cause:** the starved devices switch at their sources, which sit on the logic node, so their
+  overlap and channel charge land on nbs and pbs within 1 to 15 ns of each 1 ns edge (0.8 to 1.4 % at
+  tt); the source's ramp crosses a dead zone below the follower's window before it acts.
+- **Kept open:** enable_kick and enable_settle in signoff/pending with their figures.
+
+## 46. Drawing the enables in kb_core
+- **Failed:** LVS first found vkn short of two nfet gates; then check_runs found 56 metal3 clashes
+  between each cell's r and g columns with XGD lengthened; then Magic's DRC failed via1 enclosure at 32
+  places with XRD at W 0.5; and the core's planted fault no longer applied.
+- **Cause:** with the vkn line across row F gone, the MC-to-MK gate run ended 0.25 um short of the vkn
+  spine's pad; g's column sat midway between XGD and XPS and moved toward r's; the line pitch and the
+  nbs gate rows were computed from one device's width; the fault patch was written against the 9/2
+  mirror fingers.
+- **Fix:** the run reaches MK's strip 1; g is kept at least 0.75 um from r; the pitch comes from the
+  tallest line device and each gate row from its own device; the patch was refreshed against the
+  12.6/2.8 fingers (LVS catches it). Each enable size is one variable of layout/kb_core.tcl.
