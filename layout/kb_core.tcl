@@ -44,6 +44,7 @@ set load_w       0.42    ;# XGD: follower load
 set load_l       2.0
 set fol_w        0.42    ;# XPS: follower, nfet lvt
 set fol_l        0.5
+set passp_l      0.5     ;# XPDRP: r's PD pass, pfet at the inverters' W
 set cap_w        5.0     ;# XCR: ramp capacitor
 set cap_l        5.0
 
@@ -409,7 +410,9 @@ set yHg  [expr {$yH - $invp_w / 2.0 - 0.32}]   ;# en, enb
 set sH   [expr {$yH + 0.25}]                   ;# strips, level with XRU's
 set yHt  [expr {$yH + $invp_w / 2.0 + 0.32}]   ;# pbs: XRU gates
 
-foreach list {vssG vddH nbsG vknG pbsH} {set $list {}}
+foreach list {vssG vddH nbsG vknG pbsH pdbH} {set $list {}}
+set yHe  [expr {$yH + $hH}]                    ;# ena, over row H's top line
+set yPdb [expr {$yHb - $en_well_gap / 2.0}]    ;# pdb, between rows G and H
 foreach k {0 1 2 3 4 5 6 7} {
     set md $dev(MD$k)
     set X [dict get $md x1]
@@ -426,8 +429,11 @@ foreach k {0 1 2 3 4 5 6 7} {
     set ip [place_mos $pfet $X $yH $invp_w $inv_l 1]
     set ap [place_mos $pfet [expr {[dict get $ip x2] + $ring_gap}] $yH $invp_w $inv_l 1]
     set ru [place_mos $pfet [expr {[dict get $ap x2] + $ring_gap}] $yHu $rampu_w $rampu_l 1]
+    # r's PD pfet pass from ena, at the cell's right end, clear of r's and the next en's columns
+    lassign [mos_ring $pfet $invp_w $passp_l 1] rx1 ry1 rx2
+    set pp [place_mos $pfet [expr {[dict get $md x2] - ($rx2 - $rx1)}] $yH $invp_w $passp_l 1]
     if {$k == 0} {set wellL [expr {[dict get $ip x1] - 0.265}]}
-    set wellR [expr {[dict get $ru x2] + 0.265}]
+    set wellR [expr {[dict get $pp x2] + 0.265}]
 
     set xen  [expr {$X - $ring_gap / 2.0}]
     set xenb [sx $md 1]
@@ -447,7 +453,7 @@ foreach k {0 1 2 3 4 5 6 7} {
     }
     lappend vddH [dict get $ip cx] [dict get $ap cx]
     rect metal1 [expr {[dict get $ip x1] - 0.115}] [expr {$yH + $hH - 0.115}] \
-                [expr {[dict get $ru x2] + 0.115}] [expr {$yH + $hH + 0.115}]
+                [expr {[dict get $pp x2] + 0.115}] [expr {$yH + $hH + 0.115}]
 
     # sources on their own rings
     foreach {d s side} [list $cap 0 x1 $cap 1 x2 $an 1 x2 $in 0 x1 $ip 1 x2 $ap 0 x1] {
@@ -468,6 +474,8 @@ foreach k {0 1 2 3 4 5 6 7} {
     m2 r$k $sH [sx $ru 1] $xr
     drop r$k $xr $sH
     m3 r$k $xr $yAg $sH
+    via1 [sx $pp 0] $sH
+    m2 r$k $sH $xr [sx $pp 0]
 
     # ena: second inverter, ramp sources, follower load
     stack ena$k $xena $cA
@@ -478,6 +486,22 @@ foreach k {0 1 2 3 4 5 6 7} {
     m2 ena$k $sH [sx $ap 1] $xena
     drop ena$k $xena $sH
     m3 ena$k $xena $cA $sH
+    # the PD pass's source over row H's top line, back to ena's column
+    set xps [sx $pp 1]
+    stack ena$k $xps $sH
+    m3 ena$k $xps $sH $yHe
+    drop ena$k $xps $yHe
+    m2 ena$k $yHe $xena $xps
+    drop ena$k $xena $yHe
+    m3 ena$k $xena $sH $yHe
+
+    # pdb: the PD pass's gate, down to its run between rows G and H
+    set gpy [gate_bar $pp 0 0 0 bottom]
+    set xgp [fcx $pp 0]
+    drop pdb $xgp $gpy
+    m3 pdb $xgp $gpy $yPdb
+    drop pdb $xgp $yPdb
+    lappend pdbH $xgp
 
     # g: follower source, load drain; the cascode's gate
     foreach x [list [sx $gd 1] [sx $ps 0]] {via1 $x $cB}
@@ -545,6 +569,10 @@ foreach y [list $yAt $yBg] {
 m2 vkn $yBC [lindex $vknG 0] [lindex $vknG end]
 drop vkn $spine(vkn) $yBC
 m2 pbs $yHt [lindex $pbsH 0] [lindex $pbsH end]
+# pdb from its port on a spine left of the vss spine
+set pdb_x [expr {$vss_x - 1.0}]
+m2 pdb $yPdb $pdb_x [lindex $pdbH end]
+drop pdb $pdb_x $yPdb
 
 # ---------------------------------------------------------------------------------------------------
 # Row E: PD pull-downs of the sink midpoints and of the enables' r and g, each on its own spine
@@ -1043,8 +1071,7 @@ via1 $vdd_x $yv h
 drop vdd $vdd_x $yv
 m3 vdd $vdd_x $ybot $yv
 m3 vdd $vdd_e $yvdd $yHb
-set pdb_x [expr {$vdd_x - 1.5}]
-m3 pdb $pdb_x $ybot [expr {$ybot + 1.0}]
+m3 pdb $pdb_x $ybot $yPdb
 
 foreach {net x} [list vdd $vdd_x vss $vss_x pdb $pdb_x pdn $pdn_x nb $spine(nb) pb $spine(pb) \
                     nbs $spine(nbs) vkn $spine(vkn) pbs $spine(pbs) vkp $spine(vkp)] {
