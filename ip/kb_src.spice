@@ -35,7 +35,7 @@ XIN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.12 as=0.12 pd=
 * Biased from pbs and nbs, whose low overdrive keeps each device's channel charge small.
 * XRU: L 4, rp rises across the window in about 1.5 us
 XRU rp pbs enb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* XRD: L 2.5, rp falls across the window in about 1.5 us, settling within 5 us
+* XRD: L 2.5, rp falls across the window in about 1.5 us
 XRD rp nbs enb vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * XCR: 200 fF to vss above VT; to vss so that rp, low while enabled, carries no supply ripple
 XCR vss rp vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
