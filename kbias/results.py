@@ -7,8 +7,8 @@
     python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv --datasheet
     python3 -m kbias.results build/signoff/kunzite_bias.sim.match/spec/values.csv --match
 
-Reads the run's values.csv (row, where, value, unit, netlist) and the locked limits
-(signoff/kunzite_bias.limits.toml) and prints a markdown table: each row's limit, its figure at each of
+Reads the run's values.csv (row, where, value, unit, netlist), the locked limits
+(signoff/kunzite_bias.limits.toml) and the configuration's own rows (signoff/kunzite_bias.toml) and prints a markdown table: each row's limit, its figure at each of
 the five locked corners, its worst figure and corner (the largest for a row with a maximum, the least
 for a row with a minimum) and whether that worst meets the limit. A mismatch row (one figure over its
 seeds) shows its single figure under tt. With --schematic, the worst figure of a second run (the
@@ -32,6 +32,19 @@ from kbias.measure import MeasureError, least, worst
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "kunzite_bias.limits.toml"
+CONFIG = ROOT / "signoff" / "kunzite_bias.toml"
+
+
+def load_rows(limits: Path = LIMITS, config: Path = CONFIG) -> dict:
+    """The locked limits with the configuration's own rows added to their spec list."""
+    rows = tomllib.loads(Path(limits).read_text())
+    own = tomllib.loads(Path(config).read_text()).get("spec", [])
+    names = {s["name"] for s in rows["spec"]}
+    clash = sorted(names & {s["name"] for s in own})
+    if clash:
+        raise MeasureError(f"rows in both the limits and the configuration: {clash}")
+    rows["spec"] = rows["spec"] + own
+    return rows
 
 
 def read_figures(path: Path) -> tuple[list[str], dict[str, dict[str, float]]]:
@@ -184,7 +197,7 @@ def main(argv: list[str] | None = None) -> int:
         return 2
     try:
         order, figs = read_figures(Path(argv[0]))
-        limits = tomllib.loads(LIMITS.read_text())
+        limits = load_rows()
         if len(argv) == 2:
             form = match_table if argv[1] == "--match" else datasheet_table
             print(form(order, figs, limits), end="")

@@ -121,3 +121,16 @@ def test_match_table_refuses_garbled_wheres():
     with pytest.raises(MeasureError, match="seed counts"):
         results.match_by_corner({"m": {"tt, sigma/mean of 4 samples": 0.01,
                                        "ss_cold, sigma/mean of 40 samples": 0.01}}, corners)
+
+
+def test_the_projects_own_rows_join_the_locked_ones(tmp_path):
+    rows = results.load_rows()
+    names = [s["name"] for s in rows["spec"]]
+    assert "function_tt" in names and "wake_peak" in names and "enable_kick" in names
+    t = results.table(["wake_peak"], {"wake_peak": {"tt": 1.02, "ss_cold": 1.13}}, rows).splitlines()
+    assert t[2] == "| wake_peak | <= 1.5 | 1.02 | 1.13 |  |  |  | 1.13 (ss_cold) | met |"
+    # a row named in both files fails
+    config = tmp_path / "c.toml"
+    config.write_text('[[spec]]\nname = "line"\nfigure = "line.dev_pct"\nmax = 2\n')
+    with pytest.raises(MeasureError, match="both"):
+        results.load_rows(results.LIMITS, config)
