@@ -504,3 +504,26 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
 - **Fix:** the run reaches MK's strip 1; g is kept at least 0.75 um from r; the pitch comes from the
   tallest line device and each gate row from its own device; the patch was refreshed against the
   12.6/2.8 fingers (LVS catches it). Each enable size is one variable of layout/kb_core.tcl.
+
+## 47. Attempts on the enables' kick and settling
+Scratch runs on the schematic after note 44, one change at a time, against enable_kick (1 %) and
+enable_settle (5 us); none is in the product.
+- **Source ramp capacitor to vdd** (the nfet W 5 L 5 with its gate on vdd and source and drain on
+  rp, so that it is large where the source's window lies, 1.0 to 1.3 V below VDD): the source's
+  disable kick at ss_cold 2.82 to 1.17 %, its settling 7.71 to 5.81 us; but at power-up rp rises with
+  vdd through it and the weak XRD must pull it back, so settle_ramp went from 4.81 to 6.62 us at
+  ss_cold and the ripple from 1.74 to 1.81 %. Not kept: it trades a locked row's margin for two rows
+  that still miss.
+- **Source ramp capacitor as a pfet to vdd:** ss_cold 1.49 % and 3.7 us, but at ff_cold the window
+  sits at the capacitance's edge and rp rose 0.9 to 1.5 V in 0.5 us: 3.22 % and 2.04 %.
+- **Half nfet, half pfet capacitor, XRU at L 8:** settling 5.7 us at ss_cold, the disable kick 1.67 %,
+  since XRU's doubled channel charge doubled the logic edge's kick.
+- **Opposite-phase dummies on the source** (a pfet on pbs and an nfet on nbs with source and drain on
+  the enable pin): the disable edge's kick fell from 0.98 to 0.41 % at ss_cold, but the enable edge
+  flipped to -0.40 %, because XRD is saturated on that edge (about two thirds of its channel charge)
+  while the dummy carries all of its own. Sizing them needs the two edges counted apart.
+- **Sink turn-on:** the kick is MB's channel charge returning to nbs as the midpoint rises from 0 to
+  VDSAT (nbs up 0.8 mV over 2.0 to 2.6 us at ss_cold); it scales with the ramp rate: XRU at L 6 took
+  ff_cold from 2.26 to 1.46 % but the sink's settling from 2.0 to 3.1 us, and 1 % would need about
+  L 9, which puts ss_hot's settling past 5 us. With W and L alone the ratio of the ramp's dead zone
+  to its window is fixed, so the sink needs another topology (a ramp that starts at the window).
