@@ -388,6 +388,12 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
   five corners; kb_core grows to 13,545 um2. The source mirror at twice the area would bring the
   sources (1.48 to 1.60 % at the cold corners after the change) under 1.5 %, at the cost of twice the
   gate capacitance on pbs, which the wake slews after PD.
+- **Tried again with the enables in:** MA_p and MB_p at 168/2.8 (470 um2) on the final circuit gave,
+  at ss_cold and ff_cold on the schematic, ripple 1.68 % (from 1.90 % extracted), settle_wake 4.47 us
+  (from 3.46 us) and sat_mirror 56.5 mV, but enable_kick 4.61 % at ss_cold and 3.74 % at ff_cold (from
+  2.82 and 2.15 %): each source's disable returns twice the channel charge to pbs. Not kept while the
+  enables kick; the sources stay at 1.45 to 1.55 % at the cold corners (docs/match.md) and in
+  signoff/pending as match_cold_sources.
 
 ## 36. Holding the banks alone left a 1.4 overshoot
 - **Failed:** with nbs and pbs held in their PD state and released by a timer on the old start-up, the
