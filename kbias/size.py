@@ -57,10 +57,11 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 
 # ---------------------------------------------------------------- candidates
 # One finger geometry per bank for its cascodes and Vk diode (DR-2); mirror units of at least the area
-# that matching needs (DR-4: nfet >= 70 um2, pfet_01v8 >= 210 um2).
+# that matching needs (DR-4: nfet >= 70 um2, pfet_01v8 >= 210 um2; the sinks at the cold corners,
+# design notes 35: nfet >= 140 um2).
 N_FINGERS = [(1.0, 2.0), (1.0, 1.0), (1.0, 0.5), (2.0, 1.0), (2.0, 0.5)]   # nfet_01v8 W, L
 P_FINGERS = [(2.0, 1.0), (2.0, 0.5), (1.0, 0.5), (4.0, 1.0), (4.0, 0.5)]   # pfet_01v8_lvt W, L
-N_MIRRORS = [(20.0, 4.0), (30.0, 4.0), (40.0, 4.0), (36.0, 2.0)]          # nfet_01v8
+N_MIRRORS = [(40.0, 4.0), (56.0, 4.0), (50.4, 2.8)]                       # nfet_01v8
 P_MIRRORS = [(60.0, 4.0), (80.0, 4.0), (120.0, 4.0), (120.0, 2.0)]        # pfet_01v8
 K_CHOICES = (1, 2, 3, 4)     # fingers in MK / MKP
 N_MAX_RATIO = 32             # cascode fingers per Vk-diode finger, at most

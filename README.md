@@ -5,10 +5,12 @@ that shares its 1.8 V rail with a microcontroller. It delivers eight 5 uA sink c
 source currents, each within 2% of its value down to 0.4 V of output compliance, from 1.62 to 1.98 V
 and -20 to 85 C. A self-biased constant-gm (beta-multiplier) reference on res_high_po feeds two
 high-precision wide-swing cascode banks whose cascode gates come from body-effect-corrected Vk
-generators; a start-up circuit and a power-down pin (PD, active high) complete it. A 4-bit trim on
-four static pins (trim0..trim3) sets the reference resistor, so the current can be brought to within
-2.5 % of 5 uA at 27 C at test; the code is kept outside the macro. The datasheet is
-docs/datasheet.md and the production trim procedure docs/trim-procedure.md.
+generators; a start-up circuit and a power-down pin (PD, active high) complete it. After PD falls or
+the supply ramps, the start-up holds the banks until the reference has settled, so every output
+rises without overshoot. Each output has a static enable pin (isnk0_en .. isrc3_en, active high) that
+stops its current. A 4-bit trim on four static pins (trim0..trim3) sets the reference resistor, so the
+current can be brought to within 2.5 % of 5 uA at 27 C at test; the code is kept outside the macro.
+The datasheet is docs/datasheet.md and the production trim procedure docs/trim-procedure.md.
 
 ## Block diagram
 
@@ -21,96 +23,111 @@ docs/datasheet.md and the production trim procedure docs/trim-procedure.md.
   MIM decaps on        │  │  MN2 = 4 units + RS,     │  │                         │
   nb pb nbs vkn pbs vkp│  │  MP1/MP2, cascoded       │  │                         │
        │               │  │  legs -> nbs vkn pbs vkp │  │                         │
- kb_startup ── nb, pb ─┤  ├──────────────────────────┤  │                         │
-  lifts the loop out   │  │ kb_vkn: MK -> vkn        │  │                         │
-  of zero, then off    │  ├──────────────────────────┤  │                         │
-       │               │  │ kb_sink: MA/MC, MB/MD x8 │──┼──► isnk0..7             │
+ kb_startup ─ nb, pb, ┤  ├──────────────────────────┤  │                         │
+  vkp; holds nbs, pbs  │  │ kb_vkn: MK -> vkn        │  │                         │
+  until a timed release│  ├──────────────────────────┤  │                         │
+       │               │  │ kb_sink: MA/MC, MB/MD x8,│──┼──► isnk0..7             │
+       │               │  │  an enable on each MD    │  │                         │
        │               │  └──────────────────────────┘  │                         │
  vss ──┴───────────────┴────────────────────────────────┴─────────────────────────┘
 ```
 
 One block a file in `ip/` (hand-written SPICE, each size's reason beside the device): `kunzite_bias`
-(top: vdd vss pd isnk0..isnk7 isrc0..isrc3 trim0..trim3), `kb_core` (kb_ref + kb_vkn + kb_sink, drawn in
-`layout/kb_core.tcl`), `kb_ref`, `kb_vkn`, `kb_sink`, `kb_vkp`, `kb_src`, `kb_startup`, `kb_pd`.
+(top: vdd vss pd isnk0..isnk7 isrc0..isrc3 trim0..trim3 isnk0_en..isnk7_en isrc0_en..isrc3_en),
+`kb_core` (kb_ref + kb_vkn + kb_sink, drawn in `layout/kb_core.tcl`), `kb_ref`, `kb_vkn`, `kb_sink`,
+`kb_vkp`, `kb_src` (each output with its enable), `kb_startup` (the start-up and the banks' release),
+`kb_pd`.
 
 ## Results
 
-The figures below come from `.ci/run` (`make test`) on a clean clone of commit ef942d8 with an empty
-HOME, 2026-12-25: 211 s of wall time by .ci/run's own count (`time`: 3 min 31 s real, 16 min 1 s
-user, 56 s system) on 8 cores. `signoff run` gave SIGNOFF PASS on both configurations,
-signoff/kb_core.toml and signoff/kunzite_bias.toml (the stretch rows print and gate nothing).
-Both simulate kb_core **extracted** from its layout (Magic, capacitance only); kb_vkp, kb_src,
-kb_startup and kb_pd are simulated from their schematics. Every bench drives the trim pins at the
-reset code 0110 through 1 kOhm (the pd bench at codes 0 and 15, and the start bench also steps the
-code from 0 to 15). model_fit compares the Verilog-A model, fitted in the same run at each corner,
-with those transistors. The schematic column is the worst figure of `signoff sim
-signoff/kunzite_bias.toml main comply sat line ripple start pd match --schematic` at the five
-corners on commit ef942d8 (every block from its schematic, outside CI; the rows that hold at tt
-alone are read at tt). signoff's own row lines
-and values.csv call these figures "schematic" in kunzite_bias.toml; `signoff/pending`
-(tool_netlist_label) records that, and the ripple bench's wire_ff (3.99 fF, read from the simulated
-netlist; 0 on the schematic) shows which netlist ran.
+The figures below come from `make test` (the command that `.ci/run` runs) on the tree of commit
+7bd31d1, 2026-12-25, on 8 cores: 6 min 6 s of wall time, 31 min 36 s of user and 1 min 22 s of system
+CPU. The final `.ci/run` on a clean clone (section below the table) repeats them. `signoff run` gave
+SIGNOFF PASS on signoff/kb_core.toml and SIGNOFF OPEN on signoff/kunzite_bias.toml and
+signoff/kb_macro.toml: every row that fails is listed in `signoff/pending` (enable_kick, enable_settle,
+and kb_macro's ripple row, which waits for the drawn macro); the stretch rows print and gate nothing.
+Both configurations simulate kb_core **extracted** from its layout (Magic, capacitance only); kb_vkp,
+kb_src, kb_startup and kb_pd are simulated from their schematics. Every bench drives the trim pins at
+the reset code 0110 and every enable high, each through 1 kOhm (the pd bench also at the leakiest
+codes and enable levels, the start bench also steps the code from 0 to 15, the enable bench toggles
+one sink and one source). model_fit compares the Verilog-A model, fitted in the same run at each
+corner, with those transistors. signoff's own row lines and values.csv call these figures "schematic"
+in kunzite_bias.toml; `signoff/pending` (tool_netlist_label) records that, and the ripple bench's
+wire_ff (3.99 fF, read from the simulated netlist; 0 on the schematic) shows which netlist ran.
 
 Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -20 C, res high); ff_hot (1.98 V, 85 C, res low); ss_hot
 (1.62 V, 85 C, res low); ff_cold (1.98 V, -20 C, res high). Match rows: sigma/mean of each output's
-ratio to the reference branch over 40 fixed seeds at tt. Stretch rows gate nothing. The table is
-generated by `python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv --schematic
-SCHEMATIC_VALUES_CSV` from those two runs' values.csv.
+ratio to the reference branch over 40 fixed seeds at tt (docs/match.md has them at every corner). The
+rows after model_fit are the project's own (signoff/kunzite_bias.toml). The table is generated by
+`python3 -m kbias.results build/signoff/kunzite_bias/spec/values.csv` from that run's values.csv.
 
-| row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | worst (corner) | status | schematic worst (corner) | judged on |
-|---|---|---|---|---|---|---|---|---|---|---|
-| function_tt | <= 5 % | 1.48 |  |  |  |  | 1.48 (tt) | met | 1.47 (tt) | extracted |
-| function | <= 3 % | 0.151 | 0.357 | 0.131 | 0.134 | 0.183 | 0.357 (ss_cold) | met | 0.357 (ss_cold) | extracted |
-| absolute | <= 25 % | 1.48 | 24.9 | 43.9 | 49.9 | 26.9 | 49.9 (ss_hot) | missed (stretch) | 49.9 (ss_hot) | extracted |
-| quiescent | <= 60 uA | 31.1 |  |  |  |  | 31.1 (tt) | met | 31.1 (tt) | extracted |
-| comply_sink | <= 2 % | 0.191 | 0.242 | 0.16 | 0.148 | 0.26 | 0.26 (ff_cold) | met | 0.26 (ff_cold) | extracted |
-| comply_src | <= 2 % | 0.417 | 0.61 | 0.35 | 0.318 | 0.606 | 0.61 (ss_cold) | met | 0.61 (ss_cold) | extracted |
-| sat_out | >= 0 mV | 74 | 61 | 64 | 91.3 | 60.9 | 60.9 (ff_cold) | met | 60.9 (ff_cold) | extracted |
-| sat_mirror | >= 50 mV | 74 | 61 | 86.2 | 92.3 | 60.9 | 60.9 (ff_cold) | met | 60.9 (ff_cold) | extracted |
-| line | <= 2 % | 0.741 | 1.01 | 0.575 | 0.655 | 0.871 | 1.01 (ss_cold) | met | 1.01 (ss_cold) | extracted |
-| ripple | <= 3 % | 1.95 | 2.51 | 1.45 | 1.47 | 2.49 | 2.51 (ss_cold) | met | 2.41 (ss_cold) | extracted |
-| ripple_1pct | <= 1 % | 1.95 | 2.51 | 1.45 | 1.47 | 2.49 | 2.51 (ss_cold) | missed (stretch) | 2.41 (ss_cold) | extracted |
-| settle_ramp | <= 10 us | 0 | 0.938 | 0 | 0.241 | 0 | 0.938 (ss_cold) | met | 0.905 (ss_cold) | extracted |
-| settle_wake | <= 10 us | 1.63 | 2.01 | 1.43 | 1.89 | 1.49 | 2.01 (ss_cold) | met | 1.96 (ss_cold) | extracted |
-| startup_off | <= 10 nA | 3.66e-05 | 4.99e-07 | 0.0014 | 0.000471 | 2.41e-06 | 0.0014 (ff_hot) | met | 0.0014 (ff_hot) | extracted |
-| pd_leak | <= 50 nA | 0.357 | 0.264 | 1.14 | 0.627 | 0.527 | 1.14 (ff_hot) | met | 1.23 (ff_hot) | extracted |
-| pd_float | <= 50 mV | 1e-07 | 6.43e-11 | 1.01e-10 | 1e-07 | 5.73e-11 | 1e-07 (tt) | met | 1e-07 (tt) | extracted |
-| match_sink0 | <= 0.02 | 0.0136 |  |  |  |  | 0.0136 (tt, 40 seeds) | met | 0.0135 (tt, 40 seeds) | extracted |
-| match_sink1 | <= 0.02 | 0.0131 |  |  |  |  | 0.0131 (tt, 40 seeds) | met | 0.0125 (tt, 40 seeds) | extracted |
-| match_sink2 | <= 0.02 | 0.0125 |  |  |  |  | 0.0125 (tt, 40 seeds) | met | 0.0148 (tt, 40 seeds) | extracted |
-| match_sink3 | <= 0.02 | 0.0145 |  |  |  |  | 0.0145 (tt, 40 seeds) | met | 0.0131 (tt, 40 seeds) | extracted |
-| match_sink4 | <= 0.02 | 0.0143 |  |  |  |  | 0.0143 (tt, 40 seeds) | met | 0.0131 (tt, 40 seeds) | extracted |
-| match_sink5 | <= 0.02 | 0.015 |  |  |  |  | 0.015 (tt, 40 seeds) | met | 0.0135 (tt, 40 seeds) | extracted |
-| match_sink6 | <= 0.02 | 0.0118 |  |  |  |  | 0.0118 (tt, 40 seeds) | met | 0.0138 (tt, 40 seeds) | extracted |
-| match_sink7 | <= 0.02 | 0.0113 |  |  |  |  | 0.0113 (tt, 40 seeds) | met | 0.0154 (tt, 40 seeds) | extracted |
-| match_src0 | <= 0.02 | 0.0108 |  |  |  |  | 0.0108 (tt, 40 seeds) | met | 0.0143 (tt, 40 seeds) | extracted |
-| match_src1 | <= 0.02 | 0.0132 |  |  |  |  | 0.0132 (tt, 40 seeds) | met | 0.0164 (tt, 40 seeds) | extracted |
-| match_src2 | <= 0.02 | 0.0109 |  |  |  |  | 0.0109 (tt, 40 seeds) | met | 0.0154 (tt, 40 seeds) | extracted |
-| match_src3 | <= 0.02 | 0.00988 |  |  |  |  | 0.00988 (tt, 40 seeds) | met | 0.0134 (tt, 40 seeds) | extracted |
-| model_fit | <= 3 % | 0.233 | 0.463 | 0.141 | 0.143 | 0.286 | 0.463 (ss_cold) | met | | model against extracted |
+| row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | worst (corner) | status |
+|---|---|---|---|---|---|---|---|---|
+| function_tt | <= 5 % | 1.61 |  |  |  |  | 1.61 (tt) | met |
+| function | <= 3 % | 0.144 | 0.538 | 0.121 | 0.291 | 0.175 | 0.538 (ss_cold) | met |
+| absolute | <= 25 % | 1.61 | 24.9 | 44 | 50.7 | 27.1 | 50.7 (ss_hot) | missed (stretch) |
+| quiescent | <= 60 uA | 31.2 |  |  |  |  | 31.2 (tt) | met |
+| comply_sink | <= 2 % | 0.168 | 0.216 | 0.14 | 0.128 | 0.233 | 0.233 (ff_cold) | met |
+| comply_src | <= 2 % | 0.459 | 0.68 | 0.379 | 0.367 | 0.642 | 0.68 (ss_cold) | met |
+| sat_out | >= 0 mV | 74.3 | 56 | 63.8 | 81.8 | 61.1 | 56 (ss_cold) | met |
+| sat_mirror | >= 50 mV | 74.3 | 56 | 86.3 | 81.8 | 61.1 | 56 (ss_cold) | met |
+| line | <= 2 % | 0.811 | 1.11 | 0.624 | 0.741 | 0.928 | 1.11 (ss_cold) | met |
+| ripple | <= 3 % | 1.54 | 1.9 | 1.28 | 1.44 | 1.65 | 1.9 (ss_cold) | met |
+| ripple_1pct | <= 1 % | 1.54 | 1.9 | 1.28 | 1.44 | 1.65 | 1.9 (ss_cold) | missed (stretch) |
+| settle_ramp | <= 10 us | 2.97 | 5.09 | 1.11 | 3.53 | 2.53 | 5.09 (ss_cold) | met |
+| settle_wake | <= 10 us | 2.26 | 3.46 | 1.44 | 2.01 | 2.86 | 3.46 (ss_cold) | met |
+| startup_off | <= 10 nA | 8.07e-05 | 1.09e-06 | 0.00309 | 0.000989 | 5.86e-06 | 0.00309 (ff_hot) | met |
+| pd_leak | <= 50 nA | 0.539 | 0.424 | 1.46 | 0.853 | 0.737 | 1.46 (ff_hot) | met |
+| pd_float | <= 50 mV | 5.14e-11 | 9.37e-11 | 1.42e-10 | 1.1e-10 | 1e-07 | 1e-07 (ff_cold) | met |
+| match_sink0 | <= 0.02 | 0.0108 |  |  |  |  | 0.0108 (tt, 40 seeds) | met |
+| match_sink1 | <= 0.02 | 0.011 |  |  |  |  | 0.011 (tt, 40 seeds) | met |
+| match_sink2 | <= 0.02 | 0.0111 |  |  |  |  | 0.0111 (tt, 40 seeds) | met |
+| match_sink3 | <= 0.02 | 0.0115 |  |  |  |  | 0.0115 (tt, 40 seeds) | met |
+| match_sink4 | <= 0.02 | 0.011 |  |  |  |  | 0.011 (tt, 40 seeds) | met |
+| match_sink5 | <= 0.02 | 0.00998 |  |  |  |  | 0.00998 (tt, 40 seeds) | met |
+| match_sink6 | <= 0.02 | 0.0116 |  |  |  |  | 0.0116 (tt, 40 seeds) | met |
+| match_sink7 | <= 0.02 | 0.0115 |  |  |  |  | 0.0115 (tt, 40 seeds) | met |
+| match_src0 | <= 0.02 | 0.0124 |  |  |  |  | 0.0124 (tt, 40 seeds) | met |
+| match_src1 | <= 0.02 | 0.0128 |  |  |  |  | 0.0128 (tt, 40 seeds) | met |
+| match_src2 | <= 0.02 | 0.0121 |  |  |  |  | 0.0121 (tt, 40 seeds) | met |
+| match_src3 | <= 0.02 | 0.0121 |  |  |  |  | 0.0121 (tt, 40 seeds) | met |
+| model_fit | <= 3 % | 0.249 | 1.54 | 0.151 | 0.721 | 0.283 | 1.54 (ss_cold) | met |
+| wake_peak | <= 1.5 | 1.09 | 1.13 | 1.06 | 1.04 | 1.17 | 1.17 (ff_cold) | met |
+| startup_swing | <= 200 mV | 12.7 | 42.5 | 0.000189 | 34.5 | 4.94e-05 | 42.5 (ss_cold) | met |
+| enable_off | <= 5 nA | 0.0921 | 0.0375 | 0.0684 | 0.0626 | 0.112 | 0.112 (ff_cold) | met |
+| enable_saved | >= 90 % | 100 | 100 | 100 | 100 | 100 | 100 (ff_cold) | met |
+| enable_kick | <= 1 % | 1.37 | 2.82 | 1.14 | 0.848 | 2.15 | 2.82 (ss_cold) | missed |
+| enable_settle | <= 5 us | 4.13 | 7.56 | 2.33 | 3.48 | 4.35 | 7.56 (ss_cold) | missed |
 
-The model bench's parts at each corner (same CI run): err_dc_pct (the three supplies) 0.0003 to
-0.0006 %, err_ac_pct (ripple, 1 kHz to 100 MHz) 0.141 to 0.463 %, so the ripple sets err_pct; at the
-compliance edges (0.4 V, VDD - 0.4 V; outside the row) the model is within 0.11 %. The reference
-loop's gain (`make loop` in the same CI run, kb_core's schematic split at nb, Tian's probe) is largest
-at DC and falls off above about 2 MHz with no peaking: 0.570 (tt), 0.556 (ss_cold), 0.592 (ff_hot),
-0.598 (ss_hot), 0.550 (ff_cold), each below one. The trim search (`make trim` in the same CI run)
-trims every corner's process and resistor models to within 1.95 % of 5 uA at 27 C; docs/datasheet.md,
-section 5, gives its figures.
+SCHEMATIC_PARAGRAPH
 
-kb_core on its own (`signoff run signoff/kb_core.toml`, the same CI run): DRC clean in KLayout's deck
-and Magic's full rules, LVS a match, comply_sink 0.191 % (tt), 0.242 % (ss_cold), 0.260 % (ff_cold)
-on the extracted core. Its area (kb_core.area_um2) is 12,683 um2, 146.75 x 86.4 um with the trim row,
-against a budget of 15,000 um2; its extracted wiring capacitance (kb_core.wiring_fF) is 1,135 fF in
-all, of which each sink pin carries 3.98 to 3.99 fF inside the core (5 fF budget). The macro with its
-schematic blocks is estimated at 20,600 um2 (`python3 -m kbias.area 12683`).
+The model bench's parts at each corner (same run): err_dc_pct (the three supplies) 0.0003 to
+0.0006 %, err_ac_pct (ripple, 1 kHz to 100 MHz) 0.151 to 1.54 %, so the ripple sets err_pct; it rose
+at ss_cold from 0.46 % with this round's source enables and decaps. The reference loop's gain (`make
+loop` in the same run, kb_core's schematic split at nb, Tian's probe) is largest at DC with no
+peaking: 0.571 (tt), 0.557 (ss_cold), 0.592 (ff_hot), 0.600 (ss_hot), 0.550 (ff_cold), each below
+one. The trim search (`make trim` in the same run) trims every corner's process and resistor models
+to within 2.03 % of 5 uA at 27 C (the reset code 0110 gives +1.61 % at tt); docs/datasheet.md, section
+5, gives its figures.
+
+kb_core on its own (`signoff run signoff/kb_core.toml`, the same run): DRC clean in KLayout's deck
+and Magic's full rules, LVS a match, comply_sink 0.168 % (tt), 0.216 % (ss_cold), 0.233 % (ff_cold)
+on the extracted core, and its planted fault caught. Its area (kb_core.area_um2) is 14,666 um2,
+147.75 x 99.3 um with the trim row, the common-centroid row B and the eight enable cells, against a
+budget of 15,000 um2; its extracted wiring capacitance (kb_core.wiring_fF) is 1,682 fF in all, of
+which each sink pin carries 3.99 to 4.00 fF inside the core (5 fF budget). The macro with its
+schematic blocks is estimated at 27,500 um2 (`python3 -m kbias.area 14666`, with the six decaps at
+6,705 um2 of MIM), against 30,000 um2.
 
 ![kb_core layout](docs/kb_core_layout.png)
 
 The layout picture is generated from build/layout/kb_core.gds by `make layout-png` (layout/png.py).
+Row B, the reference's NMOS, is two sub-rows of 6/6 halves, each device's halves point-symmetric
+about the row's centre; the enable cells sit in two rows under the sink cascodes, each under its own.
 
-The crossings that the locked corners leave out (`make crossings`, outside CI) all met their rows on the
-extracted core; docs/crossings.md records them.
+Outside CI on this round's circuit: `make match-corners` (docs/match.md: sinks at most 1.38 %, sources
+1.45 to 1.55 % at ss_cold and ff_cold), `make crossings` (every row met, docs/crossings.md) and `make
+trim-size` (docs/trim-sizing.md).
 
 ## The model
 
@@ -122,8 +139,8 @@ Each output is a current source whose value reads like its equations. A sink dra
 with dV = VDD - 1.8 V, the compliance knee K(v) = v / (v^n + vknee^n)^(1/n), and three first-order
 high-pass sections HP_k(s) = s tau_k / (1 + s tau_k) that carry the supply ripple through the bias
 nodes. A source is the same on its headroom VDD - Vout. In power-down (PD above half the supply)
-every output carries its leakage ileak, and the supply module draws ipd in place of the quiescent
-current iq (1 + kq dV). The parameters are the model's only inputs besides its pins.
+every output carries its leakage ileak, and so does an output whose enable is below half the supply;
+the supply module draws ipd in place of the quiescent current iq (1 + kq dV). The parameters are the model's only inputs besides its pins.
 
 The model bench (`benches/model.py`, a command bench of kunzite_bias.toml) fits them at each locked
 corner in CI. It runs one fixture (`benches/model.spice`: rail ramps at 1.62, 1.80 and 1.98 V, an AC
@@ -139,16 +156,17 @@ parameter. `make model-params` writes one corner's parameters a file, `model/par
 ```
 .include kunzite-bias/model/params/tt.spice
 .include kunzite-bias/model/kunzite_bias_model.spice
-xbias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 kunzite_bias_model
+xbias vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3
++ isnk0_en isnk1_en isnk2_en isnk3_en isnk4_en isnk5_en isnk6_en isnk7_en isrc0_en isrc1_en isrc2_en isrc3_en kunzite_bias_model
 .control
 pre_osdi kunzite-bias/build/model/kunzite_bias.osdi
 .endc
 ```
 
 Each parameter set holds at its own corner's temperature and process; the fit covers VDD from 1.62 to
-1.98 V, pins from the knee to 1.5 V, and ripple from 1 kHz to 100 MHz. The PD pin draws no current and
-has no capacitance on the model, and the model has no start-up: the settling rows hold on the
-transistors only.
+1.98 V, pins from the knee to 1.5 V, and ripple from 1 kHz to 100 MHz. The PD and enable pins draw no
+current and have no capacitance on the model, and the model has neither start-up nor enable ramp:
+the settling and enable rows hold on the transistors only.
 
 ## Set-up and the two commands
 

@@ -8,104 +8,104 @@ Bounds, at every corner: VDS(MB) - VDSAT(MB) >= 50 mV (least at the smallest ove
 
 ## Sinks (kb_sink, kb_vkn)
 
-Chosen: finger nfet_01v8 W/L 1/1, Vk diode 1 finger(s), cascode 10 fingers, mirror unit 36/2; density ratio 10; design m = 1.2161 (largest over the corners); worst margin 63.7 mV (ff_cold), worst Vout,min 294.6 mV (ss_hot); slack 13.7 mV: the aim is met.
+Chosen: finger nfet_01v8 W/L 1/1, Vk diode 1 finger(s), cascode 10 fingers, mirror unit 50.4/2.8; density ratio 10; design m = 1.2160 (largest over the corners); worst margin 63.9 mV (ff_cold), worst Vout,min 296.2 mV (ss_hot); slack 13.9 mV: the aim is met.
 
-ip/ holds: finger nfet_01v8 W/L 1/1, Vk diode 1 finger(s), cascode 10 fingers, mirror unit 36/2 (the chosen design).
+ip/ holds: finger nfet_01v8 W/L 1/1, Vk diode 1 finger(s), cascode 10 fingers, mirror unit 50.4/2.8 (the chosen design).
 
 Neighbours (same finger, Vk diode and mirror unit):
 
-- n = 7: worst margin 49.3 mV, worst Vout,min 288.7 mV
-- n = 8: worst margin 54.7 mV, worst Vout,min 290.8 mV
-- n = 9: worst margin 59.5 mV, worst Vout,min 292.8 mV
-- n = 10: worst margin 63.7 mV, worst Vout,min 294.6 mV  <- chosen
-- n = 11: worst margin 67.4 mV, worst Vout,min 296.3 mV
-- n = 12: worst margin 70.8 mV, worst Vout,min 298.0 mV
-- n = 13: worst margin 73.9 mV, worst Vout,min 299.6 mV
+- n = 7: worst margin 49.5 mV, worst Vout,min 290.3 mV
+- n = 8: worst margin 54.9 mV, worst Vout,min 292.4 mV
+- n = 9: worst margin 59.7 mV, worst Vout,min 294.4 mV
+- n = 10: worst margin 63.9 mV, worst Vout,min 296.2 mV  <- chosen
+- n = 11: worst margin 67.6 mV, worst Vout,min 297.9 mV
+- n = 12: worst margin 71.0 mV, worst Vout,min 299.6 mV
+- n = 13: worst margin 74.1 mV, worst Vout,min 301.1 mV
 
 Best of each finger geometry (any k, n, mirror unit):
 
-- 1/2: k 2, n 20, mirror 36/2: margin 61.3 mV, Vout,min 286.6 mV, drain W 20 um
-- 1/1: k 1, n 10, mirror 36/2: margin 63.7 mV, Vout,min 294.6 mV, drain W 10 um
-- 1/0.5: k 1, n 15, mirror 36/2: margin 60.7 mV, Vout,min 239.4 mV, drain W 15 um
-- 2/1: k 1, n 12, mirror 36/2: margin 51.1 mV, Vout,min 227.5 mV, drain W 24 um
-- 2/0.5: no design meets both bounds; best Design(fw=2.0, fl=0.5, k=1, n=12, bw=36.0, bl=2.0): worst margin 41.1 mV, worst Vout 193.0 mV
+- 1/2: k 2, n 20, mirror 50.4/2.8: margin 61.6 mV, Vout,min 288.2 mV, drain W 20 um
+- 1/1: k 1, n 10, mirror 50.4/2.8: margin 63.9 mV, Vout,min 296.2 mV, drain W 10 um
+- 1/0.5: k 1, n 15, mirror 50.4/2.8: margin 60.8 mV, Vout,min 240.3 mV, drain W 15 um
+- 2/1: k 1, n 12, mirror 50.4/2.8: margin 51.2 mV, Vout,min 228.4 mV, drain W 24 um
+- 2/0.5: no design meets both bounds; best Design(fw=2.0, fl=0.5, k=1, n=12, bw=50.4, bl=2.8): worst margin 41.1 mV, worst Vout 193.6 mV
 
 Per corner, the chosen design, pins at the compliance edge:
 
 | corner | I_ref uA | Vt(MD) | Vt(MB) | VGS(MK) | VGS(MD,VSB=0) | m | VDS(MB) | vdsat(MB) | margin mV | vdsat(MD) | Vout,min mV | MC margin mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.005 | 0.6471 | 0.5482 | 0.7950 | 0.6254 | 1.2150 | 0.1394 | 0.0620 | 77.5 | 0.0829 | 222.3 | 341 |
-| ss_cold | 3.737 | 0.7017 | 0.6132 | 0.8118 | 0.6698 | 1.2161 | 0.1168 | 0.0488 | 68.0 | 0.0669 | 183.7 | 419 |
-| ff_hot | 7.076 | 0.5861 | 0.4715 | 0.7925 | 0.5846 | 1.2137 | 0.1710 | 0.0808 | 90.1 | 0.1054 | 276.4 | 248 |
-| ss_hot | 7.419 | 0.6289 | 0.5011 | 0.8567 | 0.6345 | 1.2134 | 0.1827 | 0.0822 | 100.5 | 0.1119 | 294.6 | 263 |
-| ff_cold | 3.598 | 0.6598 | 0.5837 | 0.7576 | 0.6215 | 1.2161 | 0.1119 | 0.0482 | 63.7 | 0.0635 | 175.4 | 396 |
+| tt | 5.073 | 0.6472 | 0.5406 | 0.7965 | 0.6261 | 1.2149 | 0.1401 | 0.0623 | 77.8 | 0.0832 | 223.3 | 334 |
+| ss_cold | 3.774 | 0.7018 | 0.6047 | 0.8127 | 0.6703 | 1.2160 | 0.1171 | 0.0489 | 68.2 | 0.0671 | 184.2 | 411 |
+| ff_hot | 7.192 | 0.5863 | 0.4649 | 0.7948 | 0.5857 | 1.2136 | 0.1720 | 0.0814 | 90.6 | 0.1060 | 278.0 | 241 |
+| ss_hot | 7.525 | 0.6291 | 0.4943 | 0.8588 | 0.6354 | 1.2133 | 0.1837 | 0.0827 | 101.0 | 0.1125 | 296.2 | 255 |
+| ff_cold | 3.647 | 0.6599 | 0.5754 | 0.7587 | 0.6222 | 1.2160 | 0.1123 | 0.0484 | 63.9 | 0.0638 | 176.1 | 388 |
 
 DR-2 check, the design in ip/, pins at 0.9 V: VDS(MB) predicted by eq. 1.16 with the corner's own m, against the schematic macro's operating point:
 
 | corner | predicted mV | macro op mV | difference mV |
 |---|---|---|---|
-| tt | 143.3 | 141.2 | +2.1 |
-| ss_cold | 120.7 | 118.8 | +1.8 |
-| ff_hot | 175.1 | 172.5 | +2.6 |
-| ss_hot | 187.0 | 184.0 | +3.0 |
-| ff_cold | 115.7 | 114.1 | +1.6 |
+| tt | 144.0 | 141.8 | +2.1 |
+| ss_cold | 121.0 | 119.2 | +1.8 |
+| ff_hot | 176.1 | 173.5 | +2.6 |
+| ss_hot | 188.0 | 185.0 | +3.0 |
+| ff_cold | 116.1 | 114.4 | +1.7 |
 
 ## Sources (kb_src, kb_vkp)
 
-Chosen: finger pfet_01v8_lvt W/L 2/0.5, Vk diode 1 finger(s), cascode 8 fingers, mirror unit 120/2; density ratio 8; design m = 1.2239 (largest over the corners); worst margin 64.3 mV (ss_cold), worst VDD-Vout,max 340.6 mV (ff_hot); slack 9.4 mV: no candidate keeps the 10 mV aim, this one keeps the most.
+Chosen: finger pfet_01v8_lvt W/L 2/0.5, Vk diode 1 finger(s), cascode 7 fingers, mirror unit 120/2; density ratio 7; design m = 1.2238 (largest over the corners); worst margin 57.7 mV (ss_cold), worst VDD-Vout,max 340.4 mV (ff_hot); slack 7.7 mV: no candidate keeps the 10 mV aim, this one keeps the most.
 
-ip/ holds: finger pfet_01v8_lvt W/L 2/0.5, Vk diode 1 finger(s), cascode 8 fingers, mirror unit 120/2 (the chosen design).
+ip/ holds: finger pfet_01v8_lvt W/L 2/0.5, Vk diode 1 finger(s), cascode 8 fingers, mirror unit 120/2 (NOT the chosen design).
 
 Neighbours (same finger, Vk diode and mirror unit):
 
-- n = 5: worst margin 40.1 mV, worst VDD-Vout,max 333.5 mV
-- n = 6: worst margin 49.7 mV, worst VDD-Vout,max 336.1 mV
-- n = 7: worst margin 57.6 mV, worst VDD-Vout,max 338.4 mV
-- n = 8: worst margin 64.3 mV, worst VDD-Vout,max 340.6 mV  <- chosen
-- n = 9: worst margin 70.2 mV, worst VDD-Vout,max 343.0 mV
-- n = 10: worst margin 75.3 mV, worst VDD-Vout,max 345.2 mV
-- n = 11: worst margin 80.0 mV, worst VDD-Vout,max 347.3 mV
+- n = 4: worst margin 28.0 mV, worst VDD-Vout,max 332.6 mV
+- n = 5: worst margin 40.2 mV, worst VDD-Vout,max 335.6 mV
+- n = 6: worst margin 49.8 mV, worst VDD-Vout,max 338.1 mV
+- n = 7: worst margin 57.7 mV, worst VDD-Vout,max 340.4 mV  <- chosen
+- n = 8: worst margin 64.5 mV, worst VDD-Vout,max 342.6 mV
+- n = 9: worst margin 70.3 mV, worst VDD-Vout,max 345.0 mV
+- n = 10: worst margin 75.5 mV, worst VDD-Vout,max 347.2 mV
 
 Best of each finger geometry (any k, n, mirror unit):
 
-- 2/1: k 2, n 12, mirror 120/2: margin 50.5 mV, VDD-Vout,max 304.0 mV, drain W 24 um
-- 2/0.5: k 1, n 8, mirror 120/2: margin 64.3 mV, VDD-Vout,max 340.6 mV, drain W 16 um
-- 1/0.5: k 3, n 24, mirror 120/2: margin 56.5 mV, VDD-Vout,max 311.2 mV, drain W 24 um
-- 4/1: no design meets both bounds; best Design(fw=4.0, fl=1.0, k=1, n=6, bw=120.0, bl=2.0): worst margin 48.1 mV, worst Vout 301.8 mV
-- 4/0.5: no design meets both bounds; best Design(fw=4.0, fl=0.5, k=1, n=6, bw=120.0, bl=2.0): worst margin 33.1 mV, worst Vout 253.3 mV
+- 2/1: k 2, n 12, mirror 120/2: margin 50.6 mV, VDD-Vout,max 305.8 mV, drain W 24 um
+- 2/0.5: k 1, n 7, mirror 120/2: margin 57.7 mV, VDD-Vout,max 340.4 mV, drain W 14 um
+- 1/0.5: k 3, n 24, mirror 120/2: margin 56.6 mV, VDD-Vout,max 312.8 mV, drain W 24 um
+- 4/1: no design meets both bounds; best Design(fw=4.0, fl=1.0, k=1, n=6, bw=120.0, bl=2.0): worst margin 48.3 mV, worst Vout 303.6 mV
+- 4/0.5: no design meets both bounds; best Design(fw=4.0, fl=0.5, k=1, n=6, bw=120.0, bl=2.0): worst margin 33.2 mV, worst Vout 254.5 mV
 
 Per corner, the chosen design, pins at the compliance edge:
 
 | corner | I_ref uA | Vt(MD) | Vt(MB) | VGS(MK) | VGS(MD,VSB=0) | m | VSD(MB) | vdsat(MB) | margin mV | vdsat(MD) | VDD-Vout,max mV | MC margin mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 5.005 | 0.4132 | 1.0516 | 0.5874 | 0.4040 | 1.2151 | 0.1498 | 0.0646 | 85.2 | 0.1002 | 249.9 | 770 |
-| ss_cold | 3.737 | 0.6093 | 1.1341 | 0.7180 | 0.5745 | 1.2239 | 0.1172 | 0.0529 | 64.3 | 0.0729 | 190.1 | 911 |
-| ff_hot | 7.076 | 0.1970 | 0.9523 | 0.4683 | 0.2270 | 1.2051 | 0.1971 | 0.0804 | 116.7 | 0.1434 | 340.6 | 587 |
-| ss_hot | 7.419 | 0.4028 | 0.9733 | 0.6477 | 0.4260 | 1.2115 | 0.1812 | 0.0819 | 99.3 | 0.1335 | 314.7 | 638 |
-| ff_cold | 3.598 | 0.4035 | 1.1131 | 0.5339 | 0.3768 | 1.2168 | 0.1284 | 0.0522 | 76.2 | 0.0788 | 207.2 | 870 |
+| tt | 5.073 | 0.4114 | 1.0516 | 0.5890 | 0.4146 | 1.2149 | 0.1425 | 0.0649 | 77.6 | 0.1056 | 248.1 | 773 |
+| ss_cold | 3.774 | 0.6077 | 1.1341 | 0.7189 | 0.5834 | 1.2238 | 0.1107 | 0.0530 | 57.7 | 0.0766 | 187.3 | 914 |
+| ff_hot | 7.192 | 0.1949 | 0.9523 | 0.4708 | 0.2399 | 1.2045 | 0.1887 | 0.0808 | 107.9 | 0.1517 | 340.4 | 589 |
+| ss_hot | 7.525 | 0.4006 | 0.9733 | 0.6499 | 0.4383 | 1.2111 | 0.1729 | 0.0822 | 90.7 | 0.1410 | 313.8 | 640 |
+| ff_cold | 3.647 | 0.4019 | 1.1131 | 0.5353 | 0.3862 | 1.2166 | 0.1218 | 0.0524 | 69.5 | 0.0830 | 204.9 | 873 |
 
 DR-2 check, the design in ip/, pins at 0.9 V: VSD(MB) predicted by eq. 1.16 with the corner's own m, against the schematic macro's operating point:
 
 | corner | predicted mV | macro op mV | difference mV |
 |---|---|---|---|
-| tt | 169.0 | 166.8 | +2.2 |
-| ss_cold | 129.5 | 127.3 | +2.2 |
-| ff_hot | 223.8 | 221.2 | +2.6 |
-| ss_hot | 194.7 | 190.2 | +4.5 |
-| ff_cold | 153.5 | 153.2 | +0.3 |
+| tt | 169.6 | 167.4 | +2.2 |
+| ss_cold | 129.7 | 127.7 | +2.1 |
+| ff_hot | 224.9 | 222.3 | +2.6 |
+| ss_hot | 195.5 | 191.2 | +4.3 |
+| ff_cold | 153.9 | 153.7 | +0.2 |
 
 ## Devices
 
-- MA, MB: nfet_01v8 W/L 36/2 = 72 um2: >= 70 um2 (DR-4); its vdsat sets the margin column
+- MA, MB: nfet_01v8 W/L 50.4/2.8 = 141.12 um2: >= 70 um2 (DR-4); its vdsat sets the margin column
 - MK: 1 finger(s) nfet_01v8 W/L 1/1: the Vk diode, the cascodes' own finger (DR-2)
 - MC, MD: 10 fingers nfet_01v8 W/L 1/1: density ratio 10:1 to MK sets VDS(MB); kb_ref's NMOS cascodes are sized in ip/kb_ref.spice (no Vk relation there)
 - MA_p, MB_p: pfet_01v8 W/L 120/2 = 240 um2: >= 210 um2 (DR-4), best matching type (DR-3)
 - MKP: 1 finger(s) pfet_01v8_lvt W/L 2/0.5: the source Vk diode (DR-2, DR-3)
-- MC_p, MD_p: 8 fingers pfet_01v8_lvt W/L 2/0.5: ratio 8:1 sets VSD(MB_p); kb_ref's PMOS cascodes are sized in ip/kb_ref.spice
+- MC_p, MD_p: 7 fingers pfet_01v8_lvt W/L 2/0.5: ratio 7:1 sets VSD(MB_p); kb_ref's PMOS cascodes are sized in ip/kb_ref.spice
 
 I_ref: MN1's drain current in the DC operating point of the ip/ macro with its start-up instance left out (the conducting state; PD low through 1 kOhm, pins held at 0.9 V). The macro op of the DR-2 check is the whole macro as drawn, start-up in (at a corner where it does not start, that row compares with a macro that does not conduct).
 
-Reference current of the whole macro as drawn (uA), and the start-up injector's current (A): tt 5.005 / 3.67e-14, ss_cold 3.737 / 5e-16, ff_hot 7.076 / 1.41e-12, ss_hot 7.419 / 4.71e-13, ff_cold 3.598 / 2.42e-15
+Reference current of the whole macro as drawn (uA), and the start-up injector's current (A): tt 5.073 / 8.06e-14, ss_cold 3.774 / 1.09e-15, ff_hot 7.192 / 3.09e-12, ss_hot 7.525 / 9.89e-13, ff_cold 3.647 / 5.86e-15
 
 ## Reference headroom
 
@@ -113,16 +113,16 @@ The whole macro's operating point (start-up in, pins at 0.9 V) at the locked cor
 
 | corner | I_ref uA | MN1 VDS | MN1 margin | MN2 VDS | MN2 margin | MP1 VDS | MP1 margin |
 |---|---|---|---|---|---|---|---|
-| tt | 5.005 | 218 | 81 | 149 | 68 | 206 | 105 |
-| ss_cold | 3.737 | 195 | 92 | 136 | 73 | 161 | 79 |
-| ff_hot | 7.076 | 253 | 67 | 169 | 60 | 268 | 140 |
-| ss_hot | 7.419 | 276 | 85 | 187 | 76 | 241 | 111 |
-| ff_cold | 3.598 | 180 | 78 | 124 | 63 | 181 | 101 |
-| ff_lowv_hot | 5.599 | 237 | 68 | 157 | 57 | 239 | 123 |
-| ss_highv_cold | 4.487 | 203 | 92 | 144 | 77 | 179 | 92 |
-| tt_res_low | 6.289 | 231 | 81 | 157 | 69 | 217 | 107 |
-| tt_res_high | 4.183 | 209 | 82 | 143 | 67 | 197 | 103 |
-| ss_cold_res_low | 5.582 | 215 | 92 | 148 | 76 | 176 | 80 |
+| tt | 5.073 | 219 | 81 | 149 | 67 | 206 | 105 |
+| ss_cold | 3.774 | 196 | 92 | 136 | 73 | 161 | 79 |
+| ff_hot | 7.192 | 254 | 67 | 169 | 60 | 269 | 141 |
+| ss_hot | 7.525 | 277 | 84 | 187 | 75 | 242 | 111 |
+| ff_cold | 3.647 | 180 | 78 | 125 | 63 | 181 | 101 |
+| ff_lowv_hot | 5.696 | 238 | 68 | 157 | 56 | 240 | 123 |
+| ss_highv_cold | 4.533 | 204 | 92 | 144 | 77 | 180 | 92 |
+| tt_res_low | 6.365 | 232 | 81 | 158 | 69 | 218 | 107 |
+| tt_res_high | 4.243 | 209 | 81 | 143 | 66 | 198 | 103 |
+| ss_cold_res_low | 5.625 | 215 | 92 | 148 | 76 | 176 | 80 |
 
-Least margin: MN2 57 mV at ff_lowv_hot.
+Least margin: MN2 56 mV at ff_lowv_hot.
 
