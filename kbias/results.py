@@ -84,6 +84,13 @@ def _fmt(v: float) -> str:
 
 
 def _worst_cell(fig: dict[str, float], s: dict, corners: list[str]) -> tuple[float, str]:
+    if "corners" in s and set(fig) <= set(corners):
+        # a row that holds at some corners only is read there (a run of every corner prints it at all)
+        fig = {c: v for c, v in fig.items() if c in s["corners"]}
+    if not set(fig) <= set(corners):
+        # a mismatch row: its figure at tt, where a run of several corners printed one at each
+        at_tt = {w: v for w, v in fig.items() if w.partition(",")[0] == "tt"}
+        fig = at_tt or fig
     where, v = worst_of(fig, "max" in s)
     if set(fig) <= set(corners):
         return v, where

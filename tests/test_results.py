@@ -134,3 +134,20 @@ def test_the_projects_own_rows_join_the_locked_ones(tmp_path):
     config.write_text('[[spec]]\nname = "line"\nfigure = "line.dev_pct"\nmax = 2\n')
     with pytest.raises(MeasureError, match="both"):
         results.load_rows(results.LIMITS, config)
+
+
+def test_a_row_of_one_corner_is_read_there_only():
+    s = {"name": "function_tt", "max": 5, "corners": ["tt"]}
+    corners = ["tt", "ss_cold", "ss_hot"]
+    assert results._worst_cell({"tt": 1.6, "ss_hot": 50.7, "ss_cold": 24.9}, s, corners) == (1.6, "tt")
+    assert results._worst_cell({"ss_hot": 50.7, "tt": 1.6}, s, corners) == (1.6, "tt")
+    with pytest.raises(MeasureError):
+        results._worst_cell({"ss_hot": 50.7}, s, corners)
+
+
+def test_a_mismatch_row_of_several_corners_is_read_at_tt():
+    s = {"name": "match_src0", "max": 0.02, "samples": 40}
+    corners = ["tt", "ss_cold"]
+    fig = {"ss_cold, sigma/mean of 40 samples": 0.0157, "tt, sigma/mean of 40 samples": 0.0124}
+    assert results._worst_cell(fig, s, corners) == (0.0124, "tt, 40 seeds")
+    assert results._worst_cell({"sigma/mean of 40 samples": 0.011}, s, corners) == (0.011, "tt, 40 seeds")
