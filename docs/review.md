@@ -14,17 +14,17 @@ open (listed in signoff/pending), not built (a later part).
 | DR-1 Overdrives scale with the reference across corners | sizing at both overdrive extremes with simulated vdsat; sat and comply at all five corners | `make size` (kbias.size, docs/sizing.md per-corner table); sat_out, sat_mirror, comply_sink, comply_src in CI | answered: sat_mirror least 60.9 mV (ff_cold), sat_out 60.9 mV, comply_sink 0.26 %, comply_src 0.61 % at the five corners (CI of ef942d8); crossings least 64.6 mV (docs/crossings.md, make crossings on ab066a4) |
 | DR-2 Vk diode and cascodes in different model bins | MK, MC, MD (and MKP, MC_p, MD_p) share one finger geometry; predicted VDS(MB) agrees with simulated | ip/kb_vkn, kb_sink, kb_vkp, kb_src (one finger each); tests/test_size.py (prediction against the macro's operating point); sat_mirror in CI | answered: predicted VDS(MB) within 0.3 .. 4.5 mV (sinks 1.6 .. 3.0, sources 0.3 .. 4.5) of the macro's operating point at the five corners (docs/sizing.md, make size); tests/test_size.py at tt |
 | DR-3 pfet_01v8 has high threshold | PMOS cascodes and Vkp diode on pfet_01v8_lvt; no PMOS diode under another VGS at 1.62 V | ip/kb_src, kb_vkp, kb_ref (kb_ref_pcas); main, sat, comply at ss_cold in CI | answered: main, sat, comply met at ss_cold (CI of ef942d8) |
-| DR-4 The reference branch and mismatch pairs | reference branch MN1/MP1; two pairs per output; unit areas >= 70 um2 (nfet) and >= 210 um2 (pfet_01v8); devices found by nets after renumbering | ip/kb_ref (MN1, MP1); match rows (40 seeds) in CI; tests/test_measure.py (flatten on a renumbered netlist), tests/test_probe.py (MN1 alone, one unit per output) | answered: match rows 0.99 .. 1.50 % over 40 seeds at tt with kb_core extracted (CI of ef942d8) |
+| DR-4 The reference branch and mismatch pairs | reference branch MN1/MP1; two pairs per output; unit areas >= 70 um2 (nfet) and >= 210 um2 (pfet_01v8); devices found by nets after renumbering | ip/kb_ref (MN1, MP1); match rows (40 seeds) in CI; tests/test_measure.py (flatten on a renumbered netlist), tests/test_probe.py (MN1 alone, one unit per output) | answered: match rows 0.99 .. 1.50 % over 40 seeds at tt with kb_core extracted (CI of ef942d8); this round: match 1.00 .. 1.28 % at tt (CI of 7bd31d1) and, over the five corners, sinks at most 1.38 %, sources at most 1.55 % (docs/match.md); MN1 and its legs common-centroid in row B |
 | DR-5 Line regulation and equal VDS | MP1, MN1 and MN2 cascoded; each leg at the VDS of the device it is compared with | ip/kb_ref; line and function rows at all five corners in CI | answered: line 0.58 .. 1.01 % (ss_cold), function 0.357 % (ss_cold), kb_core extracted (CI of ef942d8); MN1 a one-VGS input under its cascode, MNL1 and MN2 under the same cascode (design notes 8) |
-| DR-6 Ripple at 10 MHz set by pin capacitance | sink pin <= 20 fF; NMOS gate nets decoupled to vss, PMOS to vdd | ip/kunzite_bias (10 fF pin wire), ip/kb_pd (decaps); ripple row at all five corners in CI, printing the worst output and frequency | answered: ripple 1.45 .. 2.51 % (ss_cold, sinks at 10 MHz), kb_core extracted (CI of ef942d8); each sink pin's wiring inside the core 3.99 fF, printed by the ripple bench (wire_ff); the 1 % stretch missed (stretch_ripple_1pct) |
-| DR-7 Start-up settling and deadlock | start-up pulls the loop out of zero without relying on the cascode gates; decaps <= 2 pF; injection >= 2.5 uA | ip/kb_startup, kb_pd; settle_ramp, settle_wake, startup_off in CI; 1 ms ramp and brown-out in `make crossings` | answered: settle_ramp <= 0.94 us, settle_wake <= 2.01 us, startup_off <= 1.4e-3 nA at the five corners (CI of ef942d8); decaps 6 x 0.29 pF; 1 ms ramp and brown-out settled at the end of each ramp at ss_cold, ss_hot, ss_cold_res_low (make crossings, docs/crossings.md) |
+| DR-6 Ripple at 10 MHz set by pin capacitance | sink pin <= 20 fF; NMOS gate nets decoupled to vss, PMOS to vdd | ip/kunzite_bias (10 fF pin wire), ip/kb_pd (decaps); ripple row at all five corners in CI, printing the worst output and frequency | answered: ripple 1.45 .. 2.51 % (ss_cold, sinks at 10 MHz), kb_core extracted (CI of ef942d8); each sink pin's wiring inside the core 3.99 fF, printed by the ripple bench (wire_ff); the 1 % stretch missed (stretch_ripple_1pct); this round: 1.28 .. 1.90 % (ss_cold) with 1.94 pF decaps on five nets and the enables in (CI of 7bd31d1, R4-4) |
+| DR-7 Start-up settling and deadlock | start-up pulls the loop out of zero without relying on the cascode gates; decaps <= 2 pF; injection >= 2.5 uA | ip/kb_startup, kb_pd; settle_ramp, settle_wake, startup_off in CI; 1 ms ramp and brown-out in `make crossings` | answered: settle_ramp <= 0.94 us, settle_wake <= 2.01 us, startup_off <= 1.4e-3 nA at the five corners (CI of ef942d8); decaps 6 x 0.29 pF; 1 ms ramp and brown-out settled at the end of each ramp at ss_cold, ss_hot, ss_cold_res_low (make crossings, docs/crossings.md); this round: decaps 5 x 1.94 pF + 0.29 pF, the banks held until a timed release; settle_wake at most 3.46 us, settle_ramp at most 5.09 us, startup_off at most 3.1e-3 nA (CI of 7bd31d1, R4-1) |
 | DR-8 Compliance benches must hit the edge voltages | sweep wide, interpolate at exactly the edges, no figure when not bracketed | benches/comply.py, sat.py (kbias.measure.interp_at, compliance_pct); tests/test_measure.py (resistor-load known answer, an unbracketed sweep fails), tests/test_comply.py | answered: tests/test_measure.py and tests/test_comply.py pass in CI |
 | DR-9 Near-zero figures and unit prefixes | inject_na, float_mv, ramp_us, wake_us in as_printed, each with a known-answer test | signoff/kunzite_bias.toml (as_printed); tests/test_start.py, tests/test_pd.py | answered: known-answer tests pass in CI; startup_off and pd_float printed near zero (1.4e-3 nA, 1e-7 mV) |
 | R2-1 Start rows could pass on a macro that never wakes from PD | every final current, after the ramp and after the PD release, within 2% of the corner's conducting operating point (checked nonzero), else no figure; main uses a ramp, not an operating point | benches/start.py; tests/test_start.py (a macro dead after PD gives no figure); benches/main.py (power-up transient checked against the DC curves) | fixed: benches/start.py requires every final current, after the ramp, after the PD release and after the trim code step, within 2 % of the conducting operating point at its code, itself nonzero, else no figure; tests/test_start.py (a macro dead after PD gives no figure); start rows met at the five corners (CI of ef942d8) |
 | R2-2 The worst headroom case (ss, 1.62 V, -20 C, res low) was never run | run line and start there; size the reference's headroom there; keep as a row if it misses | crossings/crossings.toml corner ss_cold_res_low (`make crossings`), docs/crossings.md | answered (the case held for the plan): ss_cold_res_low is a corner of make crossings; line 0.93 %, settle_ramp 0.70 us, settle_wake 1.75 us, sat_mirror 66.6 mV there (docs/crossings.md, schematic); the reference's headroom there MN1 92 mV, MN2 76 mV, MP1 80 mV above VDSAT (docs/sizing.md, make size); kept as rows in crossings/crossings.toml |
 | R3-1 Every DC sweep point falls back to gmin stepping | mend at the cause, or slow ramps checked against DC points; a count of stepping notes in each bench's run.log at tt, which must be zero | benches main, comply, sat, line, match, ripple as slow transient ramps after a power-up; ripple's and start's operating points from kbias.nodeset (a .nodeset on every node from a power-up transient); design notes 14 | answered with ramps, cause open: 0 stepping notes in every run.log at tt (signoff sim of each bench, and the CI of 2975b03); figures within 0.001 point of the DC figures (design notes 14); main at tt 8.5 s against 4 min before; scratch decks did not find the cause in the circuit; .noise on the seeded operating point converged with no stepping note (scratch run at tt, design notes 14), and no noise bench exists |
 | R3-2 Files open with essays | one ruled banner a file, short label comments, a size's reason in one line; reasoning in docs/design-notes.md | every file in ip/, benches/, kbias/, layout/, tests/, Makefile and .ci/run; design notes "Choices kept out of the netlists" | answered in part: every file's head was read, and each opens with one banner; ip/ comments are labels and one-line size reasons, the longer reasoning is in docs/design-notes.md; the benches' comments were cut to labels; kbias/ and tests/ docstrings were not all re-read |
-| R3-3 Split cascodes lengthen the sink pins past the ripple budget | each cascode's fingers together toward its own pin; mirror units common-centroid, joined at the midpoint; each sink pin's wiring in the core at most 5 fF, printed | layout/kb_core.tcl (cascode row, one cascode under each pin); benches/ripple.py (isnkK_wire_ff, wire_ff from the simulated netlist, kbias.measure.net_capacitance) | answered: pin wiring 3.98 .. 3.99 fF with the trim row drawn; ripple 2.51 % at ss_cold extracted against 3 % (CI of ef942d8) |
+| R3-3 Split cascodes lengthen the sink pins past the ripple budget | each cascode's fingers together toward its own pin; mirror units common-centroid, joined at the midpoint; each sink pin's wiring in the core at most 5 fF, printed | layout/kb_core.tcl (cascode row, one cascode under each pin); benches/ripple.py (isnkK_wire_ff, wire_ff from the simulated netlist, kbias.measure.net_capacitance) | answered: pin wiring 3.98 .. 3.99 fF with the trim row drawn; ripple 2.51 % at ss_cold extracted against 3 % (CI of ef942d8); this round: 3.99 .. 4.00 fF with the enable cells drawn (R4-9) |
 | R3-4 CI passes 30 minutes once kb_core.toml is added | R3-1 first; sparse sweeps away from the edges, dense near them; configurations side by side; CI within 60 CPU-minutes | the ramps of R3-1 (1 V/ms in the edge windows, 10 V/ms elsewhere); Makefile `test` runs the configurations side by side | answered: .ci/run on a clean clone of ef942d8, 3 min 31 s wall, 16 min 1 s user and 56 s system CPU on 8 cores (with the loop and trim benches at five corners) |
 | R3-5 Trim logic on the macro's supply breaks pd_leak | no trim state in the macro; static pins through one inverter; pd at every code's worst | ip/kb_ref.spice (four pins, one inverter a bit at L 0.5 um, no register); benches/pd.spice and pd.py (four runs: codes 0 and 15, each from VDD and from 0 V; idd_na and float_mv the worst; since each bit's inverter leaks by its own level, one of the two codes leaks most); tests/test_pd.py | answered: pd_leak 1.14 nA at ff_hot, the worse of codes 0 (1.138 nA) and 15 (1.125 nA) (CI of ef942d8); the trim adds 0.03 nA at ff_hot (1.229 against 1.201 nA, pd bench on the schematic before and after the trim) |
 | R3-6 Four bits cannot give both the range and 2 % | range for the 27 C spread plus three sigma of the reference's mismatch; steps at most 5 % | kbias/trimsize.py (`make trim-size`: 16 codes at 27 C at nine process and resistor combinations, 40-seed sigma, switch against unit; docs/trim-sizing.md); benches/trim.py (`make trim`, run by `make test`: successive approximation at 27 C, then the code at the corner); kbias/trim.py; tests/test_trim.py, test_trimsize.py | answered in part: largest step 4.89 %, every step the same sign at tt, ss, ff with res low, typical, high (docs/trim-sizing.md, schematic); trimmed within 1.95 % of 5 uA at 27 C at the five corners' models (trim bench, CI of ef942d8) and within 1.89 % over 10 mismatch seeds each at tt and ss_hot (signoff sim trim --samples 10, extracted), where the largest step reached 5.07 % in one seed (trim_step_mismatch in signoff/pending, design notes 30); the range covers the 27 C spread and 3 sigma (2.14 %) with -0.10 and -0.05 step of margin, not one step: open (trim_margin in signoff/pending, design notes 26) |
