@@ -276,7 +276,5 @@ The items below stay open in signoff/pending, each with its best figure.
 
 What was not run: the loop gain with kb_core extracted (the loop is broken inside the drawn cell),
 the trim search over mismatch seeds on this round's circuit, the model at the crossings, the enable
-bench at the crossings, and anything on silicon. The curves of section 6 were redrawn by `make plots`
-on this round's circuit; the temperature and ripple-transfer curves (`make sweeps`) and the trim-code
-curve come from the previous round's circuit (kb_core without row B's halves, the enables, the
-release and the larger decaps) and were not run again.
+bench at the crossings, and anything on silicon. The curves of section 6 were redrawn on this round's
+circuit (`make plots PLOT_VIEW=`, `make sweeps`, and the trim codes from the trim run of section 4).
