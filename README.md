@@ -42,7 +42,9 @@ One block a file in `ip/` (hand-written SPICE, each size's reason beside the dev
 
 The figures below come from `make test` (the command that `.ci/run` runs) on the tree of commit
 7bd31d1, 2026-12-25, on 8 cores: 6 min 6 s of wall time, 31 min 36 s of user and 1 min 22 s of system
-CPU. The final `.ci/run` on a clean clone (section below the table) repeats them. `signoff run` gave
+CPU. `.ci/run` on a clean clone of commit 7ab9e3e with an empty HOME repeated them exactly (the same
+values.csv): green, 345 s by its own count (`time`: 5 min 45 s real, 29 min 20 s user, 1 min 18 s
+system on 8 cores), 407 tests passed. `signoff run` gave
 SIGNOFF PASS on signoff/kb_core.toml and SIGNOFF OPEN on signoff/kunzite_bias.toml and
 signoff/kb_macro.toml: every row that fails is listed in `signoff/pending` (enable_kick, enable_settle,
 and kb_macro's ripple row, which waits for the drawn macro); the stretch rows print and gate nothing.
