@@ -55,17 +55,36 @@ test: pytest layout loop trim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# kb_core's layout from its script (build/layout/kb_core.mag and .gds); a script error leaves no .mag.
-layout: build/layout/kb_core.mag
+# The whole macro's layout: each block from its own script, then the top level, its GDS and LEF
+# (build/layout/kunzite_bias.mag, .gds, .lef). Each script's Magic transcript goes to
+# build/layout/SCRIPT.log, printed when the script fails; a script error leaves no .mag.
+BLOCKS := build/layout/kb_core.mag build/layout/kb_src_bank.mag build/layout/kb_startup.mag build/layout/kb_pd.mag
+
+layout: build/layout/kunzite_bias.lef
+
+define run_magic
+	@mkdir -p build/layout; rm -f $@
+	@echo "magic $< > build/layout/$(notdir $(basename $<)).log"
+	@$(MAGIC) $< </dev/null > build/layout/$(notdir $(basename $<)).log 2>&1 && test -s $@ || \
+	  { tail -n 30 build/layout/$(notdir $(basename $<)).log; echo "layout: $< failed"; rm -f $@; exit 1; }
+endef
 
 build/layout/kb_core.mag: layout/kb_core.tcl
-	rm -f $@
-	$(MAGIC) layout/kb_core.tcl </dev/null
-	test -s $@
+	$(run_magic)
+build/layout/kb_src_bank.mag: layout/kb_src.tcl
+	$(run_magic)
+build/layout/kb_startup.mag: layout/kb_startup.tcl
+	$(run_magic)
+build/layout/kb_pd.mag: layout/kb_pd.tcl
+	$(run_magic)
+build/layout/kunzite_bias.lef: layout/kunzite_bias.tcl $(BLOCKS)
+	$(run_magic)
 
-# docs/kb_core_layout.png from the GDS (generated, committed with layout/png.py)
+# docs/kb_core_layout.png and docs/kunzite_bias_layout.png from the GDS (generated, committed with
+# layout/png.py)
 layout-png: layout
 	$(PYTHON_EXE) layout/png.py
+	$(PYTHON) layout/annotate.py
 
 signoff: layout
 	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc

@@ -3,7 +3,7 @@
 # ============================================================================
 """Command bench of the Verilog-A model (signoff runs it once a corner, in $SIGNOFF_DIR).
 
-The fixture (benches/model.spice, model_pd.spice) runs on the macro as transistors (kb_core
+The fixture (benches/model.spice, model_pd.spice) runs on the macro as transistors (the whole macro
 extracted, from $SIGNOFF_NETLIST), kbias.fit fits the model's parameters to its tables, openvaf
 compiles model/kunzite_bias.va, and the same fixture runs on the model with those parameters.
 
@@ -34,10 +34,10 @@ import numpy as np  # noqa: E402
 import ripple  # noqa: E402
 from kbias import fit  # noqa: E402
 from kbias.measure import MeasureError, interp_at, read_table, run_ngspice  # noqa: E402
+from kbias.probe import netlist_files  # noqa: E402
 
 VA = ROOT / "model" / "kunzite_bias.va"
 WRAPPER = ROOT / "model" / "kunzite_bias_model.spice"
-TOP = ROOT / "ip" / "kunzite_bias.spice"
 PINS = "vdd vss pd isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3 trim0 trim1 trim2 trim3 " + " ".join(f"{pin}_en" for pin in "isnk0 isnk1 isnk2 isnk3 isnk4 isnk5 isnk6 isnk7 isrc0 isrc1 isrc2 isrc3".split())
 V_KNEE = 0.4
 
@@ -140,7 +140,7 @@ def bench() -> int:
     corner = os.environ.get("SIGNOFF_CORNER", "?")
 
     # transistors
-    dut_t = f".include {header}\n.include {netlist}\n.include {TOP}\n"
+    dut_t = f".include {header}\n" + "".join(f".include {f}\n" for f in netlist_files(ROOT, Path(netlist)))
     t = fixture(run / "transistors", dut_t)
     params = fit.fit_corner(t["ramp"], t["op"], t["ac_supply"], t["ac_pin"], t["pd"])
     (run / "fit.json").write_text(json.dumps(params, indent=1) + "\n")

@@ -37,7 +37,7 @@ import numpy as np  # noqa: E402
 
 from kbias.measure import MeasureError, flatten, read_table, bench_main  # noqa: E402
 from kbias.nodeset import netlist_with  # noqa: E402
-from kbias.probe import TOP_LINE  # noqa: E402
+from kbias.probe import TOP_LINE, netlist_files  # noqa: E402
 
 T_END     = 20e-6     # each run's length
 T_LAST    = 1e-6      # end stretch over which the figures are read
@@ -70,7 +70,7 @@ def start_cards(vecs: list[str]) -> list[str]:
 def write_probe(root: Path, cells: Path, prefix: str = PREFIX, deck: Path = Path("run.sp")) -> list[str]:
     """Write PREFIX.vars.ngs (sets $nets), PREFIX.json (the nets) and PREFIX_start.sp (the deck's
     netlist with an .ic on every net); return the vectors."""
-    devices = flatten([cells, root / "ip" / "kunzite_bias.spice"], TOP_LINE)
+    devices = flatten(netlist_files(root, cells), TOP_LINE)
     vecs = [f"v({n})" for n in macro_nets(devices)]
     if not deck.is_file():
         raise MeasureError(f"{deck}: no such file")

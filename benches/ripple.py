@@ -11,8 +11,8 @@ worst_out     index of the worst output (0..7 isnk0..7, 8..11 isrc0..3)
 worst_mhz     the frequency at which it is worst, in MHz
 isnkK_pct, isrcK_pct   each output's worst over frequency
 csnk_ff       largest effective sink pin capacitance at the top frequency, in fF
-isnkK_wire_ff, wire_ff   each sink pin's wiring capacitance inside kb_core (the simulated
-              netlist's C elements; 0 on the schematic), and the largest
+isnkK_wire_ff, isrcK_wire_ff, wire_ff   each pin's wiring capacitance inside the macro (the
+              simulated netlist's C elements in kunzite_bias; 0 on the schematic), and the largest
 
 The ripple's parts, at the worst sink's worst frequency (snk_*) and the worst source's (src_*):
 snk_out, snk_mhz        that output (0..7, 8..11 as worst_out) and frequency, in MHz
@@ -186,8 +186,8 @@ def figures(run: Path) -> dict[str, float]:
     out["worst_mhz"] = float(f[int(np.argmax(pct[:, k]))]) / 1e6
     ysnk = i[-1, :N_SINK] / v[-1, :N_SINK]
     out["csnk_ff"] = float(np.max(ysnk.imag)) / (2 * math.pi * f[-1]) * 1e15
-    wire = net_capacitance(run / "cells.spice", "kb_core", names[:N_SINK])
-    for nm in names[:N_SINK]:
+    wire = net_capacitance(run / "cells.spice", "kunzite_bias", names)
+    for nm in names:
         out[f"{nm}_wire_ff"] = wire[nm] * 1e15
     out["wire_ff"] = max(wire.values()) * 1e15
     y = pin_admittance(read_table(run / "ripple_pin.txt", ncols=1 + 4 * N_OUT), f)

@@ -7,8 +7,8 @@
     python3 benches/start.py               (signoff's post, with SIGNOFF_DIR set)
 
 The probe finds the start-up's injectors by their nets (MIN: nfet, d = pb, s = vss; MIP: pfet,
-d = nb, s = vdd; MIK: nfet in the start-up, d = vkp, s = vss), checks that the start-up node ST_NODE
-exists, and writes start.vars.ngs and start.json. The post prints:
+d = nb, s = vdd; MIK: nfet in the start-up, d = vkp, s = vss), takes MIK's gate as the start-up node
+(xdut.xstart.st on the schematic, xdut.xstart_st extracted), and writes start.vars.ngs and start.json. The post prints:
 
 ramp_us       time after the supply ramp until every output stays within 2% of final (us)
 wake_us       the same after PD falls (us)
@@ -39,7 +39,7 @@ import numpy as np  # noqa: E402
 
 from kbias.measure import (MeasureError, find, flatten, read_table, read_values, settle_time,  # noqa: E402
                            bench_main, worst)
-from kbias.probe import PINS, TOP_LINE  # noqa: E402
+from kbias.probe import PINS, TOP_LINE, netlist_files  # noqa: E402
 
 # deck timing (s)
 T_RAMP_END   = 10e-6
@@ -65,19 +65,25 @@ PREFIX       = "start"
 # output meters
 METERS = [f"vms{k}" for k in range(8)] + [f"vmr{k}" for k in range(4)]
 
-# start-up node and the rail it is judged against
+# start-up node (the schematic's name; the probe records the simulated one) and its rail
 ST_NODE  = "v(xdut.xstart.st)"
 VDD_NODE = "v(vdd)"
 
 
+def in_startup(net: str) -> bool:
+    """A net of the start-up block, hierarchical (schematic) or flattened (extracted macro)."""
+    return net.startswith("xdut.xstart.") or net.startswith("xdut.xstart_")
+
+
 def injectors(devices):
     """The start-up's injectors: MIN (nfet, d = pb, s = vss), MIP (pfet, d = nb, s = vdd) and MIK
-    (nfet inside xdut.xstart, d = vkp, s = vss; MNL2 in the reference has the same nets).
+    (nfet with d = vkp, s = vss and its gate on the start-up's node; MNL2 in the reference has the
+    same drain and source).
 
     Each must be found (a start-up with one of them missing is not the one this bench measures)."""
     n = [d for d in find(devices, model="nfet", d="xdut.pb", s="0")]
     p = [d for d in find(devices, model="pfet", d="xdut.nb", s="vdd")]
-    k = [d for d in find(devices, model="nfet", d="xdut.vkp", s="0") if d.path.startswith("xdut.xstart.")]
+    k = [d for d in find(devices, model="nfet", d="xdut.vkp", s="0") if in_startup(d.g)]
     if not n:
         raise MeasureError("no pb injector found (nfet with d = pb, s = vss)")
     if not p:
@@ -89,17 +95,16 @@ def injectors(devices):
 
 def write_probe(root: Path, cells: Path, prefix: str = PREFIX) -> dict:
     """Write PREFIX.vars.ngs (sets $probe) and PREFIX.json (the columns); return the columns."""
-    devices = flatten([cells, root / "ip" / "kunzite_bias.spice"], TOP_LINE)
+    devices = flatten(netlist_files(root, cells), TOP_LINE)
     inj = injectors(devices)
-    st = ST_NODE[2:-1]
-    if not any(st in (d.d, d.g, d.s) for d in devices):
-        raise MeasureError(f"no start-up node {st} in the netlist")
+    st = inj[-1].g
     probe = [d.op("id") for d in inj]
     cols = {"outputs": [f"i({m})" for m in METERS], "pins": PINS,
-            "nodes": ["v(pd)", "v(xdut.nb)", "v(xdut.pb)", VDD_NODE, ST_NODE],
-            "injector": probe, "injector_paths": [d.path for d in inj],
+            "nodes": ["v(pd)", "v(xdut.nb)", "v(xdut.pb)", VDD_NODE, f"v({st})"],
+            "st_node": f"v({st})", "injector": probe, "injector_paths": [d.path for d in inj],
             "probe": probe}
-    Path(f"{prefix}.vars.ngs").write_text("*ng_script\nset probe = ( " + " ".join(probe) + " )\n")
+    Path(f"{prefix}.vars.ngs").write_text(f"*ng_script\nset stnode = {st}\n"
+                                          "set probe = ( " + " ".join(probe) + " )\n")
     Path(f"{prefix}.json").write_text(json.dumps(cols, indent=1))
     return cols
 
@@ -243,10 +248,11 @@ def post(folder: Path) -> dict:
     outputs = {n: tran[n] for n in cols["outputs"]}
     inject = {n: tran[n] for n in cols["injector"]}
     out = figures(op, op15, t, outputs, inject)
-    for node in (ST_NODE, VDD_NODE):
+    st = cols.get("st_node", ST_NODE)
+    for node in (st, VDD_NODE):
         if node not in tran:
             raise MeasureError(f"{PREFIX}.json: no node {node}")
-    out["st_mv"] = excursion_mv(t, tran[ST_NODE], tran[VDD_NODE])
+    out["st_mv"] = excursion_mv(t, tran[st], tran[VDD_NODE])
     return out
 
 

@@ -71,10 +71,10 @@ shell python3 $ROOT/benches/start.py probe $ROOT
 source start.vars.ngs
 
 * ramp and PD cycles, from an unpowered start
-save i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(pd) v(xdut.nb) v(xdut.pb) v(vdd) v(xdut.xstart.st) $probe
+save i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(pd) v(xdut.nb) v(xdut.pb) v(vdd) $stnode $probe
 tran 10n 260u uic
 linearize
-wrdata start.tran.txt i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(pd) v(xdut.nb) v(xdut.pb) v(vdd) v(xdut.xstart.st) $probe
+wrdata start.tran.txt i(vms0) i(vms1) i(vms2) i(vms3) i(vms4) i(vms5) i(vms6) i(vms7) i(vmr0) i(vmr1) i(vmr2) i(vmr3) v(pd) v(xdut.nb) v(xdut.pb) v(vdd) $stnode $probe
 
 * conducting operating point: full supply, PD low
 * A DC solve of the self-biased loop stalls in Newton or lands in its dead state, so a

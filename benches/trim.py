@@ -34,6 +34,7 @@ import numpy as np  # noqa: E402
 
 from kbias import trim  # noqa: E402
 from kbias.measure import MeasureError, command_main, find, flatten, read_table, run_ngspice  # noqa: E402
+from kbias.probe import netlist_files  # noqa: E402
 from kbias.tempsweep import stepping_notes  # noqa: E402
 
 T_TESTER, VDD_TESTER = 27.0, 1.8
@@ -83,13 +84,13 @@ def netlist(header: Path, cells: Path, temp: str, supply: str, code: int, title:
     for k in range(N_SRC):
         sources += [f"vmr{k} rr{k} railr 0", f"xlr{k} rr{k} isrc{k} kb_load_src"]
     temp_line = f".temp {temp}\n" if temp else ""
+    includes = "\n".join(f".include {f}" for f in netlist_files(ROOT, cells))
     return f"""kunzite-bias trim: {title}
 * ============================================================================
 * {title}
 * ============================================================================
 .include {header}
-{temp_line}.include {cells}
-.include {ROOT}/ip/kunzite_bias.spice
+{temp_line}{includes}
 .include {ROOT}/benches/loads.spice
 .include {ROOT}/benches/enables.spice
 .option method=gear
@@ -133,7 +134,7 @@ source {tag}_point.sp
 
 def free_nets(cells: Path) -> list[str]:
     """The trim pins, their bench drivers, and the switch gates that each pin's inverter drives."""
-    devices = flatten([cells, ROOT / "ip" / "kunzite_bias.spice"], TOP_LINE)
+    devices = flatten(netlist_files(ROOT, cells), TOP_LINE)
     nets = []
     for k in range(4):
         gates = {d.d for d in find(devices, g=f"trim{k}")} - {"vdd", "0"}

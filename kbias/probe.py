@@ -110,9 +110,13 @@ def _names(path: Path, pattern: str) -> set[str]:
 def netlist_files(root: Path, cells: Path) -> list[Path]:
     """cells.spice, the top level, and the file of every top-level block that cells.spice lacks.
 
-    A configuration that lists only some cells leaves the others to the deck's own includes."""
+    A configuration that lists only some cells leaves the others to the deck's own includes. Where
+    cells.spice holds kunzite_bias itself (the whole macro drawn and extracted), it is the only file."""
     top = root / "ip" / "kunzite_bias.spice"
-    held = _names(cells, r"^\s*\.subckt\s+(\S+)") | _names(top, r"^\s*\.subckt\s+(\S+)")
+    in_cells = _names(cells, r"^\s*\.subckt\s+(\S+)")
+    if "kunzite_bias" in in_cells:
+        return [cells]
+    held = in_cells | _names(top, r"^\s*\.subckt\s+(\S+)")
     used = _names(top, r"^\s*x\S*\s.*?\s(kb_\w+)\s*$")
     return [cells, top] + [root / "ip" / f"{name}.spice" for name in sorted(used - held)]
 

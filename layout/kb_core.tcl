@@ -58,7 +58,7 @@ set out [file normalize build/layout]
 file mkdir $out
 cd $out
 # device cells are drawn afresh, never read back from an earlier run
-foreach f [glob -nocomplain kb_*.mag] {file delete $f}
+foreach f [glob -nocomplain kb_nfet_*.mag kb_pfet_*.mag kb_res_*.mag] {file delete $f}
 
 # ===================================================================================================
 # Units and painting
@@ -155,6 +155,7 @@ proc device_cell {kind params} {
         if {$k in {w l nf nx}} {append name "_$k[string map {. p} $v]"}
     }
     if {[dict exists $made $name]} {return $name}
+    cellname create $name
     load $name
     snap internal
     box values 0 0 0 0
@@ -268,7 +269,9 @@ proc place_pass {net src x y} {
 # Floor plan: rows A to F (top) with the enable rows G and H under F, drawn from F down, then the
 # trim row T under A
 # ===================================================================================================
+cellname create kb_core_draw
 load kb_core_draw
+units internal
 snap internal
 
 set nf_smir [expr {9 * $sink_fingers + 2}]

@@ -1,32 +1,73 @@
 # ============================================================================
-# png.py  Generates docs/kb_core_layout.png from kb_core's GDS
+# png.py  Renders the layouts' GDS to PNG
 # ============================================================================
 # Run with the Python that has the klayout module: $PYTHON_EXE layout/png.py (make layout-png).
-# The PNG is a generated file, committed with this script.
+# Writes docs/kb_core_layout.png, and build/layout/kunzite_bias_raw.png with
+# build/layout/kunzite_bias_view.json (the view's box and the top cell's pin labels), which
+# layout/annotate.py turns into docs/kunzite_bias_layout.png. The PNGs are generated files,
+# committed with these scripts.
+import json
 import os
 import sys
 
+import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-GDS = os.path.join(ROOT, "build", "layout", "kb_core.gds")
-PNG = os.path.join(ROOT, "docs", "kb_core_layout.png")
+BUILD = os.path.join(ROOT, "build", "layout")
 LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
 
-WIDTH  = 1600
-HEIGHT = 900
+# ---------------------------------------------------------------- views
+# cell, image, width, height, extra margin around the cell (um)
+VIEWS = [
+    ("kb_core",      os.path.join(ROOT, "docs", "kb_core_layout.png"),  1600, 900,  0.0),
+    ("kunzite_bias", os.path.join(BUILD, "kunzite_bias_raw.png"),       1600, 1200, 14.0),
+]
 
-if not os.path.exists(GDS):
-    sys.exit(f"png.py: {GDS} is missing (make layout)")
 
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.load_layout(GDS, True)
-if os.path.exists(LYP):
-    view.load_layer_props(LYP)
-view.max_hier()
-view.zoom_fit()
-view.save_image(PNG, WIDTH, HEIGHT)
-print(f"wrote {os.path.relpath(PNG, ROOT)} ({os.path.getsize(PNG)} bytes)")
+def render(cell, png, width, height, margin):
+    gds = os.path.join(BUILD, f"{cell}.gds")
+    if not os.path.exists(gds):
+        sys.exit(f"png.py: {gds} is missing (make layout)")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false" if margin else "true")
+    view.load_layout(gds, True)
+    if os.path.exists(LYP):
+        view.load_layer_props(LYP)
+    view.max_hier()
+    layout = view.cellview(0).layout()
+    top = layout.top_cell()
+    box = top.dbbox()
+    if margin:
+        view.zoom_box(box.enlarged(margin, margin))
+    else:
+        view.zoom_fit()
+    view.save_image(png, width, height)
+    print(f"wrote {os.path.relpath(png, ROOT)} ({os.path.getsize(png)} bytes)")
+    return view, layout, top, box
+
+
+def pin_labels(layout, top):
+    """The top cell's own text labels: name and position (um)."""
+    pins = []
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        for shape in top.shapes(index).each(db.Shapes.STexts):
+            text = shape.dtext
+            pins.append({"name": text.string, "x": text.x, "y": text.y,
+                         "layer": f"{info.layer}/{info.datatype}"})
+    return pins
+
+
+for cell, png, width, height, margin in VIEWS:
+    view, layout, top, box = render(cell, png, width, height, margin)
+    if cell == "kunzite_bias":
+        seen = view.box()
+        record = {"view": [seen.left, seen.bottom, seen.right, seen.top], "width": width, "height": height,
+                  "cell": [box.left, box.bottom, box.right, box.top], "pins": pin_labels(layout, top)}
+        path = os.path.join(BUILD, "kunzite_bias_view.json")
+        with open(path, "w") as f:
+            json.dump(record, f, indent=1)
+        print(f"wrote {os.path.relpath(path, ROOT)} ({len(record['pins'])} labels)")

@@ -11,6 +11,7 @@ import pytest
 
 from kbias import probe
 from kbias.measure import MeasureError, flatten, total_w, units
+from flatmacro import flat_macro
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ["kb_core", "kb_ref", "kb_vkn", "kb_sink", "kb_vkp", "kb_src", "kb_startup", "kb_pd"]
@@ -168,3 +169,15 @@ def test_write_probes_reads_blocks_that_cells_lack(tmp_path, monkeypatch):
         probe.write_probes(ROOT, cells, ["ref"], ["id"], "pp")
     with pytest.raises(MeasureError):
         probe.netlist_files(ROOT, tmp_path / "missing.spice")
+
+
+def test_whole_macro_in_cells_is_the_only_file(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cells = flat_macro(tmp_path / "cells.spice")
+    assert probe.netlist_files(ROOT, cells) == [cells]
+    found = probe.groups(flatten([cells], probe.TOP_LINE))
+    assert units(found["ref"]) == 2 and total_w(found["ref"]) == pytest.approx(12.0)
+    assert {d.g for d in found["ref"]} == {"xdut.nb"}
+    assert found["src3_md"][0].d == "isrc3" and found["snk7_md"][0].d == "isnk7"
+    cols = probe.write_probes(ROOT, cells, ["ref", "src0_mb"], ["id"], "pp")
+    assert {c["group"] for c in cols} == {"ref", "src0_mb"}

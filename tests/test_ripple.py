@@ -52,7 +52,7 @@ def write_run(tmp: Path, amp=None, idc=5e-6, iref=5e-6, pins=0.9, c_snk=0.0, v_p
         w = 1j * x * f / 1e6 + (vdd if net in ("pb", "pbs", "vkp") else 0.0)
         cols += [w.real, w.imag]
     np.savetxt(tmp / "ripple_bias.txt", np.column_stack(cols))
-    (tmp / "cells.spice").write_text((CASES / "core_pins8.spice").read_text())
+    (tmp / "cells.spice").write_text((CASES / "macro_pins12.spice").read_text())
 
 
 def flat(x):
@@ -174,15 +174,25 @@ def test_missing_and_garbled_input(tmp_path, capsys, monkeypatch):
     assert not (tmp_path / "ripple_trim.ngs").exists()
 
 
-def test_wiring_capacitance_of_each_sink_pin(tmp_path):
+def test_wiring_capacitance_of_every_pin(tmp_path):
     write_run(tmp_path)
     f = ripple.figures(tmp_path)
     assert f["isnk0_wire_ff"] == pytest.approx(4.0)                 # 1 fF to isnk1, 3 fF to vss
     assert f["isnk1_wire_ff"] == pytest.approx(1.0)
     assert f["isnk5_wire_ff"] == pytest.approx(4.5)
-    assert f["wire_ff"] == pytest.approx(4.5)                       # the largest pin, not the first
-    (tmp_path / "cells.spice").write_text((CASES / "core_pincap.spice").read_text())
-    with pytest.raises(MeasureError, match="no net isnk2"):          # a core without all eight pins
+    assert f["isnk7_wire_ff"] == pytest.approx(2.0)
+    assert f["isrc2_wire_ff"] == pytest.approx(5.5)
+    assert f["isrc0_wire_ff"] == pytest.approx(0.25)
+    assert f["isrc3_wire_ff"] == 0.0
+    assert f["wire_ff"] == pytest.approx(5.5)                       # the largest pin, a source here
+    text = (CASES / "macro_pins12.spice").read_text().replace("C4 isrc2 vdd 5.5f", "C4 isrc2 vdd 0.5f")
+    (tmp_path / "cells.spice").write_text(text)
+    assert ripple.figures(tmp_path)["wire_ff"] == pytest.approx(4.5)   # then a sink
+    (tmp_path / "cells.spice").write_text(text.replace(" isrc3 trim0", " trim0"))
+    with pytest.raises(MeasureError, match="no net isrc3"):          # a macro without all twelve pins
+        ripple.figures(tmp_path)
+    (tmp_path / "cells.spice").write_text((CASES / "core_pins8.spice").read_text())
+    with pytest.raises(MeasureError, match="no subckt 'kunzite_bias'"):  # the core alone
         ripple.figures(tmp_path)
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(MeasureError, match="no such netlist"):

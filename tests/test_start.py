@@ -12,6 +12,7 @@ import numpy as np
 import pytest
 
 from kbias.measure import MeasureError
+from flatmacro import flat_macro
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -285,7 +286,17 @@ def test_probe_finds_the_three_injectors(tmp_path, monkeypatch):
     cols = start.write_probe(ROOT, cells_file(tmp_path))
     assert cols["injector_paths"] == ["xdut.xstart.xmin", "xdut.xstart.xmip", "xdut.xstart.xmik"]
     assert start.ST_NODE in cols["nodes"] and start.VDD_NODE in cols["nodes"]
-    assert (tmp_path / "start.vars.ngs").read_text().startswith("*ng_script\nset probe = ( @m.")
+    assert cols["st_node"] == start.ST_NODE
+    assert (tmp_path / "start.vars.ngs").read_text().startswith(
+        "*ng_script\nset stnode = xdut.xstart.st\nset probe = ( @m.")
+
+
+def test_probe_on_the_flat_macro_takes_the_extracted_node(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    cols = start.write_probe(ROOT, flat_macro(tmp_path / "cells.spice"))
+    assert cols["st_node"] == "v(xdut.xstart_st)" and cols["nodes"][-1] == "v(xdut.xstart_st)"
+    assert len(cols["injector"]) == 3
+    assert "set stnode = xdut.xstart_st\n" in (tmp_path / "start.vars.ngs").read_text()
 
 
 def test_probe_refuses_a_start_up_without_mip(tmp_path, monkeypatch):
@@ -433,11 +444,15 @@ def test_probe_refuses_a_start_up_without_mik(tmp_path, monkeypatch):
         start.write_probe(ROOT, cells)
 
 
-def test_probe_refuses_a_start_up_without_its_node(tmp_path, monkeypatch):
+def test_probe_takes_the_start_up_node_at_mik_gate(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     text = (ROOT / "ip" / "kb_startup.spice").read_text()
     renamed = tmp_path / "kb_startup_renamed.spice"
     renamed.write_text(re.sub(r"\bst\b", "sx", text))
-    cells = cells_file(tmp_path, {"kb_startup": renamed})
-    with pytest.raises(MeasureError, match="no start-up node"):
-        start.write_probe(ROOT, cells)
+    cols = start.write_probe(ROOT, cells_file(tmp_path, {"kb_startup": renamed}))
+    assert cols["st_node"] == "v(xdut.xstart.sx)"
+    # MIK's gate on a net outside the start-up: no injector of vkp
+    moved = tmp_path / "kb_startup_moved.spice"
+    moved.write_text(re.sub(r"^(XMIK vkp) st ", r"\1 pdn ", text, flags=re.M))
+    with pytest.raises(MeasureError, match="no vkp injector"):
+        start.write_probe(ROOT, cells_file(tmp_path, {"kb_startup": moved}))

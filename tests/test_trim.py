@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from benchmod import load
+from flatmacro import CELLS, flat_macro
 from kbias import trim
 from kbias.measure import MeasureError
 
@@ -193,17 +194,25 @@ def test_code_lines():
 
 
 def test_decks(tmp_path):
-    deck = bench.deck_27(Path("header.spice"), Path("cells.spice"))
+    cells = tmp_path / "cells.spice"
+    cells.write_text("".join((ROOT / "ip" / f"{c}.spice").read_text() for c in CELLS))
+    deck = bench.deck_27(Path("header.spice"), cells)
     lines = deck.splitlines()
+    assert f".include {cells}" in lines and f".include {ROOT / 'ip' / 'kunzite_bias.spice'}" in lines
     assert lines.index(".temp 27") == lines.index(".include header.spice") + 1
     for b in range(4):
         level = "1.8" if trim.RESET_CODE >> b & 1 else "0"
         assert f"vt{b} tdrv{b} 0 dc {level} pwl(0 0 10u {level})" in lines
     assert "vforce isnk0 0 dc 0.9 pwl(0 0 10u 0.9)" in lines
     assert deck.count("\nop\n") == trim.N_CODES
-    corner = bench.deck_corner(Path("header.spice"), Path("cells.spice"), 12)
+    corner = bench.deck_corner(Path("header.spice"), cells, 12)
     assert ".temp" not in corner and "vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})" in corner
     assert "vt3 tdrv3 0 dc {vdd} pwl(0 0 10u {vdd})" in corner and "vt1 tdrv1 0 dc 0 pwl(0 0 10u 0)" in corner
+    # the whole macro extracted: its own netlist alone, no second kunzite_bias
+    flat = flat_macro(tmp_path / "flat.spice")
+    lines = bench.deck_27(Path("header.spice"), flat).splitlines()
+    assert [line for line in lines if line.startswith(".include") and "ip/" in line] == []
+    assert f".include {flat}" in lines
 
 
 def point_row(vdd=1.8, isnk0=5e-6, pins=0.9, amps=5e-6):
