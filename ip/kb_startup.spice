@@ -42,12 +42,4 @@ XREL2N rel hold vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.1
 XMHN nbs hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * MHP: pbs to vdd while held, within 0.1 V against MNL1's start-up surge
 XMHP pbs rel vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* estimated wire loads
-Cw_st st vss 5f
-Cw_stb stb vss 5f
-Cw_pu1 pu1 vss 5f
-Cw_pu2 pu2 vss 5f
-Cw_tm tm vss 5f
-Cw_hold hold vss 5f
-Cw_rel rel vss 5f
 .ends kb_startup
