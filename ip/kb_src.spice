@@ -48,12 +48,6 @@ XPDR rp pdb enb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1
 XPDRN rp pdn enb vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * PD pull-up of g
 XPDG g pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* estimated wire loads, over the n-well but rp
-Cw_mid mid vdd 5f
-Cw_m1 m1 vdd 5f
-Cw_g g vdd 5f
-Cw_rp rp vss 5f
-Cw_enb enb vdd 5f
 .ends kb_src_out
 
 .subckt kb_src vdd vss pdn pdb pbs vkp isrc0 isrc1 isrc2 isrc3 isrc0_en isrc1_en isrc2_en isrc3_en nbs
@@ -63,7 +57,6 @@ XMA xa pbs vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=2 nf=1 ad=34.8 as=34.8 pd=240
 XMC pbs vkp xa vdd kb_src_cas
 * MPA: PD pull-up
 XMPA xa pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cw_xa xa vdd 5f
 XO0 vdd vss pdn pdb nbs pbs vkp isrc0 isrc0_en kb_src_out
 XO1 vdd vss pdn pdb nbs pbs vkp isrc1 isrc1_en kb_src_out
 XO2 vdd vss pdn pdb nbs pbs vkp isrc2 isrc2_en kb_src_out
