@@ -24,14 +24,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from kbias.measure import MeasureError, read_table, run_ngspice  # noqa: E402
-from kbias.probe import group_sum, read_dump, write_probes  # noqa: E402
+from kbias.probe import group_sum, netlist_files, read_dump, write_probes  # noqa: E402
 from kbias.tempsweep import (OUTPUTS, TEMPS, figures, point_currents, read_sweep,  # noqa: E402
                              read_trim, stepping_notes, trim_script, write_table)
 
 DECK = ROOT / "benches" / "temp.spice"
 TABLE = "temp_sweep.csv"
 SLOTS = 2
-_TOKEN = re.compile(r"\$(ROOT|SIGNOFF_HEADER|SIGNOFF_NETLIST|TEMP)\b")
+_TOKEN = re.compile(r"\$(ROOT|SIGNOFF_HEADER|MACRO|TEMP)\b")
 
 
 def folder_name(temp: float) -> str:
@@ -39,7 +39,10 @@ def folder_name(temp: float) -> str:
 
 
 def point_deck(template: str, temp: float, header: str, netlist: str) -> str:
-    values = {"ROOT": str(ROOT), "SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist, "TEMP": f"{temp:g}"}
+    """The deck at one temperature; $MACRO becomes the simulated netlist's includes (the top level
+    from ip/ only where the netlist lacks it)."""
+    macro = "\n".join(f".include {f}" for f in netlist_files(ROOT, Path(netlist)))
+    values = {"ROOT": str(ROOT), "SIGNOFF_HEADER": header, "MACRO": macro, "TEMP": f"{temp:g}"}
     return _TOKEN.sub(lambda m: values[m.group(1)], template)
 
 

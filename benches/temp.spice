@@ -4,8 +4,7 @@ kunzite-bias temp: every output's current at 0.9 V at one temperature
 * ============================================================================
 .include $SIGNOFF_HEADER
 .temp $TEMP
-.include $SIGNOFF_NETLIST
-.include $ROOT/ip/kunzite_bias.spice
+$MACRO
 .include $ROOT/benches/loads.spice
 .include $ROOT/benches/trim.spice
 .include $ROOT/benches/enables.spice

@@ -137,7 +137,7 @@ def free_nets(cells: Path) -> list[str]:
     devices = flatten(netlist_files(ROOT, cells), TOP_LINE)
     nets = []
     for k in range(4):
-        gates = {d.d for d in find(devices, g=f"trim{k}")} - {"vdd", "0"}
+        gates = {n for d in find(devices, g=f"trim{k}") for n in (d.d, d.s)} - {"vdd", "0"}
         if len(gates) != 1:
             raise MeasureError(f"trim{k} drives {sorted(gates)}, want one switch gate")
         nets += [f"trim{k}", f"tdrv{k}", gates.pop()]

@@ -22,7 +22,7 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -401,10 +401,28 @@ class Device:
     s: str
     b: str
     params: dict = field(default_factory=dict)
+    flip: bool = False
 
     def op(self, param: str) -> str:
         """ngspice's vector name for this device's operating-point value."""
         return f"@m.{self.path}.m{self.model}[{param}]"
+
+    def far(self, net: str) -> str:
+        """The channel terminal opposite to net (drain and source are interchangeable)."""
+        if net == self.d:
+            return self.s
+        if net == self.s:
+            return self.d
+        raise MeasureError(f"{self.path}: {net} is neither its drain nor its source")
+
+    def drain_on(self, net: str) -> "Device":
+        """This device with its drain named on net: an extracted finger may list drain and source
+        either way; flip records that ngspice's id and vds of the copy are negated."""
+        if net == self.d:
+            return self
+        if net == self.s:
+            return replace(self, d=self.s, s=self.d, flip=not self.flip)
+        raise MeasureError(f"{self.path}: {net} is neither its drain nor its source")
 
 
 @dataclass
@@ -547,14 +565,20 @@ def flatten(files, top_line: str) -> list[Device]:
 
 
 def find(devices, model=None, d=None, g=None, s=None, b=None) -> list[Device]:
-    """Devices matching every given field; model matches as a substring."""
-    want = {"d": d, "g": g, "s": s, "b": b}
+    """Devices matching every given field; model matches as a substring. Drain and source match in
+    either order, since an extracted finger may list them either way; each device found is
+    returned with its drain on d (or its source on s), flip set where they were exchanged."""
+    d, s = (None if v is None else v.lower() for v in (d, s))
     out = []
     for dev in devices:
         if model is not None and model.lower() not in dev.model:
             continue
-        if all(v is None or getattr(dev, k) == v.lower() for k, v in want.items()):
+        if g is not None and dev.g != g.lower() or b is not None and dev.b != b.lower():
+            continue
+        if (d is None or dev.d == d) and (s is None or dev.s == s):
             out.append(dev)
+        elif (d is None or dev.s == d) and (s is None or dev.d == s):
+            out.append(dev.drain_on(d) if d is not None else dev.drain_on(dev.s))
     return out
 
 

@@ -66,7 +66,10 @@ def groups(devices: list[Device]) -> dict[str, list[Device]]:
     snkK_mb      MB of sink K: g = nbs, s = vss, d = the source of sink K's cascode
     snkK_md      MD of sink K: d = pin isnkK (its gate is the output's own, switched from vkn)
     src_in_mb, src_in_md, srcK_mb, srcK_md   the same for the source bank (g = pbs / vkp, s = vdd);
-                 a source's MB_p may reach its cascode through one standard-Vt blocker
+                 a source's MB_p may reach its cascode through a standard-Vt blocker (its fingers)
+
+    Each device comes with its drain named as above; flip marks an extracted finger whose drain and
+    source were listed the other way, whose id ngspice reports negated.
     """
     n = _exact(devices, NFET)
     p = _exact(devices, PFET)
@@ -88,9 +91,9 @@ def groups(devices: list[Device]) -> dict[str, list[Device]]:
             out[f"{tag}{k}_md"] = md
             mb = find(mirrors, g=gate_m, s=rail, d=mid)
             if not mb:
-                blocker = [dev for dev in mirrors if mid in (dev.d, dev.s) and dev.g != gate_m]
-                if len(blocker) == 1:
-                    far = blocker[0].s if blocker[0].d == mid else blocker[0].d
+                blocker = [dev for dev in find(mirrors, d=mid) if dev.g != gate_m]
+                if blocker:
+                    far = _one_net(blocker, f"{tag}{k}'s blocker", "s")
                     mb = find(mirrors, g=gate_m, s=rail, d=far)
             out[f"{tag}{k}_mb"] = _need(mb, f"{tag}{k}_mb")
 
@@ -144,7 +147,8 @@ def write_probes(root: Path, cells: Path, group_names: list[str], params: list[s
                 # A device split into parallel units (MN1's halves) is one current: its units are
                 # summed in the deck, so the dump keeps one column a group.
                 name = f"{base}_{g}_id"
-                sums.append(f"let {name} = {' + '.join(vectors)}")
+                terms = "".join(f" {'-' if d.flip else '+'} {v}" for d, v in zip(found[g], vectors))
+                sums.append(f"let {name} = {terms.removeprefix(' + ')}")
                 cols.append({"group": g, "device": "+".join(d.path for d in found[g]),
                              "param": prm, "vector": name})
             else:

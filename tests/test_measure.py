@@ -247,8 +247,12 @@ def test_flatten_paths_and_op():
     (mn1,) = find(devs, model="nfet", d="xdut.nb", g="xdut.nb", s="0")
     assert mn1.path == "xdut.xref.xmn1"
     assert mn1.params == {"w": "2", "l": "4"}
-    (ms0,) = find(devs, model="nfet", d="xdut.xsnk.c0")  # inner net of the sink
-    assert ms0.g == "xdut.nbs"
+    # inner net of the sink: the mirror device's drain and its cascode's source
+    mc0, ms0 = sorted(find(devs, model="nfet", d="xdut.xsnk.c0"), key=lambda x: x.g)
+    assert ms0.g == "xdut.nbs" and not ms0.flip
+    assert mc0.d == "xdut.xsnk.c0" and mc0.flip
+    (ms0,) = find(devs, model="nfet", d="xdut.xsnk.c0", g="xdut.nbs")
+    assert ms0.s == "0"
     d = Device("xdut.x1.xm1", "sky130_fd_pr__nfet_01v8", "a", "b", "c", "d", {})
     assert d.op("vdsat") == "@m.xdut.x1.xm1.msky130_fd_pr__nfet_01v8[vdsat]"
 
@@ -388,3 +392,19 @@ def test_run_ngspice_fails_on_errors_ngspice_exits_zero_after(tmp_path):
     (tmp_path / "inc.sp").write_text("inc\n.include missing.spice\nr1 a 0 1k\n.end\n")
     with pytest.raises(MeasureError):
         measure.run_ngspice(tmp_path, "inc.sp")
+
+
+def test_find_takes_fingers_either_way():
+    # extracted fingers of one device list drain and source either way
+    a = Device("xdut.x1", "sky130_fd_pr__nfet_01v8", "out", "g", "mid", "0")
+    b = Device("xdut.x2", "sky130_fd_pr__nfet_01v8", "mid", "g", "out", "0")
+    c = Device("xdut.x3", "sky130_fd_pr__nfet_01v8", "mid", "g", "0", "0")
+    found = find([a, b, c], d="out", s="mid")
+    assert [x.path for x in found] == ["xdut.x1", "xdut.x2"]
+    assert [(x.d, x.s, x.flip) for x in found] == [("out", "mid", False), ("out", "mid", True)]
+    (low,) = find([a, b, c], s="0")
+    assert low.path == "xdut.x3" and (low.d, low.flip) == ("mid", False)
+    assert [x.path for x in find([a, b, c], d="mid", s="0")] == ["xdut.x3"]
+    assert b.far("out") == "mid" and b.drain_on("out").drain_on("mid") == b
+    with pytest.raises(MeasureError, match="neither"):
+        c.far("out")

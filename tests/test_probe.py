@@ -181,3 +181,22 @@ def test_whole_macro_in_cells_is_the_only_file(tmp_path, monkeypatch):
     assert found["src3_md"][0].d == "isrc3" and found["snk7_md"][0].d == "isnk7"
     cols = probe.write_probes(ROOT, cells, ["ref", "src0_mb"], ["id"], "pp")
     assert {c["group"] for c in cols} == {"ref", "src0_mb"}
+
+
+def test_flat_macro_with_fingers_either_way(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    straight = probe.groups(flatten([flat_macro(tmp_path / "a.spice")], probe.TOP_LINE))
+    swapped = probe.groups(flatten([flat_macro(tmp_path / "b.spice", swap=True)], probe.TOP_LINE))
+    assert set(swapped) == set(straight)
+    for name, devs in straight.items():
+        assert sorted(d.path for d in swapped[name]) == sorted(d.path for d in devs), name
+        assert all(d.d == devs[0].d for d in swapped[name]), name
+    flipped = [d for devs in swapped.values() for d in devs if d.flip]
+    assert flipped and not any(d.flip for devs in straight.values() for d in devs)
+    # a flipped unit enters the reference's sum with its sign turned
+    probe.write_probes(ROOT, tmp_path / "b.spice", ["ref"], ["id"], "pp")
+    line = (tmp_path / "pp.dump.ngs").read_text().splitlines()[1]
+    ref = swapped["ref"]
+    assert line.startswith("let pp_ref_id = ")
+    for d in ref:
+        assert (f"- {d.op('id')}" in line) == d.flip

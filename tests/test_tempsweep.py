@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from benchmod import load
+from flatmacro import CELLS, ROOT, flat_macro
 from kbias.measure import MeasureError
 from kbias.tempsweep import (COLUMNS, OUTPUTS, TEMPS, figures, point_currents, read_sweep, read_trim,
                              spread_pct, stepping_notes, tempco_ppm, trim_script, write_table)
@@ -171,11 +172,17 @@ def test_stepping_notes_counted():
 
 # ---------------------------------------------------------------- bench
 
-def test_point_deck_sets_the_temperature_after_the_header():
-    deck = temp.point_deck(temp.DECK.read_text(), -20, "/h/header.spice", "/h/cells.spice")
+def test_point_deck_sets_the_temperature_after_the_header(tmp_path):
+    cells = flat_macro(tmp_path / "cells.spice")
+    deck = temp.point_deck(temp.DECK.read_text(), -20, "/h/header.spice", str(cells))
     lines = deck.splitlines()
     assert lines.index(".include /h/header.spice") + 1 == lines.index(".temp -20")
     assert "$temp_ref_save" in deck and "$ROOT" not in deck and "$TEMP" not in deck
+    # the whole macro extracted: its netlist alone; its blocks alone: the top level from ip/ too
+    assert f".include {cells}" in lines and "kunzite_bias.spice" not in deck
+    cells.write_text("".join((ROOT / "ip" / f"{c}.spice").read_text() for c in CELLS))
+    deck = temp.point_deck(temp.DECK.read_text(), 27, "/h/header.spice", str(cells))
+    assert f".include {ROOT / 'ip' / 'kunzite_bias.spice'}" in deck.splitlines()
     assert temp.folder_name(-20) == "tm20" and temp.folder_name(85) == "t85"
 
 

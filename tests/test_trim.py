@@ -262,6 +262,15 @@ def test_free_nets_on_the_schematic(tmp_path):
                                       for net in (f"trim{k}", f"tdrv{k}", f"xdut.xcore.xref.sw{k}")]
 
 
+
+def test_free_nets_on_the_flat_macro(tmp_path):
+    # the extraction's names, with the inverters' drain and source either way
+    for swap in (False, True):
+        cells = flat_macro(tmp_path / f"flat{swap}.spice", swap=swap)
+        assert bench.free_nets(cells) == [net for k in range(4)
+                                          for net in (f"trim{k}", f"tdrv{k}", f"xdut.xcore_xref_sw{k}")]
+
+
 # ---------------------------------------------------------------- plot
 
 def plot_run(tmp_path, cells_text):
