@@ -7,14 +7,13 @@
 # ===================================================================================================
 # Floor plan (um)
 # ===================================================================================================
-set margin     3.0     ;# left edge to the blocks: the control pins' metal3 stubs
-set col_gap    7.0     ;# kb_core to the source column: the two power straps
+set margin     1.5     ;# left edge to kb_core: the control pins
+set col_gap    1.0     ;# kb_core to the source column
 set strap_w    2.4     ;# power straps, metal4
-set row_gap    1.5     ;# a block's edge to the channel's first track
-set stack_gap  1.5     ;# source bank to the start-up (CT keeps metal3 off its top edge)
-set pitch      0.7     ;# channel tracks, metal2 0.32 wide
-set rail_w     1.0     ;# vdd and vss tracks
-set en_pitch   0.8     ;# sink enables over kb_core, metal4 0.4 wide
+set rail_w     1.0     ;# vdd and vss tracks, metal2
+set track_gap  0.28    ;# channel tracks, metal2 0.32 wide, edge to edge
+set pd_gap     0.5     ;# kb_pd's top edge to the first track
+set core_gap   0.6     ;# last track to kb_core's bottom edge
 
 set out [file normalize build/layout]
 cd $out
@@ -146,21 +145,21 @@ set controls {pd trim0 trim1 trim2 trim3 isrc0_en isrc1_en isrc2_en isrc3_en}
 
 set X(kb_pd) 0.0
 set Y(kb_pd) 0.0
-set y [expr {[top kb_pd] + 0.5}]
+set y [expr {[top kb_pd] + $pd_gap}]
 foreach net $tracks {
     set w [expr {$net in {vdd vss} ? $rail_w : 0.32}]
     set ty($net) [expr {$y + $w / 2.0}]
     set tw($net) $w
-    set y [expr {$y + $w + 0.28}]
+    set y [expr {$y + $w + $track_gap}]
 }
-set yc [expr {$y - 0.28 + 0.6}]
+set yc [expr {$y - $track_gap + $core_gap}]
 
 # ===================================================================================================
 # Placement: kb_core with the source column at its right, kb_pd under the channel
 # ===================================================================================================
 set X(kb_core) $margin
 set Y(kb_core) $yc
-set X(kb_src_bank) [expr {$margin + [width kb_core] + $row_gap}]
+set X(kb_src_bank) [expr {$margin + [width kb_core] + $col_gap}]
 set Y(kb_src_bank) [expr {[top kb_core] - [height kb_src_bank]}]
 set X(kb_startup) [expr {$X(kb_src_bank) + [width kb_src_bank] - [width kb_startup]}]
 set Y(kb_startup) $yc
@@ -315,7 +314,19 @@ foreach net $pd_nets {
 foreach net $tracks {
     set xs [dict get $reach $net]
     if {$net in $controls} {lappend xs 0.2}
-    run m2 $net $ty($net) [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $tw($net)
+    set span($net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    run m2 $net $ty($net) {*}$span($net) $tw($net)
+}
+
+# vdd plate, metal1, under the PMOS gate nets' tracks up to the vdd rail: their tracks then couple to
+# their own rail and not to the substrate, whose vss would carry the supply ripple into them
+set x1 [tcl::mathfunc::min {*}[lmap n {vkp pbs pb} {lindex $span($n) 0}]]
+set x2 [tcl::mathfunc::max {*}[lmap n {vkp pbs pb} {lindex $span($n) 1}]]
+set x1 [expr {max($x1, [lindex $span(vdd) 0])}]
+set x2 [expr {min($x2, [lindex $span(vdd) 1])}]
+rect metal1 $x1 [expr {$ty(vkp) - 0.45}] $x2 [expr {$ty(vdd) + $rail_w / 2.0}]
+for {set x [expr {$x1 + 0.5}]} {$x < $x2 - 0.3} {set x [expr {$x + 5.0}]} {
+    rect via1 [expr {$x - 0.13}] [expr {$ty(vdd) - 0.13}] [expr {$x + 0.13}] [expr {$ty(vdd) + 0.13}]
 }
 
 # ---------------------------------------------------------------------------------------------------
