@@ -9,12 +9,15 @@ the gates of MN1, MN2, MNL1, MNL2) to nbd (MPC1's drain, the drive) and a curren
 into nb, both 0 at DC, so the operating point is the product's. Two AC runs (vlp driven, then
 ilp driven) give T (kbias.loopgain) with both sides' loading kept.
 
-kb_core here is its schematic, not the extracted layout: the break sits inside the drawn cell,
+The macro here is its schematic, not the extracted layout: the break sits inside the drawn cell,
 so the bench derives a split copy of ip/kb_ref, kb_core, kb_vkn, kb_sink and the top level
-ip/kunzite_bias at each run by text substitution (split_netlist). kb_startup, kb_vkp, kb_src
-and kb_pd come from $SIGNOFF_NETLIST. The loads' two common rails start at SINK_RAIL and
-SOURCE_RAIL; after a first power-up `loop.py rails` (in the deck) moves each by its pins' mean
-distance from 0.9 V, and the operating point comes from a second power-up onto those rails.
+ip/kunzite_bias at each run by text substitution (split_netlist), and takes kb_startup, kb_vkp,
+kb_src and kb_pd from ip/ (BLOCK_FILES). From $SIGNOFF_NETLIST, the extracted macro, it takes each
+bias net's wiring capacitance (WIRED_NETS) and puts it on the split top level's net to vss
+(wire_loads), so the loop sees the drawn macro's load on its nodes.
+The loads' two common rails start at SINK_RAIL and SOURCE_RAIL; after a first power-up
+`loop.py rails` (in the deck) moves each by its pins' mean distance from 0.9 V, and the operating
+point comes from a second power-up onto those rails.
 
 dc_gain     T at 1 Hz, signed, in the convention in which the closed loop goes as 1 / (1 - T):
             a positive-feedback loop of gain 0.6 prints 0.6
@@ -22,6 +25,7 @@ peak_gain   largest |T| over 1 Hz .. 1 GHz; below 1, the loop cannot oscillate o
 peak_mhz    the frequency of peak_gain, in MHz
 hand_gain   gm2 / (1 + gm2 RS) / gm1 from MN1's and MN2's operating points
 hand_body_gain   the same with MN2's body effect: gm2 / (1 + (gm2 + gmbs2) RS) / gm1
+NET_wire_ff the extracted wiring capacitance put on each of WIRED_NETS (fF)
 iref_ua     MPC1's drain current at the operating point (the reference branch), in uA
 pin_min_v, pin_max_v   the lowest and highest of the twelve pins at the operating point
 
@@ -38,7 +42,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import numpy as np  # noqa: E402
 
 from kbias import loopgain  # noqa: E402
-from kbias.measure import Device, MeasureError, command_main, find, flatten, read_table, run_ngspice  # noqa: E402
+from kbias.measure import (Device, MeasureError, command_main, find, flatten, net_capacitance,  # noqa: E402
+                           read_table, run_ngspice)
 from kbias.probe import NFET, groups  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,6 +59,8 @@ EN_PINS = [f"{pin}_en" for pin in PINS]
 TOP_LINE = ("xdut vdd 0 pd " + " ".join(PINS) + " trim0 trim1 trim2 trim3 " + " ".join(EN_PINS)
             + " nb nbd kunzite_bias")
 SPLIT_FILES = ["kb_ref", "kb_vkn", "kb_sink", "kb_core", "kunzite_bias"]
+BLOCK_FILES = [ROOT / "ip" / f"{name}.spice" for name in ("kb_startup", "kb_vkp", "kb_src", "kb_pd")]
+WIRED_NETS = ["nb", "pb", "nbs", "vkn", "pbs", "vkp"]
 DRIVE = "nbd"
 # the same instance with nb and nbd named as inside the product's top level, for kbias.probe.groups
 FLATTEN_LINE = TOP_LINE.replace(" nb nbd ", " xdut.nb xdut.nbd ")
@@ -187,7 +194,7 @@ def op_vectors(found: dict[str, list[Device]]) -> list[str]:
 
 # ------------------------------------------------------------------ deck
 
-def deck_text(header: Path, cells: Path, split: Path, vectors: list[str]) -> str:
+def deck_text(header: Path, split: Path, vectors: list[str]) -> str:
     sinks = "\n".join(f"xls{k} rails isnk{k} kb_load_sink" for k in range(N_SINK))
     sources = "\n".join(f"xlr{k} railr isrc{k} kb_load_src" for k in range(N_SRC))
     pins = " ".join(f"v({p})" for p in PINS)
@@ -198,8 +205,8 @@ def deck_text(header: Path, cells: Path, split: Path, vectors: list[str]) -> str
 * loop.sp  Reference loop gain by Tian's probe, 1 Hz to 1 GHz
 * ============================================================================
 .include {header}
-.include {cells}
 .include {split}
+{chr(10).join(f".include {f}" for f in BLOCK_FILES)}
 .include {ROOT}/benches/loads.spice
 .include {ROOT}/benches/trim.spice
 .include {ROOT}/benches/enables.spice
@@ -324,20 +331,36 @@ def figures(run: Path, n_mn1: int, n_mn2: int) -> dict[str, float]:
 # ------------------------------------------------------------------ run
 
 
-def run(folder: Path, header: Path, cells: Path) -> dict[str, float]:
-    for path in (header, cells):
+def wire_loads(netlist: Path) -> dict[str, float]:
+    """Each of WIRED_NETS' summed wiring capacitance (F) in the extracted kunzite_bias."""
+    return net_capacitance(netlist, "kunzite_bias", WIRED_NETS)
+
+
+def with_loads(text: str, loads: dict[str, float]) -> str:
+    """The split netlist with one capacitor to vss a net before kunzite_bias's .ends."""
+    lines = text.splitlines()
+    k = _subckt_span(lines, "kunzite_bias")[1]
+    cards = [f"Cwire_{net} {net} vss {value:.6g}" for net, value in loads.items()]
+    return "\n".join(lines[:k] + cards + lines[k:]) + "\n"
+
+
+def run(folder: Path, header: Path, netlist: Path) -> dict[str, float]:
+    for path in [header, netlist] + BLOCK_FILES:
         if not path.is_file():
             raise MeasureError(f"{path}: no such file")
+    loads = wire_loads(netlist)
     split = folder / "loop_core.spice"
-    split.write_text(split_netlist(read_sources(ROOT)))
-    found = loop_devices([split, cells])
+    split.write_text(with_loads(split_netlist(read_sources(ROOT)), loads))
+    found = loop_devices([split] + BLOCK_FILES)
     deck = folder / "loop.sp"
-    deck.write_text(deck_text(header, cells, split, op_vectors(found)))
+    deck.write_text(deck_text(header, split, op_vectors(found)))
     for name in ("loop_pins.txt", "loop_rails.ngs", "loop_nodes.txt", "loop_point.sp", "loop_op.txt",
                  "loop_acv.txt", "loop_aci.txt"):
         (folder / name).unlink(missing_ok=True)
     run_ngspice(folder, deck.name)
-    return figures(folder, len(found["mn1"]), len(found["mn2"]))
+    out = figures(folder, len(found["mn1"]), len(found["mn2"]))
+    out.update({f"{net}_wire_ff": value * 1e15 for net, value in loads.items()})
+    return out
 
 
 def main(argv: list[str]) -> int:

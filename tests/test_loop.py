@@ -31,6 +31,10 @@ def block_files():
     return [ROOT / "ip" / f"{name}.spice" for name in BLOCKS]
 
 
+def test_the_bench_takes_the_blocks_from_ip():
+    assert sorted(loop.BLOCK_FILES) == sorted(block_files())
+
+
 # ---------------------------------------------------------------- split netlist
 
 def test_only_the_split_lines_change(sources, split_file):
@@ -114,8 +118,11 @@ def test_missing_source_file_fails(tmp_path):
 # ---------------------------------------------------------------- deck
 
 def test_deck_probe_is_zero_at_dc(tmp_path):
-    text = loop.deck_text(tmp_path / "h.spice", tmp_path / "c.spice", tmp_path / "s.spice", ["v(a)", "@m.x[gm]"])
+    text = loop.deck_text(tmp_path / "h.spice", tmp_path / "s.spice", ["v(a)", "@m.x[gm]"])
     lines = text.splitlines()
+    assert [ln for ln in lines if ln.startswith(".include")][:2] == [f".include {tmp_path / 'h.spice'}",
+                                                                    f".include {tmp_path / 's.spice'}"]
+    assert all(f".include {f}" in lines for f in block_files())
     assert lines[0].startswith("kunzite-bias loop") and lines[1].startswith("* ====")
     assert "vlp nb nbd dc 0 ac 1" in lines and "ilp 0 nb dc 0 ac 0" in lines
     assert loop.TOP_LINE in lines and "save all @m.x[gm]" in lines
@@ -169,3 +176,24 @@ def test_no_figure_outside_signoff(monkeypatch, capsys):
     assert loop.main(["loop.py"]) == 1
     assert "no figure" in capsys.readouterr().out
     assert loop.main(["loop.py", "extra"]) == 2
+
+
+# ---------------------------------------------------------------- wiring from the extraction
+
+def test_wire_loads_on_the_split_top_level(tmp_path, split_file):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt kunzite_bias vdd vss nb pb nbs vkn pbs vkp\n"
+                       "C1 nb vss 20f\nC2 nb pb 3f\nC3 pbs vdd 7f\nC4 vkn vss 1e-15\n.ends\n")
+    loads = loop.wire_loads(netlist)
+    assert loads["nb"] == pytest.approx(23e-15) and loads["pb"] == pytest.approx(3e-15)
+    assert loads["pbs"] == pytest.approx(7e-15) and loads["vkp"] == 0.0
+    lines = loop.with_loads(split_file.read_text(), loads).splitlines()
+    k = lines.index("Cwire_nb nb vss 2.3e-14")
+    cards = lines[k:k + len(loop.WIRED_NETS)]
+    assert [c.split()[1] for c in cards] == loop.WIRED_NETS
+    assert lines[k + len(cards)].lower().startswith(".ends")
+    assert loop._subckt_span(lines, "kunzite_bias")[1] == k + len(cards)
+    # the core alone holds no kunzite_bias: the bench cannot read its wiring
+    netlist.write_text(".subckt kb_core nb\nC1 nb 0 1f\n.ends\n")
+    with pytest.raises(MeasureError, match="no subckt 'kunzite_bias'"):
+        loop.wire_loads(netlist)
