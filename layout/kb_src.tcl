@@ -52,10 +52,12 @@ proc rect {layer x1 y1 x2 y2} {
 }
 
 # ---------------------------------------------------------------------------------------------------
-# Wiring with a record of every metal2 run and metal3 spine, checked for clashes before saving
+# Wiring with a record of every metal2 run, metal3 spine and metal4 run, checked for clashes before
+# saving
 # ---------------------------------------------------------------------------------------------------
 set m2runs {}
 set m3runs {}
+set m4runs {}
 
 # dir: the way the metal1 under the via runs (v for strips and ring sides, h for bars)
 proc via1 {x y {dir v}} {
@@ -90,6 +92,20 @@ proc m3 {net x y1 y2} {
     lappend m3runs [list $net $x $a $b]
 }
 
+proc m4 {net y x1 x2} {
+    global m4runs
+    set a [expr {min($x1,$x2) - 0.17}]
+    set b [expr {max($x1,$x2) + 0.17}]
+    rect metal4 $a [expr {$y-0.15}] $b [expr {$y+0.15}]
+    lappend m4runs [list $net $y $a $b]
+}
+
+# via3 on a metal3 spine, with its metal4 pad
+proc via3 {x y} {
+    rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    rect metal4 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
+}
+
 # via2 from a metal2 run up to a metal3 spine
 proc drop {net x y} {
     m2 $net $y $x $x
@@ -103,16 +119,17 @@ proc jog {x y1 y2} {
 }
 
 proc check_runs {} {
-    global m2runs m3runs
+    global m2runs m3runs m4runs
     set bad 0
-    foreach {runs gap width} [list $m2runs 0.14 0.32 $m3runs 0.3 0.4] {
+    # metal4: 0.3 wide at 0.7 pitch, so its via pads keep 0.3 apart
+    foreach {runs gap width} [list $m2runs 0.14 0.32 $m3runs 0.3 0.4 $m4runs 0.4 0.3] {
         set n [llength $runs]
         for {set i 0} {$i < $n} {incr i} {
             lassign [lindex $runs $i] na pa a1 a2
             for {set j [expr {$i+1}]} {$j < $n} {incr j} {
                 lassign [lindex $runs $j] nb pb b1 b2
                 if {$na eq $nb} continue
-                if {abs($pa - $pb) < $width + $gap && $a1 < $b2 + $gap && $b1 < $a2 + $gap} {
+                if {abs($pa - $pb) < $width + $gap - 1e-6 && $a1 < $b2 + $gap && $b1 < $a2 + $gap} {
                     puts "CLASH $width: $na at $pa ($a1 .. $a2) and $nb at $pb ($b1 .. $b2)"
                     incr bad
                 }
@@ -242,7 +259,8 @@ proc ring_w {kind w l nf} {
 
 # ===================================================================================================
 # Floor plan: cascodes (row F) at the top edge, the enable cells' PMOS (row H) and NMOS (row G)
-# under them, the mirror (row D) in two sub-rows at the bottom; y = 0 is row G's bottom ring line
+# under them, the mirror (row D) in two sub-rows at the bottom, the enables' strip at the left end;
+# y = 0 is row G's bottom ring line
 # ===================================================================================================
 cellname create kb_src_draw
 load kb_src_draw
@@ -322,7 +340,7 @@ foreach k {0 1 2 3} {
     set xen  [expr {($xmid + $xrp2) / 2.0}]
     set xvkp [sx $ps 0]
     set xg   [sx $pg 0]
-    foreach net {m1 mid en vkp g} {set col($net,$k) [set x$net]}
+    foreach net {rp m1 mid en vkp g} {set col($net,$k) [set x$net]}
 
     # rings: H's lines strapped at both ends and along their tops, G's lines strapped to each other
     foreach yt [list $yH1t $yH2t] {
@@ -421,6 +439,7 @@ foreach k {0 1 2 3} {
     set rail(pdn2) [gate_y $rn bottom]
     set rail(pdn3) [gate_y $mp top]
     set enY($k) $yi
+    set enN($k) $yn
 }
 set xL 0.0
 set xR [expr {$cellX(3) + $cell_w}]
@@ -601,6 +620,7 @@ foreach side {top bot} {
     }
     set y [strips vdd $d $vks $mdy(vdd) $spine(vdd)]
     drop vdd $spine(vdd) $y
+    set vdd_run($side) $y
     dummy_gate $d 0
     dummy_gate $d [expr {$nf_mir - 1}]
 }
@@ -641,8 +661,38 @@ m3 pdb $spine(pdb) $ybot $yp
 m3 pbs $spine(pbs) $ybot $rail(pbs)
 m3 vkp $spine(vkp) $ybot $tV
 m3 nbs $spine(nbs) $ybot $rail(nbs)
+
+# ---------------------------------------------------------------------------------------------------
+# Enables: metal4 from each enable cell to a strip left of the mirror, metal3 down the strip
+# ---------------------------------------------------------------------------------------------------
+# A vdd column between the strip and the cells shields the enables' columns from the mirror's m1_0
+# column and from cell 0's rp. Each metal4 run crosses the cells at right angles, clear of every rail,
+# of rp's bars and of the mirror's gates, which still couple a few microns away.
+set x [expr {$col(rp,0) - 0.7}]
+m3 vdd $x [dict get $mir(bot) y1] $yH1t
+drop vdd $x $yH1t
+foreach side {top bot} {
+    set y $vdd_run($side)
+    m2 vdd $y $x [sx $mir($side) 0]
+    drop vdd $x $y
+}
+foreach k {3 2 1 0} {
+    set x [expr {$x - 0.7}]
+    set col(strip,$k) $x
+}
+# heights: isrc0_en on its own gate row, isrc1_en in the gap between H's lines, isrc2_en and isrc3_en
+# in the well gap between rows G and H
+set en_y(0) $enY(0)
+set en_y(1) [expr {$yH2t + $ring_gap / 2.0}]
+set en_y(2) [expr {($yGt + $yHb) / 2.0 - 0.35}]
+set en_y(3) [expr {($yGt + $yHb) / 2.0 + 0.35}]
 foreach k {0 1 2 3} {
-    m3 isrc${k}_en $col(en,$k) $ybot $enY($k)
+    set y $en_y($k)
+    m3 isrc${k}_en $col(en,$k) $enN($k) $enY($k)
+    via3 $col(en,$k) $y
+    m4 isrc${k}_en $y $col(strip,$k) $col(en,$k)
+    via3 $col(strip,$k) $y
+    m3 isrc${k}_en $col(strip,$k) $ybot $y
 }
 
 foreach net {vdd vss pdn pdb pbs vkp nbs} {
@@ -658,7 +708,7 @@ foreach k {0 1 2 3} {
     port make
 }
 foreach k {0 1 2 3} {
-    set x $col(en,$k)
+    set x $col(strip,$k)
     rect metal3 [expr {$x - 0.2}] [expr {$ybot - 0.2}] [expr {$x + 0.2}] [expr {$ybot + 0.4}]
     label isrc${k}_en c metal3
     port make
