@@ -1,9 +1,11 @@
 # ============================================================================
 # annotate.py  Pin names and scale bar on the macro's layout PNG
 # ============================================================================
-# Run after layout/png.py (make layout-png): reads build/layout/kunzite_bias_raw.png and
-# kunzite_bias_view.json, writes docs/kunzite_bias_layout.png (generated, committed with the scripts).
+# Run after layout/png.py (make layout-png): reads build/layout/kunzite_bias_raw.png, its view
+# record and the pins of build/layout/kunzite_bias.lef, writes docs/kunzite_bias_layout.png
+# (generated, committed with the scripts).
 import json
+import re
 import sys
 from pathlib import Path
 
@@ -18,21 +20,53 @@ BUILD = ROOT / "build" / "layout"
 OUT = ROOT / "docs" / "kunzite_bias_layout.png"
 SCALE_UM = 20.0
 DPI = 100
+FONT = 7
+LINE_PX = 11   # a name's height on the image, for spreading crowded names
+
+
+def lef_pins(text: str) -> dict[str, list[tuple[str, float, float, float, float]]]:
+    """Each PIN's shapes: layer and rectangle (um)."""
+    pins = {}
+    for name, body in re.findall(r"^\s*PIN (\S+)(.*?)^\s*END \1", text, re.M | re.S):
+        shapes = []
+        layer = None
+        for line in body.splitlines():
+            words = line.split()
+            if words[:1] == ["LAYER"]:
+                layer = words[1]
+            elif words[:1] == ["RECT"]:
+                shapes.append((layer, *map(float, words[1:5])))
+        if not shapes:
+            raise ValueError(f"LEF pin {name} has no RECT")
+        pins[name] = shapes
+    if not pins:
+        raise ValueError("the LEF has no PIN")
+    return pins
+
+
+def spread(wanted: list[float], gap: float) -> list[float]:
+    """Positions at least gap apart, each as near its wanted position as the order allows."""
+    out = []
+    for w in wanted:
+        out.append(max(w, out[-1] + gap) if out else w)
+    shift = (sum(wanted) - sum(out)) / len(out)
+    out = [p + shift for p in out]
+    for k in range(1, len(out)):
+        out[k] = max(out[k], out[k - 1] + gap)
+    return out
 
 
 def main() -> int:
     try:
         record = json.loads((BUILD / "kunzite_bias_view.json").read_text())
         image = mpimg.imread(BUILD / "kunzite_bias_raw.png")
+        pins = lef_pins((BUILD / "kunzite_bias.lef").read_text())
     except (OSError, ValueError) as exc:
-        print(f"annotate.py: {exc} (run layout/png.py first)")
+        print(f"annotate.py: {exc} (make layout, then layout/png.py)")
         return 1
     x0, y0, x1, y1 = record["view"]
     cx0, cy0, cx1, cy1 = record["cell"]
-    pins = [p for p in record["pins"] if p["name"]]
-    if not pins:
-        print("annotate.py: the macro's top cell has no labels")
-        return 1
+    um_per_px = (x1 - x0) / record["width"]
 
     fig = plt.figure(figsize=(record["width"] / DPI, record["height"] / DPI), dpi=DPI)
     ax = fig.add_axes([0, 0, 1, 1])
@@ -41,38 +75,48 @@ def main() -> int:
     ax.set_ylim(y0, y1)
     ax.axis("off")
 
-    # pin names outside the edge that each pin sits on
-    seen = set()
-    for pin in sorted(pins, key=lambda p: (p["x"], p["y"])):
-        if pin["name"] in seen:
+    # each pin's name by the edge that its first shape touches; supply straps inside the cell
+    edges = {"left": [], "right": [], "top": [], "bottom": [], "inside": []}
+    for name, shapes in pins.items():
+        _, a, b, c, d = shapes[0]
+        touch = {"left": abs(a - cx0), "right": abs(c - cx1), "bottom": abs(b - cy0), "top": abs(d - cy1)}
+        edge = min(touch, key=touch.get)
+        edges[edge if touch[edge] < 0.01 else "inside"].append((name, (a + c) / 2.0, (b + d) / 2.0))
+    gap = LINE_PX * um_per_px
+    for side, sign in (("left", -1), ("right", 1)):
+        items = sorted(edges[side], key=lambda p: p[2])
+        if not items:
             continue
-        seen.add(pin["name"])
-        x, y = pin["x"], pin["y"]
-        edge = min((abs(x - cx0), "left"), (abs(x - cx1), "right"), (abs(y - cy0), "bottom"),
-                   (abs(y - cy1), "top"))[1]
-        if edge == "top":
-            ax.annotate(pin["name"], (x, cy1), xytext=(0, 4), textcoords="offset points", rotation=90,
-                        ha="center", va="bottom", fontsize=8)
-        elif edge == "bottom":
-            ax.annotate(pin["name"], (x, cy0), xytext=(0, -4), textcoords="offset points", rotation=90,
-                        ha="center", va="top", fontsize=8)
-        elif edge == "left":
-            ax.annotate(pin["name"], (cx0, y), xytext=(-4, 0), textcoords="offset points",
-                        ha="right", va="center", fontsize=7)
-        else:
-            ax.annotate(pin["name"], (cx1, y), xytext=(4, 0), textcoords="offset points",
-                        ha="left", va="center", fontsize=7)
+        edge_x = cx0 if side == "left" else cx1
+        for (name, _, y), ty in zip(items, spread([p[2] for p in items], gap)):
+            tx = edge_x + sign * 6 * gap
+            ax.plot([edge_x, edge_x + sign * 2 * gap, tx], [y, ty, ty], color="0.3", linewidth=0.5)
+            ax.text(tx + sign * 0.3 * gap, ty, name, ha="right" if side == "left" else "left",
+                    va="center", fontsize=FONT)
+    for side, sign in (("top", 1), ("bottom", -1)):
+        items = sorted(edges[side], key=lambda p: p[1])
+        if not items:
+            continue
+        edge_y = cy1 if side == "top" else cy0
+        for (name, x, _), tx in zip(items, spread([p[1] for p in items], gap)):
+            ty = edge_y + sign * 2 * gap
+            ax.plot([x, x, tx], [edge_y, edge_y + sign * gap, ty], color="0.3", linewidth=0.5)
+            ax.text(tx, ty + sign * 0.3 * gap, name, rotation=90, ha="center",
+                    va="bottom" if side == "top" else "top", fontsize=FONT)
+    for name, x, y in edges["inside"]:
+        ax.text(x, y, name, ha="center", va="center", fontsize=FONT + 1, rotation=90,
+                bbox={"facecolor": "white", "edgecolor": "none", "pad": 1})
 
     # scale bar, under the cell's lower-right corner
     bx = cx1 - SCALE_UM
-    by = cy0 - 0.45 * (cy0 - y0)
+    by = cy0 - 0.4 * (cy0 - y0)
     ax.plot([bx, bx + SCALE_UM], [by, by], color="black", linewidth=3)
-    ax.text(bx + SCALE_UM / 2, by, f"{SCALE_UM:g} um", ha="center", va="bottom", fontsize=9)
-    ax.text(cx0, y1 - 0.15 * (y1 - cy1), f"kunzite_bias, {cx1 - cx0:.1f} x {cy1 - cy0:.1f} um",
-            ha="left", va="top", fontsize=10)
+    ax.text(bx + SCALE_UM / 2, by + gap * 0.4, f"{SCALE_UM:g} um", ha="center", va="bottom", fontsize=9)
+    ax.text(cx0, cy0 - 0.4 * (cy0 - y0), f"kunzite_bias, {cx1 - cx0:.1f} x {cy1 - cy0:.1f} um",
+            ha="left", va="center", fontsize=10)
     OUT.parent.mkdir(exist_ok=True)
     fig.savefig(OUT, dpi=DPI)
-    print(f"wrote {OUT.relative_to(ROOT)} ({OUT.stat().st_size} bytes)")
+    print(f"wrote {OUT.relative_to(ROOT)} ({OUT.stat().st_size} bytes), {len(pins)} pins")
     return 0
 
 

@@ -351,8 +351,8 @@ for {set y [expr {$Y(kb_core) + 2.0}]} {$y < $vss_top - 1.0} {set y [expr {$y + 
 # Sink enables: metal4 runs over kb_core's enable rows to metal4 pins at the left edge
 # ---------------------------------------------------------------------------------------------------
 # Each run keeps clear of the long pbs run under it, so that an enable's edge does not reach the
-# sources' bias; isnk0_en, nearest the edge, runs highest, where it crosses no cascode gate.
-set en_y {82.9 77.6 78.3 79.0 79.7 80.4 81.5 82.2}
+# sources' bias. They lie in order, isnk0_en highest: it alone crosses no sink's cascode gate run.
+set en_y {82.9 82.2 81.5 80.4 79.7 79.0 78.3 77.6}
 set cy0 [lindex $bb(kb_core) 1]
 foreach k {0 1 2 3 4 5 6 7} {
     set x [lindex [at kb_core isnk${k}_en] 0]

@@ -3,14 +3,13 @@
 # ============================================================================
 # Run with the Python that has the klayout module: $PYTHON_EXE layout/png.py (make layout-png).
 # Writes docs/kb_core_layout.png, and build/layout/kunzite_bias_raw.png with
-# build/layout/kunzite_bias_view.json (the view's box and the top cell's pin labels), which
-# layout/annotate.py turns into docs/kunzite_bias_layout.png. The PNGs are generated files,
+# build/layout/kunzite_bias_view.json (the rendered region), which layout/annotate.py turns into
+# docs/kunzite_bias_layout.png with the pins of build/layout/kunzite_bias.lef. The PNGs are generated files,
 # committed with these scripts.
 import json
 import os
 import sys
 
-import klayout.db as db
 import klayout.lay as lay
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -21,7 +20,7 @@ LYP = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech
 # cell, image, width, height, extra margin around the cell (um)
 VIEWS = [
     ("kb_core",      os.path.join(ROOT, "docs", "kb_core_layout.png"),  1600, 900,  0.0),
-    ("kunzite_bias", os.path.join(BUILD, "kunzite_bias_raw.png"),       1600, 1200, 14.0),
+    ("kunzite_bias", os.path.join(BUILD, "kunzite_bias_raw.png"),       1600, 1200, 24.0),
 ]
 
 
@@ -37,37 +36,29 @@ def render(cell, png, width, height, margin):
     if os.path.exists(LYP):
         view.load_layer_props(LYP)
     view.max_hier()
-    layout = view.cellview(0).layout()
-    top = layout.top_cell()
-    box = top.dbbox()
+    box = view.cellview(0).layout().top_cell().dbbox()
     if margin:
-        view.zoom_box(box.enlarged(margin, margin))
+        # the rendered region has the image's aspect, so that a pixel maps back to um
+        seen = box.enlarged(margin, margin)
+        if seen.width() / seen.height() < width / height:
+            seen = seen.enlarged((seen.height() * width / height - seen.width()) / 2.0, 0)
+        else:
+            seen = seen.enlarged(0, (seen.width() * height / width - seen.height()) / 2.0)
+        view.save_image_with_options(png, width, height, 0, 0, 0, seen, False)
     else:
         view.zoom_fit()
-    view.save_image(png, width, height)
+        view.save_image(png, width, height)
+        seen = view.box()
     print(f"wrote {os.path.relpath(png, ROOT)} ({os.path.getsize(png)} bytes)")
-    return view, layout, top, box
-
-
-def pin_labels(layout, top):
-    """The top cell's own text labels: name and position (um)."""
-    pins = []
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for shape in top.shapes(index).each(db.Shapes.STexts):
-            text = shape.dtext
-            pins.append({"name": text.string, "x": text.x, "y": text.y,
-                         "layer": f"{info.layer}/{info.datatype}"})
-    return pins
+    return seen, box
 
 
 for cell, png, width, height, margin in VIEWS:
-    view, layout, top, box = render(cell, png, width, height, margin)
+    seen, box = render(cell, png, width, height, margin)
     if cell == "kunzite_bias":
-        seen = view.box()
         record = {"view": [seen.left, seen.bottom, seen.right, seen.top], "width": width, "height": height,
-                  "cell": [box.left, box.bottom, box.right, box.top], "pins": pin_labels(layout, top)}
+                  "cell": [box.left, box.bottom, box.right, box.top]}
         path = os.path.join(BUILD, "kunzite_bias_view.json")
         with open(path, "w") as f:
             json.dump(record, f, indent=1)
-        print(f"wrote {os.path.relpath(path, ROOT)} ({len(record['pins'])} labels)")
+        print(f"wrote {os.path.relpath(path, ROOT)}")
