@@ -589,7 +589,7 @@ foreach name {MKL MKR} {
 # Each MB_p's two pairs in a sub-row sit six pairs apart, so all four outputs have the same mean
 # distance from MA_p.
 set pairs(top) {m1_0 m1_1 m1_2 m1_3 xa xa m1_0 m1_1 m1_2 m1_3}
-set pairs(bot) [lreverse $pairs(top)]
+set pairs(bot) {m1_3 m1_2 m1_1 m1_0 xa xa m1_3 m1_2 m1_1 m1_0}
 set nf_mir [expr {2 * [llength $pairs(top)] + 2}]
 lassign [mos_ring $pfet $mir_w $mir_l $nf_mir] rx1 ry1 rx2 ry2
 set xD [expr {($xL + $xR) / 2.0 - ($rx2 - $rx1) / 2.0}]
