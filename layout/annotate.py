@@ -5,7 +5,6 @@
 # record and the pins of build/layout/kunzite_bias.lef, writes docs/kunzite_bias_layout.png
 # (generated, committed with the scripts).
 import json
-import re
 import sys
 from pathlib import Path
 
@@ -15,6 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.image as mpimg  # noqa: E402
 import matplotlib.pyplot as plt  # noqa: E402
 
+from pins import read_lef  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "layout"
 OUT = ROOT / "docs" / "kunzite_bias_layout.png"
@@ -22,26 +23,6 @@ SCALE_UM = 20.0
 DPI = 100
 FONT = 7
 LINE_PX = 11   # a name's height on the image, for spreading crowded names
-
-
-def lef_pins(text: str) -> dict[str, list[tuple[str, float, float, float, float]]]:
-    """Each PIN's shapes: layer and rectangle (um)."""
-    pins = {}
-    for name, body in re.findall(r"^\s*PIN (\S+)(.*?)^\s*END \1", text, re.M | re.S):
-        shapes = []
-        layer = None
-        for line in body.splitlines():
-            words = line.split()
-            if words[:1] == ["LAYER"]:
-                layer = words[1]
-            elif words[:1] == ["RECT"]:
-                shapes.append((layer, *map(float, words[1:5])))
-        if not shapes:
-            raise ValueError(f"LEF pin {name} has no RECT")
-        pins[name] = shapes
-    if not pins:
-        raise ValueError("the LEF has no PIN")
-    return pins
 
 
 def spread(wanted: list[float], gap: float) -> list[float]:
@@ -60,7 +41,7 @@ def main() -> int:
     try:
         record = json.loads((BUILD / "kunzite_bias_view.json").read_text())
         image = mpimg.imread(BUILD / "kunzite_bias_raw.png")
-        pins = lef_pins((BUILD / "kunzite_bias.lef").read_text())
+        _, pins = read_lef((BUILD / "kunzite_bias.lef").read_text())
     except (OSError, ValueError) as exc:
         print(f"annotate.py: {exc} (make layout, then layout/png.py)")
         return 1
@@ -77,8 +58,8 @@ def main() -> int:
 
     # each pin's name by the edge that its first shape touches; supply straps inside the cell
     edges = {"left": [], "right": [], "top": [], "bottom": [], "inside": []}
-    for name, shapes in pins.items():
-        _, a, b, c, d = shapes[0]
+    for name, pin in pins.items():
+        _, a, b, c, d = pin["shapes"][0]
         touch = {"left": abs(a - cx0), "right": abs(c - cx1), "bottom": abs(b - cy0), "top": abs(d - cy1)}
         edge = min(touch, key=touch.get)
         edges[edge if touch[edge] < 0.01 else "inside"].append((name, (a + c) / 2.0, (b + d) / 2.0))

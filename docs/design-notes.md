@@ -533,3 +533,61 @@ enable_settle (5 us); none is in the product.
   ff_cold from 2.26 to 1.46 % but the sink's settling from 2.0 to 3.1 us, and 1 % would need about
   L 9, which puts ss_hot's settling past 5 us. With W and L alone the ratio of the ramp's dead zone
   to its window is fixed, so the sink needs another topology (a ramp that starts at the window).
+
+## 48. Drawing the whole macro
+The macro is one hard macro of 204.84 x 145.94 um (29,895 um2, kunzite_bias.area_um2 from signoff's
+LVS of kb_macro.toml): kb_core at the top left, whose sink pins are the macro's top edge, the source
+bank (kb_src with kb_vkp's diode, one cell kb_src_bank) at the top right with its pins on the same
+edge, kb_startup under the bank, kb_pd's decaps along the bottom, and a channel of 19 metal2 tracks
+between them (layout/kunzite_bias.tcl). The failures met on the way, each from an extraction or a run
+of the drawn macro:
+- **Source kick tripled.** The enable bench on the extracted macro gave a source kick of 3.87 % at tt
+  (1.18 % on the schematic), a spike within 1 ns of the enable edge on the other sources. Cause: each
+  source enable rose on metal3 across the whole source mirror, over the pbs gate poly, 2.0 to 2.7 fF
+  to pbs, and 0.2 fF to the far output's MB_p drain (extraction of kb_src_bank alone). Fix: the four
+  enables run on metal4 from their cells to a strip at the bank's left end and down it on metal3
+  beside the mirror, behind a vdd shield column: 0.11 to 0.16 fF to pbs; the bank grew from 52.05 to
+  54.59 um. The kick went back to 1.51 % at tt and 2.63 % at ss_cold (enable_kick stays open, 45, 47).
+  Moving the bank's enables apart from its bias nets in the top level's channel came first and did not
+  move the kick (3.85 to 3.87 %).
+- **Probes lost the source bank.** The ripple bench stopped on "no device found for src0_mb": Magic
+  lists a finger's drain and source either way, and kbias.probe looked for MB_p with its source on
+  vdd and drain on the midpoint, and for one blocker device where the drawing has four fingers. Fix:
+  kbias.measure.find matches drain and source in either order and marks a device found the other way
+  round (flip); a group's summed current turns a flipped unit's sign; the blocker may be fingers
+  (tests/test_measure.py, test_probe.py on a flat copy of the macro with every other finger turned).
+- **kb_core's script deleted the other blocks.** layout/kb_core.tcl removed every kb_*.mag in
+  build/layout before drawing; each block's script now deletes only its own device cells.
+- **Pins and stubs too close.** The sink enables' metal3 pins at 0.7 um pitch and the channel's
+  control pins at 0.6 um broke metal3 spacing (KLayout m3.2, Magic met3.2), and two stubs of one net
+  0.5 um apart (kb_pd's vkp under kb_core's) left a 0.1 um notch. Fix: the sink enables' pins are
+  metal4 and the channel's are metal2, each at its track; kb_pd's offset is chosen so that no stub of
+  it comes within 1 um of a stub from above.
+- **The loop bench left the extraction unread.** signoff refuses a command bench that never reads
+  $SIGNOFF_NETLIST. The loop is broken inside the drawn macro, so the bench stays on the schematic and
+  now takes each bias net's wiring capacitance from the extracted macro (nb 273 fF, pbs 427 fF at tt,
+  most of it Magic's plate-to-plate capacitance of the decaps) onto the split netlist.
+- **The source faults could not be drawn.** The two source faults changed ip/kb_src.spice alone,
+  which the extracted macro no longer simulates. They are now slips drawn in both views: the Vk diode
+  MKP as two fingers (sat_mirror), and one entry of the upper mirror row's interleave list typed as
+  output 2 where output 3 belongs (model_fit); both mirror rows' lists are written out for that.
+
+## 49. Ripple on the extracted macro, and the 1 % attempts
+The ripple row holds on the drawn macro at 1.41 to 2.00 % (ss_cold worst, sources at 10 MHz; signoff
+run of kunzite_bias.toml), against 1.28 to 1.90 % with kb_core alone drawn. The sinks gained: their
+pins carry 4.03 fF in all instead of 4 fF plus the 10 fF estimate, and at tt they fell from 1.54 to
+1.27 %. The sources lost: 1.28 % at tt on the schematic, 1.66 % extracted. Scratch runs on the
+extracted netlist of the tt run, with capacitors removed or added one group at a time:
+- pbs's coupling to everything but vdd removed: the sources 1.66 to 1.23 %; pbs to vss alone (23.5
+  fF, of which 14.7 fF inside kb_core and the bank and the rest the channel track over the
+  substrate): 1.66 to 1.44 %.
+- **Attempt 1, kept:** a metal1 plate on vdd under the channel's vkp, pbs and pb tracks up to the vdd
+  rail, so that they couple to their own rail and not to the substrate: 1.666 to 1.653 % at tt, 1.999
+  to 1.986 % at ss_cold.
+- **Attempt 2, not kept:** the source ramp capacitor XCR as a pfet to vdd, so that the blocker's gate
+  follows vdd: on the schematic the sources went from 1.28 to 1.35 % at tt and 1.72 % at ss_cold.
+- **Attempt 3, not kept:** the decaps doubled (an ideal 2 pF added to the extracted netlist): pbs
+  alone took the sources to 1.41 %; nb and nbs the sinks from 1.27 to 1.12 %. Each 1.94 pF of
+  cap_mim_m3_1 takes about 1,100 um2 with its margins, and the macro has 105 um2 left under 0.03 mm2.
+The 1 % stretch row and the 1.5 % goal stay open: the schematic alone gives 1.28 % (sources) at tt,
+so they need less internal coupling of pbs and vkp than this topology has, not only less wiring.
