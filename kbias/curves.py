@@ -73,7 +73,7 @@ def runs_view(folders: dict[str, Path]) -> str:
 def view_caption(view: str) -> str:
     if view == "schematic":
         return "Schematic of every block"
-    return "kb_core extracted by Magic, other blocks schematic"
+    return "The whole macro extracted by Magic"
 
 
 # ------------------------------------------------------------------ current against pin voltage

@@ -78,7 +78,7 @@ def current_vs_temperature(run: Path, out_dir: Path) -> Path:
     ax.set_xlabel("Temperature (C)")
     ax.set_ylabel("Output current at 0.9 V (uA)")
     ax.set_title("Output current against temperature, VDD 1.8 V, res and cap typical", fontsize=10)
-    ax.text(0.99, 0.02, "kb_core extracted (C), other blocks schematic.\n"
+    ax.text(0.99, 0.02, "The whole macro extracted (C).\n"
             "Lines: mean of the bank; bands: least to largest output.",
             transform=ax.transAxes, ha="right", va="bottom", fontsize=7, color="0.3")
     ax.grid(True, lw=0.4, alpha=0.5)
@@ -108,7 +108,7 @@ def ripple_transfer(run: Path, out_dir: Path) -> Path:
     axes[0].set_ylabel("Output current ripple, % of DC, for 50 mV")
     axes[0].legend(fontsize=7, loc="upper left")
     fig.suptitle("Supply ripple to output current, pins at 0.9 V on their loads", fontsize=10)
-    fig.text(0.99, 0.01, "Lines: the model fitted at each corner. Circles: transistors, kb_core extracted (C).",
+    fig.text(0.99, 0.01, "Lines: the model fitted at each corner. Circles: transistors, the macro extracted (C).",
              ha="right", va="bottom", fontsize=7, color="0.3")
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     out = out_dir / "ripple_transfer.png"

@@ -13,7 +13,7 @@ the five locked corners, its worst figure and corner (the largest for a row with
 for a row with a minimum) and whether that worst meets the limit. A mismatch row (one figure over its
 seeds) shows its single figure under tt. With --schematic, the worst figure of a second run (the
 schematic of every block) stands beside it, and a last column names the netlist that the sign-off
-judged: kb_core extracted (the model row: the model against it). With --datasheet it prints the
+judged: the macro extracted (the model row: the model against it). With --datasheet it prints the
 datasheet's form instead: each row's condition (the limits' about), limit, worst figure and corner,
 status and source. With --match it reads a match run over several corners (each figure's where is
 "CORNER, sigma/mean of N samples") and prints each mismatch row's figure at every corner, its worst
@@ -151,8 +151,8 @@ def datasheet_table(order: list[str], figs: dict[str, dict[str, float]], limits:
         s, is_max, bound, unit = _row(spec, name)
         v, at = _worst_cell(figs[name], s, corners)
         status = _status(v, s, is_max, bound)
-        source = ("model against kb_core extracted" if s.get("figure", "").startswith("model.")
-                  else "kb_core extracted, other blocks schematic")
+        source = ("model against the macro extracted" if s.get("figure", "").startswith("model.")
+                  else "the macro extracted")
         out.append(f"| {name} | {s.get('about', '')} | {'<=' if is_max else '>='} {bound:g}{unit} | "
                    f"{_fmt(v)}{unit} | {at} | {status} | {source} |")
     return "\n".join(out) + "\n"

@@ -127,7 +127,7 @@ def ripple_section(run: Path, command: str, status: int, log: str) -> tuple[list
     lines = ["## 2. Supply ripple transfer on the model", ""]
     lines += [
         "The model bench (benches/model.py) fitted the Verilog-A model at each locked corner to the",
-        "transistors (kb_core extracted, capacitance only; the other blocks schematic), and",
+        "transistors (the whole macro extracted, capacitance only), and",
         "kbias/ripplesweep.py then ran the fitted model alone from 1 kHz to 100 MHz at 50 points a",
         "decade, at the bench's operating point (every pin at 0.9 V on its load, the sink loads' rail",
         "on the supply). Each figure is the worst output of a bank, its current ripple for 50 mV on",

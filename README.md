@@ -41,21 +41,16 @@ One block a file in `ip/` (hand-written SPICE, each size's reason beside the dev
 ## Results
 
 The figures below come from `make test` (the command that `.ci/run` runs) on the tree of commit
-7bd31d1, 2026-12-25, on 8 cores: 6 min 6 s of wall time, 31 min 36 s of user and 1 min 22 s of system
-CPU. `.ci/run` on a clean clone of commit 7ab9e3e with an empty HOME repeated them exactly (the same
-values.csv): green, 345 s by its own count (`time`: 5 min 45 s real, 29 min 20 s user, 1 min 18 s
-system on 8 cores), 407 tests passed. `signoff run` gave
-SIGNOFF PASS on signoff/kb_core.toml and SIGNOFF OPEN on signoff/kunzite_bias.toml and
-signoff/kb_macro.toml: every row that fails is listed in `signoff/pending` (enable_kick, enable_settle,
-and kb_macro's ripple row, which waits for the drawn macro); the stretch rows print and gate nothing.
-Both configurations simulate kb_core **extracted** from its layout (Magic, capacitance only); kb_vkp,
-kb_src, kb_startup and kb_pd are simulated from their schematics. Every bench drives the trim pins at
-the reset code 0110 and every enable high, each through 1 kOhm (the pd bench also at the leakiest
-codes and enable levels, the start bench also steps the code from 0 to 15, the enable bench toggles
-one sink and one source). model_fit compares the Verilog-A model, fitted in the same run at each
-corner, with those transistors. signoff's own row lines and values.csv call these figures "schematic"
-in kunzite_bias.toml; `signoff/pending` (tool_netlist_label) records that, and the ripple bench's
-wire_ff (3.99 fF, read from the simulated netlist; 0 on the schematic) shows which netlist ran.
+COMMIT_CI, 2026-12-26, on 8 cores: CI_TIME. `signoff run` gave SIGNOFF PASS on signoff/kb_core.toml
+and signoff/kb_macro.toml and SIGNOFF OPEN on signoff/kunzite_bias.toml: every row that fails is
+listed in `signoff/pending` (enable_kick and enable_settle); the stretch rows print and gate nothing.
+Every configuration simulates **the whole macro as drawn and extracted** (`layout/kunzite_bias.tcl`
+with the blocks' own scripts; Magic, capacitance only): the rows below are judged on the extracted
+macro, the sources included, and signoff's values.csv calls them "configured" (the macro as the
+configuration lists it, with its layout). Every bench drives the trim pins at the reset code 0110 and
+every enable high, each through 1 kOhm (the pd bench also at the leakiest codes and enable levels,
+the start bench also steps the code from 0 to 15, the enable bench toggles one sink and one source).
+model_fit compares the Verilog-A model, fitted in the same run at each corner, with those transistors.
 
 Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -20 C, res high); ff_hot (1.98 V, 85 C, res low); ss_hot
 (1.62 V, 85 C, res low); ff_cold (1.98 V, -20 C, res high). Match rows: sigma/mean of each output's
@@ -103,38 +98,55 @@ from the two runs' values.csv.
 | enable_settle | <= 5 us | 4.13 | 7.56 | 2.33 | 3.48 | 4.35 | 7.56 (ss_cold) | missed | 7.71 (ss_cold) | extracted |
 
 The schematic column is the worst figure of `signoff sim signoff/kunzite_bias.toml main comply sat line
-ripple start pd enable match --schematic` at the five corners on the same circuit (commit 67f5a6a,
-every block from its schematic, outside CI; the rows that hold at tt alone, and the match rows, are
-read at tt). The extracted core adds about 0.16 point of ripple at ss_cold (its wiring on the bias nets
-and the sink pins) and 0.3 us of settling after the ramp.
+ripple start pd enable match --schematic` at the five corners on the same circuit (commit COMMIT_SCH,
+every block from its schematic, which carries no wiring now that the macro is drawn; outside CI; the
+rows that hold at tt alone, and the match rows, are read at tt). The drawn macro's wiring adds about
+0.3 point of ripple on the sources (pbs's coupling to vss-side nets, design notes 49) and takes about
+as much off the sinks against the earlier 10 fF pin estimate.
 
-The model bench's parts at each corner (same run): err_dc_pct (the three supplies) 0.0003 to
-0.0006 %, err_ac_pct (ripple, 1 kHz to 100 MHz) 0.151 to 1.54 %, so the ripple sets err_pct; it rose
-at ss_cold from 0.46 % with this round's source enables and decaps. The reference loop's gain (`make
-loop` in the same run, kb_core's schematic split at nb, Tian's probe) is largest at DC with no
-peaking: 0.571 (tt), 0.557 (ss_cold), 0.592 (ff_hot), 0.600 (ss_hot), 0.550 (ff_cold), each below
-one. The trim search (`make trim` in the same run) trims every corner's process and resistor models
-to within 2.03 % of 5 uA at 27 C (the reset code 0110 gives +1.61 % at tt); docs/datasheet.md, section
-5, gives its figures.
+The ripple bench prints each pin's wiring inside the drawn macro: the sinks carry 4.00 to 4.03 fF and
+the sources 3.64 to 3.66 fF (pin_wiring, at most 6 fF a pin), and the ripple's parts at the worst
+sink's and source's worst frequency: at ss_cold the sinks' pin part is 0.27 % and their internal part
+1.43 %, the sources' 0.006 % and 2.00 % (2 MHz).
 
-kb_core on its own (`signoff run signoff/kb_core.toml`, the same run): DRC clean in KLayout's deck
-and Magic's full rules, LVS a match, comply_sink 0.168 % (tt), 0.216 % (ss_cold), 0.233 % (ff_cold)
-on the extracted core, and its planted fault caught. Its area (kb_core.area_um2) is 14,666 um2,
-147.75 x 99.3 um with the trim row, the common-centroid row B and the eight enable cells, against a
-budget of 15,000 um2; its extracted wiring capacitance (kb_core.wiring_fF) is 1,682 fF in all, of
-which each sink pin carries 3.99 to 4.00 fF inside the core (5 fF budget). The macro with its
-schematic blocks is estimated at 27,500 um2 (`python3 -m kbias.area 14666`, with the six decaps at
-6,705 um2 of MIM), against 30,000 um2.
+The model bench's parts at each corner (same run): err_dc_pct (the three supplies) 0.0001 to
+0.0004 %, err_ac_pct (ripple, 1 kHz to 100 MHz) 0.196 to 1.61 %, so the ripple sets err_pct. The
+reference loop's gain (`make loop` in the same run, the macro's schematic split at nb with the
+extracted macro's wiring on its bias nets, Tian's probe) is largest at DC with no peaking: 0.571 (tt),
+0.557 (ss_cold), 0.592 (ff_hot), 0.600 (ss_hot), 0.550 (ff_cold), each below one. The trim search
+(`make trim` in the same run) trims every corner's process and resistor models to within 2.02 % of 5 uA
+at 27 C (the reset code 0110 gives +1.61 % at tt); docs/datasheet.md, section 5, gives its figures.
+
+### Layout
+
+The macro is one hard macro of 204.84 x 145.94 um, **29,895 um2** (kunzite_bias.area_um2 from
+signoff's LVS of kb_macro.toml, the same run), against 30,000 um2. `signoff run signoff/kb_macro.toml`
+judges it: DRC clean in KLayout's deck and Magic's full rules, LVS a match, the LEF true of the layout
+(size, pins on their own nets' metal, all metal under a pin or an obstruction), its ripple row on the
+extracted macro (2.00 % at ss_cold, 1.67 % at tt, 1.85 % at ff_cold, against 3 %) and its planted
+layout fault (kb_pd's vdd port on the vss rail) caught by LVS.
+
+![kunzite_bias layout](docs/kunzite_bias_layout.png)
+
+kb_core sits at the top left with the sink pins on its top edge, which is the macro's output edge; the
+source bank (kb_src with kb_vkp's diode, layout/kb_src.tcl) at the top right with the source pins on
+the same edge; kb_startup (layout/kb_startup.tcl) under the bank; kb_pd with its six MIM decaps
+(layout/kb_pd.tcl) along the bottom. A channel of metal2 tracks between them carries the bias nets,
+the PD nets, the supplies and the controls; every control pin is at the left edge. vdd and vss are
+metal4 straps that the chip's metal5 grid reaches from above: vdd along kb_core's right edge for the
+macro's whole height, vss along its left edge up to the sink enables' runs. The pin map (generated by
+`python3 layout/pins.py` from build/layout/kunzite_bias.lef) is in the datasheet, section 2; the picture
+above comes from `make layout-png` (layout/png.py renders the GDS, layout/annotate.py adds the pins
+from the LEF and the scale bar).
+
+kb_core on its own (`signoff run signoff/kb_core.toml`, the same run): DRC clean, LVS a match,
+comply_sink 0.168 % (tt), 0.216 % (ss_cold), 0.233 % (ff_cold) on the extracted core, and its planted
+fault caught; 14,666 um2, 147.75 x 99.3 um.
 
 ![kb_core layout](docs/kb_core_layout.png)
 
-The layout picture is generated from build/layout/kb_core.gds by `make layout-png` (layout/png.py).
-Row B, the reference's NMOS, is two sub-rows of 6/6 halves, each device's halves point-symmetric
-about the row's centre; the enable cells sit in two rows under the sink cascodes, each under its own.
-
-Outside CI on this round's circuit: `make match-corners` (docs/match.md: sinks at most 1.38 %, sources
-1.45 to 1.55 % at ss_cold and ff_cold), `make crossings` (every row met, docs/crossings.md) and `make
-trim-size` (docs/trim-sizing.md).
+Outside CI on this round's circuit: `make match-corners` (docs/match.md), `make crossings`
+(docs/crossings.md) and the schematic column above.
 
 ## The model
 
@@ -152,7 +164,7 @@ the supply module draws ipd in place of the quiescent current iq (1 + kq dV). Th
 The model bench (`benches/model.py`, a command bench of kunzite_bias.toml) fits them at each locked
 corner in CI. It runs one fixture (`benches/model.spice`: rail ramps at 1.62, 1.80 and 1.98 V, an AC
 run of supply ripple and one of the pins, both from 1 kHz to 100 MHz; `benches/model_pd.spice`) on the
-transistors with kb_core extracted, fits each bank's mean with numpy (`kbias/fit.py`), compiles the
+transistors (the whole macro extracted), fits each bank's mean with numpy (`kbias/fit.py`), compiles the
 model with openvaf into the run folder, runs the same fixture on the model and prints err_pct, the
 worst output current error at 0.9 V over the three supplies and the ripple, with every fitted
 parameter. `make model-params` writes one corner's parameters a file, `model/params/CORNER.spice`
@@ -188,7 +200,7 @@ Run the main bench at typical and print the twelve output currents (isnk0_ua .. 
 
     make main
 
-Run the tests and the sign-off (the unit tests, kb_core's layout, the loop bench and the trim search at
+Run the tests and the sign-off (the unit tests, the macro's layout, the loop bench and the trim search at
 the five corners (`make loop`, `make trim`), then `signoff run` on each configuration in `signoff/`
 (kunzite_bias, kb_core and kb_macro), whole and side by side, then the pending list); this is what
 `.ci/run` runs after installing numpy, pytest and matplotlib:
@@ -198,24 +210,29 @@ the five corners (`make loop`, `make trim`), then `signoff run` on each configur
 Other targets: `make sim BENCH=comply CORNER=ss_hot` (one bench at one corner; `BENCH=enable` runs the
 enable bench), `make match-corners` (match over 40 seeds at the five corners, outside CI; writes
 docs/match.md), `make loop` (the
-reference loop's gain at the five corners, on kb_core's schematic split at nb by benches/loop.py), `make
+reference loop's gain at the five corners, on the macro's schematic split at nb by benches/loop.py, with
+the extracted macro's wiring on the bias nets), `make
 trim` (the trim search at the five corners' process and resistor models, benches/trim.py; plot with
 `python3 -m kbias.plots trim build/signoff/kunzite_bias.sim.trim/spec`), `make trim-size` (the trim's
 range, steps and switches against their budgets, on the schematic; writes docs/trim-sizing.md), `make layout`
-(build/layout/kb_core.mag and .gds from layout/kb_core.tcl), `make layout-png` (docs/kb_core_layout.png,
-with the Python that has the klayout module, `PYTHON_EXE`), `make size` (the banks' sizing step, writes
+(every block from its own script, then the top level: build/layout/kunzite_bias.mag, .gds and .lef;
+each script's Magic transcript goes to build/layout/SCRIPT.log, where the kit's device generators'
+"Diagnostic" lines and Magic's start-up banner stay, and is printed only when the script fails),
+`make layout-png` (docs/kb_core_layout.png and docs/kunzite_bias_layout.png, with the Python that has the
+klayout module, `PYTHON_EXE`, then python3), `python3 layout/pins.py` (the pin map from the LEF), `make size` (the banks' sizing step, writes
 docs/sizing.md), `make crossings` (the crossings that the five locked corners leave out, outside CI;
 docs/crossings.md), `make model` and `make model-params` (the model, above), `make sweeps` (outside
 CI: the output current against temperature from -20 to 85 C at tt, ss and ff on the transistors, and
 the ripple transfer from 1 kHz to 100 MHz on the model fitted at each locked corner; writes
 docs/sweeps.md and the plots in docs/plots/, failures too), `make plots` (the output current against
 output voltage from the swing bench and against supply from the line bench, at the five corners, in
-docs/plots/; schematic runs unless `PLOT_VIEW=` is given, which runs kb_core extracted). `make sweeps`
+docs/plots/; schematic runs unless `PLOT_VIEW=` is given, which runs the macro extracted). `make sweeps`
 and `make plots` import matplotlib.
 
 ## Layout of the repository
 
-- `ip/` the blocks; `layout/` kb_core's Magic script and the PNG's generator; `benches/` plain ngspice
+- `ip/` the blocks; `layout/` the Magic scripts (kb_core.tcl, kb_src.tcl, kb_startup.tcl, kb_pd.tcl and
+  the top level kunzite_bias.tcl), the PNGs' generators (png.py, annotate.py) and the pin map (pins.py); `benches/` plain ngspice
   decks (and the post scripts that turn what a deck wrote into figures), `benches/loads.spice` each
   output's cascoded input stage, `benches/trim.spice` and `benches/enables.spice` the trim pins at the
   reset code and the enable pins high, each through 1 kOhm.
@@ -225,18 +242,17 @@ and `make plots` import matplotlib.
   capacitance), `probe` (finds the macro's devices in the simulated netlist for the decks), `nodeset`
   (a run's deck with every node seeded, for operating points), `size` (the banks' sizing step),
   `results` (this README's and the datasheet's results tables from a run's figures), `trim` (the trim
-  search, steps and deviations), `trimsize` (the trim's sizing), `area` (the macro's area estimate),
-  `fit` (the model's fit and error),
+  search, steps and deviations), `trimsize` (the trim's sizing), `fit` (the model's fit and error),
   `loopgain` (Tian's loop gain), `tempsweep`, `ripplesweep`, `curves`, `plots` and `sweeps` (make sweeps
   and make plots). `tests/` pytest, with `tests/cases/`
   (inputs written here) and `tests/faults/` (the planted faults, patches applied to a copy).
 - `signoff/` the configurations (`kunzite_bias.toml` of kind models, which includes the locked limits
-  `kunzite_bias.limits.toml` and adds the project's own rows (wake_peak, startup_swing, enable_*);
+  `kunzite_bias.limits.toml` and adds the project's own rows (wake_peak, pin_wiring, startup_swing, enable_*);
   `kb_core.toml` of kind analog for the drawn core, with `kb_core.limits.toml`; `kb_macro.toml` of kind
-  analog for the whole macro, with `kb_macro.limits.toml`, waiting for its layout) and `pending` (every
+  analog for the whole macro drawn, with its LEF and `kb_macro.limits.toml`) and `pending` (every
   row not met, every part not built yet).
 - `docs/` `datasheet.md`, `trim-procedure.md`, `sizing.md` (generated by `make size`), `trim-sizing.md`
   (generated by `make trim-size`), `match.md` (generated by `make match-corners`), `review.md` (the
   review table),
   `design-notes.md` (each design failure, its cause and fix), `crossings.md`, `sweeps.md` and
-  `plots/` (generated by `make sweeps` and `make plots`), `kb_core_layout.png`.
+  `plots/` (generated by `make sweeps` and `make plots`), `kb_core_layout.png`, `kunzite_bias_layout.png`.
