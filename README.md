@@ -62,47 +62,48 @@ from the two runs' values.csv.
 | row | limit | tt | ss_cold | ff_hot | ss_hot | ff_cold | worst (corner) | status | schematic worst (corner) | judged on |
 |---|---|---|---|---|---|---|---|---|---|---|
 | function_tt | <= 5 % | 1.61 |  |  |  |  | 1.61 (tt) | met | 1.61 (tt) | extracted |
-| function | <= 3 % | 0.144 | 0.538 | 0.121 | 0.291 | 0.175 | 0.538 (ss_cold) | met | 0.538 (ss_cold) | extracted |
+| function | <= 3 % | 0.146 | 0.541 | 0.121 | 0.301 | 0.175 | 0.541 (ss_cold) | met | 0.537 (ss_cold) | extracted |
 | absolute | <= 25 % | 1.61 | 24.9 | 44 | 50.7 | 27.1 | 50.7 (ss_hot) | missed (stretch) | 50.7 (ss_hot) | extracted |
 | quiescent | <= 60 uA | 31.2 |  |  |  |  | 31.2 (tt) | met | 31.2 (tt) | extracted |
 | comply_sink | <= 2 % | 0.168 | 0.216 | 0.14 | 0.128 | 0.233 | 0.233 (ff_cold) | met | 0.233 (ff_cold) | extracted |
-| comply_src | <= 2 % | 0.459 | 0.68 | 0.379 | 0.367 | 0.642 | 0.68 (ss_cold) | met | 0.68 (ss_cold) | extracted |
-| sat_out | >= 0 mV | 74.3 | 56 | 63.8 | 81.8 | 61.1 | 56 (ss_cold) | met | 56 (ss_cold) | extracted |
-| sat_mirror | >= 50 mV | 74.3 | 56 | 86.3 | 81.8 | 61.1 | 56 (ss_cold) | met | 56 (ss_cold) | extracted |
-| line | <= 2 % | 0.811 | 1.11 | 0.624 | 0.741 | 0.928 | 1.11 (ss_cold) | met | 1.11 (ss_cold) | extracted |
-| ripple | <= 3 % | 1.54 | 1.9 | 1.28 | 1.44 | 1.65 | 1.9 (ss_cold) | met | 1.74 (ss_cold) | extracted |
-| ripple_1pct | <= 1 % | 1.54 | 1.9 | 1.28 | 1.44 | 1.65 | 1.9 (ss_cold) | missed (stretch) | 1.74 (ss_cold) | extracted |
-| settle_ramp | <= 10 us | 2.97 | 5.09 | 1.11 | 3.53 | 2.53 | 5.09 (ss_cold) | met | 4.81 (ss_cold) | extracted |
-| settle_wake | <= 10 us | 2.26 | 3.46 | 1.44 | 2.01 | 2.86 | 3.46 (ss_cold) | met | 3.41 (ss_cold) | extracted |
+| comply_src | <= 2 % | 0.462 | 0.684 | 0.38 | 0.371 | 0.643 | 0.684 (ss_cold) | met | 0.68 (ss_cold) | extracted |
+| sat_out | >= 0 mV | 74.3 | 55.8 | 63.8 | 81.1 | 61.1 | 55.8 (ss_cold) | met | 56 (ss_cold) | extracted |
+| sat_mirror | >= 50 mV | 74.3 | 55.8 | 86.3 | 81.1 | 61.1 | 55.8 (ss_cold) | met | 56 (ss_cold) | extracted |
+| line | <= 2 % | 0.811 | 1.11 | 0.623 | 0.744 | 0.926 | 1.11 (ss_cold) | met | 1.11 (ss_cold) | extracted |
+| ripple | <= 3 % | 1.67 | 2 | 1.41 | 1.52 | 1.85 | 2 (ss_cold) | met | 1.63 (ss_cold) | extracted |
+| ripple_1pct | <= 1 % | 1.67 | 2 | 1.41 | 1.52 | 1.85 | 2 (ss_cold) | missed (stretch) | 1.63 (ss_cold) | extracted |
+| settle_ramp | <= 10 us | 3.19 | 5.34 | 1.28 | 3.72 | 2.77 | 5.34 (ss_cold) | met | 4.7 (ss_cold) | extracted |
+| settle_wake | <= 10 us | 2.45 | 3.74 | 1.57 | 2.19 | 3.08 | 3.74 (ss_cold) | met | 3.36 (ss_cold) | extracted |
 | startup_off | <= 10 nA | 8.07e-05 | 1.09e-06 | 0.00309 | 0.000989 | 5.86e-06 | 0.00309 (ff_hot) | met | 0.00309 (ff_hot) | extracted |
-| pd_leak | <= 50 nA | 0.539 | 0.424 | 1.46 | 0.853 | 0.737 | 1.46 (ff_hot) | met | 1.55 (ff_hot) | extracted |
-| pd_float | <= 50 mV | 5.14e-11 | 9.37e-11 | 1.42e-10 | 1.1e-10 | 1e-07 | 1e-07 (ff_cold) | met | 1e-07 (ff_cold) | extracted |
-| match_sink0 | <= 0.02 | 0.0108 |  |  |  |  | 0.0108 (tt, 40 seeds) | met | 0.0109 (tt, 40 seeds) | extracted |
-| match_sink1 | <= 0.02 | 0.011 |  |  |  |  | 0.011 (tt, 40 seeds) | met | 0.0105 (tt, 40 seeds) | extracted |
+| pd_leak | <= 50 nA | 0.632 | 0.508 | 1.42 | 0.795 | 0.84 | 1.42 (ff_hot) | met | 1.55 (ff_hot) | extracted |
+| pd_float | <= 50 mV | 8.7e-11 | 1.13e-10 | 1.16e-10 | 1e-07 | 1e-07 | 1e-07 (ss_hot) | met | 1e-07 (tt) | extracted |
+| match_sink0 | <= 0.02 | 0.0115 |  |  |  |  | 0.0115 (tt, 40 seeds) | met | 0.0109 (tt, 40 seeds) | extracted |
+| match_sink1 | <= 0.02 | 0.0109 |  |  |  |  | 0.0109 (tt, 40 seeds) | met | 0.0105 (tt, 40 seeds) | extracted |
 | match_sink2 | <= 0.02 | 0.0111 |  |  |  |  | 0.0111 (tt, 40 seeds) | met | 0.0104 (tt, 40 seeds) | extracted |
-| match_sink3 | <= 0.02 | 0.0115 |  |  |  |  | 0.0115 (tt, 40 seeds) | met | 0.0114 (tt, 40 seeds) | extracted |
-| match_sink4 | <= 0.02 | 0.011 |  |  |  |  | 0.011 (tt, 40 seeds) | met | 0.0112 (tt, 40 seeds) | extracted |
-| match_sink5 | <= 0.02 | 0.00998 |  |  |  |  | 0.00998 (tt, 40 seeds) | met | 0.0108 (tt, 40 seeds) | extracted |
-| match_sink6 | <= 0.02 | 0.0116 |  |  |  |  | 0.0116 (tt, 40 seeds) | met | 0.00957 (tt, 40 seeds) | extracted |
-| match_sink7 | <= 0.02 | 0.0115 |  |  |  |  | 0.0115 (tt, 40 seeds) | met | 0.00938 (tt, 40 seeds) | extracted |
-| match_src0 | <= 0.02 | 0.0124 |  |  |  |  | 0.0124 (tt, 40 seeds) | met | 0.013 (tt, 40 seeds) | extracted |
-| match_src1 | <= 0.02 | 0.0128 |  |  |  |  | 0.0128 (tt, 40 seeds) | met | 0.0124 (tt, 40 seeds) | extracted |
-| match_src2 | <= 0.02 | 0.0121 |  |  |  |  | 0.0121 (tt, 40 seeds) | met | 0.0119 (tt, 40 seeds) | extracted |
+| match_sink3 | <= 0.02 | 0.00985 |  |  |  |  | 0.00985 (tt, 40 seeds) | met | 0.0114 (tt, 40 seeds) | extracted |
+| match_sink4 | <= 0.02 | 0.0115 |  |  |  |  | 0.0115 (tt, 40 seeds) | met | 0.0112 (tt, 40 seeds) | extracted |
+| match_sink5 | <= 0.02 | 0.0109 |  |  |  |  | 0.0109 (tt, 40 seeds) | met | 0.0108 (tt, 40 seeds) | extracted |
+| match_sink6 | <= 0.02 | 0.011 |  |  |  |  | 0.011 (tt, 40 seeds) | met | 0.00957 (tt, 40 seeds) | extracted |
+| match_sink7 | <= 0.02 | 0.0106 |  |  |  |  | 0.0106 (tt, 40 seeds) | met | 0.00938 (tt, 40 seeds) | extracted |
+| match_src0 | <= 0.02 | 0.012 |  |  |  |  | 0.012 (tt, 40 seeds) | met | 0.013 (tt, 40 seeds) | extracted |
+| match_src1 | <= 0.02 | 0.0115 |  |  |  |  | 0.0115 (tt, 40 seeds) | met | 0.0124 (tt, 40 seeds) | extracted |
+| match_src2 | <= 0.02 | 0.0116 |  |  |  |  | 0.0116 (tt, 40 seeds) | met | 0.0119 (tt, 40 seeds) | extracted |
 | match_src3 | <= 0.02 | 0.0121 |  |  |  |  | 0.0121 (tt, 40 seeds) | met | 0.0129 (tt, 40 seeds) | extracted |
-| model_fit | <= 3 % | 0.249 | 1.54 | 0.151 | 0.721 | 0.283 | 1.54 (ss_cold) | met | | model against extracted |
-| wake_peak | <= 1.5 | 1.09 | 1.13 | 1.06 | 1.04 | 1.17 | 1.17 (ff_cold) | met | 1.18 (ff_cold) | extracted |
-| startup_swing | <= 200 mV | 12.7 | 42.5 | 0.000189 | 34.5 | 4.94e-05 | 42.5 (ss_cold) | met | 34 (ss_hot) | extracted |
-| enable_off | <= 5 nA | 0.0921 | 0.0375 | 0.0684 | 0.0626 | 0.112 | 0.112 (ff_cold) | met | 0.112 (ff_cold) | extracted |
+| model_fit | <= 3 % | 0.315 | 1.61 | 0.196 | 0.758 | 0.354 | 1.61 (ss_cold) | met | | model against extracted |
+| wake_peak | <= 1.5 | 1.08 | 1.13 | 1.05 | 1.04 | 1.16 | 1.16 (ff_cold) | met | 1.18 (ff_cold) | extracted |
+| pin_wiring | <= 6 fF | 4.03 | 4.03 | 4.03 | 4.03 | 4.03 | 4.03 (tt) | met | 0 (tt) | extracted |
+| startup_swing | <= 200 mV | 26.3 | 27.3 | 36.9 | 28.2 | 19 | 36.9 (ff_hot) | met | 22.3 (ss_hot) | extracted |
+| enable_off | <= 5 nA | 0.05 | 0.0264 | 0.0528 | 0.0427 | 0.0572 | 0.0572 (ff_cold) | met | 0.0702 (ff_cold) | extracted |
 | enable_saved | >= 90 % | 100 | 100 | 100 | 100 | 100 | 100 (ff_cold) | met | 100 (ss_cold) | extracted |
-| enable_kick | <= 1 % | 1.37 | 2.82 | 1.14 | 0.848 | 2.15 | 2.82 (ss_cold) | missed | 2.82 (ss_cold) | extracted |
-| enable_settle | <= 5 us | 4.13 | 7.56 | 2.33 | 3.48 | 4.35 | 7.56 (ss_cold) | missed | 7.71 (ss_cold) | extracted |
+| enable_kick | <= 1 % | 1.51 | 2.63 | 1.39 | 1.02 | 2.14 | 2.63 (ss_cold) | missed | 2.95 (ss_cold) | extracted |
+| enable_settle | <= 5 us | 4.14 | 7.9 | 2.42 | 3.57 | 4.31 | 7.9 (ss_cold) | missed | 7.46 (ss_cold) | extracted |
 
 The schematic column is the worst figure of `signoff sim signoff/kunzite_bias.toml main comply sat line
-ripple start pd enable match --schematic` at the five corners on the same circuit (commit COMMIT_SCH,
+ripple start pd enable match --schematic` at the five corners on the same circuit (commit 21bcc54,
 every block from its schematic, which carries no wiring now that the macro is drawn; outside CI; the
 rows that hold at tt alone, and the match rows, are read at tt). The drawn macro's wiring adds about
-0.3 point of ripple on the sources (pbs's coupling to vss-side nets, design notes 49) and takes about
-as much off the sinks against the earlier 10 fF pin estimate.
+0.4 point of ripple on the sources (pbs's coupling to vss-side nets, design notes 49), 0.6 us of
+settling after the ramp, and 0.4 us of the source's enable settling.
 
 The ripple bench prints each pin's wiring inside the drawn macro: the sinks carry 4.00 to 4.03 fF and
 the sources 3.64 to 3.66 fF (pin_wiring, at most 6 fF a pin), and the ripple's parts at the worst
