@@ -169,9 +169,9 @@ set H [top kb_core]
 # ---------------------------------------------------------------------------------------------------
 # The source bank's bottom ports: those over the start-up move left on a short metal2 run each
 # ---------------------------------------------------------------------------------------------------
-# Their metal3 runs down beside the start-up are some 40 um long, so the enables go to the column's
-# left end, 1.4 um apart, and the supply and bias nets to its right end: an enable's edge then
-# couples into no bias net.
+# Their metal3 runs down beside the start-up are some 40 um long, so an enable goes to the column's
+# left end, where the bank's own enables come out, 1.4 um from any other run, and a supply or bias
+# net to its right end: an enable's edge then couples into no bias net.
 set free_x [expr {$X(kb_startup) - 0.7}]
 set src_nets {isrc0_en vss pdn nbs pdb isrc1_en pbs vkp isrc2_en vdd isrc3_en}
 set down {}

@@ -5,12 +5,11 @@ run once outside CI with `make crossings` (`signoff run crossings/crossings.toml
 specification's limits; a case that misses stays as a row in crossings/crossings.toml and is recorded
 here.
 
-Run: `make crossings` on commit 67f5a6a (kb_core extracted with the enables and the common-centroid
-row B drawn, the trim at its reset code 0110 and every enable high, each through 1 kOhm), 2026-12-25:
-2 min 6 s of wall time and 14 min of user CPU on 8 cores; verdict SIGNOFF PASS, every row met. kb_core
-is simulated from Magic's extraction of build/layout/kb_core.mag (capacitance only); kb_vkp, kb_src,
-kb_startup and kb_pd from their schematics. The run's own row lines call every figure "schematic";
-signoff/pending, tool_netlist_label, says why that label is not the netlist.
+Run: `make crossings` on commit 21bcc54 (the whole macro drawn and simulated from Magic's extraction
+of build/layout/kunzite_bias.mag, capacitance only; the trim at its reset code 0110 and every enable
+high, each through 1 kOhm), 2026-12-26: 2 min 41 s of wall time and 17 min 6 s of user CPU on 8
+cores; verdict SIGNOFF PASS, every row met. values.csv calls the netlist "configured": the macro with
+its layout, as the configuration lists it.
 
 | corner | process | VDD V | T C | res, cap |
 |---|---|---|---|---|
@@ -23,16 +22,16 @@ signoff/pending, tool_netlist_label, says why that label is not the netlist.
 
 | row | limit | ff_lowv_hot | ss_highv_cold | tt_res_low | tt_res_high | ss_cold_res_low | worst |
 |---|---|---|---|---|---|---|---|
-| function (ratio dev, %) | <= 3 | 0.166 | 0.145 | 0.162 | 0.157 | 0.565 | 0.565 ss_cold_res_low |
-| line (%) | <= 2 | 0.622 | 1.12 | 0.813 | 0.81 | 1.14 | 1.14 ss_cold_res_low |
-| sat_out (mV) | >= 0 | 78.2 | 60.8 | 80.3 | 69.7 | 59.1 | 59.1 ss_cold_res_low |
-| sat_mirror (mV) | >= 50 | 78.2 | 60.8 | 80.3 | 69.7 | 59.1 | 59.1 ss_cold_res_low |
-| settle_ramp (us) | <= 10 | 3.16 | 2.74 | 2.28 | 3.68 | 3.65 | 3.68 tt_res_high |
-| settle_wake (us) | <= 10 | 2.2 | 2.41 | 1.83 | 2.73 | 2.44 | 2.73 tt_res_high |
-| startup_off (nA) | <= 10 | 2.6e-03 | 1.5e-06 | 7.7e-05 | 8.4e-05 | 1.0e-06 | 2.6e-03 ff_lowv_hot |
+| function (ratio dev, %) | <= 3 | 0.167 | 0.145 | 0.166 | 0.157 | 0.570 | 0.570 ss_cold_res_low |
+| line (%) | <= 2 | 0.622 | 1.12 | 0.813 | 0.811 | 1.14 | 1.14 ss_cold_res_low |
+| sat_out (mV) | >= 0 | 78.2 | 60.5 | 80.0 | 69.7 | 58.8 | 58.8 ss_cold_res_low |
+| sat_mirror (mV) | >= 50 | 78.2 | 60.5 | 80.0 | 69.7 | 58.8 | 58.8 ss_cold_res_low |
+| settle_ramp (us) | <= 10 | 3.37 | 2.96 | 2.47 | 3.92 | 3.84 | 3.92 tt_res_high |
+| settle_wake (us) | <= 10 | 2.39 | 2.61 | 1.99 | 2.95 | 2.66 | 2.95 tt_res_high |
+| startup_off (nA) | <= 10 | 2.6e-03 | 1.5e-06 | 7.8e-05 | 8.4e-05 | 1.0e-06 | 2.6e-03 ff_lowv_hot |
 
 Slow ramp and brown-out (ramps bench: a 1 ms supply ramp; a brown-out to 0.6 V for 20 us and a
-re-ramp), at ss_cold, ss_hot, ss_cold_res_low: settle_slow_ramp 0, 0, 0 us and settle_reramp 1.09, 0, 0.0994 us (limit 10 us).
+re-ramp), at ss_cold, ss_hot, ss_cold_res_low: settle_slow_ramp 0, 0, 0 us and settle_reramp 1.38, 0, 0.447 us (limit 10 us).
 
 A settling time of 0 us means that every output was already within 2 % of its final value at the end
 of the ramp; the start bench prints it only once each final current is within 2 % of the corner's
@@ -44,5 +43,5 @@ Second review, case 2. The reference's own headroom there, from `make size` (doc
 "Reference headroom"; schematic with the inner wire loads that kb_core has since lost, whole macro's
 operating point, pins at 0.9 V, the present RS; not run again on the extracted core):
 MN1 VDS 215 mV (92 mV above VDSAT), MN2 148 mV (76 mV), MP1 176 mV (80 mV). The least margin of the
-reference over all ten corners is MN2's 57 mV at ff_lowv_hot. Line there 1.14 % (make crossings on 67f5a6a), the start rows met
+reference over all ten corners is MN2's 57 mV at ff_lowv_hot. Line there 1.14 % (make crossings on 21bcc54, the macro extracted), the start rows met
 (table above).
