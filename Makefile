@@ -69,15 +69,15 @@ define run_magic
 	  { tail -n 30 build/layout/$(notdir $(basename $<)).log; echo "layout: $< failed"; rm -f $@; exit 1; }
 endef
 
-build/layout/kb_core.mag: layout/kb_core.tcl
+build/layout/kb_core.mag: layout/kb_core.tcl layout/draw.tcl
 	$(run_magic)
-build/layout/kb_src_bank.mag: layout/kb_src.tcl
+build/layout/kb_src_bank.mag: layout/kb_src.tcl layout/draw.tcl
 	$(run_magic)
-build/layout/kb_startup.mag: layout/kb_startup.tcl
+build/layout/kb_startup.mag: layout/kb_startup.tcl layout/draw.tcl
 	$(run_magic)
-build/layout/kb_pd.mag: layout/kb_pd.tcl
+build/layout/kb_pd.mag: layout/kb_pd.tcl layout/draw.tcl
 	$(run_magic)
-build/layout/kunzite_bias.lef: layout/kunzite_bias.tcl $(BLOCKS)
+build/layout/kunzite_bias.lef: layout/kunzite_bias.tcl $(BLOCKS) layout/draw.tcl
 	$(run_magic)
 
 # docs/kb_core_layout.png and docs/kunzite_bias_layout.png from the GDS (generated, committed with

@@ -22,114 +22,28 @@ set well_gap     1.0     ;# NMOS ring to PMOS ring
 set pitch3       0.7     ;# metal3 spines
 set pitch2       0.46    ;# metal2 runs
 
+set here [file dirname [file normalize [info script]]]
 set out [file normalize build/layout]
 file mkdir $out
 cd $out
 # only this block's cells; other blocks draw into the same folder
 foreach f [glob -nocomplain kb_pd_*.mag kb_pd.mag] {file delete $f}
 
+set prefix    kb_pd
+set draw_cell kb_pd_draw
+source [file join $here draw.tcl]
+
 # ===================================================================================================
-# Units and painting
+# Procedures of the decap row
 # ===================================================================================================
-proc iu {v} {return [expr {int(round($v * 200.0))}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [iu [expr {min($x1,$x2)}]] [iu [expr {min($y1,$y2)}]] \
-               [iu [expr {max($x1,$x2)}]] [iu [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-# ---------------------------------------------------------------------------------------------------
-# Wiring with a record of every metal2 run and metal3 spine, checked for clashes before saving
-# ---------------------------------------------------------------------------------------------------
-set m2runs {}
-set m3runs {}
-
-# dir: the way the metal1 under the via runs (v for strips, h for bars and ring lines)
-proc via1 {x y {dir v}} {
-    if {$dir eq "v"} {
-        rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    } else {
-        rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    }
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
 # Magic draws via3 at the cut plus its metal3 surround, 0.32 square
 proc via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-proc stack {net x y {dir v}} {
-    via1 $x $y $dir
-    drop $net $x $y
-}
-
-proc m2 {net y x1 x2} {
-    global m2runs
-    set a [expr {min($x1,$x2) - 0.2}]
-    set b [expr {max($x1,$x2) + 0.2}]
-    rect metal2 $a [expr {$y-0.16}] $b [expr {$y+0.16}]
-    lappend m2runs [list $net $y $a $b]
-}
-
-proc m3 {net x y1 y2} {
-    global m3runs
-    set a [expr {min($y1,$y2) - 0.2}]
-    set b [expr {max($y1,$y2) + 0.2}]
-    rect metal3 [expr {$x-0.2}] $a [expr {$x+0.2}] $b
-    lappend m3runs [list $net $x $a $b]
-}
-
-# via2 from a metal2 run up to a metal3 spine
-proc drop {net x y} {
-    m2 $net $y $x $x
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-    m3 $net $x $y $y
-}
-
-proc check_runs {} {
-    global m2runs m3runs
-    set bad 0
-    foreach {runs gap width} [list $m2runs 0.14 0.32 $m3runs 0.3 0.4] {
-        set n [llength $runs]
-        for {set i 0} {$i < $n} {incr i} {
-            lassign [lindex $runs $i] na pa a1 a2
-            for {set j [expr {$i+1}]} {$j < $n} {incr j} {
-                lassign [lindex $runs $j] nb pb b1 b2
-                if {$na eq $nb} continue
-                if {abs($pa - $pb) < $width + $gap - 0.001 && $a1 < $b2 + $gap && $b1 < $a2 + $gap} {
-                    puts "CLASH $width: $na at $pa ($a1 .. $a2) and $nb at $pb ($b1 .. $b2)"
-                    incr bad
-                }
-            }
-        }
-    }
-    return $bad
-}
-
-# ===================================================================================================
-# Devices: each kind drawn once by the kit's generator into its own cell, then placed
-# ===================================================================================================
-set made {}
-
-proc device_cell {kind params} {
-    global made
-    set name "kb_pd_[string map {sky130_fd_pr__ {}} $kind]"
-    foreach {k v} $params {
-        if {$k in {w l nf}} {append name "_$k[string map {. p} $v]"}
-    }
-    if {[dict exists $made $name]} {return $name}
-    cellname create $name
-    load $name
-    snap internal
-    box values 0 0 0 0
-    set p [sky130::${kind}_defaults]
-    foreach {k v} $params {dict set p $k $v}
-    sky130::${kind}_draw $p
-    set bbox [property FIXED_BBOX]
-    # The MIM's bottom contact (via3 and metal4 right of the plate) is taken off: the plates join
-    # their rail on metal3, and the contact would push the next capm 1.1 um further out.
+# The MIM's bottom contact (via3 and metal4 right of the plate) is taken off: the plates join their
+# rail on metal3, and the contact would push the next capm 1.1 um further out.
+proc device_drawn {kind bbox} {
     if {[string match *cap_mim* $kind]} {
         box values [lindex $bbox 2] [expr {[lindex $bbox 1] - 200}] \
                    [expr {[lindex $bbox 2] + 1000}] [expr {[lindex $bbox 3] + 200}]
@@ -137,18 +51,6 @@ proc device_cell {kind params} {
         erase via3
         erase metal4
     }
-    dict set made $name $bbox
-    save $name
-    return $name
-}
-
-proc ring_of {cell} {
-    global made
-    return [lmap v [dict get $made $cell] {expr {$v / 200.0}}]
-}
-
-proc mos_params {w l} {
-    return [list w $w l $l nf 1 viagt 100 viagb 100]
 }
 
 # Place a MOS cell with its left ring line at x and its bottom ring line at y; returns the record.
@@ -161,17 +63,8 @@ proc place_mos {kind x y w l} {
     box values 0 0 0 0
     getcell $cell child 0 0 parent [iu $cx] [iu $cy]
     set goff [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
-    return [dict create cx $cx cy $cy w $w l $l pitch [expr {max($l + 0.29, 0.48)}] goff $goff \
+    return [dict create cx $cx cy $cy w $w l $l nf 1 pitch [expr {max($l + 0.29, 0.48)}] goff $goff \
         x1 [expr {$cx + $rx1}] x2 [expr {$cx + $rx2}] y1 [expr {$cy + $ry1}] y2 [expr {$cy + $ry2}]]
-}
-
-# strip 0 (source, left) or 1 (drain, right)
-proc sx {d k} {
-    return [expr {[dict get $d cx] + ($k - 0.5) * [dict get $d pitch]}]
-}
-proc gate_y {d {side top}} {
-    set s [expr {$side eq "top" ? 1 : -1}]
-    return [expr {[dict get $d cy] + $s * ([dict get $d w] / 2.0 + [dict get $d goff])}]
 }
 
 # source strapped to its ring on local interconnect, since the ring's sides carry no metal1

@@ -28,148 +28,20 @@ set ct_l     14.0
 set ring_gap 0.7     ;# ring to ring within a row and between PMOS rows
 set well_gap 1.0     ;# PMOS ring to NMOS ring
 
+set here [file dirname [file normalize [info script]]]
 set out [file normalize build/layout]
 file mkdir $out
 cd $out
 # only this block's cells are drawn afresh; the other blocks share the folder
 foreach f [glob -nocomplain kb_startup_*.mag] {file delete $f}
 
-# ===================================================================================================
-# Units and painting
-# ===================================================================================================
-proc iu {v} {return [expr {int(round($v * 200.0))}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [iu [expr {min($x1,$x2)}]] [iu [expr {min($y1,$y2)}]] \
-               [iu [expr {max($x1,$x2)}]] [iu [expr {max($y1,$y2)}]]
-    paint $layer
-}
-
-# ---------------------------------------------------------------------------------------------------
-# Wiring with a record of every metal2 run and metal3 spine, checked for clashes before saving
-# ---------------------------------------------------------------------------------------------------
-set m2runs {}
-set m3runs {}
-
-# dir: the way the metal1 under the via runs (v for strips, h for bars and ring lines)
-proc via1 {x y {dir v}} {
-    if {$dir eq "v"} {
-        rect metal1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    } else {
-        rect metal1 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    }
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-
-proc m2 {net y x1 x2} {
-    global m2runs
-    set a [expr {min($x1,$x2) - 0.2}]
-    set b [expr {max($x1,$x2) + 0.2}]
-    rect metal2 $a [expr {$y-0.16}] $b [expr {$y+0.16}]
-    lappend m2runs [list $net $y $a $b]
-}
-
-proc m3 {net x y1 y2} {
-    global m3runs
-    set a [expr {min($y1,$y2) - 0.2}]
-    set b [expr {max($y1,$y2) + 0.2}]
-    rect metal3 [expr {$x-0.2}] $a [expr {$x+0.2}] $b
-    lappend m3runs [list $net $x $a $b]
-}
-
-# via2 from a metal2 run up to a metal3 spine
-proc drop {net x y} {
-    m2 $net $y $x $x
-    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-    m3 $net $x $y $y
-}
-
-proc stack {net x y {dir v}} {
-    via1 $x $y $dir
-    drop $net $x $y
-}
-
-# short metal2 column between two runs of one net
-proc jog {x y1 y2} {
-    rect metal2 [expr {$x-0.16}] [expr {min($y1,$y2)-0.16}] [expr {$x+0.16}] [expr {max($y1,$y2)+0.16}]
-}
-
-proc check_runs {} {
-    global m2runs m3runs
-    set bad 0
-    foreach {runs gap width} [list $m2runs 0.14 0.32 $m3runs 0.3 0.4] {
-        set n [llength $runs]
-        for {set i 0} {$i < $n} {incr i} {
-            lassign [lindex $runs $i] na pa a1 a2
-            for {set j [expr {$i+1}]} {$j < $n} {incr j} {
-                lassign [lindex $runs $j] nb pb b1 b2
-                if {$na eq $nb} continue
-                if {abs($pa - $pb) < $width + $gap - 1e-6 && $a1 < $b2 + $gap && $b1 < $a2 + $gap} {
-                    puts "CLASH $width: $na at $pa ($a1 .. $a2) and $nb at $pb ($b1 .. $b2)"
-                    incr bad
-                }
-            }
-        }
-    }
-    return $bad
-}
+set prefix    kb_startup
+set draw_cell kb_startup_draw
+source [file join $here draw.tcl]
 
 # ===================================================================================================
-# Devices: each kind drawn once by the kit's generator into its own cell, then placed
+# Procedures of the start-up
 # ===================================================================================================
-# A placed device is a dict: centre, size, finger pitch and ring centre lines (um).
-set made {}
-
-proc device_cell {kind params} {
-    global made
-    set name "kb_startup_[string map {sky130_fd_pr__ {}} $kind]"
-    foreach {k v} $params {
-        if {$k in {w l nf}} {append name "_$k[string map {. p} $v]"}
-    }
-    if {[dict exists $made $name]} {return $name}
-    cellname create $name
-    load $name
-    snap internal
-    box values 0 0 0 0
-    set p [sky130::${kind}_defaults]
-    foreach {k v} $params {dict set p $k $v}
-    sky130::${kind}_draw $p
-    dict set made $name [property FIXED_BBOX]
-    save $name
-    return $name
-}
-
-proc ring_of {cell} {
-    global made
-    return [lmap v [dict get $made $cell] {expr {$v / 200.0}}]
-}
-
-proc mos_params {w l} {
-    return [list w $w l $l nf 1 viagt 100 viagb 100]
-}
-
-# Place a one-finger MOS with its left ring line at x and its centre at y; returns the record.
-proc place_mos {kind x y w l} {
-    set cell [device_cell $kind [mos_params $w $l]]
-    lassign [ring_of $cell] rx1 ry1 rx2 ry2
-    set cx [expr {$x - $rx1}]
-    load kb_startup_draw
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent [iu $cx] [iu $y]
-    set goff [expr {[string match *pfet* $kind] ? 0.32 : 0.275}]
-    return [dict create cx $cx cy $y w $w l $l pitch [expr {max($l + 0.29, 0.48)}] goff $goff \
-        x1 [expr {$cx + $rx1}] x2 [expr {$cx + $rx2}] y1 [expr {$y + $ry1}] y2 [expr {$y + $ry2}]]
-}
-
-# strip 0 (left) or 1 (right)
-proc sx {d k} {
-    return [expr {[dict get $d cx] + ($k - 0.5) * [dict get $d pitch]}]
-}
-proc gate_y {d side} {
-    set s [expr {$side eq "top" ? 1 : -1}]
-    return [expr {[dict get $d cy] + $s * ([dict get $d w] / 2.0 + [dict get $d goff])}]
-}
-
 # gate bar between the strips (top or bottom contacts), with its via at x (the centre by default)
 proc gate_bar {d side {x ""}} {
     set y [gate_y $d $side]

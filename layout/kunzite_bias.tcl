@@ -15,21 +15,16 @@ set track_gap  0.28    ;# channel tracks, metal2 0.32 wide, edge to edge
 set pd_gap     0.5     ;# kb_pd's top edge to the first track
 set core_gap   0.6     ;# last track to kb_core's bottom edge
 
+set here [file dirname [file normalize [info script]]]
 set out [file normalize build/layout]
 cd $out
 foreach f {kunzite_bias.mag kunzite_bias.gds kunzite_bias.lef} {file delete -force $f}
+source [file join $here draw.tcl]
 
 # ===================================================================================================
-# Units and painting
+# Units and wiring of the top level
 # ===================================================================================================
-proc iu {v} {return [expr {int(round($v * 200.0))}]}
 proc um {v} {return [expr {$v / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [iu [expr {min($x1,$x2)}]] [iu [expr {min($y1,$y2)}]] \
-               [iu [expr {max($x1,$x2)}]] [iu [expr {max($y1,$y2)}]]
-    paint $layer
-}
 
 # ---------------------------------------------------------------------------------------------------
 # Wiring with a record of every metal2 track, metal3 stub and metal4 run, checked before saving
