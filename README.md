@@ -146,8 +146,9 @@ fault caught; 14,666 um2, 147.75 x 99.3 um.
 
 ![kb_core layout](docs/kb_core_layout.png)
 
-Outside CI on this round's circuit: `make match-corners` (docs/match.md), `make crossings`
-(docs/crossings.md) and the schematic column above.
+Outside CI on this round's circuit: `make match-corners` (docs/match.md: over 40 seeds at each corner
+the sinks reach at most 1.37 % and the sources 1.47 %, ss_cold), `make crossings` (every row met,
+docs/crossings.md) and the schematic column above.
 
 ## The model
 

@@ -186,11 +186,11 @@ attempts.
 
 ### 4.3 Match at every corner
 
-Over 40 seeds at each locked corner (`make match-corners`, docs/match.md, kb_core extracted), the
-sinks' sigma/mean of their ratio to the reference branch is at most 1.38 % (ff_cold) and the
-sources' 1.45 to 1.55 % at ss_cold and ff_cold (1.21 to 1.28 % at tt), against the 2 % limit, which
-the specification sets at tt. A 40-seed estimate scatters by about 11 %. The reference's NMOS row
-is common-centroid (section 7), which removes a linear gradient from the source legs' ratio; the
+Over 40 seeds at each locked corner (`make match-corners`, docs/match.md, the whole macro extracted),
+the sinks' sigma/mean of their ratio to the reference branch is at most 1.37 % (ff_cold) and the
+sources' at most 1.47 % (ss_cold; 1.15 to 1.21 % at tt), against the 2 % limit, which the
+specification sets at tt. A 40-seed estimate scatters by about 11 %. The reference's NMOS row and the
+source mirror are common-centroid (section 7), which removes a linear gradient from the ratios; the
 Monte Carlo does not see gradients.
 
 ## 5. Trim

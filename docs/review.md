@@ -33,7 +33,7 @@ open (listed in signoff/pending), not built (a later part).
 | R3-7 The code is volatile and a code change is a step | production procedure with non-volatile storage; settling after a code change | docs/trim-procedure.md; benches/start.spice and start.py (code 0 to 15 at 200 us, code_us within 2 % of the code-15 operating point); tests/test_start.py | answered: docs/trim-procedure.md (tester, computation, write, check, storage, boot sequence); code_us at most 0.99 us (ff_cold) at the five corners (CI of ef942d8) |
 | R4-1 Every wake overshoots 8 to 29 times | no output over 1.5 (aim 1.2) of its final value after PD falls, after a 10 us ramp and after a 200 ns PD pulse; the start-up node within 0.2 V of the rails | ip/kb_startup.spice (the cascodes lead the loop, nbs and pbs held until a timed release, a small pdn device at st); benches/start.spice and start.py (the 200 ns pulse, ramp_peak, wake_peak, pulse_peak, peak, st_mv; tests/test_start.py); rows wake_peak and startup_swing in signoff/kunzite_bias.toml | answered: peak at most 1.17 (ff_cold; 1.04 to 1.17 at the five corners, from 5.1 to 29.4 before), startup_swing at most 42.5 mV (ss_cold; 342 to 416 mV before), settle_wake at most 3.46 us and settle_ramp at most 5.09 us (ss_cold), kb_core extracted (CI of 7bd31d1) |
 | R4-2 The sink loads sit on a rail above the supply | ripple and line with the load's rail on the supply; the start bench's rail following the supply; the client's headroom in the datasheet | | not built (the chip-level issue) |
-| R4-3 The reference row leaves the source legs off-centre; match near its limit at the cold corners | MN1, MNL1, MNL2 common-centroid with MN2's units; match at the five corners recorded; what brings a corner over 1.5 % under | layout/kb_core.tcl row B (two sub-rows of 6/6 halves, each device point-symmetric about the centre; design notes 33, 34); `make match-corners` (docs/match.md, kbias.results --match); the sink mirror at 50.4/2.8 (design notes 35) | answered for the layout and the sinks: DRC and LVS clean (signoff run signoff/kb_core.toml); sinks at most 1.49 % at the five corners (docs/match.md); the sources reach 1.5 to 1.6 % at the cold corners, which the source mirror at twice the area would bring under (scratch, design notes 35): open (match_cold_sources in signoff/pending) |
+| R4-3 The reference row leaves the source legs off-centre; match near its limit at the cold corners | MN1, MNL1, MNL2 common-centroid with MN2's units; match at the five corners recorded; what brings a corner over 1.5 % under | layout/kb_core.tcl row B (two sub-rows of 6/6 halves, each device point-symmetric about the centre; design notes 33, 34); `make match-corners` (docs/match.md, kbias.results --match); the sink mirror at 50.4/2.8 (design notes 35) | answered: DRC and LVS clean (signoff run signoff/kb_core.toml); with kb_core alone drawn the sinks reached at most 1.49 % and the sources 1.5 to 1.6 % at the cold corners; on the whole macro extracted, with the sources drawn common-centroid, the sinks reach at most 1.37 % and the sources 1.47 % (ss_cold) over 40 seeds at the five corners (make match-corners on ebc7c0d, docs/match.md) |
 | R4-4 The ripple has an internal path | the ripple's parts printed; the path mended; goal 1.5 % at every corner | benches/ripple.spice and ripple.py (the worst sink's and source's pin and internal parts, the six bias nets' ripple; tests/test_ripple.py); ip/kb_pd.spice (1.94 pF on nb, nbs, vkn, pbs, vkp); design notes 38, 44 | answered for the path: ripple 2.51 to 1.64 % at ss_cold before the enables; with the enables 1.28 to 1.90 % (ss_cold), kb_core extracted (CI of 7bd31d1); on the whole macro extracted 1.41 to 2.00 % (ss_cold, sources at 2 MHz), the sinks at 1.55 % (make test on COMMIT_CI); the sources' part is pbs's coupling to vss-side nets (design notes 49, three attempts); the 1.5 % goal is open (ripple_goal in signoff/pending) |
 | R4-5 The model's instance lines fail as written | a test that runs the README's lines; the integration chapter | | not built (the chip-level issue) |
 | R4-6 Neither wake option of the first draft works | the cascode gates lead the loop, or nbs and pbs alone held and released by the start-up's turn-off and a copy of the reference current | ip/kb_startup.spice (both: MIK pulls vkp down while the start-up is on, MIP at L 8; MHN and MHP hold nbs and pbs, released by tm, a 1/15 copy of MP1 into 0.4 pF, reset while st is high or in PD); design notes 36, 37 | answered: peaks and settling as R4-1; a dead reference stays held (scratch run at tt with the injectors removed) |
