@@ -10,6 +10,8 @@ the supply ramps, the start-up holds the banks until the reference has settled, 
 rises without overshoot. Each output has a static enable pin (isnk0_en .. isrc3_en, active high) that
 stops its current. A 4-bit trim on four static pins (trim0..trim3) sets the reference resistor, so the
 current can be brought to within 2.5 % of 5 uA at 27 C at test; the code is kept outside the macro.
+The macro is drawn whole (204.84 x 145.94 um, 29,895 um2): `make layout` builds its GDS and its LEF
+abstract from the Magic scripts in `layout/`, and every figure below comes from its extracted layout.
 The datasheet is docs/datasheet.md and the production trim procedure docs/trim-procedure.md.
 
 ## Block diagram
@@ -35,8 +37,9 @@ The datasheet is docs/datasheet.md and the production trim procedure docs/trim-p
 One block a file in `ip/` (hand-written SPICE, each size's reason beside the device): `kunzite_bias`
 (top: vdd vss pd isnk0..isnk7 isrc0..isrc3 trim0..trim3 isnk0_en..isnk7_en isrc0_en..isrc3_en),
 `kb_core` (kb_ref + kb_vkn + kb_sink, drawn in `layout/kb_core.tcl`), `kb_ref`, `kb_vkn`, `kb_sink`,
-`kb_vkp`, `kb_src` (each output with its enable), `kb_startup` (the start-up and the banks' release),
-`kb_pd`.
+`kb_vkp`, `kb_src` (each output with its enable; drawn with kb_vkp in `layout/kb_src.tcl`), `kb_startup`
+(the start-up and the banks' release, `layout/kb_startup.tcl`), `kb_pd` (`layout/kb_pd.tcl`); the top
+level is drawn by `layout/kunzite_bias.tcl`.
 
 ## Results
 

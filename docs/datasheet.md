@@ -206,12 +206,13 @@ describes.
 The trim search (`make trim`, benches/trim.py) runs at 27 C and 1.8 V at each locked corner's
 process and resistor models, finds the code by successive approximation with one output forced to
 0.9 V, and then applies that code at the corner's own supply and temperature. The following table
-gives its figures on kb_core extracted (the other blocks schematic), from the run of section 4 (`make trim`, commit 7bd31d1).
+gives its figures on the whole macro extracted, from the run of section 4 (`make trim`, commit COMMIT_CI); they
+agree with the previous round's on kb_core alone extracted to 0.01 point.
 
 | corner | process, res | code | trimmed at 27 C | at the corner | worst output at the corner | largest step | smallest step | reset code at 27 C |
 |---|---|---|---|---|---|---|---|---|
 | tt | tt, typical | 6 | +1.61 % | +1.61 % | 1.62 % | 4.54 % | 2.84 % | +1.61 % |
-| ss_cold | ss, high | 3 | -2.02 % | -14.79 % | 15.43 % | 4.44 % | 2.79 % | -13.21 % |
+| ss_cold | ss, high | 3 | -2.02 % | -14.79 % | 15.44 % | 4.44 % | 2.79 % | -13.21 % |
 | ff_hot | ff, low | 12 | -0.08 % | +15.27 % | 15.30 % | 4.71 % | 2.93 % | +24.51 % |
 | ss_hot | ss, low | 13 | +0.74 % | +15.94 % | 15.96 % | 4.89 % | 2.98 % | +30.54 % |
 | ff_cold | ff, high | 1 | +1.83 % | -10.81 % | 10.98 % | 4.31 % | 2.74 % | -16.78 % |
@@ -318,22 +319,19 @@ the reset code. It has neither the wake nor the enables' ramp. The README's sect
 
 ## 9. Open items
 
-The items below stay open in signoff/pending, each with its best figure.
+The items below stay open in signoff/pending, each with its best figure (the run of section 4).
 
 | item | figure | why |
 |---|---|---|
 | absolute (stretch) | 50.7 % at ss_hot, untrimmed at the reset code | the constant-gm current goes as res_high_po and the mobility; the trim removes the 27 C part at test |
-| ripple_1pct (stretch) | 1.90 % at ss_cold | the sinks' pin capacitance (the top level's 10 fF estimate) and the enables' source path |
-| ripple_goal | 1.90 % at ss_cold against this round's 1.5 % | as ripple_1pct; for the drawn top level |
-| enable_kick | 2.82 % at ss_cold against 1 % | the starved ramp devices' switching charge and the mirror devices' channel charge (design notes 45, 47) |
-| enable_settle | 7.56 us at ss_cold against 5 us | a source's ramp crosses a dead zone before its follower's window |
-| match_cold_sources | 1.45 to 1.55 % at the cold corners against this round's 1.5 % | a larger source mirror doubles the enables' kick (design notes 35) |
+| ripple_1pct (stretch) | 2.00 % at ss_cold | the sources' internal part, pbs's coupling to vss-side nets; three attempts in design notes 49 |
+| ripple_goal | 2.00 % at ss_cold against the previous round's 1.5 % | as ripple_1pct; the sinks reach 1.55 % with the drawn top level |
+| enable_kick | 2.63 % at ss_cold against 1 % | the starved ramp devices' switching charge and the mirror devices' channel charge (design notes 45, 47) |
+| enable_settle | 7.90 us at ss_cold against 5 us | a source's ramp crosses a dead zone before its follower's window |
 | trim_margin | -0.01 and -0.03 step against one step at each end | four binary-weighted bits in series with R0 (design notes 26) |
 | trim_step_mismatch | 5.07 % in 1 of 10 seeds at ss_hot's models, against 5 % | one unit's own mismatch in the first step (design notes 30) |
-| macro_layout, kb_macro ripple | | the whole macro is not drawn yet |
-| tool_netlist_label | | signoff labels every figure of kunzite_bias.toml 'schematic'; the ripple bench's wire_ff (3.99 fF) shows that kb_core ran extracted |
 
-What was not run: the loop gain with kb_core extracted (the loop is broken inside the drawn cell),
-the trim search over mismatch seeds on this round's circuit, the model at the crossings, the enable
-bench at the crossings, and anything on silicon. The curves of section 6 were redrawn on this round's
-circuit (`make plots PLOT_VIEW=`, `make sweeps`, and the trim codes from the trim run of section 4).
+What was not run: the loop gain on the extracted macro (the loop is broken inside the drawn macro; the
+loop bench runs the schematic with the extracted bias-net wiring), the trim search over mismatch
+seeds on this round's circuit, the model at the crossings, the enable bench at the crossings, the
+macro in a chip-level route (its LEF is judged against its own layout only), and anything on silicon.
