@@ -210,6 +210,8 @@ otherwise). Runs are `signoff sim signoff/kunzite_bias.toml BENCH --corner CORNE
 - **Fix:** the fault moved to the source bank alone: its cascode with 4 fingers of the Vkp finger
   instead of 8 (tests/faults/src_cascode_four_fingers.patch), which leaves the reference alone and
   drops sat_mirror to 27 to 45 mV at four corners (signoff sim sat on the patched copy, schematic).
+  With the macro drawn it became MKP at two fingers, drawn and written alike (note 48): sat_mirror
+  12 to 32 mV on MB_p at the five corners, the sinks untouched (the faults run of make test).
 
 ## 18. The first model fit missed 3 % on the sources' ripple
 - **Failed:** the first model bench gave err_pct 11.8 % at tt; the DC part was 0.02 %, and the
