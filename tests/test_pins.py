@@ -1,16 +1,21 @@
 # ============================================================================
-# test_pins.py  The pin map read from a LEF
+# test_pins.py  The pin map read from a LEF, and its names spread
 # ============================================================================
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(ROOT / "layout"))
 spec = importlib.util.spec_from_file_location("pins", ROOT / "layout" / "pins.py")
 pins = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(pins)
+spec = importlib.util.spec_from_file_location("annotate", ROOT / "layout" / "annotate.py")
+annotate = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(annotate)
 
 
 def test_known_pins():
@@ -40,3 +45,11 @@ def test_garbled_or_missing_lef_fails(tmp_path, capsys):
         pins.read_lef("SIZE 1 BY 1 ;\n")
     assert pins.main(["pins.py", str(tmp_path / "missing.lef")]) == 1
     assert "pins.py" in capsys.readouterr().out
+
+
+def test_crowded_names_spread_apart():
+    # three names 0.1 apart need 1.0 each: spread about their mean, order kept
+    out = annotate.spread([10.0, 10.1, 10.2], 1.0)
+    assert out == pytest.approx([9.1, 10.1, 11.1])
+    # names already apart stay where they are
+    assert annotate.spread([0.0, 5.0, 9.0], 1.0) == pytest.approx([0.0, 5.0, 9.0])
