@@ -47,14 +47,14 @@ def corner_folders(run: Path, bench: str, corners=CORNERS) -> dict[str, Path]:
 
 
 def netlist_view(folder: Path) -> str:
-    """'schematic' or 'extracted': how kb_core was simulated, from the run's cells.spice banner."""
+    """'schematic' or 'extracted': how the macro was simulated, from the run's cells.spice banner."""
     path = Path(folder) / "cells.spice"
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
-    lines = [ln for ln in path.read_text().splitlines()[:20] if ln.startswith("* kb_core")]
+    lines = [ln for ln in path.read_text().splitlines()[:20] if ln.split(",")[0].strip() == "* kunzite_bias"]
     if len(lines) != 1:
-        raise MeasureError(f"{path}: want one '* kb_core' line in its banner, found {len(lines)}")
-    text = lines[0][len("* kb_core"):].strip(" ,")
+        raise MeasureError(f"{path}: want one '* kunzite_bias' line in its banner, found {len(lines)}")
+    text = lines[0][len("* kunzite_bias"):].strip(" ,")
     if text == "":
         return "schematic"
     if text.startswith("extracted"):

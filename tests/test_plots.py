@@ -15,8 +15,8 @@ swing = load("swing")
 I0 = 5e-6
 TAU = 0.05
 EDGE = -TAU * math.log(0.02)   # 2 % below the flat current of 1 - exp(-v / TAU)
-SCHEMATIC = "* The cells of bench swing\n* kb_core\n* kb_vkp\n.subckt x a\n.ends x\n"
-EXTRACTED = "* The cells of bench swing\n* kb_core, extracted by Magic\n* kb_vkp\n"
+SCHEMATIC = "* The cells of bench swing\n* kunzite_bias\n* kb_vkp\n.subckt x a\n.ends x\n"
+EXTRACTED = "* The cells of bench swing\n* kunzite_bias, extracted by Magic\n* kb_vkp\n"
 
 
 # ------------------------------------------------------------------ synthetic runs
@@ -149,11 +149,11 @@ def test_netlist_view(tmp_path):
     assert curves.netlist_view(tmp_path) == "schematic"
     (tmp_path / "cells.spice").write_text(EXTRACTED)
     assert curves.netlist_view(tmp_path) == "extracted"
-    (tmp_path / "cells.spice").write_text("* The cells of bench swing\n* kb_core, from somewhere\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench swing\n* kunzite_bias, from somewhere\n")
     with pytest.raises(MeasureError, match="not understood"):
         curves.netlist_view(tmp_path)
     (tmp_path / "cells.spice").write_text("* The cells of bench swing\n* kb_vkp\n")
-    with pytest.raises(MeasureError, match="kb_core"):
+    with pytest.raises(MeasureError, match="kunzite_bias"):
         curves.netlist_view(tmp_path)
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(MeasureError, match="no such file"):

@@ -285,7 +285,7 @@ def plot_run(tmp_path, cells_text):
 
 def test_trim_plot(tmp_path):
     from kbias import plots
-    run = plot_run(tmp_path, "* The cells of bench trim\n* kb_core\n* kb_vkp\n")
+    run = plot_run(tmp_path, "* The cells of bench trim\n* kunzite_bias\n* kb_vkp\n")
     out = plots.trim_codes(run, tmp_path)
     assert out.name == "trim_codes.png" and out.stat().st_size > 1000
     (run / "trim" / "ff_cold" / "trim_codes.txt").unlink()
@@ -298,7 +298,7 @@ def test_trim_plot(tmp_path):
 
 def test_trim_plot_refuses_mixed_netlists(tmp_path):
     from kbias import plots
-    run = plot_run(tmp_path, "* The cells of bench trim\n* kb_core\n")
-    (run / "trim" / "tt" / "cells.spice").write_text("* The cells of bench trim\n* kb_core, extracted by Magic\n")
+    run = plot_run(tmp_path, "* The cells of bench trim\n* kunzite_bias\n")
+    (run / "trim" / "tt" / "cells.spice").write_text("* The cells of bench trim\n* kunzite_bias, extracted by Magic\n")
     with pytest.raises(MeasureError, match="different netlists"):
         plots.trim_codes(run, tmp_path)

@@ -2,7 +2,7 @@
 # Sweeps
 
 The long sweeps of the macro, run outside CI by `make sweeps`, from the run of
-2026-12-25 23:43 on commit e4cff70.
+2026-12-26 01:37 on commit bc119f5 with uncommitted changes.
 
 ## 1. Output current against temperature
 
@@ -24,8 +24,8 @@ coefficient of each bank's mean (ppm/K).
 | corner | isnk0 -20 C | isnk0 27 C | isnk0 85 C | isrc0 -20 C | isrc0 27 C | isrc0 85 C | spread % | sink tc ppm/K | source tc ppm/K |
 |---|---|---|---|---|---|---|---|---|---|
 | tt | 4.432 | 5.081 | 5.85 | 4.414 | 5.066 | 5.838 | 28.1 | 2659 | 2677 |
-| ss | 4.527 | 5.194 | 5.984 | 4.507 | 5.178 | 5.97 | 28.3 | 2673 | 2692 |
-| ff | 4.34 | 4.97 | 5.717 | 4.324 | 4.957 | 5.707 | 27.9 | 2639 | 2656 |
+| ss | 4.527 | 5.194 | 5.984 | 4.506 | 5.177 | 5.97 | 28.3 | 2673 | 2692 |
+| ff | 4.34 | 4.97 | 5.717 | 4.324 | 4.957 | 5.707 | 27.9 | 2639 | 2655 |
 
 ### 1.1 Corner tt
 
@@ -41,7 +41,7 @@ The currents at tt, in uA (bank mean and the least to the largest output).
 | 27 | 5.081 | 5.081 .. 5.081 | 5.066 | 5.066 .. 5.066 | 5.073 | 7.8e-06 | 0 | passed |
 | 35 | 5.189 | 5.189 .. 5.189 | 5.175 | 5.175 .. 5.175 | 5.182 | 0.00058 | 0 | passed |
 | 45 | 5.323 | 5.323 .. 5.323 | 5.31 | 5.31 .. 5.31 | 5.316 | 0.013 | 0 | passed |
-| 55 | 5.457 | 5.457 .. 5.457 | 5.444 | 5.444 .. 5.444 | 5.449 | 3.5e-06 | 0 | passed |
+| 55 | 5.457 | 5.457 .. 5.457 | 5.443 | 5.443 .. 5.443 | 5.449 | 3.5e-06 | 0 | passed |
 | 65 | 5.589 | 5.589 .. 5.589 | 5.576 | 5.576 .. 5.576 | 5.582 | 0.0001 | 0 | passed |
 | 75 | 5.72 | 5.72 .. 5.72 | 5.708 | 5.708 .. 5.708 | 5.712 | 0.0022 | 0 | passed |
 | 85 | 5.85 | 5.85 .. 5.85 | 5.838 | 5.838 .. 5.838 | 5.842 | 0.02 | 0 | passed |
@@ -52,17 +52,17 @@ The currents at ss, in uA (bank mean and the least to the largest output).
 
 | T (C) | sinks mean | sinks range | sources mean | sources range | reference | pin error (mV) | stepping | point |
 |---|---|---|---|---|---|---|---|---|
-| -20 | 4.527 | 4.527 .. 4.527 | 4.507 | 4.507 .. 4.507 | 4.519 | 0.026 | 0 | passed |
-| -10 | 4.671 | 4.671 .. 4.671 | 4.652 | 4.652 .. 4.652 | 4.664 | 0.0064 | 0 | passed |
+| -20 | 4.527 | 4.527 .. 4.527 | 4.506 | 4.506 .. 4.506 | 4.519 | 0.026 | 0 | passed |
+| -10 | 4.671 | 4.671 .. 4.671 | 4.651 | 4.651 .. 4.651 | 4.664 | 0.0064 | 0 | passed |
 | 0 | 4.814 | 4.814 .. 4.814 | 4.795 | 4.795 .. 4.795 | 4.807 | 0.0012 | 0 | passed |
-| 10 | 4.956 | 4.956 .. 4.956 | 4.938 | 4.938 .. 4.938 | 4.948 | 0.00048 | 0 | passed |
+| 10 | 4.956 | 4.956 .. 4.956 | 4.937 | 4.937 .. 4.937 | 4.948 | 0.00048 | 0 | passed |
 | 20 | 5.096 | 5.096 .. 5.096 | 5.079 | 5.079 .. 5.079 | 5.089 | 0.00018 | 0 | passed |
-| 27 | 5.194 | 5.194 .. 5.194 | 5.178 | 5.178 .. 5.178 | 5.187 | 8.4e-05 | 0 | passed |
+| 27 | 5.194 | 5.194 .. 5.194 | 5.177 | 5.177 .. 5.177 | 5.187 | 8.4e-05 | 0 | passed |
 | 35 | 5.306 | 5.306 .. 5.306 | 5.289 | 5.289 .. 5.289 | 5.299 | 3.6e-05 | 0 | passed |
 | 45 | 5.444 | 5.444 .. 5.444 | 5.428 | 5.428 .. 5.428 | 5.437 | 0.00038 | 0 | passed |
-| 55 | 5.581 | 5.581 .. 5.581 | 5.566 | 5.566 .. 5.566 | 5.574 | 0.0086 | 0 | passed |
-| 65 | 5.717 | 5.717 .. 5.717 | 5.702 | 5.702 .. 5.702 | 5.709 | 2.6e-06 | 0 | passed |
-| 75 | 5.851 | 5.851 .. 5.851 | 5.837 | 5.837 .. 5.837 | 5.844 | 3.3e-05 | 0 | passed |
+| 55 | 5.581 | 5.581 .. 5.581 | 5.565 | 5.565 .. 5.565 | 5.574 | 0.0086 | 0 | passed |
+| 65 | 5.717 | 5.717 .. 5.717 | 5.701 | 5.701 .. 5.701 | 5.709 | 2.6e-06 | 0 | passed |
+| 75 | 5.851 | 5.851 .. 5.851 | 5.836 | 5.836 .. 5.836 | 5.844 | 3.3e-05 | 0 | passed |
 | 85 | 5.984 | 5.984 .. 5.984 | 5.97 | 5.97 .. 5.97 | 5.977 | 0.00094 | 0 | passed |
 
 ### 1.3 Corner ff
@@ -91,7 +91,7 @@ The plot is generated from the same tables by kbias/plots.py.
 ## 2. Supply ripple transfer on the model
 
 The model bench (benches/model.py) fitted the Verilog-A model at each locked corner to the
-transistors (kb_core extracted, capacitance only; the other blocks schematic), and
+transistors (the whole macro extracted, capacitance only), and
 kbias/ripplesweep.py then ran the fitted model alone from 1 kHz to 100 MHz at 50 points a
 decade, at the bench's operating point (every pin at 0.9 V on its load, the sink loads' rail
 on the supply). Each figure is the worst output of a bank, its current ripple for 50 mV on
@@ -104,16 +104,16 @@ The worst sink and source at each corner, model against transistors, in %.
 
 | corner | bank | 10 kHz | 1 MHz | 10 MHz | 100 MHz | model's peak |
 |---|---|---|---|---|---|---|
-| tt | sinks | 0.0805 (0.0802) | 1.03 (1.01) | 1.24 (1.25) | 11.8 (12) | 11.8 at 100 MHz |
-| tt | sources | 0.115 (0.112) | 1.28 (1.29) | 1.52 (1.53) | 2.62 (2.56) | 2.62 at 100 MHz |
-| ss_cold | sinks | 0.129 (0.133) | 1.37 (1.35) | 1.77 (1.68) | 17.8 (17.4) | 17.8 at 100 MHz |
-| ss_cold | sources | 0.203 (0.213) | 1.7 (1.74) | 1.83 (1.87) | 4.63 (4.54) | 4.63 at 100 MHz |
-| ff_hot | sinks | 0.0499 (0.0534) | 0.769 (0.742) | 0.962 (0.948) | 8.03 (8.15) | 8.03 at 100 MHz |
-| ff_hot | sources | 0.0668 (0.0697) | 0.959 (0.949) | 1.3 (1.28) | 1.44 (1.43) | 1.44 at 100 MHz |
-| ss_hot | sinks | 0.0848 (0.0898) | 0.873 (0.825) | 1.04 (0.948) | 9.26 (9.27) | 9.26 at 100 MHz |
-| ss_hot | sources | 0.131 (0.137) | 1.11 (1.1) | 1.44 (1.44) | 2.06 (2.04) | 2.06 at 100 MHz |
-| ff_cold | sinks | 0.0799 (0.0822) | 1.2 (1.2) | 1.62 (1.64) | 15.3 (15.6) | 15.3 at 100 MHz |
-| ff_cold | sources | 0.0994 (0.104) | 1.42 (1.46) | 1.62 (1.65) | 3.66 (3.58) | 3.66 at 100 MHz |
+| tt | sinks | 0.0804 (0.0803) | 1.06 (1.03) | 0.981 (0.974) | 6.17 (6.45) | 6.17 at 100 MHz |
+| tt | sources | 0.115 (0.113) | 1.34 (1.36) | 1.67 (1.67) | 4.3 (4.29) | 4.3 at 100 MHz |
+| ss_cold | sinks | 0.129 (0.133) | 1.41 (1.38) | 1.31 (1.15) | 10.7 (10.8) | 10.7 at 100 MHz |
+| ss_cold | sources | 0.203 (0.212) | 1.78 (1.82) | 1.88 (1.93) | 5.64 (5.65) | 5.64 at 100 MHz |
+| ff_hot | sinks | 0.0498 (0.0534) | 0.789 (0.759) | 0.844 (0.832) | 3.95 (4.13) | 3.95 at 100 MHz |
+| ff_hot | sources | 0.0671 (0.07) | 1.03 (1) | 1.42 (1.41) | 3.16 (3.2) | 3.16 at 100 MHz |
+| ss_hot | sinks | 0.0848 (0.0898) | 0.892 (0.84) | 0.939 (0.837) | 5.64 (5.81) | 5.64 at 100 MHz |
+| ss_hot | sources | 0.131 (0.138) | 1.15 (1.14) | 1.53 (1.52) | 2.59 (2.65) | 2.59 at 100 MHz |
+| ff_cold | sinks | 0.0795 (0.0823) | 1.26 (1.24) | 1.12 (1.12) | 7.7 (7.87) | 7.7 at 100 MHz |
+| ff_cold | sources | 0.1 (0.104) | 1.52 (1.55) | 1.82 (1.85) | 6.08 (6.08) | 6.08 at 100 MHz |
 
 Each frequency's cell gives the model, and the transistors in parentheses.
 
