@@ -219,7 +219,7 @@ agree with the previous round's on kb_core alone extracted to 0.01 point.
 
 At 27 C every corner trims to within 2.1 % of 5 uA, and every step between neighbouring codes moves
 the current the same way, by 2.74 to 4.89 % (docs/plots/trim_codes.png). At the corner's own
-temperature the trimmed current moves by the macro's temperature coefficient (about +2,640 ppm/K at
+temperature the trimmed current moves by the macro's temperature coefficient (about +2,660 ppm/K at
 tt, docs/sweeps.md), which the trim at 27 C cannot remove: -14.8 % at ss_cold (-20 C) to +15.9 % at
 ss_hot (85 C).
 
@@ -247,17 +247,17 @@ The curves below are generated from the benches' run folders by kbias/plots.py; 
 the netlist that was simulated.
 
 Output current against output voltage at the five corners, bank means (`make plots PLOT_VIEW=`,
-swing bench, kb_core extracted, reset code 0110):
+swing bench, the whole macro extracted, reset code 0110):
 
 ![current against output voltage](plots/current_vs_output_voltage.png)
 
-Output current against supply, isnk0 and isrc0 at 0.9 V (`make plots PLOT_VIEW=`, line bench, kb_core
-extracted):
+Output current against supply, isnk0 and isrc0 at 0.9 V (`make plots PLOT_VIEW=`, line bench, the
+whole macro extracted):
 
 ![current against supply](plots/current_vs_supply.png)
 
 Output current against temperature, -20 to 85 C at tt, ss and ff at 1.8 V (`make sweeps`, temp bench,
-kb_core extracted):
+the whole macro extracted):
 
 ![current against temperature](plots/current_vs_temperature.png)
 
@@ -267,8 +267,8 @@ transistors' points beside it (`make sweeps`):
 ![ripple transfer](plots/ripple_transfer.png)
 
 Output current against trim code at 27 C and 1.8 V at the five corners' process and resistor models
-(`make trim`, then `python3 -m kbias.plots trim build/signoff/kunzite_bias.sim.trim/spec`, kb_core
-extracted):
+(`make trim`, then `python3 -m kbias.plots trim build/signoff/kunzite_bias.sim.trim/spec`, the whole
+macro extracted, the trim run of section 4):
 
 ![current against trim code](plots/trim_codes.png)
 

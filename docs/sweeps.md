@@ -2,14 +2,14 @@
 # Sweeps
 
 The long sweeps of the macro, run outside CI by `make sweeps`, from the run of
-2026-12-26 01:37 on commit bc119f5 with uncommitted changes.
+2026-12-26 01:52 on commit 6aa723f.
 
 ## 1. Output current against temperature
 
 Each process corner (tt, ss, ff at 1.8 V, res and cap typical) was run at 12 temperatures from
--20 to 85 C by the temp bench (benches/temp.py). kb_core is simulated from Magic's extraction
-of build/layout/kb_core.mag (capacitance only); kb_startup, kb_vkp, kb_src and kb_pd from their
-schematics. Every output is loaded by its input stage (benches/loads.spice), and each point is an
+-20 to 85 C by the temp bench (benches/temp.py). The whole macro is simulated from Magic's
+extraction of build/layout/kunzite_bias.mag (capacitance only). Every output is loaded by its
+input stage (benches/loads.spice), and each point is an
 operating point seeded from a power-up transient, with each load's rail trimmed twice so that
 every pin sits at 0.9 V; the pin error column gives the largest remaining error, and the
 currents are not corrected for it. The stepping column counts gmin and source-stepping notes
