@@ -44,7 +44,10 @@ level is drawn by `layout/kunzite_bias.tcl`.
 ## Results
 
 The figures below come from `make test` (the command that `.ci/run` runs) on the tree of commit
-COMMIT_CI, 2026-12-26, on 8 cores: CI_TIME. `signoff run` gave SIGNOFF PASS on signoff/kb_core.toml
+a1713bd, 2026-12-26, on 8 cores: `.ci/run` on a clean clone of that commit with an empty HOME
+(`time bash .ci/run`): green, 431 s by its own count (7 min 11 s real, 36 min 57 s user and 1 min
+26 s system CPU, 38.4 CPU-minutes), 412 tests passed; `make test` on the working tree before it gave
+the same values.csv. `signoff run` gave SIGNOFF PASS on signoff/kb_core.toml
 and signoff/kb_macro.toml and SIGNOFF OPEN on signoff/kunzite_bias.toml: every row that fails is
 listed in `signoff/pending` (enable_kick and enable_settle); the stretch rows print and gate nothing.
 Every configuration simulates **the whole macro as drawn and extracted** (`layout/kunzite_bias.tcl`
