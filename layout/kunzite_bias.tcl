@@ -91,14 +91,21 @@ proc cell_box {cell} {
     return [lmap v [box values] {um $v}]
 }
 
-# port label centres of a cell, in the cell's own coordinates
+# port label centres of a cell, in the cell's own coordinates; findlabel leaves the box where it
+# was when it finds no label, so the box is first put where no label can be
 proc cell_ports {cell names} {
     load $cell
+    select top cell
     set out {}
     foreach n $names {
+        box values -1 -1 -1 -1
+        set none [box values]
         findlabel $n
         lassign [box values] x1 y1 x2 y2
-        if {$x2 < $x1} {error "$cell has no label $n"}
+        if {[box values] eq $none} {
+            puts "kunzite_bias.tcl: $cell has no label $n"
+            exit 1
+        }
         dict set out $n [list [um [expr {($x1 + $x2) / 2.0}]] [um [expr {($y1 + $y2) / 2.0}]]]
     }
     return $out
