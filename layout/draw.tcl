@@ -197,3 +197,23 @@ proc dummy_gate {d k} {
     rect metal1 [expr {[sx $d $k] + 0.165}] [expr {$y - 0.12}] \
                 [expr {[sx $d [expr {$k+1}]] - 0.165}] [expr {[dict get $d y2] + 0.1}]
 }
+
+# ===================================================================================================
+# Check and save
+# ===================================================================================================
+# The drawing is flattened into one cell named cell, so that shared rings' contacts merge; a clash
+# leaves no cell.
+proc finish {cell} {
+    set clashes [check_runs]
+    if {$clashes > 0} {
+        puts "$cell: $clashes clashes"
+        exit 1
+    }
+    select top cell
+    flatten $cell
+    load $cell
+    select top cell
+    puts "$cell: [box width] x [box height] internal units, origin [lrange [box values] 0 1]"
+    save $cell
+    gds write $cell.gds
+}

@@ -931,17 +931,5 @@ foreach k {0 1 2 3 4 5 6 7} {
 # ===================================================================================================
 # Check and save
 # ===================================================================================================
-set clashes [check_runs]
-if {$clashes > 0} {
-    puts "kb_core.tcl: $clashes clashes"
-    exit 1
-}
-# one flat cell, so that the shared rings' contacts merge
-select top cell
-flatten kb_core
-load kb_core
-select top cell
-puts "kb_core: [box width] x [box height] internal units"
-save kb_core
-gds write kb_core.gds
+finish kb_core
 quit -noprompt

@@ -302,16 +302,5 @@ foreach net {vdd vss pd pdn pdb nb pb nbs vkn pbs vkp} {
 # ===================================================================================================
 # Check and save
 # ===================================================================================================
-set clashes [check_runs]
-if {$clashes > 0} {
-    puts "kb_pd.tcl: $clashes clashes"
-    exit 1
-}
-select top cell
-flatten kb_pd
-load kb_pd
-select top cell
-puts "kb_pd: [box width] x [box height] internal units"
-save kb_pd
-gds write kb_pd.gds
+finish kb_pd
 quit -noprompt

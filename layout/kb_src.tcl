@@ -48,6 +48,16 @@ source [file join $here draw.tcl]
 # ===================================================================================================
 # Procedures of the bank
 # ===================================================================================================
+# a column at x from y to yt, a metal2 jumper at yt over to x2, and a column from there to y2
+proc jumper {net x y yt x2 y2} {
+    m3 $net $x $y $yt
+    drop $net $x $yt
+    m2 $net $yt $x $x2
+    drop $net $x2 $yt
+    drop $net $x2 $y2
+    m3 $net $x2 $yt $y2
+}
+
 # via3 on a metal3 spine, with its metal4 pad
 proc via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
@@ -340,13 +350,7 @@ foreach k {0 1 2 3} {
         m3 mid$k $xc $cG3 $y
     } else {
         set y [strips mid$k $d $even -$pin_dy]
-        set xm [sx $d $mk]
-        m3 mid$k $xc $cG3 $tM
-        drop mid$k $xc $tM
-        m2 mid$k $tM $xc $xm
-        drop mid$k $xm $tM
-        drop mid$k $xm $y
-        m3 mid$k $xm $tM $y
+        jumper mid$k $xc $cG3 $tM [sx $d $mk] $y
     }
 
     set xc $col(g,$k)
@@ -356,13 +360,7 @@ foreach k {0 1 2 3} {
         drop g$k $xc $gF
         m3 g$k $xc $cH2 $gF
     } else {
-        set xj [fcx $d $gk]
-        m3 g$k $xc $cH2 $tG
-        drop g$k $xc $tG
-        m2 g$k $tG $xc $xj
-        drop g$k $xj $tG
-        drop g$k $xj $gF
-        m3 g$k $xj $tG $gF
+        jumper g$k $xc $cH2 $tG [fcx $d $gk] $gF
     }
 }
 
@@ -535,17 +533,5 @@ foreach k {0 1 2 3} {
 # ===================================================================================================
 # Check and save
 # ===================================================================================================
-set clashes [check_runs]
-if {$clashes > 0} {
-    puts "kb_src.tcl: $clashes clashes"
-    exit 1
-}
-# one flat cell, so that the shared rings' contacts merge
-select top cell
-flatten kb_src_bank
-load kb_src_bank
-select top cell
-puts "kb_src_bank: [box width] x [box height] internal units"
-save kb_src_bank
-gds write kb_src_bank.gds
+finish kb_src_bank
 quit -noprompt

@@ -369,17 +369,5 @@ foreach net {vdd vss pdn nb pb vkn vkp nbs pbs} {
 # ===================================================================================================
 # Check and save
 # ===================================================================================================
-set clashes [check_runs]
-if {$clashes > 0} {
-    puts "kb_startup.tcl: $clashes clashes"
-    exit 1
-}
-# one flat cell, so that the rings' joins merge
-select top cell
-flatten kb_startup
-load kb_startup
-select top cell
-puts "kb_startup: [box width] x [box height] internal units, origin [lrange [box values] 0 1]"
-save kb_startup
-gds write kb_startup.gds
+finish kb_startup
 quit -noprompt
