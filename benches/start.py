@@ -7,8 +7,9 @@
     python3 benches/start.py               (signoff's post, with SIGNOFF_DIR set)
 
 The probe finds the start-up's injectors by their nets (MIN: nfet, d = pb, s = vss; MIP: pfet,
-d = nb, s = vdd; MIK: nfet in the start-up, d = vkp, s = vss), takes MIK's gate as the start-up node
-(xdut.xstart.st on the schematic, xdut.xstart_st extracted), and writes start.vars.ngs and start.json. The post prints:
+d = nb, s = vdd; MIK: nfet in the start-up, d = vkp, s = vss), takes MIK's gate as the start-up
+node (xdut.xstart.st on the schematic, xdut.xstart_st extracted), and writes start.vars.ngs and
+start.json. The post prints:
 
 ramp_us       time after the supply ramp until every output stays within 2% of final (us)
 wake_us       the same after PD falls (us)

@@ -407,14 +407,6 @@ class Device:
         """ngspice's vector name for this device's operating-point value."""
         return f"@m.{self.path}.m{self.model}[{param}]"
 
-    def far(self, net: str) -> str:
-        """The channel terminal opposite to net (drain and source are interchangeable)."""
-        if net == self.d:
-            return self.s
-        if net == self.s:
-            return self.d
-        raise MeasureError(f"{self.path}: {net} is neither its drain nor its source")
-
     def drain_on(self, net: str) -> "Device":
         """This device with its drain named on net: an extracted finger may list drain and source
         either way; flip records that ngspice's id and vds of the copy are negated."""

@@ -405,6 +405,6 @@ def test_find_takes_fingers_either_way():
     (low,) = find([a, b, c], s="0")
     assert low.path == "xdut.x3" and (low.d, low.flip) == ("mid", False)
     assert [x.path for x in find([a, b, c], d="mid", s="0")] == ["xdut.x3"]
-    assert b.far("out") == "mid" and b.drain_on("out").drain_on("mid") == b
+    assert b.drain_on("out").drain_on("mid") == b
     with pytest.raises(MeasureError, match="neither"):
-        c.far("out")
+        c.drain_on("out")
