@@ -6,10 +6,11 @@ source currents, each within 2% of its value down to 0.4 V of output compliance,
 and -20 to 85 C. A self-biased constant-gm (beta-multiplier) reference on res_high_po feeds two
 high-precision wide-swing cascode banks whose cascode gates come from body-effect-corrected Vk
 generators; a start-up circuit and a power-down pin (PD, active high) complete it. After PD falls or
-the supply ramps, the start-up holds the banks until the reference has settled, so every output
-rises without overshoot. Each output has a static enable pin (isnk0_en .. isrc3_en, active high) that
-stops its current. A 4-bit trim on four static pins (trim0..trim3) sets the reference resistor, so the
-current can be brought to within 2.5 % of 5 uA at 27 C at test; the code is kept outside the macro.
+the supply ramps, the start-up holds the banks until the reference has settled, so no output peaks
+above 1.16 times its final current (wake_peak, ff_cold). Each output has a static enable pin
+(isnk0_en .. isrc3_en, active high) that stops its current. A 4-bit trim on four static pins
+(trim0..trim3) sets the reference resistor, so the current can be brought to within 2.5 % of 5 uA
+at 27 C at test; the code is kept outside the macro.
 The macro is drawn whole (204.84 x 145.94 um, 29,895 um2): `make layout` builds its GDS and its LEF
 abstract from the Magic scripts in `layout/`, and every figure below comes from its extracted layout.
 The datasheet is docs/datasheet.md and the production trim procedure docs/trim-procedure.md.
@@ -55,7 +56,7 @@ with the blocks' own scripts; Magic, capacitance only): the rows below are judge
 macro, the sources included, and signoff's values.csv calls them "configured" (the macro as the
 configuration lists it, with its layout). Every bench drives the trim pins at the reset code 0110 and
 every enable high, each through 1 kOhm (the pd bench also at the leakiest codes and enable levels,
-the start bench also steps the code from 0 to 15, the enable bench toggles one sink and one source).
+the start bench also steps the code from 0 to 15, the enable bench toggles isnk0 and isrc0).
 model_fit compares the Verilog-A model, fitted in the same run at each corner, with those transistors.
 
 Corners: tt (1.8 V, 27 C); ss_cold (1.62 V, -20 C, res high); ff_hot (1.98 V, 85 C, res low); ss_hot

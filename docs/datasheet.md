@@ -154,13 +154,16 @@ far rail inside the macro (design notes 49). The crossings that the corners leav
 and cold, typical transistors with low and high passives, slow and cold with low passives) were run
 once outside CI and meet every row (docs/crossings.md).
 
+The enable rows come from the enable bench, which switches isnk0 and isrc0; another output switched
+kicks its neighbour further than enable_kick gives (section 4.2).
+
 ### 4.1 Wake
 
-After PD falls, after the supply ramps, or after a PD pulse as short as 200 ns, every output rises
-monotonically to its final current. The start-up pulls the reference out of zero with its cascode
-gates leading the loop, and holds the sink and source gate lines (nbs, pbs) at their power-down
-levels until 0.23 to 0.6 us after the reference has started, timed by a copy of the reference current
-into 0.4 pF. The start bench (the macro extracted, the run of section 4) gives at most 1.16 times the
+After PD falls, after the supply ramps, or after a PD pulse as short as 200 ns, every output rises to
+its final current. The start-up pulls the reference out of zero with its cascode gates leading the
+loop, and holds the sink and source gate lines (nbs, pbs) at their power-down levels until 0.23 to
+0.6 us after the reference has started, timed by a copy of the reference current into 0.4 pF. The
+start bench (the macro extracted, the run of section 4) gives at most 1.16 times the
 final current (ff_cold), the start-up node within 37 mV of the rails, settling within 2 % at most
 3.74 us after PD falls and 5.34 us after the end of a 10 us supply ramp (ss_cold). The ramp takes
 longer, since the enables' ramp nodes start from zero with the supply.
@@ -171,18 +174,21 @@ A low enable stops its output: the output's cascode gate is ramped to its rail t
 a ramp node that is current-starved from the banks' own gate lines, so that the mirror device's
 channel charge reaches the shared gate line slowly, and a source's midpoint is blocked by a
 standard-Vt device. In PD each ramp node holds its enable's level, so an enabled output wakes with the
-others. The enable bench (the macro extracted, the run of section 4) gives the figures below.
+others. The enable bench (the macro extracted, the run of section 4), which switches isnk0 and
+isrc0, gives the figures below.
 
 | figure | limit | worst | at |
 |---|---|---|---|
 | disabled pin's current, pin anywhere from 0 to VDD | at most 5 nA | 0.057 nA | ff_cold |
 | supply current saved by disabling one output | at least 90 % | 99.99 % | every corner |
-| other outputs' peak shift while one output switches | at most 1 % | 2.63 % (a source disabled), not met | ss_cold |
+| other outputs' peak shift while one output switches | at most 1 % | 2.63 % (isrc0 disabled), not met; more for another output switched | ss_cold |
 | settling of the switched output within 2 % | at most 5 us | 7.90 us (a source enabled), not met | ss_cold |
 
-The kick is 1.02 % at ss_hot, 1.39 % at ff_hot and 1.51 % at tt; a user who switches an enable while
-the other outputs are in use must allow for it. Design notes 45 and 47 record the causes and the
-attempts.
+The kick is 1.02 % at ss_hot, 1.39 % at ff_hot and 1.51 % at tt. The figures are for isnk0 and
+isrc0 switched. Switching another output, such as isrc1 or isnk3, moves its neighbour (isrc0, isnk2)
+further in a spike of a few nanoseconds at the enable's edges, and misses the row by a wider margin.
+A user who switches an enable while the other outputs are in use must allow for the kick. Design
+notes 45 and 47 record the causes and the attempts.
 
 ### 4.3 Match at every corner
 
@@ -234,7 +240,7 @@ listed below.
 | range: 27 C spread and 3 sigma of the reference's mismatch (1.98 %) | one step of margin at each end | -0.01 step (ff, res high), -0.03 step (ss, res low); not met | trim-sizing, schematic |
 | switch on-resistance | under a tenth of a unit | 0.071 of a unit (ss_hot) | trim-sizing, schematic |
 | leakage added in power-down | at most 5 nA at ff_hot | 0.03 nA (1.229 against 1.201 nA without the trim) | pd bench at ff_hot, schematic |
-| settling after a code change from 0 to 15 | (no limit) | at most 0.99 us (ff_cold) | start bench, extracted |
+| settling after a code change from 0 to 15 | (no limit) | at most 1.29 us (ff_cold) | start bench's code_us, extracted (.ci/run on 47b46bb, the circuit of section 4) |
 
 The range misses its margin by analysis: with R0 in series with fifteen equal units, holding the
 first step at 5 % leaves a range of 0.60 in ln of current, where the 27 C spread (4.09 to 6.45 uA
@@ -326,7 +332,7 @@ The items below stay open in signoff/pending, each with its best figure (the run
 | absolute (stretch) | 50.7 % at ss_hot, untrimmed at the reset code | the constant-gm current goes as res_high_po and the mobility; the trim removes the 27 C part at test |
 | ripple_1pct (stretch) | 2.00 % at ss_cold | the sources' internal part, pbs's coupling to vss-side nets; three attempts in design notes 49 |
 | ripple_goal | 2.00 % at ss_cold against the previous round's 1.5 % | as ripple_1pct; the sinks reach 1.55 % with the drawn top level |
-| enable_kick | 2.63 % at ss_cold against 1 % | the starved ramp devices' switching charge and the mirror devices' channel charge (design notes 45, 47) |
+| enable_kick | 2.63 % at ss_cold against 1 %, for isnk0 and isrc0 switched; another output switched, such as isrc1 or isnk3, misses by a wider margin (section 4.2) | the starved ramp devices' switching charge and the mirror devices' channel charge (design notes 45, 47) |
 | enable_settle | 7.90 us at ss_cold against 5 us | a source's ramp crosses a dead zone before its follower's window |
 | trim_margin | -0.01 and -0.03 step against one step at each end | four binary-weighted bits in series with R0 (design notes 26) |
 | trim_step_mismatch | 5.07 % in 1 of 10 seeds at ss_hot's models, against 5 % | one unit's own mismatch in the first step (design notes 30) |

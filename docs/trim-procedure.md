@@ -37,8 +37,9 @@ Every die is trimmed once, at wafer sort or final test, under the conditions bel
 | wait after power-up or a code write | at least 10 us before a measurement |
 | current resolution | 10 nA or finer (0.2 % of 5 uA) |
 
-The 10 us wait covers the start-up and a code change from the lowest to the highest code (the start
-bench's ramp_us, wake_us and code_us, each below 2.1 us at the five corners).
+The 10 us wait covers the start-up and a code change from the lowest to the highest code: the start
+bench's ramp_us, wake_us and code_us are each at most 5.34 us at the five corners (settle_ramp,
+ss_cold).
 
 ## 3. Computing the code
 
@@ -74,29 +75,22 @@ spreads over the process and resistor corners (section 6). The boot firmware mus
 3. release PD and wait at least 10 us before the front-end uses the bias currents.
 
 A code written while PD is low moves every output by up to the trim range (from code 0 to code 15
-about 43 % of current) and the outputs settle within 1 us; the front-end must not be sampling
-during such a write.
+about 43 % of current) and the outputs settle within 1.29 us (the start bench's code_us, ff_cold);
+the front-end must not be sampling during such a write.
 
 ## 6. Expected results
 
 The trim search (`make trim`, benches/trim.py) runs this procedure on the simulated macro: at each
 locked corner's process and resistor models, at 27 C and 1.8 V, with isnk0 forced to 0.9 V and the
 other outputs on their loads, then at the corner's own supply and temperature with the code it
-found. The following table gives its figures from `.ci/run` on commit ef942d8 (kb_core extracted,
-the other blocks schematic).
+found. The datasheet's section 5 table gives its figures on the present circuit, the whole macro
+extracted: the code found at each corner, the current trimmed at 27 C and at the corner, the reset
+code's current and the largest and smallest steps.
 
-| corner's models | code found | isnk0 at 27 C | isnk0 at the corner | reset code at 27 C | largest step |
-|---|---|---|---|---|---|
-| tt, res typical | 0110 | +1.48 % | +1.48 % | +1.48 % | 4.54 % |
-| ss, res high (ss_cold) | 0010 | +1.89 % | -11.35 % (1.62 V, -20 C) | -13.44 % | 4.44 % |
-| ff, res low (ff_hot) | 1100 | -0.09 % | +15.17 % (1.98 V, 85 C) | +24.54 % | 4.72 % |
-| ss, res low (ss_hot) | 1101 | +0.35 % | +15.37 % (1.62 V, 85 C) | +30.00 % | 4.89 % |
-| ff, res high (ff_cold) | 0001 | +1.94 % | -10.64 % (1.98 V, -20 C) | -16.72 % | 4.32 % |
-
-Every corner trims to within 2 % at 27 C. Away from 27 C the trimmed current follows the macro's
-temperature coefficient, about +2,640 ppm/K, which a trim at one temperature cannot remove.
+Every corner trims to within 2.1 % at 27 C. Away from 27 C the trimmed current follows the macro's
+temperature coefficient, about +2,660 ppm/K, which a trim at one temperature cannot remove.
 
 The codes cover the 27 C spread of tt, ss and ff with res low, typical and high and 3 sigma of the
 reference's mismatch, but with less than the one step of margin at each end that the budget asks
-(docs/trim-sizing.md, -0.10 and -0.05 step). A die beyond about 3 sigma at the extreme corners
+(docs/trim-sizing.md, -0.01 and -0.03 step). A die beyond about 3 sigma at the extreme corners
 lands on code 0 or 15 outside the 2.5 % band, and the check in section 4 rejects it.
