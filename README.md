@@ -7,10 +7,10 @@ and -20 to 85 C. A self-biased constant-gm (beta-multiplier) reference on res_hi
 high-precision wide-swing cascode banks whose cascode gates come from body-effect-corrected Vk
 generators; a start-up circuit and a power-down pin (PD, active high) complete it. After PD falls or
 the supply ramps, the start-up holds the banks until the reference has settled, so no output peaks
-above 1.16 times its final current (wake_peak, ff_cold). Each output has a static enable pin
-(isnk0_en .. isrc3_en, active high) that stops its current. A 4-bit trim on four static pins
-(trim0..trim3) sets the reference resistor, so the current can be brought to within 2.5 % of 5 uA
-at 27 C at test; the code is kept outside the macro.
+above 1.16 times its final current (wake_peak at ff_cold, in the results below). Each output has a
+static enable pin (isnk0_en .. isrc3_en, active high) that stops its current. A 4-bit trim on four
+static pins (trim0..trim3) sets the reference resistor, so the current can be brought to within
+2.5 % of 5 uA at 27 C at test; the code is kept outside the macro.
 The macro is drawn whole (204.84 x 145.94 um, 29,895 um2): `make layout` builds its GDS and its LEF
 abstract from the Magic scripts in `layout/`, and every figure below comes from its extracted layout.
 The datasheet is docs/datasheet.md and the production trim procedure docs/trim-procedure.md.

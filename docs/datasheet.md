@@ -154,7 +154,7 @@ far rail inside the macro (design notes 49). The crossings that the corners leav
 and cold, typical transistors with low and high passives, slow and cold with low passives) were run
 once outside CI and meet every row (docs/crossings.md).
 
-The enable rows come from the enable bench, which switches isnk0 and isrc0; another output switched
+The enable rows come from the enable bench, which switches isnk0 and isrc0. Another output switched
 kicks its neighbour further than enable_kick gives (section 4.2).
 
 ### 4.1 Wake
@@ -163,10 +163,10 @@ After PD falls, after the supply ramps, or after a PD pulse as short as 200 ns, 
 its final current. The start-up pulls the reference out of zero with its cascode gates leading the
 loop, and holds the sink and source gate lines (nbs, pbs) at their power-down levels until 0.23 to
 0.6 us after the reference has started, timed by a copy of the reference current into 0.4 pF. The
-start bench (the macro extracted, the run of section 4) gives at most 1.16 times the
-final current (ff_cold), the start-up node within 37 mV of the rails, settling within 2 % at most
-3.74 us after PD falls and 5.34 us after the end of a 10 us supply ramp (ss_cold). The ramp takes
-longer, since the enables' ramp nodes start from zero with the supply.
+start bench (the macro extracted, the run of section 4) gives at most 1.16 times the final current
+(ff_cold), the start-up node within 37 mV of the rails, settling within 2 % at most 3.74 us after PD
+falls and 5.34 us after the end of a 10 us supply ramp (ss_cold). The ramp takes longer, since the
+enables' ramp nodes start from zero with the supply.
 
 ### 4.2 Output enables
 
@@ -332,7 +332,7 @@ The items below stay open in signoff/pending, each with its best figure (the run
 | absolute (stretch) | 50.7 % at ss_hot, untrimmed at the reset code | the constant-gm current goes as res_high_po and the mobility; the trim removes the 27 C part at test |
 | ripple_1pct (stretch) | 2.00 % at ss_cold | the sources' internal part, pbs's coupling to vss-side nets; three attempts in design notes 49 |
 | ripple_goal | 2.00 % at ss_cold against the previous round's 1.5 % | as ripple_1pct; the sinks reach 1.55 % with the drawn top level |
-| enable_kick | 2.63 % at ss_cold against 1 %, for isnk0 and isrc0 switched; another output switched, such as isrc1 or isnk3, misses by a wider margin (section 4.2) | the starved ramp devices' switching charge and the mirror devices' channel charge (design notes 45, 47) |
+| enable_kick | 2.63 % at ss_cold against 1 %, for isnk0 and isrc0 switched, more for another output (section 4.2) | the starved ramp devices' switching charge and the mirror devices' channel charge (design notes 45, 47) |
 | enable_settle | 7.90 us at ss_cold against 5 us | a source's ramp crosses a dead zone before its follower's window |
 | trim_margin | -0.01 and -0.03 step against one step at each end | four binary-weighted bits in series with R0 (design notes 26) |
 | trim_step_mismatch | 5.07 % in 1 of 10 seeds at ss_hot's models, against 5 % | one unit's own mismatch in the first step (design notes 30) |

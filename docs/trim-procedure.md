@@ -37,9 +37,9 @@ Every die is trimmed once, at wafer sort or final test, under the conditions bel
 | wait after power-up or a code write | at least 10 us before a measurement |
 | current resolution | 10 nA or finer (0.2 % of 5 uA) |
 
-The 10 us wait covers the start-up and a code change from the lowest to the highest code: the start
+The 10 us wait covers the start-up and a code change from the lowest to the highest code. The start
 bench's ramp_us, wake_us and code_us are each at most 5.34 us at the five corners (settle_ramp,
-ss_cold).
+ss_cold, on the whole macro extracted in the run of the datasheet's section 4).
 
 ## 3. Computing the code
 
@@ -75,8 +75,9 @@ spreads over the process and resistor corners (section 6). The boot firmware mus
 3. release PD and wait at least 10 us before the front-end uses the bias currents.
 
 A code written while PD is low moves every output by up to the trim range (from code 0 to code 15
-about 43 % of current) and the outputs settle within 1.29 us (the start bench's code_us, ff_cold);
-the front-end must not be sampling during such a write.
+about 43 % of current) and the outputs settle within 1.29 us (the start bench's code_us, ff_cold,
+the whole macro extracted, .ci/run on 47b46bb). The front-end must not be sampling during such a
+write.
 
 ## 6. Expected results
 
