@@ -174,8 +174,7 @@ A low enable stops its output: the output's cascode gate is ramped to its rail t
 a ramp node that is current-starved from the banks' own gate lines, so that the mirror device's
 channel charge reaches the shared gate line slowly, and a source's midpoint is blocked by a
 standard-Vt device. In PD each ramp node holds its enable's level, so an enabled output wakes with the
-others. The enable bench (the macro extracted, the run of section 4), which switches isnk0 and
-isrc0, gives the figures below.
+others. The enable bench (the macro extracted, the run of section 4) gives the figures below.
 
 | figure | limit | worst | at |
 |---|---|---|---|
